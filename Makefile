@@ -1,0 +1,39 @@
+# CAYDA: build everything from source, run the main job, run the tests.
+#   make            netlists, synthesis, gate netlist to SPICE, then the tone at tt (the main job)
+#   make test       the project's own tests, then `signoff run` on every configuration, whole
+#   make headroom   the node-voltage budget (.op) at all three corners
+# One block's build rules live in mk/BLOCK.mk; this file only ties them together.
+
+SHELL      := /bin/bash
+PDK_ROOT   ?= /opt/pdk
+export PDK_ROOT
+export TMPDIR := /tmp
+XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEM     := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
+B          := build
+
+# Leaf cells drawn in xschem; each is netlisted to build/xschem/NAME.spice.
+CELLS      := cayda_src cayda_steer cayda_bias cayda_latch cayda_load
+CELL_NETS  := $(CELLS:%=$(B)/xschem/%.spice)
+
+.PHONY: all netlists main test headroom clean
+all: netlists main
+
+$(B)/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+	@mkdir -p $(B)/xschem $(HOME)/.xschem
+	$(XSCHEM) -o $(B)/xschem -N $*.spice $<
+	@test -s $@ || { echo "error: xschem wrote no netlist for $*" >&2; exit 1; }
+
+include $(wildcard mk/*.mk)
+
+netlists: $(CELL_NETS) $(GENERATED)
+
+main: netlists
+	signoff sim signoff/cayda.toml tone --corner tt
+
+test: netlists
+	tclsh tests/all.tcl
+	signoff run signoff/cayda.toml
+
+clean:
+	rm -rf $(B) spec

@@ -1,0 +1,208 @@
+* latch -- cayda_latch driving one steering cell's switch pair: crossing_v, delay_ns, power_uw, skew_ns
+*
+* Transistors (schematic netlist of xschem/cayda_latch.sch), at the corner signoff gives.
+* CLK: bench source, 1 ns edges, 1 kOhm, into the kit clock buffer sky130_fd_sc_hd__clkbuf_4, as in the
+* top assembly; the buffer drives all it drives there: 20 latches and the decoder's 19 flip-flops
+* (gate netlist build/rtl/cayda_decoder.spice), plus the clock wire's estimated load.
+* Latch A drives an N = 16 cell, latch B an N = 1 cell; both take D from a bench source (1 ns edges,
+* 1 kOhm) that toggles 5 ns after every CLK rise, as the decoder register's output does (review R3),
+* so each CLK fall switches both latches, in alternating directions. The other 18 latches take the
+* decoder's outputs (CODE toggles 0 <-> 255 in step), each loaded by its cell (15 x N = 16, N = 1, 2, 4).
+* Cell under each latch: cayda_steer (schematic netlist of xschem/cayda_steer.sch) with its N,
+* fed by a bench current source N x 125 nA with its own output resistance and the sources' drain
+* and wire capacitance, VBO from a bench source, outputs held at 0.25 V (about mid-scale).
+* Figures (latch A and B, the 3rd and 4th CLK falls, after a full period of settling):
+*   crossing_v   the larger voltage at which GP and GN cross, both directions, both latches
+*   delay_ns     from CLK fall (50 %, at the latch pin) to the GP/GN crossing, larger of A's two
+*   skew_ns      |crossing time A - crossing time B| at the same edge, the larger of the two edges
+*   power_uw     latch A's supply power, 2 MHz, D toggling every period, over two periods
+*   vs_v         V(S) of A's N = 16 cell while it steers (for the review's R2: Vx <= V(S) - |Vt| - 0.1 V;
+*                VBO here is a bench 0.3 V, not the bias block's)
+*   rise_ns, fall_ns   10-90 % rise of the slow (rising) output and fall of the fast one, latch A
+*   clkfall_ns   10-90 % fall time of the buffered clock at the latches
+*   clk_uw       the clock buffer's supply power: 20 latch clocks, 19 flip-flop clocks and the wire
+*   dec_uw       the decoder's supply power, CODE toggling 0 <-> 255 every period (its worst case)
+*   leak_uw      latch A's supply power between edges (leakage), part of power_uw
+*   glitch_v     largest movement of a decoder-fed latch's GP or GN in the 35 ns after a CLK rise,
+*                where its D changes (the race at CLK rise: master opens, slave closes)
+.include ../build/rtl/cayda_decoder.spice
+
+.param tper=500n
+
+* a steering cell (cayda_steer, N units) on its unit sources: a bench current source N x 125 nA with
+* 100 MOhm / N of output resistance, ~1 fF of unit drain junction per unit on S, and the array's
+* estimated wire load on S (its notes give 11 to 132 fF: about 7 fF per unit); cascode well on VDD
+.subckt cell_on_units VDD GP GN VBO OP ON N=16
+Iu VDD s {N*125n}
+Ru VDD s {100meg/N}
+Cu s VDD {N*1f}
+Cw s VDD {N*7f}  $ estimated wire load: the S bus over the unit array
+Xs s GP GN VBO OP ON VDD cayda_steer N={N}
+.ends cell_on_units
+
+Vsup VDD 0 {vdd}
+Vss VSS 0 0
+* latch A's own supply, through a 0 V ammeter
+Vpa VDD VDDA 0
+
+* clock: 2 MHz, rises at 10 ns, falls at 260 ns; 1 ns edges through 1 kOhm into the kit buffer
+Vclk CLKS 0 PULSE(0 {vdd} 10n 1n 1n {tper/2-1n} {tper})
+Rclk CLKS CLKI 1k
+Vpc VDD VDDC 0
+Xckb CLKI VSS VSS VDDC VDDC CLK sky130_fd_sc_hd__clkbuf_4
+Cw_clk CLK VSS 40f  $ estimated wire load: clock spine across 20 latches and the decoder, ~400 um at 0.1 fF/um
+
+* D: toggles 5 ns after every CLK rise (high from 15 ns for one period, then low, ...)
+Vd DS 0 PULSE(0 {vdd} 15n 1n 1n {tper-1n} {2*tper})
+Rd DS DIN 1k
+
+* the decoder, a load on the clock; reset to code 128 for the first 5 ns, then CODE toggles with D
+Vrst RSTS 0 PWL(0 0 5n 0 6n {vdd})
+Rrst RSTS RSTN 1k
+Rcode DS CODE 1k
+Vpd VDD VDDD 0
+Xdec VDDD VSS CLK RSTN CODE CODE CODE CODE CODE CODE CODE CODE
++ DD0 DD1 DD2 DD3 DD4 DD5 DD6 DD7 DD8 DD9 DD10 DD11 DD12 DD13 DD14 DD15 DD16 DD17 DD18 cayda_decoder
+
+* VBO for the cells under the latches: bench source through 10 kOhm (the bias block's output)
+Vbo VBOS 0 0.3
+Rbo VBOS VBO 10k
+* output nodes held at 0.25 V
+Vout OUT 0 0.25
+
+* latch A -> N = 16, latch B -> N = 1
+XLA VDDA VSS CLK DIN GPA GNA cayda_latch
+XCA VDD GPA GNA VBO OUT OUT cell_on_units N=16
+XLB VDD VSS CLK DIN GPB GNB cayda_latch
+XCB VDD GPB GNB VBO OUT OUT cell_on_units N=1
+* the other 18 latches, on the decoder's outputs D0..D17, each with its cell (D18 is left open)
+XL0 VDD VSS CLK DD0 GP0 GN0 cayda_latch
+XC0 VDD GP0 GN0 VBO OUT OUT cell_on_units N=16
+XL1 VDD VSS CLK DD1 GP1 GN1 cayda_latch
+XC1 VDD GP1 GN1 VBO OUT OUT cell_on_units N=16
+XL2 VDD VSS CLK DD2 GP2 GN2 cayda_latch
+XC2 VDD GP2 GN2 VBO OUT OUT cell_on_units N=16
+XL3 VDD VSS CLK DD3 GP3 GN3 cayda_latch
+XC3 VDD GP3 GN3 VBO OUT OUT cell_on_units N=16
+XL4 VDD VSS CLK DD4 GP4 GN4 cayda_latch
+XC4 VDD GP4 GN4 VBO OUT OUT cell_on_units N=16
+XL5 VDD VSS CLK DD5 GP5 GN5 cayda_latch
+XC5 VDD GP5 GN5 VBO OUT OUT cell_on_units N=16
+XL6 VDD VSS CLK DD6 GP6 GN6 cayda_latch
+XC6 VDD GP6 GN6 VBO OUT OUT cell_on_units N=16
+XL7 VDD VSS CLK DD7 GP7 GN7 cayda_latch
+XC7 VDD GP7 GN7 VBO OUT OUT cell_on_units N=16
+XL8 VDD VSS CLK DD8 GP8 GN8 cayda_latch
+XC8 VDD GP8 GN8 VBO OUT OUT cell_on_units N=16
+XL9 VDD VSS CLK DD9 GP9 GN9 cayda_latch
+XC9 VDD GP9 GN9 VBO OUT OUT cell_on_units N=16
+XL10 VDD VSS CLK DD10 GP10 GN10 cayda_latch
+XC10 VDD GP10 GN10 VBO OUT OUT cell_on_units N=16
+XL11 VDD VSS CLK DD11 GP11 GN11 cayda_latch
+XC11 VDD GP11 GN11 VBO OUT OUT cell_on_units N=16
+XL12 VDD VSS CLK DD12 GP12 GN12 cayda_latch
+XC12 VDD GP12 GN12 VBO OUT OUT cell_on_units N=16
+XL13 VDD VSS CLK DD13 GP13 GN13 cayda_latch
+XC13 VDD GP13 GN13 VBO OUT OUT cell_on_units N=16
+XL14 VDD VSS CLK DD14 GP14 GN14 cayda_latch
+XC14 VDD GP14 GN14 VBO OUT OUT cell_on_units N=16
+XL15 VDD VSS CLK DD15 GP15 GN15 cayda_latch
+XC15 VDD GP15 GN15 VBO OUT OUT cell_on_units N=1
+XL16 VDD VSS CLK DD16 GP16 GN16 cayda_latch
+XC16 VDD GP16 GN16 VBO OUT OUT cell_on_units N=2
+XL17 VDD VSS CLK DD17 GP17 GN17 cayda_latch
+XC17 VDD GP17 GN17 VBO OUT OUT cell_on_units N=4
+
+* defined start (the review's R7): every latch holds D = 0 (m low, GP high, GN low) at t = 0;
+* the decoder is reset for the first 5 ns, so its outputs move in the first period
+.ic v(xla.m)=0 v(xla.mb)={vdd} v(gpa)={vdd} v(gna)=0
+.ic v(xlb.m)=0 v(xlb.mb)={vdd} v(gpb)={vdd} v(gnb)=0
+.ic v(xl0.m)=0 v(xl0.mb)={vdd} v(gp0)={vdd} v(gn0)=0 v(xl1.m)=0 v(xl1.mb)={vdd} v(gp1)={vdd} v(gn1)=0
+.ic v(xl2.m)=0 v(xl2.mb)={vdd} v(gp2)={vdd} v(gn2)=0 v(xl3.m)=0 v(xl3.mb)={vdd} v(gp3)={vdd} v(gn3)=0
+.ic v(xl4.m)=0 v(xl4.mb)={vdd} v(gp4)={vdd} v(gn4)=0 v(xl5.m)=0 v(xl5.mb)={vdd} v(gp5)={vdd} v(gn5)=0
+.ic v(xl6.m)=0 v(xl6.mb)={vdd} v(gp6)={vdd} v(gn6)=0 v(xl7.m)=0 v(xl7.mb)={vdd} v(gp7)={vdd} v(gn7)=0
+.ic v(xl8.m)=0 v(xl8.mb)={vdd} v(gp8)={vdd} v(gn8)=0 v(xl9.m)=0 v(xl9.mb)={vdd} v(gp9)={vdd} v(gn9)=0
+.ic v(xl10.m)=0 v(xl10.mb)={vdd} v(gp10)={vdd} v(gn10)=0 v(xl11.m)=0 v(xl11.mb)={vdd} v(gp11)={vdd} v(gn11)=0
+.ic v(xl12.m)=0 v(xl12.mb)={vdd} v(gp12)={vdd} v(gn12)=0 v(xl13.m)=0 v(xl13.mb)={vdd} v(gp13)={vdd} v(gn13)=0
+.ic v(xl14.m)=0 v(xl14.mb)={vdd} v(gp14)={vdd} v(gn14)=0 v(xl15.m)=0 v(xl15.mb)={vdd} v(gp15)={vdd} v(gn15)=0
+.ic v(xl16.m)=0 v(xl16.mb)={vdd} v(gp16)={vdd} v(gn16)=0 v(xl17.m)=0 v(xl17.mb)={vdd} v(gp17)={vdd} v(gn17)=0
+
+.tran 0.02n 2010n 0 0.5n
+.control
+set num_threads=1
+save v(vdd) v(clk) v(gpa) v(gna) v(gpb) v(gnb) v(gp0) v(gn0) v(xca.s) i(vpa) i(vpc) i(vpd)
+run
+let half = v(vdd)[0] / 2
+let v10 = v(vdd)[0] * 0.1
+let v90 = v(vdd)[0] * 0.9
+* the 3rd CLK fall (1260 ns): D = 1 (GP falls); the 4th (1760 ns): D = 0 (GP rises)
+meas tran tc1 when v(clk)=$&half fall=1 td=1200n
+meas tran tc2 when v(clk)=$&half fall=1 td=1700n
+meas tran ta1 when v(gpa)=v(gna) cross=1 td=1200n
+meas tran ta2 when v(gpa)=v(gna) cross=1 td=1700n
+meas tran tb1 when v(gpb)=v(gnb) cross=1 td=1200n
+meas tran tb2 when v(gpb)=v(gnb) cross=1 td=1700n
+meas tran xa1 find v(gpa) at=ta1
+meas tran xa2 find v(gpa) at=ta2
+meas tran xb1 find v(gpb) at=tb1
+meas tran xb2 find v(gpb) at=tb2
+meas tran ia avg i(vpa) from=1005n to=2005n
+meas tran ic avg i(vpc) from=1005n to=2005n
+meas tran idec avg i(vpd) from=1005n to=2005n
+* the decoder-fed latch 0 at CLK rise: its master opens as its slave closes while the decoder's
+* new D arrives one clock-to-output later; its outputs must not move (they move only at CLK fall)
+meas tran g1max max v(gp0) from=1005n to=1040n
+meas tran g1min min v(gp0) from=1005n to=1040n
+meas tran g2max max v(gn0) from=1005n to=1040n
+meas tran g2min min v(gn0) from=1005n to=1040n
+meas tran g3max max v(gp0) from=1505n to=1540n
+meas tran g3min min v(gp0) from=1505n to=1540n
+meas tran g4max max v(gn0) from=1505n to=1540n
+meas tran g4min min v(gn0) from=1505n to=1540n
+meas tran iq1 avg i(vpa) from=1300n to=1500n
+meas tran iq2 avg i(vpa) from=1550n to=1750n
+meas tran vs1 find v(xca.s) at=1250n
+meas tran vs2 find v(xca.s) at=1750n
+meas tran r10a when v(gna)=$&v10 rise=1 td=1200n
+meas tran r90a when v(gna)=$&v90 rise=1 td=1200n
+meas tran r10b when v(gpa)=$&v10 rise=1 td=1700n
+meas tran r90b when v(gpa)=$&v90 rise=1 td=1700n
+meas tran f90a when v(gpa)=$&v90 fall=1 td=1200n
+meas tran f10a when v(gpa)=$&v10 fall=1 td=1200n
+meas tran tf90 when v(clk)=$&v90 fall=1 td=1200n
+meas tran tf10 when v(clk)=$&v10 fall=1 td=1200n
+* a measure that fails leaves its old value: refuse to print then
+if ( tc1 < 1250n | tc1 > 1290n | tc2 < 1750n | tc2 > 1790n | ta1 < tc1 | ta2 < tc2 | tb1 < tc1 | tb2 < tc2 | ta1 > 1300n | ta2 > 1800n | tb1 > 1300n | tb2 > 1800n )
+  echo "error: a crossing or clock edge was not found where expected"
+  quit 1
+end
+let crossing_v = max(max(xa1, xa2), max(xb1, xb2))
+let delay_ns = max(ta1 - tc1, ta2 - tc2) * 1e9
+let skew_ns = max(abs(ta1 - tb1), abs(ta2 - tb2)) * 1e9
+let power_uw = v(vdd)[0] * ia * 1e6
+let clk_uw = v(vdd)[0] * ic * 1e6
+let dec_uw = v(vdd)[0] * idec * 1e6
+let glitch_v = max(max(g1max - g1min, g2max - g2min), max(g3max - g3min, g4max - g4min))
+let leak_uw = v(vdd)[0] * (iq1 + iq2) / 2 * 1e6
+let vs_v = min(vs1, vs2)
+let rise_ns = max(r90a - r10a, r90b - r10b) * 1e9
+let fall_ns = (f10a - f90a) * 1e9
+let clkfall_ns = (tf10 - tf90) * 1e9
+echo "crossing_v = $&crossing_v"
+echo "crossing_fall_a_v = $&xa1"
+echo "crossing_rise_a_v = $&xa2"
+echo "crossing_fall_b_v = $&xb1"
+echo "crossing_rise_b_v = $&xb2"
+echo "delay_ns = $&delay_ns"
+echo "skew_ns = $&skew_ns"
+echo "power_uw = $&power_uw"
+echo "vs_v = $&vs_v"
+echo "rise_ns = $&rise_ns"
+echo "fall_ns = $&fall_ns"
+echo "clkfall_ns = $&clkfall_ns"
+echo "clk_uw = $&clk_uw"
+echo "dec_uw = $&dec_uw"
+echo "leak_uw = $&leak_uw"
+echo "glitch_v = $&glitch_v"
+.endc
+.end

@@ -1,0 +1,146 @@
+* op -- CAYDA's headroom budget (the review's R1): the node voltages of the bias and the whole array
+* at full scale, at the corner that signoff sets (tt, ss_cold, ff_hot).
+*
+* Circuit: cayda_bias from the bench reference (1 uA sunk out of pin IREF by an ideal source with
+* its own output resistance, 100 MOhm || 1 pF), the whole array spice/cayda_array.spice at code 255
+* (cells 0..18 on to OUTP: GP at VSS, GN at VDD; cell 19, the always-on unit, to OUTN: GN at VSS,
+* GP at VDD), every gate held through the bench's source resistance, each output into its next
+* stage, one cayda_load, through a 0 V ammeter (figures from currents, the architecture's R5). WOC
+* reaches VDD through the substrate ESTIMATE benches/rsub_est.spice (whole array, NCELL = 20). The
+* bias has its own 0 V ammeter from VDD, for its supply current.
+*
+* Prints (schematic): vbp_v, vbo_v, vs_v (S of unary cell 0, v(xarr.s0)), vc_v (its cascode source),
+* vout_v (OUTP), ifs_ua = I(OUTP) + I(OUTN), margin_unit_v, margin_sw_v, margin_casc_v
+* (|Vds| - |Vdsat| of a unit of cell 0, of its on switch and of its on cascode: the switch works in
+* triode, so its margin is negative by design; drop_sw_v is its |Vds|), ibias_ua (all the bias draws
+* from VDD, IREF's 1 uA included) and ibias_extra_ua (the bias's own current besides IREF); and the
+* bias's own devices: vds_ref_v and margin_ref_v (a reference unit XR1: it should copy vds_unit_v),
+* margin_vbounit_v (XB1), margin_rcasc_v (the replica's cascode), margin_sink_v (MN2, VBO's sink).
+* The margins read device quantities (@m...[vds], [vdsat]); signoff renumbers devices unless it runs
+* with --schematic, so run this bench with --schematic (make headroom does).
+.include ../spice/cayda_array.spice
+.include rsub_est.spice
+
+.param rsrc=1k
+Vsup VDD 0 {vdd}
+Vss VSS 0 0
+* the bench reference: 1 uA sunk out of IREF, with its own output resistance and capacitance
+Iref IREFB VSS 1u
+Rref IREFB VSS 100meg
+Cref IREFB VSS 1p
+Vai IREF IREFB 0
+* bias, fed through its own 0 V ammeter
+Vab VDD VDDB 0
+Xbias VDDB VSS IREF VBP VBO cayda_bias
+* the whole array at code 255
+Xarr VDD VBP VBO GP0 GP1 GP2 GP3 GP4 GP5 GP6 GP7 GP8 GP9 GP10 GP11 GP12 GP13 GP14 GP15 GP16 GP17 GP18 GP19
++ GN0 GN1 GN2 GN3 GN4 GN5 GN6 GN7 GN8 GN9 GN10 GN11 GN12 GN13 GN14 GN15 GN16 GN17 GN18 GN19 OUTP OUTN WOC cayda_array
+Xsub WOC VDD rsub_est
+* switch gates: held low (on) or high (off) through the bench's source resistance
+Rgp0 GP0 VSS {rsrc}
+Rgn0 GN0 VDD {rsrc}
+Rgp1 GP1 VSS {rsrc}
+Rgn1 GN1 VDD {rsrc}
+Rgp2 GP2 VSS {rsrc}
+Rgn2 GN2 VDD {rsrc}
+Rgp3 GP3 VSS {rsrc}
+Rgn3 GN3 VDD {rsrc}
+Rgp4 GP4 VSS {rsrc}
+Rgn4 GN4 VDD {rsrc}
+Rgp5 GP5 VSS {rsrc}
+Rgn5 GN5 VDD {rsrc}
+Rgp6 GP6 VSS {rsrc}
+Rgn6 GN6 VDD {rsrc}
+Rgp7 GP7 VSS {rsrc}
+Rgn7 GN7 VDD {rsrc}
+Rgp8 GP8 VSS {rsrc}
+Rgn8 GN8 VDD {rsrc}
+Rgp9 GP9 VSS {rsrc}
+Rgn9 GN9 VDD {rsrc}
+Rgp10 GP10 VSS {rsrc}
+Rgn10 GN10 VDD {rsrc}
+Rgp11 GP11 VSS {rsrc}
+Rgn11 GN11 VDD {rsrc}
+Rgp12 GP12 VSS {rsrc}
+Rgn12 GN12 VDD {rsrc}
+Rgp13 GP13 VSS {rsrc}
+Rgn13 GN13 VDD {rsrc}
+Rgp14 GP14 VSS {rsrc}
+Rgn14 GN14 VDD {rsrc}
+Rgp15 GP15 VSS {rsrc}
+Rgn15 GN15 VDD {rsrc}
+Rgp16 GP16 VSS {rsrc}
+Rgn16 GN16 VDD {rsrc}
+Rgp17 GP17 VSS {rsrc}
+Rgn17 GN17 VDD {rsrc}
+Rgp18 GP18 VSS {rsrc}
+Rgn18 GN18 VDD {rsrc}
+Rgp19 GP19 VDD {rsrc}
+Rgn19 GN19 VSS {rsrc}
+* the next stage: one mixer-input load per side, through 0 V ammeters
+Vap OUTP LP 0
+Xlp LP VSS cayda_load
+Van OUTN LN 0
+Xln LN VSS cayda_load
+
+.control
+set num_threads=1
+save v(vbp) v(vbo) v(xarr.s0) v(xarr.xc0.cp) v(outp) v(outn) i(vap) i(van) i(vab) i(vai) v(woc)
++ @m.xarr.xu14.xm1.msky130_fd_pr__pfet_01v8[vds] @m.xarr.xu14.xm1.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xarr.xc0.xmsp.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xarr.xc0.xmsp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xarr.xc0.xmcp.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xarr.xc0.xmcp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xbias.xr1.xm1.msky130_fd_pr__pfet_01v8[vds] @m.xbias.xr1.xm1.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xbias.xb1.xm1.msky130_fd_pr__pfet_01v8[vds] @m.xbias.xb1.xm1.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xbias.xrs.xmcp.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xbias.xrs.xmcp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xbias.xmn2.msky130_fd_pr__nfet_01v8[vds] @m.xbias.xmn2.msky130_fd_pr__nfet_01v8[vdsat]
+op
+let vbp_v = v(vbp)
+let vbo_v = v(vbo)
+let vs_v = v(xarr.s0)
+let vc_v = v(xarr.xc0.cp)
+let vout_v = v(outp)
+let voutn_v = v(outn)
+let ifs_ua = (i(vap) + i(van)) * 1e6
+let ioutp_ua = i(vap) * 1e6
+let ibias_ua = i(vab) * 1e6
+let iref_ua = i(vai) * 1e6
+let ibias_extra_ua = ibias_ua - iref_ua
+* unit Xu14 sits on s0 (unary cell 0); Xc0's MSP is its on switch, MCP its on cascode
+let margin_unit_v = abs(@m.xarr.xu14.xm1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xarr.xu14.xm1.msky130_fd_pr__pfet_01v8[vdsat])
+let vds_unit_v = abs(@m.xarr.xu14.xm1.msky130_fd_pr__pfet_01v8[vds])
+let drop_sw_v = abs(@m.xarr.xc0.xmsp.msky130_fd_pr__pfet_01v8_lvt[vds])
+let margin_sw_v = drop_sw_v - abs(@m.xarr.xc0.xmsp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin_casc_v = abs(@m.xarr.xc0.xmcp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xarr.xc0.xmcp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+* the bias's own devices: a reference unit, a VBO-branch unit, the replica's cascode, the VBO sink
+let margin_ref_v = abs(@m.xbias.xr1.xm1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xr1.xm1.msky130_fd_pr__pfet_01v8[vdsat])
+let vds_ref_v = abs(@m.xbias.xr1.xm1.msky130_fd_pr__pfet_01v8[vds])
+let margin_vbounit_v = abs(@m.xbias.xb1.xm1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xb1.xm1.msky130_fd_pr__pfet_01v8[vdsat])
+let margin_rcasc_v = abs(@m.xbias.xrs.xmcp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xbias.xrs.xmcp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin_sink_v = abs(@m.xbias.xmn2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xmn2.msky130_fd_pr__nfet_01v8[vdsat])
+* an operating point that failed leaves no 1 uA in the bench reference: stop rather than print
+if abs(iref_ua - 1) gt 0.02
+  echo "error: op: the bench reference carries $&iref_ua uA, not 1 uA: no operating point"
+  quit 1
+end
+echo "vbp_v = $&vbp_v"
+echo "vbo_v = $&vbo_v"
+echo "vs_v = $&vs_v"
+echo "vc_v = $&vc_v"
+echo "vout_v = $&vout_v"
+echo "voutn_v = $&voutn_v"
+echo "ifs_ua = $&ifs_ua"
+echo "ioutp_ua = $&ioutp_ua"
+echo "vds_unit_v = $&vds_unit_v"
+echo "margin_unit_v = $&margin_unit_v"
+echo "drop_sw_v = $&drop_sw_v"
+echo "margin_sw_v = $&margin_sw_v"
+echo "margin_casc_v = $&margin_casc_v"
+echo "vds_ref_v = $&vds_ref_v"
+echo "margin_ref_v = $&margin_ref_v"
+echo "margin_vbounit_v = $&margin_vbounit_v"
+echo "margin_rcasc_v = $&margin_rcasc_v"
+echo "margin_sink_v = $&margin_sink_v"
+echo "ibias_ua = $&ibias_ua"
+echo "ibias_extra_ua = $&ibias_extra_ua"
+.endc
+.end

@@ -1,0 +1,64 @@
+* zout -- CAYDA's differential output impedance at 500 kHz, mid-scale code 128: zdiff_mohm
+*
+* The whole IP at DC: RST_N held low, so the decoder register holds code 128 (its reset state),
+* CLK held high so every latch's master follows D and its slave holds (.nodeset on the latch
+* nodes at code 128, from latch_ic.inc). The loads are removed: each output is held by a bench
+* source at its own mid-scale voltage, found first from the load at this corner (a lone cayda_load
+* under 1 V gives its resistance; V = I(OUT) x R), then .ac with +-0.5 V differential drive.
+* WOC reaches VDD through the substrate estimate benches/rsub_est.spice (an estimate).
+* zdiff = (vp - vn) / ((ip - in) / 2), ip and in the currents into OUTP and OUTN.
+.include ../spice/cayda_top.spice
+.include rsub_est.spice
+.include latch_ic.inc
+
+.param rsrc=1000
+Vsup VDD 0 {vdd}
+Vss VSS 0 0
+Iref IREF VSS 1u
+Rref IREF VSS 100meg
+Cref IREF VSS 1p
+Xsub WOC VDD rsub_est
+* logic inputs held through the bench's source impedance: CLK high, RST_N low, CODE = 128
+VCLK CLK_src 0 {vdd}
+RCLK CLK_src CLK {rsrc}
+VRSTN RST_N_src 0 0
+RRSTN RST_N_src RST_N {rsrc}
+VC0 C_lo 0 0
+VC7 CODE7_src 0 {vdd}
+RC0 C_lo CODE0 {rsrc}
+RC1 C_lo CODE1 {rsrc}
+RC2 C_lo CODE2 {rsrc}
+RC3 C_lo CODE3 {rsrc}
+RC4 C_lo CODE4 {rsrc}
+RC5 C_lo CODE5 {rsrc}
+RC6 C_lo CODE6 {rsrc}
+RC7 CODE7_src CODE7 {rsrc}
+Xdut VDD VSS CLK RST_N CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 IREF OUTP OUTN WOC cayda_top
+* outputs held by the bench, 0 V ammeters into the IP's pins
+Vp OUTPS 0 dc 0.2 ac 0.5
+Vap OUTPS OUTP 0
+Vn OUTNS 0 dc 0.2 ac 0.5 180
+Van OUTNS OUTN 0
+* the load at this corner, alone, to find the mid-scale voltage
+Vrl RL 0 1
+Xrl RL VSS cayda_load
+
+.control
+set num_threads=1
+op
+let rload = -1 / i(vrl)
+let vmp = -i(vap) * rload
+let vmn = -i(van) * rload
+alter vp dc = vmp
+alter vn dc = vmn
+op
+let vop = v(outp)
+let von = v(outn)
+echo "vout_p_v = $&vop"
+echo "vout_n_v = $&von"
+ac lin 1 500k 500k
+let id = (i(vap) - i(van)) / 2
+let zd = mag(1 / id) / 1e6
+echo "zdiff_mohm = $&zd"
+.endc
+.end

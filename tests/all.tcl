@@ -1,0 +1,21 @@
+# all.tcl -- runs every tcltest file tests/*.test and fails if any test failed or none ran.
+#   tclsh tests/all.tcl
+package require tcltest 2
+namespace import ::tcltest::*
+configure -testdir [file dirname [file normalize [info script]]] -singleproc 1
+# runAllTests does not set the exit code: count failures from the summary ourselves.
+set ::failed 0
+set ::total 0
+set ::skipped 0
+proc ::tcltest::cleanupTestsHook {} {
+    if {[file extension [info script]] ne ".test"} return
+    variable numTests
+    incr ::failed $numTests(Failed)
+    incr ::total $numTests(Total)
+    incr ::skipped $numTests(Skipped)
+}
+runAllTests
+# A skipped test is a check that did not run: it fails the suite.
+puts "tcltest: [expr {$::total - $::failed - $::skipped}] passed, [expr {$::failed + $::skipped}] failed"
+if {$::total == 0} { puts stderr "error: no test ran"; exit 1 }
+exit [expr {$::failed + $::skipped > 0}]

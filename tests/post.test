@@ -1,0 +1,265 @@
+# post.test -- tcltest tests of tcl/post.tcl, the transient benches' post-processing.
+#
+# Small cases are files in tests/cases/post/ (a four-code frame, tone4.frame, and its wave.dat
+# variants: good, truncated, garbled, NaN, short row, times out of order, no I(OUTN) column, one
+# code off). The ramp and step cases are written by the helpers below into build/tests/post/
+# each run: an ideal ramp, a ramp with one known step error, a step with a known exponential tail.
+
+package require tcltest
+namespace import -force ::tcltest::*
+
+namespace eval ::post_test {
+    variable root  [file normalize [file join [file dirname [info script]] ..]]
+    variable cases [file join $root tests cases post]
+    variable work  [file join $root build tests post]
+    variable tclsh [info nameofexecutable]
+    variable lsb   125e-9    ;# one code step in one output
+}
+source [file join $::post_test::root tcl post.tcl]
+
+# Runs the script as the sign-off command does; returns {exitcode stdout stderr}.
+proc ::post_test::run {mode frame dir {useenv 0}} {
+    variable root; variable tclsh
+    set cmd [list $tclsh [file join $root tcl post.tcl]]
+    set saved [array get ::env SIGNOFF_DIR]
+    if {$useenv} {
+        set ::env(SIGNOFF_DIR) $dir
+        lappend cmd $mode $frame
+    } else {
+        lappend cmd -dir $dir $mode $frame
+    }
+    file mkdir $::post_test::work
+    set ofile [file join $::post_test::work stdout.txt]
+    set efile [file join $::post_test::work stderr.txt]
+    set code [catch {exec {*}$cmd >$ofile 2>$efile}]
+    unset -nocomplain ::env(SIGNOFF_DIR)
+    array set ::env $saved
+    set f [open $ofile]; set out [read $f]; close $f
+    set f [open $efile]; set err [read $f]; close $f
+    return [list $code [string trim $out] [string trim $err]]
+}
+
+# Figure NAME from a stdout text.
+proc ::post_test::fig {out name} {
+    foreach line [split $out \n] {
+        if {[regexp "^$name = (\\S+)\$" $line -> v]} { return $v }
+    }
+    return {}
+}
+
+# True if stdout holds no figure line (only notes, or nothing).
+proc ::post_test::nofigure {out} {
+    foreach line [split $out \n] {
+        if {[string match "* = *" $line]} { return 0 }
+    }
+    return 1
+}
+
+# Writes a frame file; returns its path.
+proc ::post_test::frame {name period lead guard codes} {
+    variable work
+    file mkdir $work
+    set path [file join $work $name.frame]
+    set f [open $path w]
+    puts $f "# $name.frame -- written by tests/post.test"
+    puts $f "period $period\nlead $lead\nguard $guard\ncodes {$codes}"
+    close $f
+    return $path
+}
+
+# Writes DIR/wave.dat from a list of times and a command giving {ip in} at a time.
+proc ::post_test::wave {dir times cmd} {
+    file mkdir $dir
+    set f [open [file join $dir wave.dat] w]
+    puts $f " time             i(vmp)           i(vmn)"
+    foreach t $times {
+        lassign [{*}$cmd $t] ip in
+        puts $f [format " %.12e  %.12e  %.12e" $t $ip $in]
+    }
+    close $f
+    return $dir
+}
+
+# Ideal levels of code c, with an error of d (A, in Idiff) split over both sides.
+proc ::post_test::levels {c {d 0.0}} {
+    variable lsb
+    return [list [expr {$c * $lsb + $d / 2.0}] [expr {(256 - $c) * $lsb - $d / 2.0}]]
+}
+
+# Code on the latches at time t in a frame: code j from t_f(j+1) (+1 ns edge), 128 before.
+proc ::post_test::code_at {period lead codes t} {
+    set n [expr {int(floor(($t - $lead) / $period - 1e-9))}]   ;# last fall at or before t
+    set j [expr {$n - 1}]
+    if {$t - ($lead + $n * $period) < 0.5e-9} { incr j -1 }    ;# still on the old level at the fall
+    if {$j < 0} { return 128 }
+    if {$j >= [llength $codes]} { set j [expr {[llength $codes] - 1}] }
+    return [lindex $codes $j]
+}
+
+# Row times: a few before lead, then each CLK fall and 1 ns after, to lead + (n+2) period.
+proc ::post_test::frame_times {period lead n} {
+    set ts [list 0.0 [expr {$lead / 2}]]
+    for {set k 0} {$k <= $n + 2} {incr k} {
+        set tf [expr {$lead + $k * $period}]
+        lappend ts $tf
+        if {$k < $n + 2} { lappend ts [expr {$tf + 1e-9}] }
+    }
+    return $ts
+}
+
+set ::post_test::ramp_codes {}
+for {set k 0} {$k < 256} {incr k} { lappend ::post_test::ramp_codes $k }
+
+# ---- ramp ----------------------------------------------------------------------------------
+
+proc ::post_test::ramp_level {bad delta t} {
+    set c [code_at 5e-7 1e-5 $::post_test::ramp_codes $t]
+    return [levels $c [expr {$c >= $bad ? $delta : 0.0}]]
+}
+
+test post-ramp-ideal {an ideal ramp gives dnl = inl = 0 and 32 uA} -setup {
+    set fr [::post_test::frame ramp 5e-07 1e-05 5e-09 $::post_test::ramp_codes]
+    set dir [::post_test::wave [file join $::post_test::work ramp_ideal] \
+        [::post_test::frame_times 5e-7 1e-5 256] {::post_test::ramp_level 999 0.0}]
+} -body {
+    lassign [::post_test::run ramp $fr $dir] code out err
+    list $code [expr {[::post_test::fig $out dnl_lsb] < 1e-6}] [expr {[::post_test::fig $out inl_lsb] < 1e-6}] \
+        [expr {abs([::post_test::fig $out ifs_ua] - 32.0) < 1e-6}] $err
+} -result {0 1 1 1 {}}
+
+test post-ramp-step-error {a ramp with one known step error (0.3 LSB at code 100) gives that DNL and INL} -setup {
+    set fr [::post_test::frame ramp 5e-07 1e-05 5e-09 $::post_test::ramp_codes]
+    set delta [expr {0.3 * 250e-9}]
+    set dir [::post_test::wave [file join $::post_test::work ramp_step] \
+        [::post_test::frame_times 5e-7 1e-5 256] [list ::post_test::ramp_level 100 $delta]]
+    # endpoint LSB grows by 0.3/255; DNL at 100 and INL just there, from the definitions
+    set eps [expr {0.3 / 255}]
+    set dnl [expr {1.3 / (1 + $eps) - 1}]
+    set inl [expr {(100.3) / (1 + $eps) - 100}]
+} -body {
+    lassign [::post_test::run ramp $fr $dir] code out err
+    list $code [expr {abs([::post_test::fig $out dnl_lsb] - $dnl) < 1e-5}] \
+        [expr {abs([::post_test::fig $out inl_lsb] - $inl) < 1e-5}] $err
+} -result {0 1 1 {}}
+
+test post-ramp-order {ramp refuses a code list other than 0..255 in order} -setup {
+    set fr [::post_test::frame ramp_short 5e-07 1e-05 5e-09 {0 1 2 3}]
+    set dir [::post_test::wave [file join $::post_test::work ramp_short] \
+        [::post_test::frame_times 5e-7 1e-5 4] {::post_test::levels 0}]
+} -body {
+    lassign [::post_test::run ramp $fr $dir] code out err
+    list $code [::post_test::nofigure $out] $err
+} -result {1 1 {error: ramp needs the codes 0..255 in order}}
+
+# ---- step ----------------------------------------------------------------------------------
+# Codes 0 0 0 0 255 255 255 255 0 0 0 0; after each full-scale edge te the output moves after a
+# 10 ns delay as an exponential of tau = 17 ns, so it stays outside 125 nA of its final value until
+# te + 10 ns + tau ln(63.75 uA / 125 nA) = te + 116.0 ns. I(OUTP) + I(OUTN) dips to 90% for 4 ns.
+
+set ::post_test::step_codes {0 0 0 0 255 255 255 255 0 0 0 0}
+proc ::post_test::step_level {t} {
+    variable lsb
+    set period 5e-7; set lead 1e-5
+    set sum [expr {256 * $lsb}]
+    set d [expr {-256 * $lsb}]
+    foreach {te from to} [list [expr {$lead + 5 * $period}] 0 255 [expr {$lead + 9 * $period}] 255 0] {
+        if {$t >= $te} {
+            set a [expr {(2 * $from - 256) * $lsb}]
+            set b [expr {(2 * $to - 256) * $lsb}]
+            set x [expr {$t - $te - 10e-9}]
+            set d [expr {$x <= 0 ? $a : $b + ($a - $b) * exp(-$x / 17e-9)}]
+            if {$x > 0 && $x < 4e-9} { set sum [expr {0.9 * $sum}] }
+        }
+    }
+    return [list [expr {($sum + $d) / 2}] [expr {($sum - $d) / 2}]]
+}
+
+proc ::post_test::step_times {} {
+    set ts [frame_times 5e-7 1e-5 12]
+    foreach te {1.25e-5 1.45e-5} {
+        for {set k 1} {$k < 400} {incr k} { lappend ts [expr {$te + $k * 1e-9}] }
+    }
+    return [lsort -real -unique $ts]
+}
+
+test post-step-settle {a step with a known exponential tail gives its settle time within 1 ns} -setup {
+    set fr [::post_test::frame step 5e-07 1e-05 5e-09 $::post_test::step_codes]
+    set dir [::post_test::wave [file join $::post_test::work step_tail] \
+        [::post_test::step_times] ::post_test::step_level]
+    set want [expr {10.0 + 17.0 * log(255 * 250e-9 / 125e-9)}]
+} -body {
+    lassign [::post_test::run step $fr $dir] code out err
+    list $code [expr {abs([::post_test::fig $out settle_ns] - $want) < 1.0}] \
+        [expr {abs([::post_test::fig $out ifs_ua] - 32.0) < 1e-6}] \
+        [expr {abs([::post_test::fig $out sum_min_pct] - 90.0) < 1e-6}] \
+        [string match "*full-scale*" $out] $err
+} -result {0 1 1 1 1 {}}
+
+test post-step-none {step with no full-scale step is an error} -setup {
+    set fr [::post_test::frame step_small 5e-07 1e-05 5e-09 {0 0 10 10}]
+    set dir [::post_test::wave [file join $::post_test::work step_small] \
+        [::post_test::frame_times 5e-7 1e-5 4] {::post_test::levels 0}]
+} -body {
+    lassign [::post_test::run step $fr $dir] code out err
+    list $code [::post_test::nofigure $out] $err
+} -result {1 1 {error: no full-scale step (0 -> 255 or 255 -> 0) in the code list}}
+
+# ---- tone and the small file cases -----------------------------------------------------------
+
+set ::post_test::tone4 [file join $::post_test::cases tone4.frame]
+
+test post-tone-ok {ideal levels: error 0, 32 uA, VBP drift from its column} -body {
+    lassign [::post_test::run tone $::post_test::tone4 [file join $::post_test::cases tone4_ok]] code out err
+    list $code [expr {[::post_test::fig $out error_lsb] < 1e-9}] [::post_test::fig $out ifs_ua] \
+        [expr {abs([::post_test::fig $out vbp_drift_mv] - 0.0125) < 1e-6}] $err
+} -result {0 1 32 1 {}}
+
+test post-tone-off {one code 0.5 LSB off gives error 0.5 LSB} -body {
+    lassign [::post_test::run tone $::post_test::tone4 [file join $::post_test::cases tone4_off]] code out err
+    list $code [expr {abs([::post_test::fig $out error_lsb] - 0.5) < 1e-9}] $err
+} -result {0 1 {}}
+
+test post-env-dir {SIGNOFF_DIR names the run folder when -dir is not given} -body {
+    lassign [::post_test::run tone $::post_test::tone4 [file join $::post_test::cases tone4_ok] 1] code out err
+    list $code [expr {[::post_test::fig $out error_lsb] < 1e-9}]
+} -result {0 1}
+
+test post-stdout-format {stdout holds only "name = number" lines and notes} -body {
+    lassign [::post_test::run tone $::post_test::tone4 [file join $::post_test::cases tone4_ok]] code out err
+    set bad {}
+    foreach line [split $out \n] {
+        if {![regexp {^[a-z_]+ = [-+0-9.e]+$} $line] && ![string match "note: *" $line]} { lappend bad $line }
+    }
+    set bad
+} -result {}
+
+# Each defect: exit 1, no figure on stdout, one "error: ..." line naming the defect.
+foreach {name dir frame pattern} {
+    truncated  tone4_truncated  tone4.frame  {error: sample time * beyond the last row*ended early}
+    garbled    tone4_garbled    tone4.frame  {error: *line 7: '1.501000000E-X06' is not a number}
+    nan        tone4_nan        tone4.frame  {error: *line 8: NaN in column 'i(vmp)'}
+    shortrow   tone4_shortrow   tone4.frame  {error: *line 9: 3 values, expected 4*}
+    decreasing tone4_decreasing tone4.frame  {error: *time does not increase*}
+    nocolumn   tone4_nocolumn   tone4.frame  {error: *no column 'i(vmn)'*}
+    nowave     tone4_absent     tone4.frame  {error: cannot read the wave file*}
+    noframe    tone4_ok         absent.frame {error: cannot read the frame file*}
+    emptylist  tone4_ok         empty.frame  {error: *the code list is empty}
+} {
+    test post-defect-$name "$name: exit 1, no figure, one error line" -body {
+        lassign [::post_test::run tone [file join $::post_test::cases $frame] \
+            [file join $::post_test::cases $dir]] code out err
+        list $code [::post_test::nofigure $out] [llength [split $err \n]] [string match $pattern $err]
+    } -result {1 1 1 1}
+}
+
+test post-mode {an unknown mode is an error} -body {
+    lassign [::post_test::run sine $::post_test::tone4 [file join $::post_test::cases tone4_ok]] code out err
+    list $code $out $err
+} -result {1 {} {error: unknown mode 'sine' (ramp, step or tone)}}
+
+test post-interp {samples are interpolated linearly between rows} -body {
+    ::post::at {0.0 1.0 3.0} {0.0 10.0 30.0} 2.0
+} -result 20.0
+
+if {![info exists ::env(POST_TEST_KEEP)]} { file delete -force $::post_test::work }
+cleanupTests

@@ -1,0 +1,183 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {cayda_bias -- wide-swing cascode bias, slaved to IREF (1 uA sunk by the bench out of pin IREF): VBP for the 256 unit gates, VBO for the output cascodes} -900 -560 0 0 0.3 0.3 {}
+T {No feedback amplifier, no self-biased loop (the architecture, section Stability and start-up): with IREF = 0 every branch is off,
+and with IREF flowing the only state is the one below. Budget: 1 uA (VBO generator) + 1 uA (its sink's diode) besides IREF.} -900 -520 0 0 0.2 0.2 {}
+C {xschem/cayda_src.sym} -800 -380 0 0 {name=XR1 }
+C {lab_pin.sym} -800 -420 2 0 {name=l_XR1_0 lab=VDD}
+C {lab_pin.sym} -840 -380 0 0 {name=l_XR1_1 lab=VBP}
+C {lab_pin.sym} -800 -340 2 0 {name=l_XR1_2 lab=SR}
+C {xschem/cayda_src.sym} -720 -380 0 0 {name=XR2 }
+C {lab_pin.sym} -720 -420 2 0 {name=l_XR2_0 lab=VDD}
+C {lab_pin.sym} -760 -380 0 0 {name=l_XR2_1 lab=VBP}
+C {lab_pin.sym} -720 -340 2 0 {name=l_XR2_2 lab=SR}
+C {xschem/cayda_src.sym} -640 -380 0 0 {name=XR3 }
+C {lab_pin.sym} -640 -420 2 0 {name=l_XR3_0 lab=VDD}
+C {lab_pin.sym} -680 -380 0 0 {name=l_XR3_1 lab=VBP}
+C {lab_pin.sym} -640 -340 2 0 {name=l_XR3_2 lab=SR}
+C {xschem/cayda_src.sym} -560 -380 0 0 {name=XR4 }
+C {lab_pin.sym} -560 -420 2 0 {name=l_XR4_0 lab=VDD}
+C {lab_pin.sym} -600 -380 0 0 {name=l_XR4_1 lab=VBP}
+C {lab_pin.sym} -560 -340 2 0 {name=l_XR4_2 lab=SR}
+C {xschem/cayda_src.sym} -480 -380 0 0 {name=XR5 }
+C {lab_pin.sym} -480 -420 2 0 {name=l_XR5_0 lab=VDD}
+C {lab_pin.sym} -520 -380 0 0 {name=l_XR5_1 lab=VBP}
+C {lab_pin.sym} -480 -340 2 0 {name=l_XR5_2 lab=SR}
+C {xschem/cayda_src.sym} -400 -380 0 0 {name=XR6 }
+C {lab_pin.sym} -400 -420 2 0 {name=l_XR6_0 lab=VDD}
+C {lab_pin.sym} -440 -380 0 0 {name=l_XR6_1 lab=VBP}
+C {lab_pin.sym} -400 -340 2 0 {name=l_XR6_2 lab=SR}
+C {xschem/cayda_src.sym} -320 -380 0 0 {name=XR7 }
+C {lab_pin.sym} -320 -420 2 0 {name=l_XR7_0 lab=VDD}
+C {lab_pin.sym} -360 -380 0 0 {name=l_XR7_1 lab=VBP}
+C {lab_pin.sym} -320 -340 2 0 {name=l_XR7_2 lab=SR}
+C {xschem/cayda_src.sym} -240 -380 0 0 {name=XR8 }
+C {lab_pin.sym} -240 -420 2 0 {name=l_XR8_0 lab=VDD}
+C {lab_pin.sym} -280 -380 0 0 {name=l_XR8_1 lab=VBP}
+C {lab_pin.sym} -240 -340 2 0 {name=l_XR8_2 lab=SR}
+T {XR1..XR8: the reference, 8 separate cayda_src units (8 x 125 nA = IREF): separate instances, so each has its own mismatch
+draw like an array unit, and a planted fault can remove one (the review's R9: 7 of 8 gives I_FS +14 %).} -900 -460 0 0 0.2 0.2 {}
+C {xschem/cayda_steer.sym} -500 -200 0 0 {name=XRS N=8}
+C {lab_pin.sym} -500 -260 2 0 {name=l_XRS_0 lab=SR}
+C {lab_pin.sym} -580 -220 0 0 {name=l_XRS_1 lab=VSS}
+C {lab_pin.sym} -580 -200 0 0 {name=l_XRS_2 lab=VDD}
+C {lab_pin.sym} -580 -180 0 0 {name=l_XRS_3 lab=VBO}
+C {lab_pin.sym} -540 -140 0 0 {name=l_XRS_4 lab=IREF}
+C {lab_pin.sym} -460 -140 2 0 {name=l_XRS_5 lab=IREF}
+C {lab_pin.sym} -420 -200 2 0 {name=l_XRS_6 lab=VDD}
+T {XRS: replica of the steering cell, N = 8 (1 uA, the same current density as every array cell): GP at VSS holds its switch on,
+GN at VDD the other off, cascode at VBO, its well W on VDD. The diode is taken at its drain (IREF = VBP), so the reference
+units see the same switch drop and the same cascode source voltage as every array unit: they copy the array's |Vds|.} -900 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_m1.sym} -300 -200 0 0 {name=RD
+W=0.5
+L=5
+model=res_generic_m1
+mult=1
+}
+C {lab_pin.sym} -300 -230 2 0 {name=l_RD_1 lab=IREF}
+C {lab_pin.sym} -300 -170 2 0 {name=l_RD_2 lab=VBP}
+T {RD: the metal1 strap of the diode connection
+(0.5 x 5 um, ~1 Ohm), kept as the kit's metal
+resistor so that IREF and VBP stay two pins} -260 -230 0 0 0.15 0.15 {}
+C {xschem/cayda_src.sym} 100 -380 0 0 {name=XB1 }
+C {lab_pin.sym} 100 -420 2 0 {name=l_XB1_0 lab=VDD}
+C {lab_pin.sym} 60 -380 0 0 {name=l_XB1_1 lab=VBP}
+C {lab_pin.sym} 100 -340 2 0 {name=l_XB1_2 lab=NB}
+C {xschem/cayda_src.sym} 180 -380 0 0 {name=XB2 }
+C {lab_pin.sym} 180 -420 2 0 {name=l_XB2_0 lab=VDD}
+C {lab_pin.sym} 140 -380 0 0 {name=l_XB2_1 lab=VBP}
+C {lab_pin.sym} 180 -340 2 0 {name=l_XB2_2 lab=NB}
+C {xschem/cayda_src.sym} 260 -380 0 0 {name=XB3 }
+C {lab_pin.sym} 260 -420 2 0 {name=l_XB3_0 lab=VDD}
+C {lab_pin.sym} 220 -380 0 0 {name=l_XB3_1 lab=VBP}
+C {lab_pin.sym} 260 -340 2 0 {name=l_XB3_2 lab=NB}
+C {xschem/cayda_src.sym} 340 -380 0 0 {name=XB4 }
+C {lab_pin.sym} 340 -420 2 0 {name=l_XB4_0 lab=VDD}
+C {lab_pin.sym} 300 -380 0 0 {name=l_XB4_1 lab=VBP}
+C {lab_pin.sym} 340 -340 2 0 {name=l_XB4_2 lab=NB}
+C {xschem/cayda_src.sym} 420 -380 0 0 {name=XB5 }
+C {lab_pin.sym} 420 -420 2 0 {name=l_XB5_0 lab=VDD}
+C {lab_pin.sym} 380 -380 0 0 {name=l_XB5_1 lab=VBP}
+C {lab_pin.sym} 420 -340 2 0 {name=l_XB5_2 lab=NB}
+C {xschem/cayda_src.sym} 500 -380 0 0 {name=XB6 }
+C {lab_pin.sym} 500 -420 2 0 {name=l_XB6_0 lab=VDD}
+C {lab_pin.sym} 460 -380 0 0 {name=l_XB6_1 lab=VBP}
+C {lab_pin.sym} 500 -340 2 0 {name=l_XB6_2 lab=NB}
+C {xschem/cayda_src.sym} 580 -380 0 0 {name=XB7 }
+C {lab_pin.sym} 580 -420 2 0 {name=l_XB7_0 lab=VDD}
+C {lab_pin.sym} 540 -380 0 0 {name=l_XB7_1 lab=VBP}
+C {lab_pin.sym} 580 -340 2 0 {name=l_XB7_2 lab=NB}
+C {xschem/cayda_src.sym} 660 -380 0 0 {name=XB8 }
+C {lab_pin.sym} 660 -420 2 0 {name=l_XB8_0 lab=VDD}
+C {lab_pin.sym} 620 -380 0 0 {name=l_XB8_1 lab=VBP}
+C {lab_pin.sym} 660 -340 2 0 {name=l_XB8_2 lab=NB}
+T {XB1..XB8: 8 more separate cayda_src units at VBP: a 1 uA copy of IREF for the VBO generator} 100 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=MN1
+L=4
+W=1
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0.29
+nrs=0.29
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 220 -230 2 0 {name=l_MN1_D lab=NB}
+C {lab_pin.sym} 180 -200 0 0 {name=l_MN1_G lab=NB}
+C {lab_pin.sym} 220 -170 2 0 {name=l_MN1_S lab=VSS}
+C {lab_pin.sym} 220 -200 2 0 {name=l_MN1_B lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -200 0 0 {name=MN2
+L=4
+W=1
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0.29
+nrs=0.29
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 520 -230 2 0 {name=l_MN2_D lab=VBO}
+C {lab_pin.sym} 480 -200 0 0 {name=l_MN2_G lab=NB}
+C {lab_pin.sym} 520 -170 2 0 {name=l_MN2_S lab=VSS}
+C {lab_pin.sym} 520 -200 2 0 {name=l_MN2_B lab=VSS}
+T {MN1, MN2: nfet_01v8 W = 1 um, L = 4 um, a 1:1 mirror that sinks the 1 uA of XB1..XB8
+out of VBO. |Vds| of MN2 = VBO >= 0.45 V at ss_cold, over its Vdsat (~0.1 V).} 100 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 0 0 0 {name=MV
+L=4
+W=0.42
+nf=1
+mult=1
+ad=0.122
+pd=1.42
+as=0.122
+ps=1.42
+nrd=0.69
+nrs=0.69
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 520 30 2 0 {name=l_MV_D lab=VBO}
+C {lab_pin.sym} 480 0 0 0 {name=l_MV_G lab=VBO}
+C {lab_pin.sym} 520 -30 2 0 {name=l_MV_S lab=VDD}
+C {lab_pin.sym} 520 0 2 0 {name=l_MV_B lab=VDD}
+T {MV: the VBO diode, pfet_01v8_lvt W = 0.42 um, L = 4 um at 1 uA, from VDD: VBO = VDD - |Vgs(MV)|.
+A long, narrow lvt device runs at a large overdrive, so |Vgs(MV)| - |Vgs(cascode)| = |Vds| of the units + switch drop:
+0.54 V tt, 0.50 V ss_cold, 0.61 V ff_hot (op bench), inside the window that keeps every unit saturated
+(>= |Vdsat| + 0.1 V, ~0.37 V) and the replica cascode saturated (its margin 0.42 V at ff_hot, the least).
+Why from VDD, not a diode stack from VSS: VBO must follow VDD. A stack from VSS is highest at ss_cold
+and lowest at ff_hot, the reverse of what is needed (needed VBO: <= 0.59 V ss_cold, >= 0.69 V ff_hot for
+the replica cascode to stay saturated), so no stack serves all three corners (docs/notes/analog.md).} 560 40 0 0 0.2 0.2 {}
+C {capa.sym} -700 100 0 0 {name=CWP
+m=1
+value=20f
+}
+C {lab_pin.sym} -700 70 2 0 {name=l_CWP_1 lab=VBP}
+C {lab_pin.sym} -700 130 2 0 {name=l_CWP_2 lab=VSS}
+C {capa.sym} -500 100 0 0 {name=CWO
+m=1
+value=20f
+}
+C {lab_pin.sym} -500 70 2 0 {name=l_CWO_1 lab=VBO}
+C {lab_pin.sym} -500 130 2 0 {name=l_CWO_2 lab=VSS}
+T {CWP, CWO: estimated wire load, 20 fF each:
+~200 um of metal2 from the bias to the array at 0.1 fF/um} -760 150 0 0 0.15 0.15 {}
+C {iopin.sym} -900 250 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -900 270 0 0 {name=p2 lab=VSS}
+C {iopin.sym} -900 290 0 0 {name=p3 lab=IREF}
+C {opin.sym} -900 310 0 0 {name=p4 lab=VBP}
+C {opin.sym} -900 330 0 0 {name=p5 lab=VBO}

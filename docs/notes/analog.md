@@ -1,0 +1,145 @@
+# Analog core: bias, unit source, steering cell, load
+
+Blocks: xschem/cayda_src, cayda_steer, cayda_bias, cayda_load (.sch and .sym). Benches:
+benches/op.sp (the headroom budget, the review's R1), benches/cell_y22.sp (one cell's Y22, the
+review's R6), benches/rsub_est.spice (the substrate estimate). Build rules: mk/analog.mk.
+Every figure here is from the schematic (xschem netlists, kit models, junction areas and estimated
+wire loads), run by `signoff sim signoff/cayda.toml BENCH --corner C --schematic` unless it says
+otherwise. Nothing here is extracted.
+
+## Devices and sizes
+
+| device | where | size | why |
+|---|---|---|---|
+| unit source M1 | cayda_src | pfet_01v8 W 0.5 L 12 um (6 um2), body = S | 125 nA at \|Vov\| 0.28 V, \|Vdsat\| 0.26 V (tt): strong inversion; sigma(I)/I 1.25 to 1.59 % (below) |
+| switches MSP, MSN | cayda_steer | pfet_01v8_lvt W N x 0.42 L 0.35 um, body = S | least width per unit and least lvt length; gate at 0 V is deep triode: drop 1.5 to 2.4 mV at 2 uA (N = 16), limit 0.05 V |
+| cascodes MCP, MCN | cayda_steer | pfet_01v8_lvt W N x 0.5 L 0.5 um, body = W (WOC) | moderate inversion, \|Vgs\| 0.52 / 0.67 / 0.32 V (tt / ss_cold / ff_hot), so VBO stays high; L above the least for gm ro |
+| CWS, CWP, CWN | cayda_steer | N x 1 fF on S, 1 fF on each drain, to ground | estimated wire loads (S: ~10 um of metal a unit across the common-centroid quadrants; drain: ~10 um of metal1), until drawn |
+| XR1..XR8 | cayda_bias | 8 separate cayda_src, gates VBP | the reference, 1 uA = IREF; separate so each draws its own mismatch and a fault can drop one |
+| XRS | cayda_bias | cayda_steer N = 8, GP = VSS, GN = VDD, W = VDD | replica of a steering cell at the array's current density; diode at its drain (IREF = VBP) so the reference units copy the array units' \|Vds\| (0.513 V against 0.498 V at ss_cold) |
+| RD | cayda_bias | res_generic_m1 W 0.5 L 5 um (~1 Ohm) | the diode strap, kept as a kit metal resistor so that IREF and VBP stay two pins |
+| XB1..XB8 | cayda_bias | 8 separate cayda_src at VBP | a 1 uA copy of IREF for the VBO generator |
+| MN1, MN2 | cayda_bias | nfet_01v8 W 1 L 4 um | 1:1 mirror sinking XB's 1 uA out of VBO; MN2 margin 0.28 V at ss_cold |
+| MV | cayda_bias | pfet_01v8_lvt W 0.42 L 4 um, diode from VDD | VBO = VDD - \|Vgs(MV)\|: a long, narrow lvt device at large overdrive, so \|Vgs(MV)\| - \|Vgs(cascode)\| = the units' \|Vds\| |
+| CWP, CWO | cayda_bias | 20 fF each on VBP, VBO | estimated wire load, ~200 um of metal2 to the array |
+| R1 | cayda_load | res_high_po W 1.41 L 53.1 um (37.7 squares), b to VSS | 12.51 kOhm tt, 13.95 kOhm ss_cold, 11.10 kOhm ff_hot |
+| C1 | cayda_load | cap_mim_m3_1 22.2 x 22.2 um | 1.00 pF tt (0.89 ff_hot, 1.13 ss_cold) |
+
+Unit matching, how it was found: a private deck of 48 separate pfet_01v8 devices of the unit's size
+and junctions at one gate voltage, `signoff sim ... --samples 4` at tt: sigma(I)/I over the 48,
+per seed, 1.25 to 1.59 % for W 0.5 L 12 um; 1.95 to 2.48 % (3 seeds) for W 0.5 L 7.5 um. Model
+(the kit's mismatch), schematic.
+
+## Headroom (the review's R1), op bench, full scale, schematic
+
+Run: `make headroom` (= `signoff sim signoff/cayda.toml op --corner C --schematic` for C = tt,
+ss_cold, ff_hot). Array: spice/cayda_array.spice as it stood on this run (helper C's).
+
+| figure | tt | ss_cold | ff_hot | budget |
+|---|---|---|---|---|
+| vbp_v | 0.586 | 0.363 | 0.855 | |
+| vbo_v | 0.745 | 0.454 | 1.051 | >= 0.15 at ss_cold |
+| vs_v (v(xarr.s0), cell 0's S) | 1.263 | 1.122 | 1.373 | |
+| vc_v (cell 0's cascode source) | 1.261 | 1.119 | 1.371 | |
+| vout_v (OUTP, code 255) | 0.401 | 0.446 | 0.357 | <= 0.50 at ss_cold |
+| ifs_ua | 32.18 | 32.11 | 32.28 | 29.44 to 34.56 |
+| vds_unit_v | 0.536 | 0.498 | 0.607 | |
+| margin_unit_v | 0.272 | 0.234 | 0.322 | >= 0.1 |
+| drop_sw_v | 0.0017 | 0.0024 | 0.0015 | <= 0.05 |
+| margin_sw_v (triode by design) | -0.658 | -0.472 | -0.865 | < 0 |
+| margin_casc_v | 0.790 | 0.609 | 0.929 | > 0 |
+| vds_ref_v (XR1) | 0.544 | 0.513 | 0.605 | = vds_unit_v |
+| margin_ref_v | 0.279 | 0.250 | 0.320 | >= 0.1 |
+| margin_vbounit_v (XB1) | 0.793 | 0.580 | 0.997 | |
+| margin_rcasc_v (replica cascode) | 0.593 | 0.676 | 0.423 | > 0 |
+| margin_sink_v (MN2) | 0.565 | 0.282 | 0.850 | > 0 |
+| ibias_ua (IREF included) | 3.03 | 3.00 | 3.05 | |
+| ibias_extra_ua | 2.02 | 2.00 | 2.04 | <= 3 |
+
+The budget closes at ss_cold. The bias draws 3.0 uA from VDD, IREF's 1 uA included: 5.4 uW at tt.
+Mismatch, op at tt with `--samples 3`: ifs_ua 32.12 to 32.21, margin_unit_v 0.261 to 0.278.
+
+The margins read @m...[vds] and [vdsat]. signoff renumbers devices in netlists it builds from a
+layout; while every block is schematic the names survive with or without --schematic (both were
+run at tt and agree), but the bench is meant to run with --schematic, as make headroom does.
+
+## Output admittance of one N = 16 cell (the review's R6), cell_y22 bench, 500 kHz, schematic
+
+Run: `signoff sim signoff/cayda.toml cell_y22 --corner C --schematic`. Through the Rsub ESTIMATE.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| y22_re_ns | 1.271 | 1.781 | 0.863 |
+| gds_ns (Re Y22 less the Rsub term) | 1.271 | 1.781 | 0.863 |
+| y22_im_ff (Im Y22 / w) | 5.79 | 6.20 | 5.46 |
+| cgd_ff (into the VBO source) | 0.238 | 0.224 | 0.270 |
+| cjdb_ff (into the Rsub estimate) | 2.89 | 3.16 | 2.64 |
+| rsub_kohm (the estimate, one cell) | 0.427 | 0.427 | 0.427 |
+| rsub_term_ns | 3.5e-5 | 4.2e-5 | 2.9e-5 |
+| d_sub (w Rsub Cjdb) | 3.9e-6 | 4.2e-6 | 3.5e-6 |
+| iw_re_ns (Re of the well current, measured) | -0.0084 | -0.0083 | -0.0099 |
+| cother_ff (Im Y22/w - Cgd - Cjdb) | 2.65 | 2.81 | 2.55 |
+
+cother_ff is what no probe names: the 1 fF drain wire-load estimate (to ground) plus, by
+estimate, the source node's capacitance seen through the cascode, about C(S) x gds/gm of the
+cascode (the cascode's output admittance is 1/(gm ro Z(S)), and Z(S) falls with frequency). A
+device print at tt shows the cascode's intrinsic cgd, cdd, csd all below 1e-18 F in saturation and
+its drain junction capbd 2.72 fF, so this part is not a junction or an overlap. The sweep itself
+(10 kHz to 100 MHz, 10 a decade) is written to cell_y22.dat in the run's folder: f, re, im of
+i(vad), i(vavb), i(vaw) per volt.
+
+## Substrate estimate (benches/rsub_est.spice)
+
+The all-ground network of the reference "RFCMOS substrate current and Rsub network": three
+branches (drain, channel, source regions) each from WOC to the VDD taps, 1.28 kOhm / NCELL each
+(n-well 1.7 kOhm/sq, the kit's rnw; ~3 um to a 6 um tap stripe on each side of each cell); NCELL
+= 20 by default (whole array: 21 Ohm), 1 in cell_y22 (427 Ohm). The well-to-substrate capacitance
+is left out (its plate is VSS, not a pin). Every number in it is an estimate.
+
+## Fault check (the review's R9)
+
+The bias with XR8 removed (a private copy of the bias netlist, op bench, schematic): ifs_ua 36.77
+tt, 36.68 ss_cold, 36.87 ff_hot (+14.2 %), over the 34.56 limit at every corner; margins stay.
+
+## Design failures met (cause, fix)
+
+1. Unit source 0.5 x 7.5 um: sigma(I)/I 1.95 to 2.48 % over 3 seeds, above the 2 % budget.
+   Cause: 3.75 um2 at |Vov| 0.22 V. Fix: W 0.5 L 12 um (6 um2, |Vov| 0.28 V): 1.25 to 1.59 %.
+   Cost: more gate capacitance on VBP (estimate ~10 pF with 280 gates, tau ~1.4 us with the
+   reference diode's ~7 uS), so the 10 us lead-in of the architecture (R7) is 7 tau, not 10.
+2. VBO from a diode stack to VSS (the first cut's plan) cannot serve all corners. Cause: VBO must
+   follow VDD; needed VBO is <= 0.59 V at ss_cold (units saturated) and >= 0.69 V at ff_hot (the
+   replica cascode saturated, or the reference stops copying the array's |Vds|), while a stack from
+   VSS is highest at ss_cold. Fix: VBO taken from VDD by the long lvt diode MV, fed by a 1 uA NMOS
+   sink (MN1, MN2) from 8 more units: +1 uA, 2.0 uA besides IREF in all, under the 3 uA budget.
+3. xschem 3.4.7 writes no parameters on the top cell's .subckt line (only in a cell expanded below
+   another: cayda_bias's netlist reads ".subckt cayda_steer ... W  N=16"), with or without
+   top_is_subckt. Cause: its spice netlister prints the top line as name and pins only. Effect:
+   "cayda_steer N=4" fails, and cayda_steer's two copies differ ("defined twice, in different
+   ways"). Fix: mk/analog.mk's own rule for build/xschem/cayda_steer.spice runs the same xschem
+   command, appends N=16 to the top line, and fails if the line is not as expected.
+4. Symbols placed by bare name (C {cayda_src.sym}) are not found when xschem runs from the project
+   root, as the Makefile does: the netlist says "XR1 - cayda_src IS MISSING" and xschem exits 10.
+   Fix: place them as xschem/cayda_src.sym (relative to the root, where make runs).
+5. The bias netlist embeds cayda_src and cayda_steer but the Makefile's pattern rule remakes it
+   only when cayda_bias.sch or a .sym changes. Fix: mk/analog.mk adds both .sch files as its
+   prerequisites.
+6. A floating pin (a body left unwired) makes xschem exit 10 with no message; the Makefile's rule
+   stops on it, which is the wanted behaviour.
+7. cayda_load: 21 x 21 um of cap_mim_m3_1 is 0.90 pF, and res_high_po L 54.5 um 12.83 kOhm at tt.
+   Fix: 22.2 x 22.2 um (1.00 pF) and L 53.1 um (12.51 kOhm; 13.95 kOhm at ss_cold).
+8. cell_y22 first read Rsub from Z = 1/i(vaw) and got -101 kOhm. Cause: at 500 kHz D = 4e-6, so the
+   Rsub term (3.5e-5 nS) is swamped by the well's own real current (-0.008 nS: impact-ionisation
+   current into the well and body transconductance). Fix: Rsub read from a second copy of the
+   estimate probed alone, Cjdb from Im i(vaw), the term from the formula, and Re i(vaw) printed
+   as iw_re_ns. For the fitter: Rsub is not constrained by these sweeps below ~100 MHz.
+9. ngspice control language: `>` inside a let is an output redirect ("ambiguous output redirect")
+   and a one-point .ac gives scalars that cannot be indexed. Fix: `gt`, and no indexing.
+
+## Open
+
+- VBP settling: tau ~1.4 us is an estimate, not simulated here; the ramp's drift print (R7) will show it.
+- The output-cascode well WOC's capacitance to the substrate is not in rsub_est.
+- cell_y22's Im Y22 holds 2.6 fF that is neither Cgd nor Cjdb; a fitter that checks
+  Y22 = Gds + ... + jw(Cgd + Cjdb/(1+D^2)) with a real Gds will miss it unless it allows for it.
+- Schematic only; no layout, no extraction.

@@ -1,0 +1,104 @@
+# Array assembly and the benches' post-processing (helper C)
+
+Files: spice/cayda_cc_table.txt (the common-centroid table), tcl/gen_array.tcl (its generator),
+spice/cayda_array.spice (generated, committed), mk/array.mk (`make spice/cayda_array.spice`,
+`make check-array`), tcl/post.tcl (ramp, step, tone figures), tests/gen_array.test,
+tests/post.test, tests/cases/array/ (bad tables), tests/cases/post/ (a four-code frame and its
+wave files).
+
+## The common-centroid table
+
+16 x 16 units, row 0 farthest from the steering row; unit k = row*16 + col is Xu<k>. In pitches
+from the centre a unit is at (x, y) = (col - 7.5, 7.5 - row).
+
+- Every unit outside the centre 2 x 2 lies on a 90-degree rotation orbit, (row, col) ->
+  (15 - col, row), and each orbit belongs to one cell: each cell has one unit of an orbit in each
+  quadrant. Unary cells (0..14) take 4 orbits (16 units, 4 per quadrant), cell 18 two, cell 17 one.
+- Over an orbit x, y, xy and every odd term sum to zero and x^2, y^2 both sum to 2 r^2: every
+  linear gradient and the xy term cancel exactly, whatever the pitch's aspect ratio; a quadratic
+  gradient leaves only each cell's sum of r^2, which the choice of orbits balances.
+- The centre 2 x 2: cell 16 on one diagonal (point symmetric, centroid exact); 15 (code bit 0)
+  and 19 (the always-on unit) on the other, half a pitch off in x and y. A single unit cannot do
+  better; 19's error is only an offset of OUTN.
+- Which orbits each cell takes: a local search (a throwaway script, not kept) that minimised the
+  largest INL and DNL over all 256 codes under the r^2 gradient with the decoder's order (unary
+  cell i on for code[7:4] > i), then the x^4 + y^4 and x^2 y^2 terms, then the spread of each
+  cell's units inside a quadrant. The test checks the result, not the search.
+
+Figures (model of the table alone, `tclsh tests/gen_array.test`, which prints them): gradients are
+1% of the unit current at the outermost unit (linear: x or y = 7.5 pitches; quadratic: the corner);
+errors in LSB = one unit current, against the endpoint reference (mean unit of cells 0..18).
+
+| gradient | max cell error | max INL | max DNL | max unary cumulative |
+|---|---|---|---|---|
+| linear x | 0.00067 | 0.00066 | 0.00067 | 0.00063 |
+| linear y | 0.00067 | 0.00066 | 0.00067 | 0.00063 |
+| quadratic r^2 | 0.0075 | 0.0117 | 0.0155 | 0.0005 |
+| quadratic xy | 0.00009 | 0.00009 | 0.00013 | 0.00004 |
+
+Centroids: exactly (0, 0) for cells 0..14 and 16..18; (-0.5, +0.5) for 15, (+0.5, -0.5) for 19.
+The linear residue is entirely the centre singles' half pitch (15 shifts the reference mean too).
+The quadratic floor is the centre binaries: cells 15 and 16 sit at r^2 = 0.5 against a mean of
+42.7 pitch^2 (-0.0037 and -0.0075 LSB); the search gave cells 17 and 18 opposite errors, and the
+unary cells' cumulative error alternates in sign (within 0.0005 LSB). For comparison a clustered
+placement (cells in index order, row by row) gives 0.68 LSB INL under the linear y gradient.
+
+## Wire-load estimates in the generated netlist
+
+Plain capacitors, each marked "estimated wire load"; they stand for wires not yet drawn and go
+when the array is drawn and extracted. Assumptions: unit pitch 6 um along a row x 10 um along a
+column (array 96 x 160 um), 0.1 fF/um of metal1 over field (area plus fringe), the 20 steering
+cells in index order in a row below the array, 20 um from a bus end to the block's pin.
+
+- s<i>: per column holding units of cell i, a vertical run from its topmost unit to the bottom
+  edge, plus one run along the bottom channel spanning those columns and the cell's slot. Unary
+  cells 96 to 132 fF (0.96 to 1.32 mm), 18: 72 fF, 17: 40 fF, 16: 19 fF, 15: 11 fF, 19: 12 fF.
+- OUTP, OUTN: 96 um bus plus 20 um: 11.6 fF each. VBP: a strap on each row plus a spine,
+  1.70 mm: 170 fF. VBO: 116 um: 11.6 fF.
+- Return node: the array has no VSS pin, so wires over the units' n-well (s<i>, VBP) load VDD and
+  wires over the steering row's cascode well (OUTP, OUTN, VBO) load WOC. (cayda_steer's own
+  estimated loads go to the global node 0; the two conventions differ, see below.)
+
+## Post-processing (tcl/post.tcl)
+
+`tclsh tcl/post.tcl ?-dir DIR? MODE FRAMEFILE`, MODE ramp | step | tone, reading DIR/wave.dat
+(DIR = $SIGNOFF_DIR by default) by column name: time, i(vmp) (or vmp#branch) = I(OUTP), i(vmn) =
+I(OUTN), v(xdut.vbp) optional. Frame of the review's R3 from the frame file; samples at
+t_s(j) = lead + (j+2) period - guard, linear between rows.
+
+- ramp: dnl_lsb, inl_lsb (endpoint LSB), ifs_ua; codes must be 0..255 in order.
+- step: settle_ns (only full-scale steps 0 -> 255 and 255 -> 0; the last crossing of the 125 nA
+  band before the run's last sample, interpolated between rows, minus the switching fall
+  t_f(j+1)), ifs_ua, sum_min_pct (least I(OUTP)+I(OUTN) from the first full-scale edge to the
+  last row, % of I_FS); a note line says only full-scale steps count.
+- tone: error_lsb over every listed code, ifs_ua.
+- all modes: vbp_drift_mv when the VBP column is present.
+- Fails with exit 1, one "error: ..." line on stderr and no figure on: missing wave or frame
+  file, missing column, non-numeric or short row, NaN or Inf, times not strictly increasing, a
+  sample beyond the last row (run ended early), an empty code list, a non-positive I_FS.
+- A figure below 1e-9 in its unit prints as 0 (rounding noise of ideal data).
+
+Runs: `tclsh tests/post.test` (20 tests pass); a private `signoff sim` of a pipeline deck (PWL
+currents, no IP) at tt ran post through the sign-off command and got its figures; a synthetic
+300,000-row ramp file takes 3.3 s.
+
+## Design failures met (cause, fix)
+
+1. The generated netlist named its table by the path as given on the command line, so the test
+   (absolute path) made a file that differed from the committed one. Fix: the header names the
+   table relative to the project's root.
+2. Tcl's `string is double` accepts "nan" and expr then fails with a domain error, so a NaN in a
+   wave gave a confusing message. Fix: NaN and Inf are looked for before the number check.
+3. The post test's synthetic ramp gave a false DNL of 0.01 LSB: its helper decided the level at
+   t_f + 1 ns with a 1 ns threshold that floating-point rounding crossed. Fix: 0.5 ns threshold.
+4. An ideal case printed error_lsb = 2.7e-14, which the sign-off command's prefix check can take
+   for a missing unit prefix. Fix: figures below 1e-9 print as 0.
+
+## Open
+
+- The array has no VSS pin (fixed interface); the estimated wire loads return to VDD and WOC,
+  while cayda_steer's own estimated loads return to node 0. One convention should be chosen.
+- The s<i> route estimate (about 0.1 pF per unary cell) is the price of spreading 16 units over
+  four quadrants; the drawn layout replaces it.
+- post.tcl treats two rows at the same time as an error (times not increasing); ngspice did not
+  write such rows in the runs seen, but a real ramp should confirm it.
