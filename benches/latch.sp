@@ -9,15 +9,14 @@
 * so each CLK fall switches both latches, in alternating directions. The other 18 latches take the
 * decoder's outputs (CODE toggles 0 <-> 255 in step), each loaded by its cell (15 x N = 16, N = 1, 2, 4).
 * Cell under each latch: cayda_steer (schematic netlist of xschem/cayda_steer.sch) with its N,
-* fed by a bench current source N x 125 nA with its own output resistance and the sources' drain
-* and wire capacitance, VBO from a bench source, outputs held at 0.25 V (about mid-scale).
+* on N unit sources (cayda_src) and the estimated S wire load, VBP and VBO from the bias block
+* (cayda_bias) on a bench reference, and every cell's outputs into two mixer-input loads (cayda_load).
 * Figures (latch A and B, the 3rd and 4th CLK falls, after a full period of settling):
 *   crossing_v   the larger voltage at which GP and GN cross, both directions, both latches
 *   delay_ns     from CLK fall (50 %, at the latch pin) to the GP/GN crossing, larger of A's two
 *   skew_ns      |crossing time A - crossing time B| at the same edge, the larger of the two edges
 *   power_uw     latch A's supply power, 2 MHz, D toggling every period, over two periods
-*   vs_v         V(S) of A's N = 16 cell while it steers (for the review's R2: Vx <= V(S) - |Vt| - 0.1 V;
-*                VBO here is a bench 0.3 V, not the bias block's)
+*   vs_v         V(S) of A's N = 16 cell while it steers (for the review's R2: Vx <= V(S) - |Vt| - 0.1 V)
 *   rise_ns, fall_ns   10-90 % rise of the slow (rising) output and fall of the fast one, latch A
 *   clkfall_ns   10-90 % fall time of the buffered clock at the latches
 *   clk_uw       the clock buffer's supply power: 20 latch clocks, 19 flip-flop clocks and the wire
@@ -29,13 +28,11 @@
 
 .param tper=500n
 
-* a steering cell (cayda_steer, N units) on its unit sources: a bench current source N x 125 nA with
-* 100 MOhm / N of output resistance, ~1 fF of unit drain junction per unit on S, and the array's
-* estimated wire load on S (its notes give 11 to 132 fF: about 7 fF per unit); cascode well on VDD
-.subckt cell_on_units VDD GP GN VBO OP ON N=16
-Iu VDD s {N*125n}
-Ru VDD s {100meg/N}
-Cu s VDD {N*1f}
+* a steering cell (cayda_steer, N units) on its unit sources: N cayda_src at the bias block's VBP
+* (one instance, m = N), and the array's estimated wire load on S (its notes give 11 to 132 fF:
+* about 7 fF per unit); cascode well on VDD
+.subckt cell_on_units VDD VBP GP GN VBO OP ON N=16
+Xu VDD VBP s cayda_src m={N}
 Cw s VDD {N*7f}  $ estimated wire load: the S bus over the unit array
 Xs s GP GN VBO OP ON VDD cayda_steer N={N}
 .ends cell_on_units
@@ -64,68 +61,73 @@ Vpd VDD VDDD 0
 Xdec VDDD VSS CLK RSTN CODE CODE CODE CODE CODE CODE CODE CODE
 + DD0 DD1 DD2 DD3 DD4 DD5 DD6 DD7 DD8 DD9 DD10 DD11 DD12 DD13 DD14 DD15 DD16 DD17 DD18 cayda_decoder
 
-* VBO for the cells under the latches: bench source through 10 kOhm (the bias block's output)
-Vbo VBOS 0 0.3
-Rbo VBOS VBO 10k
-* output nodes held at 0.25 V
-Vout OUT 0 0.25
+* VBP and VBO for the cells under the latches from the bias block, on a bench 1 uA reference with
+* 100 MOhm || 1 pF of its own (as in the whole-IP benches)
+Iref IREF VSS 1u
+Rref IREF VSS 100meg
+Cref IREF VSS 1p
+Xbias VDD VSS IREF VBP VBO cayda_bias
+* every cell's two outputs join at OUT, loaded by both mixer-input loads in parallel (6.25 kOhm,
+* 2 pF): about 33 uA makes 0.21 V, near the outputs' mid-scale voltage
+Xlo1 OUT VSS cayda_load
+Xlo2 OUT VSS cayda_load
 
 * latch A -> N = 16, latch B -> N = 1
 XLA VDDA VSS CLK DIN GPA GNA cayda_latch
-XCA VDD GPA GNA VBO OUT OUT cell_on_units N=16
+XCA VDD VBP GPA GNA VBO OUT OUT cell_on_units N=16
 XLB VDD VSS CLK DIN GPB GNB cayda_latch
-XCB VDD GPB GNB VBO OUT OUT cell_on_units N=1
+XCB VDD VBP GPB GNB VBO OUT OUT cell_on_units N=1
 * the other 18 latches, on the decoder's outputs D0..D17, each with its cell (D18 is left open)
 XL0 VDD VSS CLK DD0 GP0 GN0 cayda_latch
-XC0 VDD GP0 GN0 VBO OUT OUT cell_on_units N=16
+XC0 VDD VBP GP0 GN0 VBO OUT OUT cell_on_units N=16
 XL1 VDD VSS CLK DD1 GP1 GN1 cayda_latch
-XC1 VDD GP1 GN1 VBO OUT OUT cell_on_units N=16
+XC1 VDD VBP GP1 GN1 VBO OUT OUT cell_on_units N=16
 XL2 VDD VSS CLK DD2 GP2 GN2 cayda_latch
-XC2 VDD GP2 GN2 VBO OUT OUT cell_on_units N=16
+XC2 VDD VBP GP2 GN2 VBO OUT OUT cell_on_units N=16
 XL3 VDD VSS CLK DD3 GP3 GN3 cayda_latch
-XC3 VDD GP3 GN3 VBO OUT OUT cell_on_units N=16
+XC3 VDD VBP GP3 GN3 VBO OUT OUT cell_on_units N=16
 XL4 VDD VSS CLK DD4 GP4 GN4 cayda_latch
-XC4 VDD GP4 GN4 VBO OUT OUT cell_on_units N=16
+XC4 VDD VBP GP4 GN4 VBO OUT OUT cell_on_units N=16
 XL5 VDD VSS CLK DD5 GP5 GN5 cayda_latch
-XC5 VDD GP5 GN5 VBO OUT OUT cell_on_units N=16
+XC5 VDD VBP GP5 GN5 VBO OUT OUT cell_on_units N=16
 XL6 VDD VSS CLK DD6 GP6 GN6 cayda_latch
-XC6 VDD GP6 GN6 VBO OUT OUT cell_on_units N=16
+XC6 VDD VBP GP6 GN6 VBO OUT OUT cell_on_units N=16
 XL7 VDD VSS CLK DD7 GP7 GN7 cayda_latch
-XC7 VDD GP7 GN7 VBO OUT OUT cell_on_units N=16
+XC7 VDD VBP GP7 GN7 VBO OUT OUT cell_on_units N=16
 XL8 VDD VSS CLK DD8 GP8 GN8 cayda_latch
-XC8 VDD GP8 GN8 VBO OUT OUT cell_on_units N=16
+XC8 VDD VBP GP8 GN8 VBO OUT OUT cell_on_units N=16
 XL9 VDD VSS CLK DD9 GP9 GN9 cayda_latch
-XC9 VDD GP9 GN9 VBO OUT OUT cell_on_units N=16
+XC9 VDD VBP GP9 GN9 VBO OUT OUT cell_on_units N=16
 XL10 VDD VSS CLK DD10 GP10 GN10 cayda_latch
-XC10 VDD GP10 GN10 VBO OUT OUT cell_on_units N=16
+XC10 VDD VBP GP10 GN10 VBO OUT OUT cell_on_units N=16
 XL11 VDD VSS CLK DD11 GP11 GN11 cayda_latch
-XC11 VDD GP11 GN11 VBO OUT OUT cell_on_units N=16
+XC11 VDD VBP GP11 GN11 VBO OUT OUT cell_on_units N=16
 XL12 VDD VSS CLK DD12 GP12 GN12 cayda_latch
-XC12 VDD GP12 GN12 VBO OUT OUT cell_on_units N=16
+XC12 VDD VBP GP12 GN12 VBO OUT OUT cell_on_units N=16
 XL13 VDD VSS CLK DD13 GP13 GN13 cayda_latch
-XC13 VDD GP13 GN13 VBO OUT OUT cell_on_units N=16
+XC13 VDD VBP GP13 GN13 VBO OUT OUT cell_on_units N=16
 XL14 VDD VSS CLK DD14 GP14 GN14 cayda_latch
-XC14 VDD GP14 GN14 VBO OUT OUT cell_on_units N=16
+XC14 VDD VBP GP14 GN14 VBO OUT OUT cell_on_units N=16
 XL15 VDD VSS CLK DD15 GP15 GN15 cayda_latch
-XC15 VDD GP15 GN15 VBO OUT OUT cell_on_units N=1
+XC15 VDD VBP GP15 GN15 VBO OUT OUT cell_on_units N=1
 XL16 VDD VSS CLK DD16 GP16 GN16 cayda_latch
-XC16 VDD GP16 GN16 VBO OUT OUT cell_on_units N=2
+XC16 VDD VBP GP16 GN16 VBO OUT OUT cell_on_units N=2
 XL17 VDD VSS CLK DD17 GP17 GN17 cayda_latch
-XC17 VDD GP17 GN17 VBO OUT OUT cell_on_units N=4
+XC17 VDD VBP GP17 GN17 VBO OUT OUT cell_on_units N=4
 
-* defined start (the review's R7): every latch holds D = 0 (m low, GP high, GN low) at t = 0;
+* defined start (the review's R7): every latch holds D = 0 (m low, qp low, GP high, GN low) at t = 0;
 * the decoder is reset for the first 5 ns, so its outputs move in the first period
-.ic v(xla.m)=0 v(xla.mb)={vdd} v(gpa)={vdd} v(gna)=0
-.ic v(xlb.m)=0 v(xlb.mb)={vdd} v(gpb)={vdd} v(gnb)=0
-.ic v(xl0.m)=0 v(xl0.mb)={vdd} v(gp0)={vdd} v(gn0)=0 v(xl1.m)=0 v(xl1.mb)={vdd} v(gp1)={vdd} v(gn1)=0
-.ic v(xl2.m)=0 v(xl2.mb)={vdd} v(gp2)={vdd} v(gn2)=0 v(xl3.m)=0 v(xl3.mb)={vdd} v(gp3)={vdd} v(gn3)=0
-.ic v(xl4.m)=0 v(xl4.mb)={vdd} v(gp4)={vdd} v(gn4)=0 v(xl5.m)=0 v(xl5.mb)={vdd} v(gp5)={vdd} v(gn5)=0
-.ic v(xl6.m)=0 v(xl6.mb)={vdd} v(gp6)={vdd} v(gn6)=0 v(xl7.m)=0 v(xl7.mb)={vdd} v(gp7)={vdd} v(gn7)=0
-.ic v(xl8.m)=0 v(xl8.mb)={vdd} v(gp8)={vdd} v(gn8)=0 v(xl9.m)=0 v(xl9.mb)={vdd} v(gp9)={vdd} v(gn9)=0
-.ic v(xl10.m)=0 v(xl10.mb)={vdd} v(gp10)={vdd} v(gn10)=0 v(xl11.m)=0 v(xl11.mb)={vdd} v(gp11)={vdd} v(gn11)=0
-.ic v(xl12.m)=0 v(xl12.mb)={vdd} v(gp12)={vdd} v(gn12)=0 v(xl13.m)=0 v(xl13.mb)={vdd} v(gp13)={vdd} v(gn13)=0
-.ic v(xl14.m)=0 v(xl14.mb)={vdd} v(gp14)={vdd} v(gn14)=0 v(xl15.m)=0 v(xl15.mb)={vdd} v(gp15)={vdd} v(gn15)=0
-.ic v(xl16.m)=0 v(xl16.mb)={vdd} v(gp16)={vdd} v(gn16)=0 v(xl17.m)=0 v(xl17.mb)={vdd} v(gp17)={vdd} v(gn17)=0
+.ic v(xla.m)=0 v(xla.mb)={vdd} v(xla.qp)=0 v(xla.qn)={vdd} v(gpa)={vdd} v(gna)=0
+.ic v(xlb.m)=0 v(xlb.mb)={vdd} v(xlb.qp)=0 v(xlb.qn)={vdd} v(gpb)={vdd} v(gnb)=0
+.ic v(xl0.m)=0 v(xl0.mb)={vdd} v(xl0.qp)=0 v(xl0.qn)={vdd} v(gp0)={vdd} v(gn0)=0 v(xl1.m)=0 v(xl1.mb)={vdd} v(xl1.qp)=0 v(xl1.qn)={vdd} v(gp1)={vdd} v(gn1)=0
+.ic v(xl2.m)=0 v(xl2.mb)={vdd} v(xl2.qp)=0 v(xl2.qn)={vdd} v(gp2)={vdd} v(gn2)=0 v(xl3.m)=0 v(xl3.mb)={vdd} v(xl3.qp)=0 v(xl3.qn)={vdd} v(gp3)={vdd} v(gn3)=0
+.ic v(xl4.m)=0 v(xl4.mb)={vdd} v(xl4.qp)=0 v(xl4.qn)={vdd} v(gp4)={vdd} v(gn4)=0 v(xl5.m)=0 v(xl5.mb)={vdd} v(xl5.qp)=0 v(xl5.qn)={vdd} v(gp5)={vdd} v(gn5)=0
+.ic v(xl6.m)=0 v(xl6.mb)={vdd} v(xl6.qp)=0 v(xl6.qn)={vdd} v(gp6)={vdd} v(gn6)=0 v(xl7.m)=0 v(xl7.mb)={vdd} v(xl7.qp)=0 v(xl7.qn)={vdd} v(gp7)={vdd} v(gn7)=0
+.ic v(xl8.m)=0 v(xl8.mb)={vdd} v(xl8.qp)=0 v(xl8.qn)={vdd} v(gp8)={vdd} v(gn8)=0 v(xl9.m)=0 v(xl9.mb)={vdd} v(xl9.qp)=0 v(xl9.qn)={vdd} v(gp9)={vdd} v(gn9)=0
+.ic v(xl10.m)=0 v(xl10.mb)={vdd} v(xl10.qp)=0 v(xl10.qn)={vdd} v(gp10)={vdd} v(gn10)=0 v(xl11.m)=0 v(xl11.mb)={vdd} v(xl11.qp)=0 v(xl11.qn)={vdd} v(gp11)={vdd} v(gn11)=0
+.ic v(xl12.m)=0 v(xl12.mb)={vdd} v(xl12.qp)=0 v(xl12.qn)={vdd} v(gp12)={vdd} v(gn12)=0 v(xl13.m)=0 v(xl13.mb)={vdd} v(xl13.qp)=0 v(xl13.qn)={vdd} v(gp13)={vdd} v(gn13)=0
+.ic v(xl14.m)=0 v(xl14.mb)={vdd} v(xl14.qp)=0 v(xl14.qn)={vdd} v(gp14)={vdd} v(gn14)=0 v(xl15.m)=0 v(xl15.mb)={vdd} v(xl15.qp)=0 v(xl15.qn)={vdd} v(gp15)={vdd} v(gn15)=0
+.ic v(xl16.m)=0 v(xl16.mb)={vdd} v(xl16.qp)=0 v(xl16.qn)={vdd} v(gp16)={vdd} v(gn16)=0 v(xl17.m)=0 v(xl17.mb)={vdd} v(xl17.qp)=0 v(xl17.qn)={vdd} v(gp17)={vdd} v(gn17)=0
 
 .tran 0.02n 2010n 0 0.5n
 .control
