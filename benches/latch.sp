@@ -28,14 +28,46 @@
 
 .param tper=500n
 
-* a steering cell (cayda_steer, N units) on its unit sources: N cayda_src at the bias block's VBP
-* (one instance, m = N), and the array's estimated wire load on S (its notes give 11 to 132 fF:
-* about 7 fF per unit); cascode well on VDD
-.subckt cell_on_units VDD VBP GP GN VBO OP ON N=16
-Xu VDD VBP s cayda_src m={N}
-Cw s VDD {N*7f}  $ estimated wire load: the S bus over the unit array
-Xs s GP GN VBO OP ON VDD cayda_steer N={N}
-.ends cell_on_units
+* a steering cell (cayda_steer, N units) on its N unit sources (separate cayda_src instances at the
+* bias block's VBP, so each draws its own mismatch: units2 = 2 units1, and so on), with the array's
+* estimated wire load on S (its notes give 11 to 132 fF: about 7 fF per unit); cascode well on VDD
+.subckt units1 VDD VBP S
+Xu VDD VBP S cayda_src
+.ends units1
+.subckt units2 VDD VBP S
+Xa VDD VBP S units1
+Xb VDD VBP S units1
+.ends units2
+.subckt units4 VDD VBP S
+Xa VDD VBP S units2
+Xb VDD VBP S units2
+.ends units4
+.subckt units16 VDD VBP S
+Xa VDD VBP S units4
+Xb VDD VBP S units4
+Xc VDD VBP S units4
+Xd VDD VBP S units4
+.ends units16
+.subckt cell16 VDD VBP GP GN VBO OP ON
+Xu VDD VBP s units16
+Cw s VDD 112f  $ estimated wire load: the S bus over the unit array
+Xs s GP GN VBO OP ON VDD cayda_steer N=16
+.ends cell16
+.subckt cell4 VDD VBP GP GN VBO OP ON
+Xu VDD VBP s units4
+Cw s VDD 28f  $ estimated wire load: the S bus over the unit array
+Xs s GP GN VBO OP ON VDD cayda_steer N=4
+.ends cell4
+.subckt cell2 VDD VBP GP GN VBO OP ON
+Xu VDD VBP s units2
+Cw s VDD 14f  $ estimated wire load: the S bus over the unit array
+Xs s GP GN VBO OP ON VDD cayda_steer N=2
+.ends cell2
+.subckt cell1 VDD VBP GP GN VBO OP ON
+Xu VDD VBP s units1
+Cw s VDD 7f  $ estimated wire load: the S bus over the unit array
+Xs s GP GN VBO OP ON VDD cayda_steer N=1
+.ends cell1
 
 Vsup VDD 0 {vdd}
 Vss VSS 0 0
@@ -74,46 +106,46 @@ Xlo2 OUT VSS cayda_load
 
 * latch A -> N = 16, latch B -> N = 1
 XLA VDDA VSS CLK DIN GPA GNA cayda_latch
-XCA VDD VBP GPA GNA VBO OUT OUT cell_on_units N=16
+XCA VDD VBP GPA GNA VBO OUT OUT cell16
 XLB VDD VSS CLK DIN GPB GNB cayda_latch
-XCB VDD VBP GPB GNB VBO OUT OUT cell_on_units N=1
+XCB VDD VBP GPB GNB VBO OUT OUT cell1
 * the other 18 latches, on the decoder's outputs D0..D17, each with its cell (D18 is left open)
 XL0 VDD VSS CLK DD0 GP0 GN0 cayda_latch
-XC0 VDD VBP GP0 GN0 VBO OUT OUT cell_on_units N=16
+XC0 VDD VBP GP0 GN0 VBO OUT OUT cell16
 XL1 VDD VSS CLK DD1 GP1 GN1 cayda_latch
-XC1 VDD VBP GP1 GN1 VBO OUT OUT cell_on_units N=16
+XC1 VDD VBP GP1 GN1 VBO OUT OUT cell16
 XL2 VDD VSS CLK DD2 GP2 GN2 cayda_latch
-XC2 VDD VBP GP2 GN2 VBO OUT OUT cell_on_units N=16
+XC2 VDD VBP GP2 GN2 VBO OUT OUT cell16
 XL3 VDD VSS CLK DD3 GP3 GN3 cayda_latch
-XC3 VDD VBP GP3 GN3 VBO OUT OUT cell_on_units N=16
+XC3 VDD VBP GP3 GN3 VBO OUT OUT cell16
 XL4 VDD VSS CLK DD4 GP4 GN4 cayda_latch
-XC4 VDD VBP GP4 GN4 VBO OUT OUT cell_on_units N=16
+XC4 VDD VBP GP4 GN4 VBO OUT OUT cell16
 XL5 VDD VSS CLK DD5 GP5 GN5 cayda_latch
-XC5 VDD VBP GP5 GN5 VBO OUT OUT cell_on_units N=16
+XC5 VDD VBP GP5 GN5 VBO OUT OUT cell16
 XL6 VDD VSS CLK DD6 GP6 GN6 cayda_latch
-XC6 VDD VBP GP6 GN6 VBO OUT OUT cell_on_units N=16
+XC6 VDD VBP GP6 GN6 VBO OUT OUT cell16
 XL7 VDD VSS CLK DD7 GP7 GN7 cayda_latch
-XC7 VDD VBP GP7 GN7 VBO OUT OUT cell_on_units N=16
+XC7 VDD VBP GP7 GN7 VBO OUT OUT cell16
 XL8 VDD VSS CLK DD8 GP8 GN8 cayda_latch
-XC8 VDD VBP GP8 GN8 VBO OUT OUT cell_on_units N=16
+XC8 VDD VBP GP8 GN8 VBO OUT OUT cell16
 XL9 VDD VSS CLK DD9 GP9 GN9 cayda_latch
-XC9 VDD VBP GP9 GN9 VBO OUT OUT cell_on_units N=16
+XC9 VDD VBP GP9 GN9 VBO OUT OUT cell16
 XL10 VDD VSS CLK DD10 GP10 GN10 cayda_latch
-XC10 VDD VBP GP10 GN10 VBO OUT OUT cell_on_units N=16
+XC10 VDD VBP GP10 GN10 VBO OUT OUT cell16
 XL11 VDD VSS CLK DD11 GP11 GN11 cayda_latch
-XC11 VDD VBP GP11 GN11 VBO OUT OUT cell_on_units N=16
+XC11 VDD VBP GP11 GN11 VBO OUT OUT cell16
 XL12 VDD VSS CLK DD12 GP12 GN12 cayda_latch
-XC12 VDD VBP GP12 GN12 VBO OUT OUT cell_on_units N=16
+XC12 VDD VBP GP12 GN12 VBO OUT OUT cell16
 XL13 VDD VSS CLK DD13 GP13 GN13 cayda_latch
-XC13 VDD VBP GP13 GN13 VBO OUT OUT cell_on_units N=16
+XC13 VDD VBP GP13 GN13 VBO OUT OUT cell16
 XL14 VDD VSS CLK DD14 GP14 GN14 cayda_latch
-XC14 VDD VBP GP14 GN14 VBO OUT OUT cell_on_units N=16
+XC14 VDD VBP GP14 GN14 VBO OUT OUT cell16
 XL15 VDD VSS CLK DD15 GP15 GN15 cayda_latch
-XC15 VDD VBP GP15 GN15 VBO OUT OUT cell_on_units N=1
+XC15 VDD VBP GP15 GN15 VBO OUT OUT cell1
 XL16 VDD VSS CLK DD16 GP16 GN16 cayda_latch
-XC16 VDD VBP GP16 GN16 VBO OUT OUT cell_on_units N=2
+XC16 VDD VBP GP16 GN16 VBO OUT OUT cell2
 XL17 VDD VSS CLK DD17 GP17 GN17 cayda_latch
-XC17 VDD VBP GP17 GN17 VBO OUT OUT cell_on_units N=4
+XC17 VDD VBP GP17 GN17 VBO OUT OUT cell4
 
 * defined start (the review's R7): every latch holds D = 0 (m low, qp low, GP high, GN low) at t = 0;
 * the decoder is reset for the first 5 ns, so its outputs move in the first period

@@ -30,38 +30,7 @@ and junctions at one gate voltage, `signoff sim ... --samples 4` at tt: sigma(I)
 per seed, 1.25 to 1.59 % for W 0.5 L 12 um; 1.95 to 2.48 % (3 seeds) for W 0.5 L 7.5 um. Model
 (the kit's mismatch), schematic.
 
-## Headroom (the review's R1), op bench, full scale, schematic
-
-Run: `make headroom` (= `signoff sim signoff/cayda.toml op --corner C --schematic` for C = tt,
-ss_cold, ff_hot). Array: spice/cayda_array.spice as it stood on this run (helper C's).
-
-| figure | tt | ss_cold | ff_hot | budget |
-|---|---|---|---|---|
-| vbp_v | 0.586 | 0.363 | 0.855 | |
-| vbo_v | 0.745 | 0.454 | 1.051 | >= 0.15 at ss_cold |
-| vs_v (v(xarr.s0), cell 0's S) | 1.263 | 1.122 | 1.373 | |
-| vc_v (cell 0's cascode source) | 1.261 | 1.119 | 1.371 | |
-| vout_v (OUTP, code 255) | 0.401 | 0.446 | 0.357 | <= 0.50 at ss_cold |
-| ifs_ua | 32.18 | 32.11 | 32.28 | 29.44 to 34.56 |
-| vds_unit_v | 0.536 | 0.498 | 0.607 | |
-| margin_unit_v | 0.272 | 0.234 | 0.322 | >= 0.1 |
-| drop_sw_v | 0.0017 | 0.0024 | 0.0015 | <= 0.05 |
-| margin_sw_v (triode by design) | -0.658 | -0.472 | -0.865 | < 0 |
-| margin_casc_v | 0.790 | 0.609 | 0.929 | > 0 |
-| vds_ref_v (XR1) | 0.544 | 0.513 | 0.605 | = vds_unit_v |
-| margin_ref_v | 0.279 | 0.250 | 0.320 | >= 0.1 |
-| margin_vbounit_v (XB1) | 0.793 | 0.580 | 0.997 | |
-| margin_rcasc_v (replica cascode) | 0.593 | 0.676 | 0.423 | > 0 |
-| margin_sink_v (MN2) | 0.565 | 0.282 | 0.850 | > 0 |
-| ibias_ua (IREF included) | 3.03 | 3.00 | 3.05 | |
-| ibias_extra_ua | 2.02 | 2.00 | 2.04 | <= 3 |
-
-The budget closes at ss_cold. The bias draws 3.0 uA from VDD, IREF's 1 uA included: 5.4 uW at tt.
-Mismatch, op at tt with `--samples 3`: ifs_ua 32.12 to 32.21, margin_unit_v 0.261 to 0.278.
-
-The margins read @m...[vds] and [vdsat]. signoff renumbers devices in netlists it builds from a
-layout; while every block is schematic the names survive with or without --schematic (both were
-run at tt and agree), but the bench is meant to run with --schematic, as make headroom does.
+Headroom: the CAYDA design notes, section Headroom.
 
 ## Output admittance of one N = 16 cell (the review's R6), cell_y22 bench, 500 kHz, schematic
 
@@ -101,41 +70,6 @@ is left out (its plate is VSS, not a pin). Every number in it is an estimate.
 The bias with XR8 removed (a private copy of the bias netlist, op bench, schematic): ifs_ua 36.77
 tt, 36.68 ss_cold, 36.87 ff_hot (+14.2 %), over the 34.56 limit at every corner; margins stay.
 
-## Design failures met (cause, fix)
-
-1. Unit source 0.5 x 7.5 um: sigma(I)/I 1.95 to 2.48 % over 3 seeds, above the 2 % budget.
-   Cause: 3.75 um2 at |Vov| 0.22 V. Fix: W 0.5 L 12 um (6 um2, |Vov| 0.28 V): 1.25 to 1.59 %.
-   Cost: more gate capacitance on VBP (estimate ~10 pF with 280 gates, tau ~1.4 us with the
-   reference diode's ~7 uS), so the 10 us lead-in of the architecture (R7) is 7 tau, not 10.
-2. VBO from a diode stack to VSS (the first cut's plan) cannot serve all corners. Cause: VBO must
-   follow VDD; needed VBO is <= 0.59 V at ss_cold (units saturated) and >= 0.69 V at ff_hot (the
-   replica cascode saturated, or the reference stops copying the array's |Vds|), while a stack from
-   VSS is highest at ss_cold. Fix: VBO taken from VDD by the long lvt diode MV, fed by a 1 uA NMOS
-   sink (MN1, MN2) from 8 more units: +1 uA, 2.0 uA besides IREF in all, under the 3 uA budget.
-3. xschem 3.4.7 writes no parameters on the top cell's .subckt line (only in a cell expanded below
-   another: cayda_bias's netlist reads ".subckt cayda_steer ... W  N=16"), with or without
-   top_is_subckt. Cause: its spice netlister prints the top line as name and pins only. Effect:
-   "cayda_steer N=4" fails, and cayda_steer's two copies differ ("defined twice, in different
-   ways"). Fix: mk/analog.mk's own rule for build/xschem/cayda_steer.spice runs the same xschem
-   command, appends N=16 to the top line, and fails if the line is not as expected.
-4. Symbols placed by bare name (C {cayda_src.sym}) are not found when xschem runs from the project
-   root, as the Makefile does: the netlist says "XR1 - cayda_src IS MISSING" and xschem exits 10.
-   Fix: place them as xschem/cayda_src.sym (relative to the root, where make runs).
-5. The bias netlist embeds cayda_src and cayda_steer but the Makefile's pattern rule remakes it
-   only when cayda_bias.sch or a .sym changes. Fix: mk/analog.mk adds both .sch files as its
-   prerequisites.
-6. A floating pin (a body left unwired) makes xschem exit 10 with no message; the Makefile's rule
-   stops on it, which is the wanted behaviour.
-7. cayda_load: 21 x 21 um of cap_mim_m3_1 is 0.90 pF, and res_high_po L 54.5 um 12.83 kOhm at tt.
-   Fix: 22.2 x 22.2 um (1.00 pF) and L 53.1 um (12.51 kOhm; 13.95 kOhm at ss_cold).
-8. cell_y22 first read Rsub from Z = 1/i(vaw) and got -101 kOhm. Cause: at 500 kHz D = 4e-6, so the
-   Rsub term (3.5e-5 nS) is swamped by the well's own real current (-0.008 nS: impact-ionisation
-   current into the well and body transconductance). Fix: Rsub read from a second copy of the
-   estimate probed alone, Cjdb from Im i(vaw), the term from the formula, and Re i(vaw) printed
-   as iw_re_ns. For the fitter: Rsub is not constrained by these sweeps below ~100 MHz.
-9. ngspice control language: `>` inside a let is an output redirect ("ambiguous output redirect")
-   and a one-point .ac gives scalars that cannot be indexed. Fix: `gt`, and no indexing.
-
 ## Open
 
 - VBP settling: tau ~1.4 us is an estimate, not simulated here; the ramp's drift print (R7) will show it.
@@ -143,3 +77,5 @@ tt, 36.68 ss_cold, 36.87 ff_hot (+14.2 %), over the 34.56 limit at every corner;
 - cell_y22's Im Y22 holds 2.6 fF that is neither Cgd nor Cjdb; a fitter that checks
   Y22 = Gds + ... + jw(Cgd + Cjdb/(1+D^2)) with a real Gds will miss it unless it allows for it.
 - Schematic only; no layout, no extraction.
+
+Design failures met in this block: the CAYDA design notes, section Design failures.

@@ -82,18 +82,6 @@ Runs: `tclsh tests/post.test` (20 tests pass); a private `signoff sim` of a pipe
 currents, no IP) at tt ran post through the sign-off command and got its figures; a synthetic
 300,000-row ramp file takes 3.3 s.
 
-## Design failures met (cause, fix)
-
-1. The generated netlist named its table by the path as given on the command line, so the test
-   (absolute path) made a file that differed from the committed one. Fix: the header names the
-   table relative to the project's root.
-2. Tcl's `string is double` accepts "nan" and expr then fails with a domain error, so a NaN in a
-   wave gave a confusing message. Fix: NaN and Inf are looked for before the number check.
-3. The post test's synthetic ramp gave a false DNL of 0.01 LSB: its helper decided the level at
-   t_f + 1 ns with a 1 ns threshold that floating-point rounding crossed. Fix: 0.5 ns threshold.
-4. An ideal case printed error_lsb = 2.7e-14, which the sign-off command's prefix check can take
-   for a missing unit prefix. Fix: figures below 1e-9 print as 0.
-
 ## Open
 
 - The array has no VSS pin (fixed interface); the estimated wire loads return to VDD and WOC,
@@ -102,3 +90,5 @@ currents, no IP) at tt ran post through the sign-off command and got its figures
   four quadrants; the drawn layout replaces it.
 - post.tcl treats two rows at the same time as an error (times not increasing); ngspice did not
   write such rows in the runs seen, but a real ramp should confirm it.
+
+Design failures met in this block: the CAYDA design notes, section Design failures.

@@ -91,26 +91,6 @@ its own input and internal charge for no need. Edges at the latches: 0.57 ns (tt
 (ss_cold), 0.57 ns (ff_hot) fall time, 10-90 %. Power 1.22 / 0.94 / 1.65 uW (tt / ss_cold /
 ff_hot). clkbuf_2 and clkbuf_8 were not simulated.
 
-## Design failures met (cause, fix)
-
-1. Synthesis stopped at `check -assert`: "d[i] is used but has no driver" for every output. The
-   kit cells were unknown modules without pin directions. Fix: `read_liberty -lib` first.
-2. Icarus warned "constant selects in always_* processes are not fully supported" on a for loop in
-   always_comb writing slices of d_next. Fix: a generate loop of continuous assigns on a named msb.
-   Yosys then gave 43 cells / 614 transistors (38 / 608 before, ABC's choice); both in budget.
-3. The first latch netlist had ports CLK D GP GN VDD VSS: xschem orders them as the pins are
-   placed. Fix: pins placed in the interface's order, VDD VSS CLK D GP GN, in .sch and .sym.
-4. The bench's decoder instance had 18 of its 19 outputs: ngspice "Too few parameters". Fixed.
-5. A sum-of-currents figure on the cell under the latch read -14 %: its outputs were held by a bench
-   source with no load capacitance, so the edges' gate-coupled currents went straight through the
-   ammeters; it was not R2's quantity. Removed; the step bench judges sum_min_pct with the loads.
-6. An Icarus bench that sets rst_n = 0 in its declaration makes no negedge, and the register stays X
-   until a clock edge. The test drives rst_n from an initial block (x -> 0 is a negedge); the
-   project's reset test must do the same or run a clock edge in reset.
-7. The first latch (all L = 0.15 um) drew 0.379 uW at ff_hot against 0.4 uW, 0.066 uW of it leakage
-   at 85 C. Fix: L = 0.18 um throughout: 0.301 uW, 0.006 uW leakage; delay at ss_cold 0.61 -> 0.78 ns,
-   crossing 0.073 -> 0.092 V, clock power +7 %.
-
 ## Open
 
 - The latch bench uses a bench 0.3 V for VBO and bench current sources for the units, not
@@ -118,3 +98,5 @@ ff_hot). clkbuf_2 and clkbuf_8 were not simulated.
 - The CLK-rise margin rests on the decoder's clock-to-output (0.22 ns at ff_hot); no hold check
   covers the latches (the flow times only the decoder).
 - No latch row is in signoff/cayda.toml yet (the lead's): the bench prints the figures above.
+
+Design failures met in this block: the CAYDA design notes, section Design failures.

@@ -1,0 +1,169 @@
+# CAYDA design notes
+
+Each design failure met while building CAYDA, with its cause and its fix; the headroom budget; the
+whole IP's first figures; simulation time. Every figure here is from the schematic (xschem netlists,
+the kit's models, junction areas and estimated wire loads), run as `signoff sim signoff/cayda.toml
+BENCH --corner C` on this machine, unless it says otherwise. Nothing is drawn or extracted yet, and
+no figure here comes from a model. Block details are in the block notes: the analog core notes, the
+array notes and the logic notes (docs/notes/).
+
+## Headroom (the review's R1)
+
+op bench, full scale, schematic.
+
+Run: `make headroom` (= `signoff sim signoff/cayda.toml op --corner C --schematic` for C = tt,
+ss_cold, ff_hot). HEADROOM_RUN_NOTE
+
+| figure | tt | ss_cold | ff_hot | budget |
+|---|---|---|---|---|
+| vbp_v | 0.586 | 0.363 | 0.855 | |
+| vbo_v | 0.745 | 0.454 | 1.051 | >= 0.15 at ss_cold |
+| vs_v (v(xarr.s0), cell 0's S) | 1.263 | 1.122 | 1.373 | |
+| vc_v (cell 0's cascode source) | 1.261 | 1.119 | 1.371 | |
+| vout_v (OUTP, code 255) | 0.401 | 0.446 | 0.357 | <= 0.50 at ss_cold |
+| ifs_ua | 32.18 | 32.11 | 32.28 | 29.44 to 34.56 |
+| vds_unit_v | 0.536 | 0.498 | 0.607 | |
+| margin_unit_v | 0.272 | 0.234 | 0.322 | >= 0.1 |
+| drop_sw_v | 0.0017 | 0.0024 | 0.0015 | <= 0.05 |
+| margin_sw_v (triode by design) | -0.658 | -0.472 | -0.865 | < 0 |
+| margin_casc_v | 0.790 | 0.609 | 0.929 | > 0 |
+| vds_ref_v (XR1) | 0.544 | 0.513 | 0.605 | = vds_unit_v |
+| margin_ref_v | 0.279 | 0.250 | 0.320 | >= 0.1 |
+| margin_vbounit_v (XB1) | 0.793 | 0.580 | 0.997 | |
+| margin_rcasc_v (replica cascode) | 0.593 | 0.676 | 0.423 | > 0 |
+| margin_sink_v (MN2) | 0.565 | 0.282 | 0.850 | > 0 |
+| ibias_ua (IREF included) | 3.03 | 3.00 | 3.05 | |
+| ibias_extra_ua | 2.02 | 2.00 | 2.04 | <= 3 |
+
+The budget closes at ss_cold. The bias draws 3.0 uA from VDD, IREF's 1 uA included: 5.4 uW at tt.
+Mismatch, op at tt with `--samples 3`: ifs_ua 32.12 to 32.21, margin_unit_v 0.261 to 0.278.
+
+The margins read @m...[vds] and [vdsat]. signoff renumbers devices in netlists it builds from a
+layout; while every block is schematic the names survive with or without --schematic (both were
+run at tt and agree), but the bench is meant to run with --schematic, as make headroom does.
+
+
+WHOLE_IP
+
+LATCH_SECTION
+
+SIMTIME
+
+## Design failures
+
+### The whole IP (integration)
+
+I1. The first step run (17 us) took about 10 minutes. Cause: with no TMAX, ngspice caps the step at
+    TSTEP (1 ns here), so every run had a point each nanosecond besides the edges. Fix: the
+    transient benches give `.tran 1n {tstop} 0 50n`; the stimulus' PWL corners still set
+    breakpoints at every edge. The step bench then ran in about 2.5 minutes.
+I2. With trapezoidal integration the current through the load capacitors rang point to point
+    (+-0.5 uA), which the ammeters read and sum_min_pct took as -145 %. Cause: trapezoidal
+    integration's undamped mode on a capacitor driven by a current step. Fix: `method=gear` in the
+    configuration's [spice] options (with `klu`, which ran about 30 % faster here).
+I3. First-cut latch: settle_ns 1750.8 at tt, 1751.3 at ss_cold, 1750.7 at ff_hot, against 250.
+    Cause: at every CLK edge, rising or falling, the slave's clocked NOR inputs s and r switched
+    and coupled into the cross-coupled NOR pair that held GP and GN (-11 mV on an ON switch's gate),
+    and each such glitch gave a +-1 to 1.6 uA spike in I(OUTP) - I(OUTN) lasting well under 1 ns.
+    The specification's settle counts any departure from the 125 nA band, so the figure was the
+    last clock edge before the next code. Fix: the latch's second cut (below): the held nodes are
+    two gates away from the switches, behind output inverters at their rails and an RC filter.
+    Gate glitch 11 mV to 2 to 4 mV with the inverters alone (spikes still +-0.5 uA, settle still
+    1750 ns), and inside the band with the filter: settle 76 to 90 ns.
+I4. First-cut latch: sum_min_pct -50 % at tt, -45 % at ss_cold, -38 % at ff_hot (goal >= 90).
+    Cause: GP fell in 0.2 ns; the switch's gate charge reached the outputs through the cascode
+    as a -18 uA spike. Fix: the second cut's edges are a few ns (the gate filter's RC); see I5 for
+    what is left.
+I5. Second cut, least I(OUTP) + I(OUTN) still under 90 %. The sweep of the gate filter (step at
+    tt / ss_cold, sum_min_pct): res_xhigh_po L 17.5 um 88.7 / 84.2, 26 um 89.5 / 88.1, 40 um
+    89.3 / 87.1, 40 um with the pull-down at L 0.5 um 89.2 / 87.3; res_high_po L 160 um
+    SUMMIN_HP. The figure saturates near 89 %: the waveform shows the sum rising to about 54 uA
+    near the crossing and dipping to 29 uA 12 to 16 ns later. Cause, by reading the waveform and
+    the cell: the off side's cascode source floats down while its switch is off, and when the
+    switch turns on the S node's charge (S carries the array's estimated 0.1 pF of wire for a
+    unary cell) is shared into it and passed to the outputs, then the unit currents recharge S.
+    Not fixed in this issue: it needs the steering cell (a keep-alive current or a smaller S
+    node in layout), so the goal stays in the pending list.
+I6. res_xhigh_po, used in the first sweep of I5, is slow in ngspice and loses its temperature
+    coefficient (Known on these machines, section ngspice); its model also carries a voltage
+    coefficient. Fix: the gate filters are res_high_po W 0.35 um, L 160 um.
+I7. The tone's power measure failed ("no such vector as 'i(vsup)'"). Cause: the control block's
+    save list named only the ammeters and VBP. Fix: i(vsup) saved too. Its VBP-drift measure at
+    exactly tstop was "out of interval"; the drift is printed by tcl/post.tcl from the wave file,
+    so the deck's own measure was removed.
+I8. The latch bench's cell under each latch first took its unit current from a bench current
+    source, its VBO from a bench source and its outputs from a 0.25 V source (standing in for
+    the IP's own blocks). Fix: units of cayda_src (separate instances, in a hierarchy of
+    units1 to units16) at the bias block's VBP and VBO, outputs into two cayda_load. A first try
+    with one cayda_src at m = N failed: ngspice reported "Too few parameters for subcircuit type
+    cayda_decoder" for an `m={N}` on a subcircuit instance inside a parameterised subcircuit.
+I9. The ramp at tt with minutes = 30: 3 of its 5 mismatch samples timed out. Cause: 10 ngspice
+    runs shared 8 cores, and one ramp run takes close to 30 minutes even so. Fix: the time per run
+    was measured (section Simulation time) and the bench's minutes set from it.
+
+### The analog core (bias, unit source, steering cell, load)
+
+A1. Unit source 0.5 x 7.5 um: sigma(I)/I 1.95 to 2.48 % over 3 seeds, above the 2 % budget.
+   Cause: 3.75 um2 at |Vov| 0.22 V. Fix: W 0.5 L 12 um (6 um2, |Vov| 0.28 V): 1.25 to 1.59 %.
+   Cost: more gate capacitance on VBP (estimate ~10 pF with 280 gates, tau ~1.4 us with the
+   reference diode's ~7 uS), so the 10 us lead-in of the architecture (R7) is 7 tau, not 10.
+A2. VBO from a diode stack to VSS (the first cut's plan) cannot serve all corners. Cause: VBO must
+   follow VDD; needed VBO is <= 0.59 V at ss_cold (units saturated) and >= 0.69 V at ff_hot (the
+   replica cascode saturated, or the reference stops copying the array's |Vds|), while a stack from
+   VSS is highest at ss_cold. Fix: VBO taken from VDD by the long lvt diode MV, fed by a 1 uA NMOS
+   sink (MN1, MN2) from 8 more units: +1 uA, 2.0 uA besides IREF in all, under the 3 uA budget.
+A3. xschem 3.4.7 writes no parameters on the top cell's .subckt line (only in a cell expanded below
+   another: cayda_bias's netlist reads ".subckt cayda_steer ... W  N=16"), with or without
+   top_is_subckt. Cause: its spice netlister prints the top line as name and pins only. Effect:
+   "cayda_steer N=4" fails, and cayda_steer's two copies differ ("defined twice, in different
+   ways"). Fix: mk/analog.mk's own rule for build/xschem/cayda_steer.spice runs the same xschem
+   command, appends N=16 to the top line, and fails if the line is not as expected.
+A4. Symbols placed by bare name (C {cayda_src.sym}) are not found when xschem runs from the project
+   root, as the Makefile does: the netlist says "XR1 - cayda_src IS MISSING" and xschem exits 10.
+   Fix: place them as xschem/cayda_src.sym (relative to the root, where make runs).
+A5. The bias netlist embeds cayda_src and cayda_steer but the Makefile's pattern rule remakes it
+   only when cayda_bias.sch or a .sym changes. Fix: mk/analog.mk adds both .sch files as its
+   prerequisites.
+A6. A floating pin (a body left unwired) makes xschem exit 10 with no message; the Makefile's rule
+   stops on it, which is the wanted behaviour.
+A7. cayda_load: 21 x 21 um of cap_mim_m3_1 is 0.90 pF, and res_high_po L 54.5 um 12.83 kOhm at tt.
+   Fix: 22.2 x 22.2 um (1.00 pF) and L 53.1 um (12.51 kOhm; 13.95 kOhm at ss_cold).
+A8. cell_y22 first read Rsub from Z = 1/i(vaw) and got -101 kOhm. Cause: at 500 kHz D = 4e-6, so the
+   Rsub term (3.5e-5 nS) is swamped by the well's own real current (-0.008 nS: impact-ionisation
+   current into the well and body transconductance). Fix: Rsub read from a second copy of the
+   estimate probed alone, Cjdb from Im i(vaw), the term from the formula, and Re i(vaw) printed
+   as iw_re_ns. For the fitter: Rsub is not constrained by these sweeps below ~100 MHz.
+A9. ngspice control language: `>` inside a let is an output redirect ("ambiguous output redirect")
+   and a one-point .ac gives scalars that cannot be indexed. Fix: `gt`, and no indexing.
+
+### The array assembly and the post-processing
+
+C1. The generated netlist named its table by the path as given on the command line, so the test
+   (absolute path) made a file that differed from the committed one. Fix: the header names the
+   table relative to the project's root.
+C2. Tcl's `string is double` accepts "nan" and expr then fails with a domain error, so a NaN in a
+   wave gave a confusing message. Fix: NaN and Inf are looked for before the number check.
+C3. The post test's synthetic ramp gave a false DNL of 0.01 LSB: its helper decided the level at
+   t_f + 1 ns with a 1 ns threshold that floating-point rounding crossed. Fix: 0.5 ns threshold.
+C4. An ideal case printed error_lsb = 2.7e-14, which the sign-off command's prefix check can take
+   for a missing unit prefix. Fix: figures below 1e-9 print as 0.
+
+### The decoder, the first-cut latch and the clock buffer
+
+B1. Synthesis stopped at `check -assert`: "d[i] is used but has no driver" for every output. The
+   kit cells were unknown modules without pin directions. Fix: `read_liberty -lib` first.
+B2. Icarus warned "constant selects in always_* processes are not fully supported" on a for loop in
+   always_comb writing slices of d_next. Fix: a generate loop of continuous assigns on a named msb.
+   Yosys then gave 43 cells / 614 transistors (38 / 608 before, ABC's choice); both in budget.
+B3. The first latch netlist had ports CLK D GP GN VDD VSS: xschem orders them as the pins are
+   placed. Fix: pins placed in the interface's order, VDD VSS CLK D GP GN, in .sch and .sym.
+B4. The bench's decoder instance had 18 of its 19 outputs: ngspice "Too few parameters". Fixed.
+B5. A sum-of-currents figure on the cell under the latch read -14 %: its outputs were held by a bench
+   source with no load capacitance, so the edges' gate-coupled currents went straight through the
+   ammeters; it was not R2's quantity. Removed; the step bench judges sum_min_pct with the loads.
+B6. An Icarus bench that sets rst_n = 0 in its declaration makes no negedge, and the register stays X
+   until a clock edge. The test drives rst_n from an initial block (x -> 0 is a negedge); the
+   project's reset test must do the same or run a clock edge in reset.
+B7. The first latch (all L = 0.15 um) drew 0.379 uW at ff_hot against 0.4 uW, 0.066 uW of it leakage
+   at 85 C. Fix: L = 0.18 um throughout: 0.301 uW, 0.006 uW leakage; delay at ss_cold 0.61 -> 0.78 ns,
+   crossing 0.073 -> 0.092 V, clock power +7 %.
