@@ -12,7 +12,8 @@ array notes and the logic notes (docs/notes/).
 op bench, full scale, schematic.
 
 Run: `make headroom` (= `signoff sim signoff/cayda.toml op --corner C --schematic` for C = tt,
-ss_cold, ff_hot). HEADROOM_RUN_NOTE
+ss_cold, ff_hot). Array: spice/cayda_array.spice as committed. First run by the analog core's helper; rerun on
+2026-12-24 with the second-cut latch, giving the same figures to the digits shown.
 
 | figure | tt | ss_cold | ff_hot | budget |
 |---|---|---|---|---|
@@ -43,9 +44,35 @@ layout; while every block is schematic the names survive with or without --schem
 run at tt and agree), but the bench is meant to run with --schematic, as make headroom does.
 
 
-WHOLE_IP
+## The whole IP, first figures
 
-LATCH_SECTION
+Schematic, the whole IP of spice/cayda_top.spice in each bench (decoder gate netlist, clock buffer,
+20 second-cut latches, bias, array) with the mixer-input loads, bench IREF and the substrate
+estimate on WOC. Runs: `signoff sim signoff/cayda.toml BENCH --corner C` on 2026-12-24 (ramp at tt
+with its 5 fixed-seed mismatch samples; the other benches without mismatch).
+
+| figure | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|
+| step settle_ns | 70.6 | 84.6 | 58.8 | <= 250 |
+| step ifs_ua | 32.184 | 32.105 | 32.275 | 29.44 to 34.56 |
+| step sum_min_pct (goal) | -19.2 | -5.4 | -25.5 | >= 90 (missed) |
+| zout zdiff_mohm | 5.25 | 4.98 | 5.49 | >= 1 (stretch 3) |
+| tone power_uw | 66.1 | 59.0 | 74.0 | <= 150 at tt |
+| tone error_lsb | 0.031 | 0.040 | 0.026 | <= 1 |
+| ramp dnl_lsb (worst of 5 samples) | RAMP_DNL_TT | RAMP_DNL_SS | RAMP_DNL_FF | <= 0.5 |
+| ramp inl_lsb (worst of 5 samples) | RAMP_INL_TT | RAMP_INL_SS | RAMP_INL_FF | <= 1 |
+| vbp_drift_mv (step / tone) | 0.0004 / 0.0020 | 0.0007 / 0.0034 | 0.0003 / 0.0014 | |
+
+The power at tt is 66 uW against 150: the array's 32 uA and the bias's 3 uA (63 uW at 1.8 V) and
+about 3 uW of decoder, clock and latches.
+
+## Latch driver, second cut
+
+The first-cut latch missed settle by a factor of 7 (design failures, I3). The second cut
+(xschem/cayda_latch.sch) pulses its set and reset only when the state changes, so the clock reaches
+no held node, and keeps the low crossing with output inverters that pull down fast and up slow.
+Latch bench, schematic: crossing 0.090 / 0.055 / 0.138 V, skew 0.16 / 0.20 / 0.14 ns, 0.25 / 0.19 /
+0.34 uW a latch (tt / ss_cold / ff_hot); the whole table is in the logic notes, section Latch driver.
 
 SIMTIME
 
@@ -53,10 +80,11 @@ SIMTIME
 
 ### The whole IP (integration)
 
-I1. The first step run (17 us) took about 10 minutes. Cause: with no TMAX, ngspice caps the step at
-    TSTEP (1 ns here), so every run had a point each nanosecond besides the edges. Fix: the
+I1. The first step runs (17 us) were far slower than the edges needed. Cause: with no TMAX, ngspice
+    caps the step at TSTEP (1 ns here), so every run had a point each nanosecond besides the edges. Fix: the
     transient benches give `.tran 1n {tstop} 0 50n`; the stimulus' PWL corners still set
-    breakpoints at every edge. The step bench then ran in about 2.5 minutes.
+    breakpoints at every edge. The step bench then ran in 2.5 to 3 minutes (155 to 171 s of wall time at the
+    three corners, 7 runs sharing the 8 cores).
 I2. With trapezoidal integration the current through the load capacitors rang point to point
     (+-0.5 uA), which the ammeters read and sum_min_pct took as -145 %. Cause: trapezoidal
     integration's undamped mode on a capacitor driven by a current step. Fix: `method=gear` in the
@@ -66,38 +94,51 @@ I3. First-cut latch: settle_ns 1750.8 at tt, 1751.3 at ss_cold, 1750.7 at ff_hot
     and coupled into the cross-coupled NOR pair that held GP and GN (-11 mV on an ON switch's gate),
     and each such glitch gave a +-1 to 1.6 uA spike in I(OUTP) - I(OUTN) lasting well under 1 ns.
     The specification's settle counts any departure from the 125 nA band, so the figure was the
-    last clock edge before the next code. Fix: the latch's second cut (below): the held nodes are
-    two gates away from the switches, behind output inverters at their rails and an RC filter.
-    Gate glitch 11 mV to 2 to 4 mV with the inverters alone (spikes still +-0.5 uA, settle still
-    1750 ns), and inside the band with the filter: settle 76 to 90 ns.
-I4. First-cut latch: sum_min_pct -50 % at tt, -45 % at ss_cold, -38 % at ff_hot (goal >= 90).
-    Cause: GP fell in 0.2 ns; the switch's gate charge reached the outputs through the cascode
-    as a -18 uA spike. Fix: the second cut's edges are a few ns (the gate filter's RC); see I5 for
-    what is left.
-I5. Second cut, least I(OUTP) + I(OUTN) still under 90 %. The sweep of the gate filter (step at
-    tt / ss_cold, sum_min_pct): res_xhigh_po L 17.5 um 88.7 / 84.2, 26 um 89.5 / 88.1, 40 um
-    89.3 / 87.1, 40 um with the pull-down at L 0.5 um 89.2 / 87.3; res_high_po L 160 um
-    SUMMIN_HP. The figure saturates near 89 %: the waveform shows the sum rising to about 54 uA
-    near the crossing and dipping to 29 uA 12 to 16 ns later. Cause, by reading the waveform and
-    the cell: the off side's cascode source floats down while its switch is off, and when the
-    switch turns on the S node's charge (S carries the array's estimated 0.1 pF of wire for a
-    unary cell) is shared into it and passed to the outputs, then the unit currents recharge S.
-    Not fixed in this issue: it needs the steering cell (a keep-alive current or a smaller S
-    node in layout), so the goal stays in the pending list.
-I6. res_xhigh_po, used in the first sweep of I5, is slow in ngspice and loses its temperature
-    coefficient (Known on these machines, section ngspice); its model also carries a voltage
-    coefficient. Fix: the gate filters are res_high_po W 0.35 um, L 160 um.
-I7. The tone's power measure failed ("no such vector as 'i(vsup)'"). Cause: the control block's
+    last clock edge before the next code. Attempts, each a step run at tt unless named:
+    (a) NAND set/reset clocked by ckb into a NAND pair, output inverters (pull-down L 0.8 um,
+        pull-up L 1.5 um): gate glitch 2 to 4 mV, spikes still +-0.5 uA, settle 1750.7 ns;
+        sum_min_pct 6.8 %.
+    (b) (a) with a poly resistor between each inverter and its switch gate (an RC of a few ns):
+        settle 76 to 94 ns, met. Sweep (sum_min_pct at tt / ss_cold): res_xhigh_po L 17.5 um
+        88.7 / 84.2, 26 um 89.5 / 88.1, 40 um 89.3 / 87.1, 40 um with pull-down L 0.5 um
+        89.2 / 87.3; res_high_po L 160 um 86.3 / 81.6, 240 um 89.1 / 85.6. But the RC makes both
+        edges alike (10-90 % 10.7 and 9.9 ns): crossing 0.60 to 0.64 V and skew 1.58 ns at tt
+        (latch bench), over the latch's budgets (about 0.3 V at ss_cold, 1 ns).
+    (c) set/reset NANDs given a third input, the pair's other output, so that sb and rb pulse only
+        when the state must change and stay high otherwise: no held node sees the clock. With long
+        inverters (pull-down L 8 um, pull-up L 6 um), no resistor: settle 82.9 / 102.3 ns, met;
+        crossing 0.03 V; but skew 4.8 ns, 0.55 uW a latch (budget 0.4) and sum_min_pct 39 / 46 %.
+    (d) (c) with short inverters, pull-down W 0.42 L 0.18 um, pull-up W 0.42 L 0.5 um: settle
+        70.6 ns at tt; latch bench at ss_cold: crossing 0.055 V, skew 0.20 ns, 0.19 uW, fall
+        0.31 ns, rise 2.35 ns, gate movement at CLK rise 0.13 mV. (d) with L 0.5 / 1.5 um: settle
+        71.2 ns, crossing 0.014 V, skew 0.44 ns, sum_min_pct 0.9 %.
+    Fix: (d), the latch's second cut (xschem/cayda_latch.sch): it meets settle and every latch
+    budget of the architecture. (b)'s resistor is not kept: its crossing and skew break R2.
+I4. The project's goal on the least I(OUTP) + I(OUTN) (sum_min_pct >= 90) is not met: first cut
+    -50 % at tt, -45 % ss_cold, -38 % ff_hot; second cut -19.2 % at tt, -5.4 % ss_cold, -25.5 % ff_hot. Cause, by reading the
+    waveforms of I3's runs: two effects. A switch gate falling in 0.2 to 0.3 ns passes its gate
+    charge through the cascode as a spike of tens of uA; slower edges (I3 b, c) spread it. And
+    when a switch turns on, its cascode's source, which floated down while the switch was off,
+    takes charge from the S node (S carries the array's estimated 0.1 pF of wire for a unary
+    cell): the sum rose to about 54 uA near the crossing and dipped to 29 uA 12 to 16 ns later in
+    (b), while the unit currents recharged S. Slower edges help the first, not the second, and
+    they cost the crossing and skew budgets. Not fixed in this issue: it needs the steering cell
+    (a keep-alive current in the off side, or a smaller S node once drawn); the goal stays in the
+    pending list with its figure.
+I5. res_xhigh_po, tried in I3 (b), is slow in ngspice and loses its temperature coefficient
+    (Known on these machines, section ngspice), and its model carries a voltage coefficient; the
+    sweep moved to res_high_po before (b) was dropped altogether.
+I6. The tone's power measure failed ("no such vector as 'i(vsup)'"). Cause: the control block's
     save list named only the ammeters and VBP. Fix: i(vsup) saved too. Its VBP-drift measure at
     exactly tstop was "out of interval"; the drift is printed by tcl/post.tcl from the wave file,
     so the deck's own measure was removed.
-I8. The latch bench's cell under each latch first took its unit current from a bench current
+I7. The latch bench's cell under each latch first took its unit current from a bench current
     source, its VBO from a bench source and its outputs from a 0.25 V source (standing in for
     the IP's own blocks). Fix: units of cayda_src (separate instances, in a hierarchy of
     units1 to units16) at the bias block's VBP and VBO, outputs into two cayda_load. A first try
     with one cayda_src at m = N failed: ngspice reported "Too few parameters for subcircuit type
     cayda_decoder" for an `m={N}` on a subcircuit instance inside a parameterised subcircuit.
-I9. The ramp at tt with minutes = 30: 3 of its 5 mismatch samples timed out. Cause: 10 ngspice
+I8. The ramp at tt with minutes = 30: 3 of its 5 mismatch samples timed out. Cause: 10 ngspice
     runs shared 8 cores, and one ramp run takes close to 30 minutes even so. Fix: the time per run
     was measured (section Simulation time) and the bench's minutes set from it.
 

@@ -1,4 +1,4 @@
-# The decoder, the latch driver and the clock buffer (helper B)
+# The decoder, the latch driver and the clock buffer
 
 Files: rtl/cayda_decoder.sv, rtl/synth.tcl, tcl/gates2spice.tcl, mk/decoder.mk,
 tests/gates2spice.test, tests/cases/gates2spice/, tests/decoder_rtl.test,
@@ -41,62 +41,63 @@ error on stderr with exit 1, and no output is written. tests/gates2spice.test (1
 on hand-written inputs in tests/cases/gates2spice/ (a three-cell library in the kit's form, a good
 netlist and its expected SPICE, garbled, unknown cell, constant, open input, missing, empty, nokit).
 
-## Latch driver (cayda_latch)
+## Latch driver (cayda_latch), second cut
 
-Master: input transmission gate (on while CLK high) into m, inverter m -> mb, clocked-inverter
-keeper mb -> m (on while CLK low only, so it never fights the input gate). Slave: s = NOR(mb, CLK)
-and r = NOR(m, CLK), live only while CLK is low, drive a cross-coupled NOR pair GP = NOR(s, GN),
-GN = NOR(r, GP). D = 1 -> at CLK fall s rises, GP is pulled down by a 1 um NMOS; GN's pull-up is two
-series minimum PMOS, one gated by GP, so GN starts to rise only once GP is low, and rises slowly:
-the outputs cross low and both switches conduct at the crossing (the review's R2). While CLK is high
-s = r = 0 and the NOR pair holds the state. 26 transistors, all pfet_01v8/nfet_01v8, L = 0.18 um (see failure 7),
-junction areas from W; 10 fF estimated wire load on each output.
+The first cut (helper B's: a NOR slave clocked by CLK into a cross-coupled NOR pair that drove the
+switch gates) met every latch budget but coupled each clock edge into the switch gates, and so
+missed settle; its figures, the cause and the attempts that led here are in the CAYDA design
+notes, section Design failures, I3.
 
-State nodes for .ic (inside each instance): m, mb (master); the slave's state is the outputs
-themselves, GP and GN. For D = 0: m = 0, mb = VDD, GP = VDD, GN = 0; for D = 1 the reverse.
-s, r, ckb and the stack nodes kp, kn, sp, rp, gpu, gnu follow from m and CLK.
+Master (unchanged): input transmission gate (on while CLK high) into m, inverter m -> mb,
+clocked-inverter keeper mb -> m (on while CLK low only, so it never fights the input gate).
+Slave: sb = NAND(m, ckb, qn) and rb = NAND(mb, ckb, qp) set and reset a cross-coupled NAND pair
+qp = NAND(sb, qn), qn = NAND(rb, qp). The third input makes sb and rb short pulses at the CLK fall
+that changes the state, and keeps them high otherwise, so no held node sees the clock. Output
+inverters GP = not qp, GN = not qn, each with a minimum pull-down (W 0.42 L 0.18 um) and a weak
+pull-up (W 0.42 L 0.5 um). D = 1: at CLK fall sb pulses low, qp rises at once, qn falls through its
+series pull-down only after; GP falls fast, GN rises slowly, so GP and GN cross low and both
+switches conduct at the crossing (the review's R2). 34 transistors, all pfet_01v8/nfet_01v8,
+L >= 0.18 um, junction areas from W; 10 fF estimated wire load on each output.
 
-Figures: `signoff sim build/dev/B.toml latch --corner C` (a private configuration: cells
-cayda_latch and cayda_steer), schematic netlists of cayda_latch and of cayda_steer (helper A's,
-N = 16 and N = 1), the kit clock buffer, the decoder's gate netlist, 20 latches on the clock.
-Run on 2026-12-24 after the last change to the latch (L = 0.18 um) and the bench.
+State nodes for .ic (inside each instance): m, mb (master), qp, qn (slave); GP, GN (outputs). For
+D = 0: m = 0, mb = VDD, qp = 0, qn = VDD, GP = VDD, GN = 0; for D = 1 the reverse.
 
-| figure | tt | ss_cold | ff_hot | limit |
+Figures: `signoff sim signoff/cayda.toml latch --corner C` (benches/latch.sp), schematic: latch A
+on an N = 16 cell, latch B on an N = 1 cell, each cell on its own cayda_src units at cayda_bias's
+VBP and VBO, every cell's outputs into two cayda_load; the kit clock buffer, the decoder's gate
+netlist and 20 latches on the clock. Run on 2026-12-24 on the second cut as committed.
+
+| figure | tt | ss_cold | ff_hot | budget |
 |---|---|---|---|---|
-| crossing_v (largest of both edges, N = 16 and N = 1) | 0.078 V | 0.092 V | 0.117 V | ~0.3 V at ss_cold (R2) |
-| delay_ns (CLK fall at the latch pin to the crossing, N = 16) | 0.43 | 0.78 | 0.26 | (settle budget 20 ns) |
-| skew_ns (N = 16 against N = 1) | 0.048 | 0.075 | 0.063 | 1 ns |
-| power_uw (one latch, 2 MHz, D toggling every period) | 0.206 | 0.164 | 0.301 | 0.4 uW |
-| of which leakage (leak_uw) | 0.0005 | 0.0005 | 0.006 | |
-| rise_ns / fall_ns (10-90 %, N = 16) | 1.57 / 0.20 | 2.24 / 0.30 | 1.18 / 0.34 | |
-| vs_v (V(S) of the N = 16 cell, bench VBO 0.3 V) | 0.90 | 0.99 | 0.75 | |
-| glitch_v (decoder-fed latch, 35 ns after CLK rise) | 0.011 | 0.014 | 0.013 | |
+| crossing_v (largest of both edges, N = 16 and N = 1) | 0.090 V | 0.055 V | 0.138 V | about 0.3 V at ss_cold (R2) |
+| vs_v (V(S) of the N = 16 cell) | 1.257 V | 1.115 V | 1.367 V | |
+| delay_ns (CLK fall at the latch pin to the crossing, N = 16) | 0.76 | 1.10 | 0.58 | |
+| skew_ns (N = 16 against N = 1) | 0.16 | 0.20 | 0.14 | 1 ns |
+| power_uw (one latch, 2 MHz, D toggling every period) | 0.253 | 0.192 | 0.344 | 0.4 uW |
+| of which leakage (leak_uw) | 0.0007 | 0.0005 | 0.0077 | |
+| rise_ns / fall_ns (10-90 %, N = 16) | 1.63 / 0.26 | 2.35 / 0.31 | 1.30 / 0.25 | |
+| glitch_v (decoder-fed latch's GP or GN, 35 ns after CLK rise) | 0.19 mV | 0.13 mV | 0.25 mV | |
+| clk_uw (the clock buffer) | 0.77 | 0.59 | 1.01 | |
+| dec_uw (the decoder, CODE 0 <-> 255 every period) | 2.10 | 1.60 | 3.26 | 5 uW |
 
-The crossing is the GP/GN crossing voltage; with V(S) about 1 V at ss_cold in this bench and the
-review's "about 0.3 V" bound, both switches are well on at every crossing.
-
-CLK rise: the master opens while the slave's NOR gates close; the decoder's new D reaches a latch
-0.55 ns (ss_cold) and 0.22 ns (ff_hot) after the clock's 50 % point, and the slave's s/r gates
-moved 6 mV and 33 mV then (one-off runs of a copy of the bench saving v(xl0.s), v(xl0.r), made
-with the first cut's L = 0.15 um): no glitch, the decoder's clock-to-output is the margin.
-glitch_v above, from the final latch, shows the outputs still do not move.
+Clock edges at the latches, clkfall_ns: 0.29 (tt), 0.37 (ss_cold), 0.27 (ff_hot).
 
 ## Clock buffer
 
 One sky130_fd_sc_hd__clkbuf_4 drives the decoder's clk and the 20 latches' CLK (as the top
-assembly has it, with 40 fF of estimated wire). The load is about 150 to 190 fF (clk_uw = 1.22 uW
-at tt is 188 fF of switched capacitance with the buffer's own); that is a third of clkbuf_4's
-Liberty max_capacitance (0.517 pF) against over half of clkbuf_2's (0.281 pF); clkbuf_8 doubles
-its own input and internal charge for no need. Edges at the latches: 0.57 ns (tt), 0.62 ns
-(ss_cold), 0.57 ns (ff_hot) fall time, 10-90 %. Power 1.22 / 0.94 / 1.65 uW (tt / ss_cold /
-ff_hot). clkbuf_2 and clkbuf_8 were not simulated.
+assembly has it, with 40 fF of estimated wire). With the first-cut latches the load was about 150
+to 190 fF (clk_uw = 1.22 uW at tt was 188 fF of switched capacitance with the buffer's own): a
+third of clkbuf_4's Liberty max_capacitance (0.517 pF) against over half of clkbuf_2's (0.281 pF);
+clkbuf_8 doubles its own input and internal charge for no need. With the second-cut latches, whose
+clock reaches fewer gates, the buffer draws 0.77 / 0.59 / 1.01 uW (tt / ss_cold / ff_hot) and the
+clock falls in 0.29 / 0.37 / 0.27 ns at the latches (latch bench). clkbuf_2 and clkbuf_8 were not
+simulated.
 
 ## Open
 
-- The latch bench uses a bench 0.3 V for VBO and bench current sources for the units, not
-  cayda_bias and cayda_src; the outputs are held at 0.25 V, not loaded by cayda_load.
-- The CLK-rise margin rests on the decoder's clock-to-output (0.22 ns at ff_hot); no hold check
-  covers the latches (the flow times only the decoder).
-- No latch row is in signoff/cayda.toml yet (the lead's): the bench prints the figures above.
+- The CLK-rise margin rests on the decoder's clock-to-output (0.22 ns at ff_hot, first-cut run);
+  no hold check covers the latches (the flow times only the decoder).
+- The latch bench is a design bench in signoff/cayda.toml: no row binds its figures; the
+  architecture's latch budgets are read from its output by hand.
 
 Design failures met in this block: the CAYDA design notes, section Design failures.
