@@ -45,7 +45,35 @@ review's findings R1 to R12), docs/notes/ (block notes).
 
 ## Results
 
-RESULTS_TABLE
+Every locked row of the specification (signoff/cayda.limits.toml), its limit, and its value at each
+corner measured so far. Runs: `signoff sim signoff/cayda.toml BENCH --corner C` on 2026-12-24, on the
+committed design; "schematic" means the xschem and SPICE netlists with the kit's models, junction
+areas and estimated wire loads, nothing drawn or extracted. Rows marked pending are in
+signoff/pending with their reason; CI's `signoff run` measures every row again.
+
+| row | figure | limit | tt | ss_cold | ff_hot | run | netlist |
+|---|---|---|---|---|---|---|---|
+| dnl | ramp.dnl_lsb | <= 0.5 LSB, 5 mismatch samples | 0.214 (0.101 to 0.214) | not yet run | not yet run | ramp | schematic |
+| inl | ramp.inl_lsb | <= 1.0 LSB, 5 mismatch samples | 0.325 (0.171 to 0.325) | not yet run | not yet run | ramp | schematic |
+| zout | zout.zdiff_mohm | >= 1.0 MOhm at 500 kHz | 5.25 | 4.98 | 5.49 | zout | schematic |
+| zout_stretch | zout.zdiff_mohm | >= 3.0 MOhm (stretch) | 5.25 | 4.98 | 5.49 | zout | schematic |
+| settle | step.settle_ns | <= 250 ns | 70.6 | 84.6 | 58.8 | step | schematic |
+| ifs | step.ifs_ua | 29.44 to 34.56 uA | 32.184 | 32.105 | 32.275 | step | schematic |
+| power | tone.power_uw | <= 150 uW, tt only | 66.1 | (59.0) | (74.0) | tone | schematic |
+| function_tt | tone.error_lsb | <= 1.0 LSB, tt only | 0.031 | | | tone | schematic |
+| function | tone.error_lsb | <= 1.0 LSB | 0.031 | 0.040 | 0.026 | tone | schematic |
+| sfdr | model.sfdr_dbc | >= 50 dBc, 5 samples | pending: no model yet | | | | model |
+| sfdr_stretch | model.sfdr_dbc | >= 58 dBc (stretch) | no model yet | | | | model |
+| model_match | model.error_lsb | <= 0.25 LSB | pending: no model yet | | | | model |
+| logic_bench | logic.failures | 0, tt only | pending: no logic bench yet | | | | |
+| logic_reset | logic.reset_unknowns | 0, tt only | pending: no sign-off bench yet (the project test tests/decoder_rtl.test counts 0 in Icarus) | | | | RTL |
+| flow_drc, flow_antenna | flow.drc_violations, flow.antenna_violations | 0, tt only | pending: no flow script yet | | | | |
+| flow_period, flow_derate | flow.period_ns, flow.derate_pct | <= 500 ns, >= 5 %, tt only | pending: no flow script yet | | | | |
+| flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | flow.*_slack_*_ns | >= 0 ns, tt only | pending: no flow script yet | | | | |
+
+Power at ss_cold and ff_hot is printed for reference only; the row binds at tt. The project's goal
+step.sum_min_pct (>= 90 %: the least I(OUTP) + I(OUTN) through the switching edges) is missed:
+-19.2 / -5.4 / -25.5 % (step, schematic), pending; the design notes, I4, say why.
 
 ## Use
 

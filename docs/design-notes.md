@@ -59,8 +59,8 @@ with its 5 fixed-seed mismatch samples; the other benches without mismatch).
 | zout zdiff_mohm | 5.25 | 4.98 | 5.49 | >= 1 (stretch 3) |
 | tone power_uw | 66.1 | 59.0 | 74.0 | <= 150 at tt |
 | tone error_lsb | 0.031 | 0.040 | 0.026 | <= 1 |
-| ramp dnl_lsb (worst of 5 samples) | RAMP_DNL_TT | RAMP_DNL_SS | RAMP_DNL_FF | <= 0.5 |
-| ramp inl_lsb (worst of 5 samples) | RAMP_INL_TT | RAMP_INL_SS | RAMP_INL_FF | <= 1 |
+| ramp dnl_lsb (worst of 5 samples) | 0.214 | not yet run | not yet run | <= 0.5 |
+| ramp inl_lsb (worst of 5 samples) | 0.325 | not yet run | not yet run | <= 1 |
 | vbp_drift_mv (step / tone) | 0.0004 / 0.0020 | 0.0007 / 0.0034 | 0.0003 / 0.0014 | |
 
 The power at tt is 66 uW against 150: the array's 32 uA and the bias's 3 uA (63 uW at 1.8 V) and
@@ -74,7 +74,20 @@ no held node, and keeps the low crossing with output inverters that pull down fa
 Latch bench, schematic: crossing 0.090 / 0.055 / 0.138 V, skew 0.16 / 0.20 / 0.14 ns, 0.25 / 0.19 /
 0.34 uW a latch (tt / ss_cold / ff_hot); the whole table is in the logic notes, section Latch driver.
 
-SIMTIME
+## Simulation time (the review's R10)
+
+T_ramp, the ramp at tt (139 us of the whole IP: 10 us lead-in, 256 codes at 2 MS/s), `signoff sim
+signoff/cayda.toml ramp --corner tt` on 2026-12-24, second-cut latch, its 5 mismatch samples run
+at once on this machine's 8 cores while other benches ran beside them (load average 8 to 15):
+2281 to 2339 s a run (38 to 39 minutes), 44,300 to 45,400 time points each. The first-cut design,
+an earlier run under a similar load (10 runs on 8 cores), took 1746 and 1799 s for the two
+samples that finished; its other three hit the 30-minute limit (design failures, I8).
+The ramp's minutes in signoff/cayda.toml are 60, about 1.5 times the longest measured run.
+Other benches, the same day at tt: step 192 s, tone about 600 s, zout 14 s, latch 135 s.
+
+CI: the ramp runs 15 times (5 samples at 3 corners), so by the review's budget CI takes about
+ceil(15 / 8) x T_ramp + the rest = 2 x 39 + about 15 minutes, some 95 minutes on 8 cores, against
+the specification's aim of 30 minutes. CIWALL_SENTENCE
 
 ## Design failures
 
