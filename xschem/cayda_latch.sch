@@ -31,7 +31,7 @@ C {lab_pin.sym} 60 90 0 0 {name=l_MNCK_t sig_type=std_logic lab=ckb}
 C {lab_pin.sym} 60 150 0 0 {name=l_MNCK_b sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 120 0 0 {name=l_MNCK_g sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 60 120 0 1 {name=l_MNCK_w sig_type=std_logic lab=VSS}
-T {minimum; ckb edge ~0.1 ns} 80 110 0 0 0.2 0.2 {}
+T {minimum; ckb edge well under 1 ns (estimate)} 80 110 0 0 0.2 0.2 {}
 T {master: transparent while CLK high} 700 -60 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 740 0 0 0 {name=MNT W=0.42 L=0.18 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 760 -30 0 0 {name=l_MNT_t sig_type=std_logic lab=m}
@@ -81,7 +81,6 @@ C {lab_pin.sym} 1460 330 0 0 {name=l_MNK1_t sig_type=std_logic lab=kn}
 C {lab_pin.sym} 1460 390 0 0 {name=l_MNK1_b sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1420 360 0 0 {name=l_MNK1_g sig_type=std_logic lab=mb}
 C {lab_pin.sym} 1460 360 0 1 {name=l_MNK1_w sig_type=std_logic lab=VSS}
-T {} 1480 350 0 0 0.2 0.2 {}
 T {slave set: sb = NAND(m, ckb, qn): low only while CLK is low, D = 1 and the pair is reset} 2100 -60 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2140 0 0 0 {name=MPS1 W=0.42 L=0.18 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2160 -30 0 0 {name=l_MPS1_t sig_type=std_logic lab=VDD}
@@ -106,7 +105,7 @@ C {lab_pin.sym} 2160 330 0 0 {name=l_MNS1_t sig_type=std_logic lab=sb}
 C {lab_pin.sym} 2160 390 0 0 {name=l_MNS1_b sig_type=std_logic lab=sn1}
 C {lab_pin.sym} 2120 360 0 0 {name=l_MNS1_g sig_type=std_logic lab=m}
 C {lab_pin.sym} 2160 360 0 1 {name=l_MNS1_w sig_type=std_logic lab=VSS}
-T {series triple, minimum: sb falls in ~0.3 ns} 2180 350 0 0 0.2 0.2 {}
+T {series triple, minimum: sb falls in well under 1 ns (estimate)} 2180 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2140 480 0 0 {name=MNS2 W=0.42 L=0.18 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2160 450 0 0 {name=l_MNS2_t sig_type=std_logic lab=sn1}
 C {lab_pin.sym} 2160 510 0 0 {name=l_MNS2_b sig_type=std_logic lab=sn2}
@@ -118,7 +117,6 @@ C {lab_pin.sym} 2160 570 0 0 {name=l_MNS3_t sig_type=std_logic lab=sn2}
 C {lab_pin.sym} 2160 630 0 0 {name=l_MNS3_b sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 600 0 0 {name=l_MNS3_g sig_type=std_logic lab=qn}
 C {lab_pin.sym} 2160 600 0 1 {name=l_MNS3_w sig_type=std_logic lab=VSS}
-T {} 2180 590 0 0 0.2 0.2 {}
 T {slave reset: rb = NAND(mb, ckb, qp): low only while CLK is low, D = 0 and the pair is set} 0 840 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 40 900 0 0 {name=MPR1 W=0.42 L=0.18 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 60 870 0 0 {name=l_MPR1_t sig_type=std_logic lab=VDD}
@@ -131,38 +129,33 @@ C {lab_pin.sym} 60 990 0 0 {name=l_MPR2_t sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 60 1050 0 0 {name=l_MPR2_b sig_type=std_logic lab=rb}
 C {lab_pin.sym} 20 1020 0 0 {name=l_MPR2_g sig_type=std_logic lab=ckb}
 C {lab_pin.sym} 60 1020 0 1 {name=l_MPR2_w sig_type=std_logic lab=VDD}
-T {} 80 1010 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 40 1140 0 0 {name=MPR3 W=0.42 L=0.18 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 60 1110 0 0 {name=l_MPR3_t sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 60 1170 0 0 {name=l_MPR3_b sig_type=std_logic lab=rb}
 C {lab_pin.sym} 20 1140 0 0 {name=l_MPR3_g sig_type=std_logic lab=qp}
 C {lab_pin.sym} 60 1140 0 1 {name=l_MPR3_w sig_type=std_logic lab=VDD}
-T {} 80 1130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 40 1260 0 0 {name=MNR1 W=0.42 L=0.18 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 60 1230 0 0 {name=l_MNR1_t sig_type=std_logic lab=rb}
 C {lab_pin.sym} 60 1290 0 0 {name=l_MNR1_b sig_type=std_logic lab=rn1}
 C {lab_pin.sym} 20 1260 0 0 {name=l_MNR1_g sig_type=std_logic lab=mb}
 C {lab_pin.sym} 60 1260 0 1 {name=l_MNR1_w sig_type=std_logic lab=VSS}
-T {} 80 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 40 1380 0 0 {name=MNR2 W=0.42 L=0.18 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 60 1350 0 0 {name=l_MNR2_t sig_type=std_logic lab=rn1}
 C {lab_pin.sym} 60 1410 0 0 {name=l_MNR2_b sig_type=std_logic lab=rn2}
 C {lab_pin.sym} 20 1380 0 0 {name=l_MNR2_g sig_type=std_logic lab=ckb}
 C {lab_pin.sym} 60 1380 0 1 {name=l_MNR2_w sig_type=std_logic lab=VSS}
-T {} 80 1370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 40 1500 0 0 {name=MNR3 W=0.42 L=0.18 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 60 1470 0 0 {name=l_MNR3_t sig_type=std_logic lab=rn2}
 C {lab_pin.sym} 60 1530 0 0 {name=l_MNR3_b sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1500 0 0 {name=l_MNR3_g sig_type=std_logic lab=qp}
 C {lab_pin.sym} 60 1500 0 1 {name=l_MNR3_w sig_type=std_logic lab=VSS}
-T {} 80 1490 0 0 0.2 0.2 {}
 T {qp = NAND(sb, qn): up fast, down slow} 700 840 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 740 900 0 0 {name=MPQP1 W=0.84 L=0.18 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 760 870 0 0 {name=l_MPQP1_t sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 760 930 0 0 {name=l_MPQP1_b sig_type=std_logic lab=qp}
 C {lab_pin.sym} 720 900 0 0 {name=l_MPQP1_g sig_type=std_logic lab=sb}
 C {lab_pin.sym} 760 900 0 1 {name=l_MPQP1_w sig_type=std_logic lab=VDD}
-T {fast pull-up, 2x minimum: qp rises in ~0.1 ns when sb falls} 780 890 0 0 0.2 0.2 {}
+T {fast pull-up, 2x minimum: qp rises well inside 1 ns when sb falls (estimate)} 780 890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 740 1020 0 0 {name=MPQP2 W=0.42 L=0.18 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 760 990 0 0 {name=l_MPQP2_t sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 760 1050 0 0 {name=l_MPQP2_b sig_type=std_logic lab=qp}
@@ -193,19 +186,16 @@ C {lab_pin.sym} 1460 990 0 0 {name=l_MPQN2_t sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1460 1050 0 0 {name=l_MPQN2_b sig_type=std_logic lab=qn}
 C {lab_pin.sym} 1420 1020 0 0 {name=l_MPQN2_g sig_type=std_logic lab=qp}
 C {lab_pin.sym} 1460 1020 0 1 {name=l_MPQN2_w sig_type=std_logic lab=VDD}
-T {} 1480 1010 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 1140 0 0 {name=MNQN1 W=0.42 L=0.18 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1460 1110 0 0 {name=l_MNQN1_t sig_type=std_logic lab=qn}
 C {lab_pin.sym} 1460 1170 0 0 {name=l_MNQN1_b sig_type=std_logic lab=qnn}
 C {lab_pin.sym} 1420 1140 0 0 {name=l_MNQN1_g sig_type=std_logic lab=qp}
 C {lab_pin.sym} 1460 1140 0 1 {name=l_MNQN1_w sig_type=std_logic lab=VSS}
-T {} 1480 1130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 1260 0 0 {name=MNQN2 W=0.42 L=0.18 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1460 1230 0 0 {name=l_MNQN2_t sig_type=std_logic lab=qnn}
 C {lab_pin.sym} 1460 1290 0 0 {name=l_MNQN2_b sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1420 1260 0 0 {name=l_MNQN2_g sig_type=std_logic lab=rb}
 C {lab_pin.sym} 1460 1260 0 1 {name=l_MNQN2_w sig_type=std_logic lab=VSS}
-T {} 1480 1250 0 0 0.2 0.2 {}
 T {output inverters: GP = not qp, GN = not qn; down fast, up slow} 2100 840 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2140 900 0 0 {name=MPOP W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2160 870 0 0 {name=l_MPOP_t sig_type=std_logic lab=VDD}

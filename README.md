@@ -53,8 +53,8 @@ signoff/pending with their reason; CI's `signoff run` measures every row again.
 
 | row | figure | limit | tt | ss_cold | ff_hot | run | netlist |
 |---|---|---|---|---|---|---|---|
-| dnl | ramp.dnl_lsb | <= 0.5 LSB, 5 mismatch samples | 0.214 (0.101 to 0.214) | not yet run | not yet run | ramp | schematic |
-| inl | ramp.inl_lsb | <= 1.0 LSB, 5 mismatch samples | 0.325 (0.171 to 0.325) | not yet run | not yet run | ramp | schematic |
+| dnl | ramp.dnl_lsb | <= 0.5 LSB, 5 mismatch samples | 0.214 (0.101 to 0.214) | pending: 16.02 in sample 1 (samples 2, 3: 0.140, 0.210) | not yet run | ramp | schematic |
+| inl | ramp.inl_lsb | <= 1.0 LSB, 5 mismatch samples | 0.325 (0.171 to 0.325) | pending: 16.02 in sample 1 (samples 2, 3: 0.173, 0.174) | not yet run | ramp | schematic |
 | zout | zout.zdiff_mohm | >= 1.0 MOhm at 500 kHz | 5.25 | 4.98 | 5.49 | zout | schematic |
 | zout_stretch | zout.zdiff_mohm | >= 3.0 MOhm (stretch) | 5.25 | 4.98 | 5.49 | zout | schematic |
 | settle | step.settle_ns | <= 250 ns | 70.6 | 84.6 | 58.8 | step | schematic |

@@ -154,6 +154,14 @@ I7. The latch bench's cell under each latch first took its unit current from a b
 I8. The ramp at tt with minutes = 30: 3 of its 5 mismatch samples timed out. Cause: 10 ngspice
     runs shared 8 cores, and one ramp run takes close to 30 minutes even so. Fix: the time per run
     was measured (section Simulation time) and the bench's minutes set from it.
+I9. CI's ramp at ss_cold, mismatch sample 1 (signoff run on a clean clone, 2026-12-24): dnl_lsb and
+    inl_lsb 16.02. The levels show one unary cell (+4.0 uA in I(OUTP) - I(OUTN)) on for the single
+    period of code 212 (116.5 to 117.0 us) and off again at the next edge; every other code is
+    right. The unary cells off at code 212 (13 and 14) have D = 0 from code 208 to 223. A 16 us run of
+    the same deck, sample and seed, with the codes 205 to 215 after the lead-in, gave every level
+    right (code 212: 21.200 uA against 20.934 at 211). So the fault needs the long history, or is a
+    numerical event of that one run. Not found yet: a full-length rerun of that sample with the
+    latches' inner nodes and the decoder's outputs saved was started; the rows stay pending.
 
 ### The analog core (bias, unit source, steering cell, load)
 
@@ -221,3 +229,16 @@ B6. An Icarus bench that sets rst_n = 0 in its declaration makes no negedge, and
 B7. The first latch (all L = 0.15 um) drew 0.379 uW at ff_hot against 0.4 uW, 0.066 uW of it leakage
    at 85 C. Fix: L = 0.18 um throughout: 0.301 uW, 0.006 uW leakage; delay at ss_cold 0.61 -> 0.78 ns,
    crossing 0.073 -> 0.092 V, clock power +7 %.
+
+## Open
+
+- The project's goal step.sum_min_pct is missed (I4); it is in signoff/pending.
+- The kit's sky130_fd_sc_hd cell SPICE, which the decoder's gate netlist and the clock buffer use as
+  the kit has it, gives its transistors no junction areas (ad, as, pd, ps): their drain capacitance
+  is missing from every bench, so the decoder's and clock buffer's power and edges read somewhat
+  low. The project's own cells all carry junction areas.
+- Estimated wire loads return to two conventions: cayda_steer's to the global node 0, the array
+  assembly's to VDD and WOC (the array notes, section Open). One is to be chosen when drawn.
+- CI takes about 95 minutes on 8 cores against the specification's aim of 30 (section Simulation
+  time); the ramp's 15 runs are nearly all of it.
+- Nothing is drawn: every transistor row is judged on the schematic.

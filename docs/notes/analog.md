@@ -72,7 +72,9 @@ tt, 36.68 ss_cold, 36.87 ff_hot (+14.2 %), over the 34.56 limit at every corner;
 
 ## Open
 
-- VBP settling: tau ~1.4 us is an estimate, not simulated here; the ramp's drift print (R7) will show it.
+- VBP settling: tau ~1.4 us is an estimate. The whole-IP benches print VBP's drift over their
+  last period (the review's R7): 0.0002 to 0.0006 mV in the ramp's 5 samples at tt, at most
+  0.0034 mV in the tone (2026-12-24, schematic), so VBP has settled within the 10 us lead-in.
 - The output-cascode well WOC's capacitance to the substrate is not in rsub_est.
 - cell_y22's Im Y22 holds 2.6 fF that is neither Cgd nor Cjdb; a fitter that checks
   Y22 = Gds + ... + jw(Cgd + Cjdb/(1+D^2)) with a real Gds will miss it unless it allows for it.

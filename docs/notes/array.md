@@ -88,7 +88,7 @@ currents, no IP) at tt ran post through the sign-off command and got its figures
   while cayda_steer's own estimated loads return to node 0. One convention should be chosen.
 - The s<i> route estimate (about 0.1 pF per unary cell) is the price of spreading 16 units over
   four quadrants; the drawn layout replaces it.
-- post.tcl treats two rows at the same time as an error (times not increasing); ngspice did not
-  write such rows in the runs seen, but a real ramp should confirm it.
+- post.tcl treats two rows at the same time as an error (times not increasing); ngspice wrote no
+  such rows in the runs seen, including five whole-IP ramps at tt (44,300 to 45,400 rows each).
 
 Design failures met in this block: the CAYDA design notes, section Design failures.
