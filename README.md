@@ -49,12 +49,15 @@ Every locked row of the specification (signoff/cayda.limits.toml), its limit, an
 corner measured so far. Runs: `signoff sim signoff/cayda.toml BENCH --corner C` on 2026-12-24, on the
 committed design; "schematic" means the xschem and SPICE netlists with the kit's models, junction
 areas and estimated wire loads, nothing drawn or extracted. Rows marked pending are in
-signoff/pending with their reason; CI's `signoff run` measures every row again.
+signoff/pending with their reason. "ramp (CI)" marks the figures of CI's `signoff run` on a clean
+clone of this project (2026-12-24, SIGNOFF OPEN in 84 minutes), which measured every other row
+again with the same values. The one miss at ss_cold, sample 1, is a decoder register bit that
+flipped for one period (docs/design-notes.md, I9).
 
 | row | figure | limit | tt | ss_cold | ff_hot | run | netlist |
 |---|---|---|---|---|---|---|---|
-| dnl | ramp.dnl_lsb | <= 0.5 LSB, 5 mismatch samples | 0.214 (0.101 to 0.214) | pending: 16.02 in sample 1 (samples 2, 3: 0.140, 0.210) | not yet run | ramp | schematic |
-| inl | ramp.inl_lsb | <= 1.0 LSB, 5 mismatch samples | 0.325 (0.171 to 0.325) | pending: 16.02 in sample 1 (samples 2, 3: 0.173, 0.174) | not yet run | ramp | schematic |
+| dnl | ramp.dnl_lsb | <= 0.5 LSB, 5 mismatch samples | 0.214 (0.101 to 0.214) | pending: 16.02 in sample 1 (samples 2 to 5: 0.099 to 0.210) | 0.202 (0.096 to 0.202) | ramp (CI) | schematic |
+| inl | ramp.inl_lsb | <= 1.0 LSB, 5 mismatch samples | 0.325 (0.171 to 0.325) | pending: 16.02 in sample 1 (samples 2 to 5: 0.173 to 0.323) | 0.306 (0.160 to 0.306) | ramp (CI) | schematic |
 | zout | zout.zdiff_mohm | >= 1.0 MOhm at 500 kHz | 5.25 | 4.98 | 5.49 | zout | schematic |
 | zout_stretch | zout.zdiff_mohm | >= 3.0 MOhm (stretch) | 5.25 | 4.98 | 5.49 | zout | schematic |
 | settle | step.settle_ns | <= 250 ns | 70.6 | 84.6 | 58.8 | step | schematic |

@@ -49,7 +49,9 @@ run at tt and agree), but the bench is meant to run with --schematic, as make he
 Schematic, the whole IP of spice/cayda_top.spice in each bench (decoder gate netlist, clock buffer,
 20 second-cut latches, bias, array) with the mixer-input loads, bench IREF and the substrate
 estimate on WOC. Runs: `signoff sim signoff/cayda.toml BENCH --corner C` on 2026-12-24 (ramp at tt
-with its 5 fixed-seed mismatch samples; the other benches without mismatch).
+with its 5 fixed-seed mismatch samples; the other benches without mismatch); the ramp at ss_cold
+and ff_hot from CI's `signoff run` on a clean clone the same day, which repeated every other
+figure here to the digits shown.
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
@@ -59,8 +61,8 @@ with its 5 fixed-seed mismatch samples; the other benches without mismatch).
 | zout zdiff_mohm | 5.25 | 4.98 | 5.49 | >= 1 (stretch 3) |
 | tone power_uw | 66.1 | 59.0 | 74.0 | <= 150 at tt |
 | tone error_lsb | 0.031 | 0.040 | 0.026 | <= 1 |
-| ramp dnl_lsb (worst of 5 samples) | 0.214 | not yet run | not yet run | <= 0.5 |
-| ramp inl_lsb (worst of 5 samples) | 0.325 | not yet run | not yet run | <= 1 |
+| ramp dnl_lsb (worst of 5 samples) | 0.214 | 16.02 (sample 1; 2 to 5: 0.210) | 0.202 | <= 0.5 (missed at ss_cold, I9) |
+| ramp inl_lsb (worst of 5 samples) | 0.325 | 16.02 (sample 1; 2 to 5: 0.323) | 0.306 | <= 1 (missed at ss_cold, I9) |
 | vbp_drift_mv (step / tone) | 0.0004 / 0.0020 | 0.0007 / 0.0034 | 0.0003 / 0.0014 | |
 
 The power at tt is 66 uW against 150: the array's 32 uA and the bias's 3 uA (63 uW at 1.8 V) and
@@ -87,7 +89,9 @@ Other benches, the same day at tt: step 192 s, tone about 600 s, zout 14 s, latc
 
 CI: the ramp runs 15 times (5 samples at 3 corners), so by the review's budget CI takes about
 ceil(15 / 8) x T_ramp + the rest = 2 x 39 + about 15 minutes, some 95 minutes on 8 cores, against
-the specification's aim of 30 minutes. CIWALL_SENTENCE
+the specification's aim of 30 minutes. Measured: `.ci/run` on a clean clone with an empty HOME,
+2026-12-24, took 5037 s (84 minutes) wall time, `signoff run` 4889 s of it for the rows and 144 s
+for the planted fault; its 15 ramp runs took 1912 to 2093 s each, 8 at a time.
 
 ## Design failures
 
@@ -157,11 +161,16 @@ I8. The ramp at tt with minutes = 30: 3 of its 5 mismatch samples timed out. Cau
 I9. CI's ramp at ss_cold, mismatch sample 1 (signoff run on a clean clone, 2026-12-24): dnl_lsb and
     inl_lsb 16.02. The levels show one unary cell (+4.0 uA in I(OUTP) - I(OUTN)) on for the single
     period of code 212 (116.5 to 117.0 us) and off again at the next edge; every other code is
-    right. The unary cells off at code 212 (13 and 14) have D = 0 from code 208 to 223. A 16 us run of
-    the same deck, sample and seed, with the codes 205 to 215 after the lead-in, gave every level
-    right (code 212: 21.200 uA against 20.934 at 211). So the fault needs the long history, or is a
-    numerical event of that one run. Not found yet: a full-length rerun of that sample with the
-    latches' inner nodes and the decoder's outputs saved was started; the rows stay pending.
+    right. A rerun of the same deck with the same start-up file and seed, saving inner nodes,
+    repeated it to the digit and showed the cause: the decoder's register bit D14 (a kit
+    sky130_fd_sc_hd__dfrtp_1, whose input stayed 0) rose to 1 between 116.50016 and 116.50039 us,
+    as the bench clock source began to fall and before the buffered clock moved, and fell back at
+    the next CLK rise; latch 14, still
+    transparent, took the 1. A 16 us run of the same sample over codes 205 to 215 did not repeat
+    it. Cause not settled: a flop whose input and clock do not move should not flip, so this looks
+    like a numerical jump of the flop's static latch on a long time step, helped by the kit's cell
+    SPICE carrying no junction areas (its inner nodes have almost no capacitance); a physical
+    upset is not ruled out. Not fixed in this issue; the rows dnl and inl are pending with it.
 
 ### The analog core (bias, unit source, steering cell, load)
 
@@ -232,7 +241,10 @@ B7. The first latch (all L = 0.15 um) drew 0.379 uW at ff_hot against 0.4 uW, 0.
 
 ## Open
 
-- The project's goal step.sum_min_pct is missed (I4); it is in signoff/pending.
+- The project's goal step.sum_min_pct is missed (I4); it is in signoff/pending. `signoff run` also
+  records no bench figure that no row uses, so it reports the goal as not measured ("this run
+  measured no figure step.sum_min_pct"); the step bench prints it, and that print stands in.
+- dnl and inl miss at ss_cold, mismatch sample 1, from one decoder flop's one-period flip (I9).
 - The kit's sky130_fd_sc_hd cell SPICE, which the decoder's gate netlist and the clock buffer use as
   the kit has it, gives its transistors no junction areas (ad, as, pd, ps): their drain capacitance
   is missing from every bench, so the decoder's and clock buffer's power and edges read somewhat

@@ -15,6 +15,6 @@ Runs named here are `signoff sim signoff/cayda.toml BENCH --corner C` (schematic
 | R7 VBP settles slowly; latches start undefined | 10 us lead-in with CLK running and RST_N low; .ic on every latch (benches/latch_ic.inc); VBP drift printed | ramp post vbp_drift_mv; tone vbp_drift_mv | handled: vbp_drift_mv at most 0.0007 mV (step) and 0.0034 mV (tone) over the three corners, 0.0002 to 0.0006 mV (ramp, 5 samples at tt) |
 | R8 model fault could not move the model | fault: N = 8 cell instantiated as N = 4 | open: needs the model (signoff/pending: fault_model) | open |
 | R9 latch-skew fault could not fail settle | [[fault]] in signoff/cayda.toml: tests/faults/bias_7_of_8.patch (bias reference from 7 of its 8 units), fails = spec:ifs; latch skew held by R2's goal | clean: step ifs_ua 32.184 / 32.105 / 32.275 uA (tt / ss_cold / ff_hot), in 29.44 to 34.56; on a patched copy: 36.768 uA at tt (step), 36.68 to 36.87 uA at the three corners (op bench); the faults check of `signoff run` plants it in CI | handled |
-| R10 CI time rests on an unmeasured ramp | ramp time measured at tt; bench minutes set from it | docs/design-notes.md, section Simulation time | handled: T_ramp 2281 to 2339 s a run at tt (5 mismatch samples sharing 8 cores with other runs); ramp minutes 60; CI wall time CIWALL |
+| R10 CI time rests on an unmeasured ramp | ramp time measured at tt; bench minutes set from it | docs/design-notes.md, section Simulation time | handled: T_ramp 2281 to 2339 s a run at tt (5 mismatch samples sharing 8 cores with other runs); ramp minutes 60; CI wall time 84 minutes (`.ci/run` on a clean clone, 2026-12-24) |
 | R11 delay cells behind the register do nothing | none in rtl/cayda_decoder.sv; the build fails over 60 cells or 700 transistors (mk/decoder.mk) | `make netlists` prints 43 cells, 614 transistors; build/rtl/cayda_decoder.stat lists no delay cell | handled |
 | R12 swing ignored +8% and high resistor; LSB ambiguous | 0.50 V in the headroom budget; one LSB = one code step, 0.5 LSB = 125 nA differential in tcl/post.tcl | op at ss_cold (vout_v); tests/post.test | handled: vout_v 0.446 V at ss_cold (I_FS 32.11 uA, the high resistor corner); post.tcl's LSB tests in tests/post.test |
