@@ -119,5 +119,7 @@ echo "rsub_term_ns = $&rsub_term_ns"
 echo "d_sub = $&d_sub"
 echo "iw_re_ns = $&iw_re_ns"
 echo "cother_ff = $&cother_ff"
+* ngspice's own counts (iterations, time points accepted and rejected, analysis CPU time): the bench's cost
+rusage all
 .endc
 .end

@@ -238,5 +238,7 @@ echo "clk_uw = $&clk_uw"
 echo "dec_uw = $&dec_uw"
 echo "leak_uw = $&leak_uw"
 echo "glitch_v = $&glitch_v"
+* ngspice's own counts (iterations, time points accepted and rejected, analysis CPU time): the bench's cost
+rusage all
 .endc
 .end

@@ -142,5 +142,7 @@ echo "margin_rcasc_v = $&margin_rcasc_v"
 echo "margin_sink_v = $&margin_sink_v"
 echo "ibias_ua = $&ibias_ua"
 echo "ibias_extra_ua = $&ibias_extra_ua"
+* ngspice's own counts (iterations, time points accepted and rejected, analysis CPU time): the bench's cost
+rusage all
 .endc
 .end

@@ -60,5 +60,7 @@ ac lin 1 500k 500k
 let id = (i(vap) - i(van)) / 2
 let zd = mag(1 / id) / 1e6
 echo "zdiff_mohm = $&zd"
+* ngspice's own counts (iterations, time points accepted and rejected, analysis CPU time): the bench's cost
+rusage all
 .endc
 .end
