@@ -56,6 +56,11 @@ Xu15 VDD VBP S cayda_src
 Xu16 VDD VBP S cayda_src
 * the cell: GP low (on, to OUTP), GN high, through the bench's source resistance
 Xc S GP GN VBOC OUTP OUTN WC cayda_steer N=16
+* estimated wire loads of the lone cell (they stood inside cayda_steer until it was drawn; the
+* design review, D4): 16 x 1 fF of S wire to its units, 1 fF from each cascode drain to its bus
+CWS S 0 16f
+CWP OUTP 0 1f
+CWN OUTN 0 1f
 Rgp GP VSS {rsrc}
 Rgn GN VDD {rsrc}
 * VBO from the bias through a 0 V ammeter (positive: out of the cell's VBO pin)

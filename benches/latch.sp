@@ -52,21 +52,33 @@ Xd VDD VBP S units4
 Xu VDD VBP s units16
 Cw s VDD 112f  $ estimated wire load: the S bus over the unit array
 Xs s GP GN VBO OP ON VDD cayda_steer N=16
+Cws s 0 16f  $ estimated wire load of the lone cell (was inside cayda_steer until drawn): N x 1 fF of S wire to its units
+Cwp OP 0 1f  $ estimated wire load: ~10 um of metal1 from the cascode drain to the output bus
+Cwn ON 0 1f  $ estimated wire load: the same on the other side
 .ends cell16
 .subckt cell4 VDD VBP GP GN VBO OP ON
 Xu VDD VBP s units4
 Cw s VDD 28f  $ estimated wire load: the S bus over the unit array
 Xs s GP GN VBO OP ON VDD cayda_steer N=4
+Cws s 0 4f  $ estimated wire load of the lone cell (was inside cayda_steer until drawn): N x 1 fF of S wire to its units
+Cwp OP 0 1f  $ estimated wire load: ~10 um of metal1 from the cascode drain to the output bus
+Cwn ON 0 1f  $ estimated wire load: the same on the other side
 .ends cell4
 .subckt cell2 VDD VBP GP GN VBO OP ON
 Xu VDD VBP s units2
 Cw s VDD 14f  $ estimated wire load: the S bus over the unit array
 Xs s GP GN VBO OP ON VDD cayda_steer N=2
+Cws s 0 2f  $ estimated wire load of the lone cell (was inside cayda_steer until drawn): N x 1 fF of S wire to its units
+Cwp OP 0 1f  $ estimated wire load: ~10 um of metal1 from the cascode drain to the output bus
+Cwn ON 0 1f  $ estimated wire load: the same on the other side
 .ends cell2
 .subckt cell1 VDD VBP GP GN VBO OP ON
 Xu VDD VBP s units1
 Cw s VDD 7f  $ estimated wire load: the S bus over the unit array
 Xs s GP GN VBO OP ON VDD cayda_steer N=1
+Cws s 0 1f  $ estimated wire load of the lone cell (was inside cayda_steer until drawn): N x 1 fF of S wire to its units
+Cwp OP 0 1f  $ estimated wire load: ~10 um of metal1 from the cascode drain to the output bus
+Cwn ON 0 1f  $ estimated wire load: the same on the other side
 .ends cell1
 
 Vsup VDD 0 {vdd}

@@ -33,7 +33,7 @@ Vai IREF IREFB 0
 Vab VDD VDDB 0
 Xbias VDDB VSS IREF VBP VBO cayda_bias
 * the whole array at code 255
-Xarr VDD VBP VBO GP0 GP1 GP2 GP3 GP4 GP5 GP6 GP7 GP8 GP9 GP10 GP11 GP12 GP13 GP14 GP15 GP16 GP17 GP18 GP19
+Xarr VDD VSS VBP VBO GP0 GP1 GP2 GP3 GP4 GP5 GP6 GP7 GP8 GP9 GP10 GP11 GP12 GP13 GP14 GP15 GP16 GP17 GP18 GP19
 + GN0 GN1 GN2 GN3 GN4 GN5 GN6 GN7 GN8 GN9 GN10 GN11 GN12 GN13 GN14 GN15 GN16 GN17 GN18 GN19 OUTP OUTN WOC cayda_array
 Xsub WOC VDD rsub_est
 * switch gates: held low (on) or high (off) through the bench's source resistance

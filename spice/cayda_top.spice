@@ -9,7 +9,8 @@
 * Latch 19 is static: its D is tied to VSS so cell 19, the always-on unit, steers to OUTN.
 * WOC is the output cascodes' own n-well, a pin so that benches reach it through the substrate
 * estimate; a chip ties it to VDD in metal.
-* Wire loads below are estimates (nothing is drawn yet) and are marked so.
+* The array is drawn (layout/cayda_array.tcl) and its wires come from its extraction; the wire
+* loads below, of levels not drawn (the clock spine), are estimates and are marked so.
 *
 * Ports: VDD VSS CLK RST_N CODE0..CODE7 IREF OUTP OUTN WOC
 .include ../build/rtl/cayda_decoder.spice
@@ -46,5 +47,5 @@ Xl19 VDD VSS CLKB VSS GP19 GN19 cayda_latch  $ static: cell 19 always to OUTN, l
 * bias: wide-swing cascode mirror slaved to IREF (no loop, no start-up)
 Xbias VDD VSS IREF VBP VBO cayda_bias
 * array: 256 separate unit sources, 20 steering cells, common-centroid table spice/cayda_cc_table.txt
-Xarr VDD VBP VBO GP0 GP1 GP2 GP3 GP4 GP5 GP6 GP7 GP8 GP9 GP10 GP11 GP12 GP13 GP14 GP15 GP16 GP17 GP18 GP19 GN0 GN1 GN2 GN3 GN4 GN5 GN6 GN7 GN8 GN9 GN10 GN11 GN12 GN13 GN14 GN15 GN16 GN17 GN18 GN19 OUTP OUTN WOC cayda_array
+Xarr VDD VSS VBP VBO GP0 GP1 GP2 GP3 GP4 GP5 GP6 GP7 GP8 GP9 GP10 GP11 GP12 GP13 GP14 GP15 GP16 GP17 GP18 GP19 GN0 GN1 GN2 GN3 GN4 GN5 GN6 GN7 GN8 GN9 GN10 GN11 GN12 GN13 GN14 GN15 GN16 GN17 GN18 GN19 OUTP OUTN WOC cayda_array
 .ends cayda_top

@@ -154,7 +154,7 @@ test net-ports {the subcircuit's ports are the interface's, in order} -body {
         if {$in && [string match "+*" $line]} { lappend ports {*}[lrange $line 1 end]; continue }
         set in 0
     }
-    set want {VDD VBP VBO}
+    set want {VDD VSS VBP VBO}
     for {set i 0} {$i < 20} {incr i} { lappend want GP$i }
     for {set i 0} {$i < 20} {incr i} { lappend want GN$i }
     lappend want OUTP OUTN WOC
@@ -183,18 +183,22 @@ test net-steer {20 steering cells with N equal to their unit count} -body {
     set res
 } -result {16 16 16 16 16 16 16 16 16 16 16 16 16 16 16 1 2 4 8 1}
 
-test net-wires {an estimated wire load on every s<i>, OUTP, OUTN, VBP and VBO, each said to be one} -body {
-    set nodes {}
+test net-no-ideal {the drawn array's schematic holds no ideal element: no C, R, L, V, I, E, G, F, H or B line} -body {
+    set bad {}
     foreach line [::gen_array_test::netlines] {
-        if {[regexp {^C\S+\s+(\S+)\s+(\S+)\s+([0-9.]+)f\s*;\s*estimated wire load} $line -> a b v]} {
-            if {$v > 0} { lappend nodes $a }
-        }
+        if {[regexp -nocase {^[CRLVIEGFHB]} $line]} { lappend bad $line }
     }
-    set want {}
-    for {set i 0} {$i < 20} {incr i} { lappend want s$i }
-    lappend want OUTP OUTN VBP VBO
-    expr {$nodes eq $want}
-} -result 1
+    set bad
+} -result {}
+
+test net-devices {only unit sources and steering cells: 256 Xu and 20 Xc lines, nothing else} -body {
+    set nu 0; set nc 0; set other {}
+    foreach line [::gen_array_test::netlines] {
+        if {[regexp {^\s*$|^\*|^\.subckt|^\+|^\.ends} $line]} continue
+        if {[string match Xu* $line]} { incr nu } elseif {[string match Xc* $line]} { incr nc } else { lappend other $line }
+    }
+    list $nu $nc $other
+} -result {256 20 {}}
 
 # ---- errors --------------------------------------------------------------------------------
 

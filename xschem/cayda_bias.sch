@@ -174,6 +174,22 @@ value=20f
 }
 C {lab_pin.sym} -500 70 2 0 {name=l_CWO_1 lab=VBO}
 C {lab_pin.sym} -500 130 2 0 {name=l_CWO_2 lab=VSS}
+C {capa.sym} -300 100 0 0 {name=CWSR
+m=1
+value=8f
+}
+C {lab_pin.sym} -300 70 2 0 {name=l_CWSR_1 lab=SR}
+C {lab_pin.sym} -300 130 2 0 {name=l_CWSR_2 lab=VSS}
+C {capa.sym} -100 100 0 0 {name=CWIR
+m=1
+value=2f
+}
+C {lab_pin.sym} -100 70 2 0 {name=l_CWIR_1 lab=IREF}
+C {lab_pin.sym} -100 130 2 0 {name=l_CWIR_2 lab=VSS}
+T {CWSR, CWIR: estimated wire loads of the replica XRS, which is not drawn: its S net runs ~10 um of
+metal per unit to its 8 reference units (N x 1 fF = 8 fF at 0.1 fF/um), and each cascode drain
+~10 um to the diode strap (1 fF each, 2 fF on IREF). They stood inside cayda_steer until the
+array was drawn (the design review, D4) and now stand here, beside the only undrawn copy.} -360 150 0 0 0.15 0.15 {}
 T {CWP, CWO: estimated wire load, 20 fF each:
 ~200 um of metal2 from the bias to the array at 0.1 fF/um} -760 150 0 0 0.15 0.15 {}
 C {iopin.sym} -900 250 0 0 {name=p1 lab=VDD}
