@@ -17,6 +17,17 @@
 *   skew_ns      |crossing time A - crossing time B| at the same edge, the larger of the two edges
 *   power_uw     latch A's supply power, 2 MHz, D toggling every period, over two periods
 *   vs_v         V(S) of A's N = 16 cell while it steers (for the review's R2: Vx <= V(S) - |Vt| - 0.1 V)
+*   vth_sw_v     |Vt,sw|: the larger threshold of the two switches of a cell at its crossing instant,
+*                from the kit's device model (@m...[vth], BSIM4 at that bias: DIBL and narrow width
+*                included; no body effect, the switches' bodies being on S). ngspice gives it in the
+*                device's own sense, positive for a PMOS that needs Vsg > vth to conduct, so it is
+*                taken signed (at ff_hot the N = 1 switch's is slightly negative); the largest over
+*                both latches and both edges
+*   r2_bound_v   V(S) - |Vt,sw| - 0.1 V, each with its cell's V(S) 10 ns before the edge (steady, the
+*                switch on) and |Vt,sw| at that crossing; the least over both latches and both edges
+*   r2_margin_v  bound less crossing voltage, the least of the four crossings: >= 0 means both
+*                switches conduct at every crossing with 0.1 V to spare (the review's R2)
+*   r2_margin_<edge>_<latch>_v   the same for each crossing (fall: D = 1, GP falls; rise: D = 0)
 *   rise_ns, fall_ns   10-90 % rise of the slow (rising) output and fall of the fast one, latch A
 *   clkfall_ns   10-90 % fall time of the buffered clock at the latches
 *   clk_uw       the clock buffer's supply power: 20 latch clocks, 19 flip-flop clocks and the wire
@@ -176,7 +187,11 @@ XC17 VDD VBP GP17 GN17 VBO OUT OUT cell4
 .tran 0.02n 2010n 0 0.5n
 .control
 set num_threads=1
-save v(vdd) v(clk) v(gpa) v(gna) v(gpb) v(gnb) v(gp0) v(gn0) v(xca.s) i(vpa) i(vpc) i(vpd)
+* saved besides the nodes: the four switches' threshold voltages from the device model (the review's
+* R2); device names as in the schematic netlist, so run this bench with --schematic
+save v(vdd) v(clk) v(gpa) v(gna) v(gpb) v(gnb) v(gp0) v(gn0) v(xca.s) v(xcb.s) i(vpa) i(vpc) i(vpd)
++ @m.xca.xs.xmsp.msky130_fd_pr__pfet_01v8_lvt[vth] @m.xca.xs.xmsn.msky130_fd_pr__pfet_01v8_lvt[vth]
++ @m.xcb.xs.xmsp.msky130_fd_pr__pfet_01v8_lvt[vth] @m.xcb.xs.xmsn.msky130_fd_pr__pfet_01v8_lvt[vth]
 run
 let half = v(vdd)[0] / 2
 let v10 = v(vdd)[0] * 0.1
@@ -209,6 +224,17 @@ meas tran iq1 avg i(vpa) from=1300n to=1500n
 meas tran iq2 avg i(vpa) from=1550n to=1750n
 meas tran vs1 find v(xca.s) at=1250n
 meas tran vs2 find v(xca.s) at=1750n
+meas tran vsb1 find v(xcb.s) at=1250n
+meas tran vsb2 find v(xcb.s) at=1750n
+* |Vt,sw| at each crossing: the larger of the cell's two switches (R2 asks both to conduct)
+meas tran vtpa1 find @m.xca.xs.xmsp.msky130_fd_pr__pfet_01v8_lvt[vth] at=ta1
+meas tran vtna1 find @m.xca.xs.xmsn.msky130_fd_pr__pfet_01v8_lvt[vth] at=ta1
+meas tran vtpa2 find @m.xca.xs.xmsp.msky130_fd_pr__pfet_01v8_lvt[vth] at=ta2
+meas tran vtna2 find @m.xca.xs.xmsn.msky130_fd_pr__pfet_01v8_lvt[vth] at=ta2
+meas tran vtpb1 find @m.xcb.xs.xmsp.msky130_fd_pr__pfet_01v8_lvt[vth] at=tb1
+meas tran vtnb1 find @m.xcb.xs.xmsn.msky130_fd_pr__pfet_01v8_lvt[vth] at=tb1
+meas tran vtpb2 find @m.xcb.xs.xmsp.msky130_fd_pr__pfet_01v8_lvt[vth] at=tb2
+meas tran vtnb2 find @m.xcb.xs.xmsn.msky130_fd_pr__pfet_01v8_lvt[vth] at=tb2
 meas tran r10a when v(gna)=$&v10 rise=1 td=1200n
 meas tran r90a when v(gna)=$&v90 rise=1 td=1200n
 meas tran r10b when v(gpa)=$&v10 rise=1 td=1700n
@@ -231,6 +257,21 @@ let dec_uw = v(vdd)[0] * idec * 1e6
 let glitch_v = max(max(g1max - g1min, g2max - g2min), max(g3max - g3min, g4max - g4min))
 let leak_uw = v(vdd)[0] * (iq1 + iq2) / 2 * 1e6
 let vs_v = min(vs1, vs2)
+let vta1 = max(vtpa1, vtna1)
+let vta2 = max(vtpa2, vtna2)
+let vtb1 = max(vtpb1, vtnb1)
+let vtb2 = max(vtpb2, vtnb2)
+let vth_sw_v = max(max(vta1, vta2), max(vtb1, vtb2))
+let bda1 = vs1 - vta1 - 0.1
+let bda2 = vs2 - vta2 - 0.1
+let bdb1 = vsb1 - vtb1 - 0.1
+let bdb2 = vsb2 - vtb2 - 0.1
+let r2_bound_v = min(min(bda1, bda2), min(bdb1, bdb2))
+let r2_margin_fall_a_v = bda1 - xa1
+let r2_margin_rise_a_v = bda2 - xa2
+let r2_margin_fall_b_v = bdb1 - xb1
+let r2_margin_rise_b_v = bdb2 - xb2
+let r2_margin_v = min(min(r2_margin_fall_a_v, r2_margin_rise_a_v), min(r2_margin_fall_b_v, r2_margin_rise_b_v))
 let rise_ns = max(r90a - r10a, r90b - r10b) * 1e9
 let fall_ns = (f10a - f90a) * 1e9
 let clkfall_ns = (tf10 - tf90) * 1e9
@@ -243,6 +284,13 @@ echo "delay_ns = $&delay_ns"
 echo "skew_ns = $&skew_ns"
 echo "power_uw = $&power_uw"
 echo "vs_v = $&vs_v"
+echo "vth_sw_v = $&vth_sw_v"
+echo "r2_bound_v = $&r2_bound_v"
+echo "r2_margin_v = $&r2_margin_v"
+echo "r2_margin_fall_a_v = $&r2_margin_fall_a_v"
+echo "r2_margin_rise_a_v = $&r2_margin_rise_a_v"
+echo "r2_margin_fall_b_v = $&r2_margin_fall_b_v"
+echo "r2_margin_rise_b_v = $&r2_margin_rise_b_v"
 echo "rise_ns = $&rise_ns"
 echo "fall_ns = $&fall_ns"
 echo "clkfall_ns = $&clkfall_ns"

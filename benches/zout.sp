@@ -7,6 +7,11 @@
 * under 1 V gives its resistance; V = I(OUT) x R), then .ac with +-0.5 V differential drive.
 * WOC reaches VDD through the substrate estimate benches/rsub_est.spice (an estimate).
 * zdiff = (vp - vn) / ((ip - in) / 2), ip and in the currents into OUTP and OUTN.
+* The figure reads only the IP's pins: the currents through the bench's ammeters Vap, Van and the
+* held voltages, never an inner net or device of the array, whose names extraction changes. The
+* latch .nodeset lines (latch_ic.inc) name nodes of the undrawn latches only to guide the operating
+* point; whether it landed at code 128 is checked at the pins (each side about 16 uA, 128 units),
+* so a state missed there fails the run instead of giving another code's impedance.
 .include ../spice/cayda_top.spice
 .include rsub_est.spice
 .include latch_ic.inc
@@ -54,8 +59,19 @@ alter vn dc = vmn
 op
 let vop = v(outp)
 let von = v(outn)
+let ip_ua = -i(vap) * 1e6
+let in_ua = -i(van) * 1e6
+* code 128 at the pins: 128 units a side (cell 19's unit on OUTN), so I(OUTP) - I(OUTN) is within
+* half a code step (125 nA) of zero, and each side is 16 uA within the full-scale tolerance of 8 %
+let idiff_ua = ip_ua - in_ua
+if ( abs(idiff_ua) gt 0.125 | ip_ua lt 14.72 | ip_ua gt 17.28 | in_ua lt 14.72 | in_ua gt 17.28 )
+  echo "error: I(OUTP) = $&ip_ua uA and I(OUTN) = $&in_ua uA: the operating point is not code 128"
+  quit 1
+end
 echo "vout_p_v = $&vop"
 echo "vout_n_v = $&von"
+echo "ip_ua = $&ip_ua"
+echo "in_ua = $&in_ua"
 ac lin 1 500k 500k
 let id = (i(vap) - i(van)) / 2
 let zd = mag(1 / id) / 1e6

@@ -6,25 +6,33 @@
 # DIR/wave.dat (DIR is $SIGNOFF_DIR unless -dir is given), written by ngspice's wrdata with
 # wr_singlescale and wr_vecnames: a line of names, then rows of numbers. Columns are found by
 # name: time, i(vmp) = I(OUTP) and i(vmn) = I(OUTN) (the currents into the loads, through the
-# bench's 0 V ammeters), and v(xdut.vbp) = VBP if present. FRAMEFILE holds the frame as Tcl dict
-# lines (period, lead, guard, codes), written by tcl/gen_stimulus.tcl.
+# bench's 0 V ammeters), and v(xdut.vbp) = VBP if present; the step also needs v(outp), v(outn)
+# (the load voltages: the ammeters sit between the pins and the loads) and every steering cell's
+# common source node v(xdut.xarr.s0) .. v(xdut.xarr.s19). FRAMEFILE holds the frame as Tcl dict
+# lines (period, lead, guard, codes), written by tcl/gen_stimulus.tcl. It also reads DIR/run.log,
+# the deck's ngspice output, for the counts that the deck's `rusage all` prints.
 #
 # Frame (the design review's R3): CLK falls at t_f(n) = lead + n*period; code j is put on CODE
 # at t_f(j), the latches switch at t_f(j+1), and it is judged at t_s(j) = lead + (j+2)*period
 # - guard, linearly interpolated between rows. Nothing before lead is judged.
 #
-# Figures, one a line as "name = number" (currents from the ammeters; one LSB is one code step,
-# 250 nA of I(OUTP) - I(OUTN) at 32 uA full scale):
-#   ramp: dnl_lsb inl_lsb ifs_ua (codes 0..255 in order, endpoint LSB)
-#   step: settle_ns ifs_ua sum_min_pct (full-scale steps 0 -> 255 and 255 -> 0 only)
-#   tone: error_lsb ifs_ua
-#   every mode: vbp_drift_mv, when the wave holds VBP
+# Figures, one a line as "name = number":
+#   ramp: dnl_lsb inl_lsb ifs_ua (codes 0..255 in order, endpoint LSB; from the currents, one LSB
+#         being one code step, 250 nA of I(OUTP) - I(OUTN) at 32 uA full scale)
+#   step: settle_ns (with settle_up_ns, settle_down_ns) from the load voltage, ifs_ua from the
+#         currents, and for design only s_dip_mv (no row judges it); see post::step
+#   tone: error_lsb ifs_ua (currents)
+#   every mode: vbp_drift_mv, when the wave holds VBP; and the run's cost from run.log:
+#         tran_iterations, tran_accepted, tran_rejected (transient iterations and accepted and
+#         rejected time points) and analysis_cpu_s (ngspice's total analysis time, CPU seconds)
 # A figure below 1e-9 (in its unit) is printed as 0: it is rounding noise of ideal data.
 # On any defect of the data it prints no figure, writes one line "error: ..." on stderr and
-# exits 1: a figure is never taken from partial data.
+# exits 1: a figure is never taken from partial data, and a count that is missing or cannot be
+# read is an error, never a zero.
 
 namespace eval post {
-    variable settle_band 125e-9   ;# A, 0.5 LSB of I(OUTP) - I(OUTN): the lock's settle band
+    variable settle_lsb 0.5       ;# the lock's settle band, in LSBs of the step's own settled swing
+    variable ncells 20            ;# steering cells, each with its S node s<i>
 }
 
 # ---- reading ----------------------------------------------------------------------------------
@@ -232,64 +240,138 @@ proc post::ramp {frame wave} {
     return [list dnl_lsb $dnl inl_lsb $inl ifs_ua [expr {[dict get $s ifs] * 1e6}]]
 }
 
-# Settle time (s) after the edge te towards final over the rows up to tend: the last time at
-# which |Idiff - final| exceeds the band (the crossing interpolated between rows), minus te.
-proc post::settle_time {t ip in te tend final band} {
+# Time after the edge te of the last moment, up to tend, at which |y - final| exceeds band (the
+# crossing back into the band interpolated between rows); 0 if y never leaves the band after te.
+proc post::settle_time {t y te tend final band} {
     set last -1
     set i0 [expr {[bracket $t $te] + 1}]
     set n [llength $t]
     for {set i $i0} {$i < $n && [lindex $t $i] <= $tend} {incr i} {
-        set e [expr {abs([lindex $ip $i] - [lindex $in $i] - $final)}]
-        if {$e > $band} { set last $i }
+        if {abs([lindex $y $i] - $final) > $band} { set last $i }
     }
     if {$last < 0} { return 0.0 }
     set ta [lindex $t $last]
     if {$last + 1 >= $n} { return [expr {$ta - $te}] }
     set tb [lindex $t [expr {$last + 1}]]
-    set ea [expr {abs([lindex $ip $last] - [lindex $in $last] - $final)}]
-    set eb [expr {abs([lindex $ip [expr {$last + 1}]] - [lindex $in [expr {$last + 1}]] - $final)}]
+    set ea [expr {abs([lindex $y $last] - $final)}]
+    set eb [expr {abs([lindex $y [expr {$last + 1}]] - $final)}]
     if {$ea == $eb} { return [expr {$ta - $te}] }
     set tc [expr {$ta + ($tb - $ta) * ($ea - $band) / ($ea - $eb)}]
     return [expr {$tc - $te}]
 }
 
+# Largest fall of y below y0 over the rows from ta to tb (0 if y never falls below y0).
+proc post::dip {t y y0 ta tb} {
+    set d 0.0
+    set n [llength $t]
+    for {set i [expr {[bracket $t $ta] + 1}]} {$i < $n && [lindex $t $i] <= $tb} {incr i} {
+        set f [expr {$y0 - [lindex $y $i]}]
+        if {$f > $d} { set d $f }
+    }
+    return $d
+}
+
+# The step (the locked settle row, the design review's N3 and N4):
+#
+# settle_ns: for each full-scale step (code 0 -> 255 or 255 -> 0 between consecutive entries of
+#   the code list; no other code change is judged), from the clock edge that updates the switches,
+#   t_f(j+1), until Vd = V(OUTP) - V(OUTN), the differential load voltage, stays within 0.5 LSB of
+#   its final value; the worse of all such steps (settle_up_ns and settle_down_ns: the worse of
+#   each direction).
+#   "Final value": Vd at the frame's judged sample of the last entry that holds the new code,
+#   t_s(jl), the sample just before the next switching edge. "Settled swing": that final value
+#   less Vd at the judged sample of the code before the step, t_s(j-1); one LSB is the swing over
+#   255, so each step is judged in LSBs of its own settled swing. A swing that does not move the
+#   way the step goes is an error.
+#   A step that never settles: if Vd is still outside the band in the second half of its judged
+#   interval (from t_f(j+1) to t_s(jl)), the step has no settled final value to judge against, so
+#   post prints no figure and exits 1 with an error naming the step ("does not settle"). It never
+#   reads as met. A departure in the first half (a late glitch after a first settling) counts:
+#   settle_ns runs to the end of the glitch.
+# ifs_ua: the mean of I(OUTP) + I(OUTN) over every judged sample (the currents).
+# s_dip_mv, for design only (no row judges it; the review's R2 shown by the S node): the largest
+#   fall of any cell's common source node v(xdut.xarr.s<i>), i = 0..19, below its value just
+#   before the edge (at the judged sample of the code before it, t_s(j-1) = t_f(j+1) - guard),
+#   over the rows from the switching edge t_f(j+1) to the next judged sample t_s(j), at every code
+#   change of the list (in the step's frame, its two full-scale edges). A missing S column is an
+#   error: the step deck must save all 20.
 proc post::step {frame wave} {
-    variable settle_band
+    variable settle_lsb
+    variable ncells
     set codes [dict get $frame codes]
+    set nfs 0
+    foreach a [lrange $codes 0 end-1] b [lrange $codes 1 end] {
+        if {($a == 0 && $b == 255) || ($a == 255 && $b == 0)} { incr nfs }
+    }
+    if {$nfs == 0} { error "no full-scale step (0 -> 255 or 255 -> 0) in the code list" }
     set s [samples $frame $wave]
     set t [dict get $s t]
-    set ip [dict get $s ip]
-    set in [dict get $s in]
     set ifs [dict get $s ifs]
+    set vp [column $wave {v(outp) outp}]
+    set vn [column $wave {v(outn) outn}]
+    set vd [lmap a $vp b $vn {expr {$a - $b}}]
+    set snodes {}
+    for {set i 0} {$i < $ncells} {incr i} {
+        if {[find_column $wave [list v(xdut.xarr.s$i) xdut.xarr.s$i]] < 0} {
+            error "[dict get $wave path]: no column 'v(xdut.xarr.s$i)': the step deck must save the S node of every cell (s0 .. s[expr {$ncells - 1}])"
+        }
+        lappend snodes [column $wave [list v(xdut.xarr.s$i) xdut.xarr.s$i]]
+    }
     set n [llength $codes]
-    set settle 0.0
-    set nedge 0
-    set first {}
+    set worst [dict create up {} down {}]
+    set notes {}
+    set sdip 0.0
+    set sdip_at {}
     for {set j 1} {$j < $n} {incr j} {
         set a [lindex $codes [expr {$j - 1}]]
         set b [lindex $codes $j]
         if {$a == $b} continue
-        if {!(($a == 0 && $b == 255) || ($a == 255 && $b == 0))} continue
         set te [t_fall $frame [expr {$j + 1}]]
+        set tpre [t_sample $frame [expr {$j - 1}]]
+        # the S-node dip through this edge
+        set i 0
+        foreach y $snodes {
+            set d [dip $t $y [at $t $y $tpre] $te [t_sample $frame $j]]
+            if {$d > $sdip} { set sdip $d; set sdip_at "cell $i at the edge $a -> $b, [format %.6g [expr {$te * 1e6}]] us" }
+            incr i
+        }
+        if {!(($a == 0 && $b == 255) || ($a == 255 && $b == 0))} continue
         set jl $j
         while {$jl + 1 < $n && [lindex $codes [expr {$jl + 1}]] == $b} { incr jl }
         set tend [t_sample $frame $jl]
-        set final [lindex [dict get $s idiff] $jl]
-        set st [settle_time $t $ip $in $te $tend $final $settle_band]
-        if {$st > $settle} { set settle $st }
-        if {$first eq ""} { set first $te }
-        incr nedge
+        set final [at $t $vd $tend]
+        set swing [expr {$final - [at $t $vd $tpre]}]
+        set dir [expr {$b == 255 ? "up" : "down"}]
+        set what "the full-scale step $a -> $b at [format %.6g [expr {$te * 1e6}]] us"
+        if {($dir eq "up" && $swing <= 0) || ($dir eq "down" && $swing >= 0)} {
+            error "$what: V(OUTP) - V(OUTN) moves by [format %.4g [expr {$swing * 1e3}]] mV, not the way the step goes: check the load voltages' columns"
+        }
+        set band [expr {$settle_lsb * abs($swing) / 255.0}]
+        set st [settle_time $t $vd $te $tend $final $band]
+        if {$st > ($tend - $te) / 2.0} {
+            error "$what does not settle: V(OUTP) - V(OUTN) is still outside 0.5 LSB ([format %.4g [expr {$band * 1e3}]] mV) of its final value [format %.4g [expr {$st * 1e9}]] ns after the edge, in the second half of its judged interval of [format %.4g [expr {($tend - $te) * 1e9}]] ns"
+        }
+        if {[dict get $worst $dir] eq "" || $st > [dict get $worst $dir]} { dict set worst $dir $st }
+        lappend notes "$what: settled [format %.2f [expr {$st * 1e9}]] ns after the edge, swing [format %.6g [expr {$swing * 1e3}]] mV, band +-[format %.4g [expr {$band * 1e3}]] mV"
     }
-    if {$nedge == 0} { error "no full-scale step (0 -> 255 or 255 -> 0) in the code list" }
-    set least {}
-    set i0 [bracket $t $first]
-    for {set i $i0} {$i < [llength $t]} {incr i} {
-        set v [expr {[lindex $ip $i] + [lindex $in $i]}]
-        if {$least eq "" || $v < $least} { set least $v }
+    set settle 0.0
+    set res {}
+    foreach dir {up down} {
+        set v [dict get $worst $dir]
+        if {$v eq ""} continue
+        if {$v > $settle} { set settle $v }
+        lappend res settle_${dir}_ns [expr {$v * 1e9}]
     }
-    return [list settle_ns [expr {$settle * 1e9}] ifs_ua [expr {$ifs * 1e6}] \
-        sum_min_pct [expr {100.0 * $least / $ifs}] \
-        note "settle_ns from $nedge full-scale step(s) only; other code changes are not judged for settling"]
+    set res [list settle_ns [expr {$settle * 1e9}] {*}$res ifs_ua [expr {$ifs * 1e6}] \
+        s_dip_mv [expr {$sdip * 1e3}]]
+    lappend res note "settle_ns from the differential load voltage over $nfs full-scale step(s) only; other code changes are not judged for settling"
+    foreach x $notes { lappend res note $x }
+    if {$sdip_at ne ""} {
+        lappend res note "s_dip_mv (design only, no row): the deepest S-node fall, $sdip_at"
+    } else {
+        lappend res note "s_dip_mv (design only, no row): no S node fell below its value before any edge"
+    }
+    return $res
 }
 
 proc post::tone {frame wave} {
@@ -316,6 +398,50 @@ proc post::vbp_drift {frame wave} {
     return [expr {abs($a - $b) * 1e3}]
 }
 
+# The run's cost, from the deck's own `rusage all` lines in DIR/run.log (ngspice's output, which
+# the sign-off command writes into the run folder beside wave.dat). Returns figures:
+#   tran_iterations  "Transient iterations = N"  (not "... for the last time point")
+#   tran_accepted    "Accepted timepoints = N"
+#   tran_rejected    "Rejected timepoints = N"
+#   analysis_cpu_s   "Total analysis time (seconds) = X"
+# ngspice's counts are totals over the run, so where rusage printed more than once the last
+# line of each is taken. A line that is missing or not a number is an error, as is a run with
+# no transient iteration or no accepted time point: these benches are transients.
+proc post::rusage {path} {
+    if {![file readable $path]} {
+        error "cannot read the run's log '$path' (the deck's output, for its rusage counts)"
+    }
+    set f [open $path r]
+    set text [read $f]
+    close $f
+    set res {}
+    foreach {name label integer} {
+        tran_iterations {Transient iterations}          1
+        tran_accepted   {Accepted timepoints}           1
+        tran_rejected   {Rejected timepoints}           1
+        analysis_cpu_s  {Total analysis time (seconds)} 0
+    } {
+        set value {}
+        foreach line [split $text \n] {
+            set line [string trim $line]
+            set k [string first = $line]
+            if {$k < 0 || [string trim [string range $line 0 [expr {$k - 1}]]] ne $label} continue
+            set value [string trim [string range $line [expr {$k + 1}] end]]
+            if {$value eq ""} { set value "(nothing)" }
+        }
+        if {$value eq ""} {
+            error "$path: no '$label = ...' line: the deck's rusage all did not run or its output is missing"
+        }
+        set ok [expr {$integer ? [string is digit -strict $value] : ([string is double -strict $value] && ![string match -nocase *nan* $value] && ![string match -nocase *inf* $value] && $value >= 0)}]
+        if {!$ok} { error "$path: '$label = $value' is not a count that can be read" }
+        lappend res $name [expr {$integer ? wide($value) : double($value)}]
+    }
+    if {[dict get $res tran_iterations] == 0 || [dict get $res tran_accepted] == 0} {
+        error "$path: [dict get $res tran_iterations] transient iterations and [dict get $res tran_accepted] accepted time points: no transient ran"
+    }
+    return $res
+}
+
 # Returns the output lines (figures and notes), or raises an error.
 proc post::run {mode framefile dir} {
     if {$mode ni {ramp step tone}} { error "unknown mode '$mode' (ramp, step or tone)" }
@@ -324,6 +450,7 @@ proc post::run {mode framefile dir} {
     set res [$mode $frame $wave]
     set drift [vbp_drift $frame $wave]
     if {$drift ne ""} { lappend res vbp_drift_mv $drift }
+    lappend res {*}[rusage [file join $dir run.log]]
     set lines {}
     set notes {}
     foreach {k v} $res {
@@ -331,7 +458,12 @@ proc post::run {mode framefile dir} {
         if {![string is double -strict $v] || [string match -nocase *nan* $v] || [string match -nocase *inf* $v]} { error "figure $k is not a number ($v)" }
         # below 1e-9 of its unit a figure is rounding noise (ideal data): print 0, not 2.7e-14
         if {abs($v) < 1e-9} { set v 0 }
-        lappend lines [format "%s = %.6g" $k $v]
+        # counts print whole (195000 iterations, not 1.95e+05)
+        if {[string is wide -strict $v]} {
+            lappend lines [format "%s = %d" $k $v]
+        } else {
+            lappend lines [format "%s = %.6g" $k $v]
+        }
     }
     return [concat $notes $lines]
 }

@@ -1,9 +1,13 @@
 # post.test -- tcltest tests of tcl/post.tcl, the transient benches' post-processing.
 #
-# Small cases are files in tests/cases/post/ (a four-code frame, tone4.frame, and its wave.dat
-# variants: good, truncated, garbled, NaN, short row, times out of order, no I(OUTN) column, one
-# code off). The ramp and step cases are written by the helpers below into build/tests/post/
-# each run: an ideal ramp, a ramp with one known step error, a step with a known exponential tail.
+# Small cases are files in tests/cases/post/: a four-code frame, tone4.frame, and its hand-written
+# wave.dat variants (good, truncated, garbled, NaN, short row, times out of order, no I(OUTN)
+# column, one code off); a six-code step frame, step6.frame, with its waves and the run logs
+# written by tests/cases/post/gen_step_cases.tcl (a clean exponential on the load voltage, a late
+# glitch, a step that never settles, and NaN, garbled, missing-column, missing-S-node and truncated
+# variants; run logs with good, missing, unreadable and zero rusage counts). The ramp cases are
+# written by the helpers below into build/tests/post/ each run: an ideal ramp and a ramp with one
+# known step error.
 
 package require tcltest
 namespace import -force ::tcltest::*
@@ -67,8 +71,10 @@ proc ::post_test::frame {name period lead guard codes} {
     return $path
 }
 
-# Writes DIR/wave.dat from a list of times and a command giving {ip in} at a time.
-proc ::post_test::wave {dir times cmd} {
+# Writes DIR/wave.dat from a list of times and a command giving {ip in} at a time, and beside it
+# DIR/run.log with the rusage lines of tests/cases/post/step6_clean/run.log (unless log is 0).
+proc ::post_test::wave {dir times cmd {log 1}} {
+    variable cases
     file mkdir $dir
     set f [open [file join $dir wave.dat] w]
     puts $f " time             i(vmp)           i(vmn)"
@@ -77,6 +83,7 @@ proc ::post_test::wave {dir times cmd} {
         puts $f [format " %.12e  %.12e  %.12e" $t $ip $in]
     }
     close $f
+    if {$log} { file copy -force [file join $cases step6_clean run.log] [file join $dir run.log] }
     return $dir
 }
 
@@ -152,48 +159,52 @@ test post-ramp-order {ramp refuses a code list other than 0..255 in order} -setu
 } -result {1 1 {error: ramp needs the codes 0..255 in order}}
 
 # ---- step ----------------------------------------------------------------------------------
-# Codes 0 0 0 0 255 255 255 255 0 0 0 0; after each full-scale edge te the output moves after a
-# 10 ns delay as an exponential of tau = 17 ns, so it stays outside 125 nA of its final value until
-# te + 10 ns + tau ln(63.75 uA / 125 nA) = te + 116.0 ns. I(OUTP) + I(OUTN) dips to 90% for 4 ns.
+# step6.frame: codes 0 0 255 255 0 0; each side's voltage follows a 10 ns delay and a 17 ns pole
+# (tests/cases/post/gen_step_cases.tcl), so V(OUTP) - V(OUTN) stays outside 0.5 LSB of its
+# 0.796875 V settled swing until 10 ns + 17 ns x ln(510) = 115.985 ns after each edge, while the
+# currents have settled 11 ns after it. Tolerance 0.05 ns: rows 1 ns apart near the crossing and
+# ten-digit values put the interpolated crossing within about 0.01 ns of the analytic one.
 
-set ::post_test::step_codes {0 0 0 0 255 255 255 255 0 0 0 0}
-proc ::post_test::step_level {t} {
-    variable lsb
-    set period 5e-7; set lead 1e-5
-    set sum [expr {256 * $lsb}]
-    set d [expr {-256 * $lsb}]
-    foreach {te from to} [list [expr {$lead + 5 * $period}] 0 255 [expr {$lead + 9 * $period}] 255 0] {
-        if {$t >= $te} {
-            set a [expr {(2 * $from - 256) * $lsb}]
-            set b [expr {(2 * $to - 256) * $lsb}]
-            set x [expr {$t - $te - 10e-9}]
-            set d [expr {$x <= 0 ? $a : $b + ($a - $b) * exp(-$x / 17e-9)}]
-            if {$x > 0 && $x < 4e-9} { set sum [expr {0.9 * $sum}] }
-        }
-    }
-    return [list [expr {($sum + $d) / 2}] [expr {($sum - $d) / 2}]]
-}
+set ::post_test::step6 [file join $::post_test::cases step6.frame]
+set ::post_test::settle_exp [expr {10.0 + 17.0 * log(510.0)}]
 
-proc ::post_test::step_times {} {
-    set ts [frame_times 5e-7 1e-5 12]
-    foreach te {1.25e-5 1.45e-5} {
-        for {set k 1} {$k < 400} {incr k} { lappend ts [expr {$te + $k * 1e-9}] }
-    }
-    return [lsort -real -unique $ts]
-}
-
-test post-step-settle {a step with a known exponential tail gives its settle time within 1 ns} -setup {
-    set fr [::post_test::frame step 5e-07 1e-05 5e-09 $::post_test::step_codes]
-    set dir [::post_test::wave [file join $::post_test::work step_tail] \
-        [::post_test::step_times] ::post_test::step_level]
-    set want [expr {10.0 + 17.0 * log(255 * 250e-9 / 125e-9)}]
-} -body {
-    lassign [::post_test::run step $fr $dir] code out err
-    list $code [expr {abs([::post_test::fig $out settle_ns] - $want) < 1.0}] \
+test post-step-clean {a clean exponential on the load voltage: settle equals 10 ns + tau ln 510 within 0.05 ns, both ways} -body {
+    lassign [::post_test::run step $::post_test::step6 [file join $::post_test::cases step6_clean]] code out err
+    list $code [expr {abs([::post_test::fig $out settle_ns] - $::post_test::settle_exp) < 0.05}] \
+        [expr {abs([::post_test::fig $out settle_up_ns] - $::post_test::settle_exp) < 0.05}] \
+        [expr {abs([::post_test::fig $out settle_down_ns] - $::post_test::settle_exp) < 0.05}] \
         [expr {abs([::post_test::fig $out ifs_ua] - 32.0) < 1e-6}] \
-        [expr {abs([::post_test::fig $out sum_min_pct] - 90.0) < 1e-6}] \
-        [string match "*full-scale*" $out] $err
-} -result {0 1 1 1 1 {}}
+        [string match "*full-scale step(s) only*" $out] $err
+} -result {0 1 1 1 1 1 {}}
+
+test post-step-voltage {settle reads the load voltage, not the current (which settles 11 ns after the edge)} -body {
+    lassign [::post_test::run step $::post_test::step6 [file join $::post_test::cases step6_clean]] code out err
+    expr {[::post_test::fig $out settle_ns] > 100.0}
+} -result 1
+
+test post-step-glitch {a late glitch after the step first settled: settle runs to the glitch's end, 303.5 ns} -body {
+    lassign [::post_test::run step $::post_test::step6 [file join $::post_test::cases step6_glitch]] code out err
+    list $code [expr {abs([::post_test::fig $out settle_ns] - 303.5) < 0.05}] \
+        [expr {abs([::post_test::fig $out settle_up_ns] - 303.5) < 0.05}] \
+        [expr {abs([::post_test::fig $out settle_down_ns] - $::post_test::settle_exp) < 0.05}] $err
+} -result {0 1 1 1 {}}
+
+test post-step-never {a step that never settles in its frame: exit 1, no figure, an error naming the step} -body {
+    lassign [::post_test::run step $::post_test::step6 [file join $::post_test::cases step6_never]] code out err
+    list $code [::post_test::nofigure $out] [llength [split $err \n]] \
+        [string match "error: the full-scale step 0 -> 255 at 2.5 us does not settle: *" $err]
+} -result {1 1 1 1}
+
+test post-step-sdip {s_dip_mv: the deepest fall of any S node below its value before the edge (45 mV, cell 11); rises do not count} -body {
+    lassign [::post_test::run step $::post_test::step6 [file join $::post_test::cases step6_clean]] code out err
+    list $code [expr {abs([::post_test::fig $out s_dip_mv] - 45.0) < 1e-6}] \
+        [string match "*deepest S-node fall, cell 11 at the edge 0 -> 255*" $out]
+} -result {0 1 1}
+
+test post-step-nosum {sum_min_pct is gone from the step's figures} -body {
+    lassign [::post_test::run step $::post_test::step6 [file join $::post_test::cases step6_clean]] code out err
+    list $code [::post_test::fig $out sum_min_pct]
+} -result {0 {}}
 
 test post-step-none {step with no full-scale step is an error} -setup {
     set fr [::post_test::frame step_small 5e-07 1e-05 5e-09 {0 0 10 10}]
@@ -251,6 +262,99 @@ foreach {name dir frame pattern} {
         list $code [::post_test::nofigure $out] [llength [split $err \n]] [string match $pattern $err]
     } -result {1 1 1 1}
 }
+
+# The same defects in the step's new columns (the load voltages and the S nodes).
+foreach {name dir pattern} {
+    nan       step6_nan       {error: *line 7: NaN in column 'v(outp)'}
+    garbled   step6_garbled   {error: *line 9: '4.0000000000E-X01' is not a number}
+    nocolumn  step6_nocolumn  {error: *no column 'v(outn)'*}
+    nos       step6_nos       {error: *no column 'v(xdut.xarr.s7)': the step deck must save the S node of every cell*}
+    truncated step6_truncated {error: sample time * beyond the last row*ended early}
+} {
+    test post-step-defect-$name "step, $name: exit 1, no figure, one error line" -body {
+        lassign [::post_test::run step $::post_test::step6 [file join $::post_test::cases $dir]] code out err
+        list $code [::post_test::nofigure $out] [llength [split $err \n]] [string match $pattern $err]
+    } -result {1 1 1 1}
+}
+
+# ---- the run's cost from run.log (rusage all) -------------------------------------------------
+
+test post-rusage-counts {the counts of run.log print as figures, whole numbers whole} -body {
+    lassign [::post_test::run tone $::post_test::tone4 [file join $::post_test::cases tone4_ok]] code out err
+    list $code [::post_test::fig $out tran_iterations] [::post_test::fig $out tran_accepted] \
+        [::post_test::fig $out tran_rejected] [::post_test::fig $out analysis_cpu_s]
+} -result {0 1234567 3667 1013 134.396}
+
+test post-rusage-step {the step prints the counts too} -body {
+    lassign [::post_test::run step $::post_test::step6 [file join $::post_test::cases step6_clean]] code out err
+    list $code [::post_test::fig $out tran_iterations] [::post_test::fig $out tran_rejected]
+} -result {0 17133 1013}
+
+test post-rusage-last {where rusage printed twice, the last counts (totals of the run) are taken} -setup {
+    set dir [file join $::post_test::work tone4_twice]
+    file mkdir $dir
+    file copy -force [file join $::post_test::cases tone4_ok wave.dat] $dir
+    set f [open [file join $::post_test::cases tone4_ok run.log]]; set one [read $f]; close $f
+    set f [open [file join $dir run.log] w]
+    puts -nonewline $f [string map {"Transient iterations = 1234567" "Transient iterations = 5"} $one]
+    puts -nonewline $f $one
+    close $f
+} -body {
+    lassign [::post_test::run tone $::post_test::tone4 $dir] code out err
+    list $code [::post_test::fig $out tran_iterations]
+} -result {0 1234567}
+
+foreach {name dir pattern} {
+    nolog    tone4_nolog    {error: cannot read the run's log *run.log*}
+    norusage tone4_norusage {error: *run.log: no 'Transient iterations = ...' line*}
+    badcount tone4_badcount {error: *run.log: 'Transient iterations = 17,133' is not a count that can be read}
+    notran   tone4_notran   {error: *run.log: 0 transient iterations and 0 accepted time points: no transient ran}
+} {
+    test post-rusage-$name "run.log $name: exit 1, no figure, one error line (a count is never taken as zero)" -body {
+        lassign [::post_test::run tone $::post_test::tone4 [file join $::post_test::cases $dir]] code out err
+        list $code [::post_test::nofigure $out] [llength [split $err \n]] [string match $pattern $err]
+    } -result {1 1 1 1}
+}
+
+test post-rusage-ramp {ramp without run.log: exit 1, no figure} -setup {
+    set fr [::post_test::frame ramp 5e-07 1e-05 5e-09 $::post_test::ramp_codes]
+    set dir [::post_test::wave [file join $::post_test::work ramp_nolog] \
+        [::post_test::frame_times 5e-7 1e-5 256] {::post_test::ramp_level 999 0.0} 0]
+} -body {
+    lassign [::post_test::run ramp $fr $dir] code out err
+    list $code [::post_test::nofigure $out] [string match "error: cannot read the run's log*" $err]
+} -result {1 1 1}
+
+test post-rusage-step-nolog {step without run.log: exit 1, no figure} -setup {
+    set dir [file join $::post_test::work step_nolog]
+    file mkdir $dir
+    file copy -force [file join $::post_test::cases step6_clean wave.dat] $dir
+} -body {
+    lassign [::post_test::run step $::post_test::step6 $dir] code out err
+    list $code [::post_test::nofigure $out] [string match "error: cannot read the run's log*" $err]
+} -result {1 1 1}
+
+# ---- the generated cases are what their generator writes -------------------------------------
+
+test post-cases-fresh {the committed step and rusage cases equal a fresh run of gen_step_cases.tcl} -setup {
+    set fresh [file join $::post_test::work fresh]
+    file delete -force $fresh
+    file mkdir $fresh
+    exec $::post_test::tclsh [file join $::post_test::cases gen_step_cases.tcl] $fresh
+} -body {
+    set diff {}
+    set n 0
+    foreach path [lsort [glob -directory $fresh -type f * */*]] {
+        set rel [string range $path [expr {[string length $fresh] + 1}] end]
+        set f [open $path]; set a [read $f]; close $f
+        set cpath [file join $::post_test::cases $rel]
+        if {![file exists $cpath]} { lappend diff "missing $rel"; continue }
+        set f [open $cpath]; set b [read $f]; close $f
+        if {$a ne $b} { lappend diff $rel }
+        incr n
+    }
+    list [expr {$n >= 20}] $diff
+} -result {1 {}}
 
 test post-mode {an unknown mode is an error} -body {
     lassign [::post_test::run sine $::post_test::tone4 [file join $::post_test::cases tone4_ok]] code out err

@@ -1,0 +1,168 @@
+# The step bench on the load voltage, the S-node dip, the latch's R2 bound and the array's bench
+
+Files: benches/step.sp, tcl/post.tcl (step mode, and the run's counts in every mode),
+tests/post.test with tests/cases/post/ (step6.frame and the step6_* cases, the tone4 run logs,
+gen_step_cases.tcl that writes them), the measurement part of benches/latch.sp, benches/zout.sp,
+benches/array_zout.sp (new). Figures here are schematic (xschem netlists, the kit's models,
+junction areas; the array as spice/cayda_array.spice at commit 63179ca, which holds no wire
+estimate since D4, so its S nodes carry only device junctions), run on 2026-12-25 as
+`signoff sim signoff/cayda.toml BENCH --corner C` (latch with --schematic), unless they say
+otherwise. Nothing here is extracted and nothing is from a model.
+
+## Settling on the load (the design review's N3)
+
+benches/step.sp saves v(outp), v(outn) (the pins; the 0 V ammeters sit between the pins and the
+loads, so these are the load voltages), i(vmp), i(vmn), VBP and the 20 S nodes
+v(xdut.xarr.s0) .. s19. tcl/post.tcl's step mode judges the locked row:
+
+- each full-scale step (0 -> 255 or 255 -> 0 in the code list; no other code change is judged),
+  from the clock edge that updates the switches, t_f(j+1), until Vd = V(OUTP) - V(OUTN) stays
+  within 0.5 LSB of its final value; the worse step is settle_ns, the worse of each direction
+  settle_up_ns and settle_down_ns;
+- final value: Vd at the frame's judged sample just before the next switching edge, t_s(jl);
+  settled swing: that value less Vd at the judged sample before the step; one LSB is the swing
+  over 255, each step in LSBs of its own swing;
+- a step that never settles is an error, not a figure: if Vd is still outside the band in the
+  second half of its judged interval there is no settled final value to judge against, so post
+  exits 1 naming the step ("does not settle"); it can never read as met. A late glitch in the first
+  half counts to its end;
+- ifs_ua stays from the currents; sum_min_pct is gone from post.tcl, the deck, the configuration's
+  goals and the pending list (N4).
+
+Tests (tests/post.test, all passing): step6_clean, a 10 ns delay and a 17 ns pole on each load
+voltage: settle 10 + 17 ln 510 = 115.985 ns both ways, within 0.05 ns (the current settles 11 ns
+after the edge, which a test also holds apart); step6_glitch, a 2 LSB triangle 300 to 304 ns after
+the up edge: settle_ns 303.5 ns; step6_never, the up step's pole at 400 ns: exit 1, "the full-scale
+step 0 -> 255 at 2.5 us does not settle"; NaN, garbled, missing v(outn), missing S node and
+truncated step waves each exit 1 with one error line. The case waves are in wrdata's own layout
+(first line the names), so the generator's header and the test post-cases-fresh, which writes them
+afresh and compares, stand for a first-line note.
+
+| figure (step) | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|
+| settle_ns | 91.75 | 112.37 | 75.63 | <= 250 |
+| settle_up_ns / settle_down_ns | 91.75 / 91.37 | 112.37 / 112.02 | 75.37 / 75.63 | |
+| settled swing of Vd (mV) | 801.85 | 892.04 | 713.81 | |
+| ifs_ua | 32.184 | 32.105 | 32.275 | 29.44 to 34.56 |
+| s_dip_mv (design only) | 455.0 (cell 11, 0 -> 255) | 358.8 (cell 8, 0 -> 255) | 558.4 (cell 11, 0 -> 255) | no row |
+| vbp_drift_mv | 0.00045 | 0.00075 | 0.00031 | |
+| tran_iterations | 17,133 | 17,317 | 18,171 | |
+| accepted / rejected time points | 3,667 / 1,013 | 3,626 / 1,079 | 3,620 / 1,033 | |
+| analysis_cpu_s | 124.8 | 146.0 | 123.5 | |
+
+The architecture's estimate at ss_cold, the load-set floor ln 510 x R (1 pF + C_out) = 97 ns plus
+about 10 ns of latch and switch delay, is about 105 ns; the step gives 112.4 ns.
+
+## The S-node dip (N4; R2 seen from the cell)
+
+s_dip_mv: the largest fall of any cell's v(xdut.xarr.s<i>) below its value at the judged sample just
+before the edge (5 ns before it), over the rows from the switching edge to the next judged sample,
+at every code change of the frame (the step's two full-scale edges), over all 20 cells. A missing
+S column fails the post. Per edge (mV; unary cells 0..14, binary 15..18; cell 19 never switches):
+
+| corner | 0 -> 255 deepest (cell) | 255 -> 0 deepest (cell) | binary cells' deepest |
+|---|---|---|---|
+| tt | 455.0 (11) | 444.6 (7) | 427.2 |
+| ss_cold | 358.8 (8) | 350.0 (1) | 336.8 |
+| ff_hot | 558.4 (11) | 548.0 (7) | 523.9 |
+
+What the wave shows (tt, cell 11, up edge): S holds 1.263 V, falls from 0.85 ns after the edge to
+0.808 V at 1.23 ns and is back by 3 ns; I(OUTP) + I(OUTN) stays under a tenth of full scale from
+1.06 to 1.96 ns (least -0.33 uA at tt, -0.22 at ss_cold, -1.74 at ff_hot), so for about a nanosecond the units' current
+goes into the cells' own nodes, not the loads. The latch bench shows the gates crossing low, so
+this is not both switches off; it is I4's charge sharing: the switch turning on joins S to its
+cascode's source, which floated low while that side was off. The S nodes now carry no wire
+estimate (D4 took about 0.1 pF off each unary S), which likely deepens the dip; the extracted
+array brings its real S capacitance. The dip is printed for design; no row judges it. The
+settle row is met regardless, since the load filters the nanosecond.
+
+## The latch bench's crossing against V(S) - |Vt,sw| - 0.1 V (R2)
+
+benches/latch.sp (measurement part only) now saves the four switches' @m...[vth] (latch A's
+N = 16 cell, latch B's N = 1 cell) and V(S) of both cells, and prints vth_sw_v, r2_bound_v,
+r2_margin_v and the margin of each crossing. |Vt,sw| is BSIM4's vth of the switch at the crossing
+instant, the larger of the cell's two; V(S) is the cell's steady value 10 ns before the edge.
+ngspice gives vth in the device's own sense (positive for a PMOS that needs Vsg > vth), so it is
+taken signed: at ff_hot the N = 1 switch's is -0.012 to -0.025 V. Cross-check (a scratch deck,
+not committed): Vsg at 100 nA per 0.42 um of width, L 0.35 um, Vds -0.05 V: 0.387 / 0.540 / 0.182 V
+for W 6.72 um and 0.330 / 0.513 / 0.089 V for W 0.42 um (tt / ss_cold / ff_hot), 0.04 to 0.10 V above
+the BSIM4 vth; every margin below is larger than that difference.
+
+| corner | crossing_v (worst of 4) | V(S) N = 16 / N = 1 | vth_sw_v | r2_bound_v (least) | r2_margin_v (least) | least margin at |
+|---|---|---|---|---|---|---|
+| tt | 0.090 | 1.257 / 1.220 | 0.348 | 0.809 | 0.719 | latch A, rising edge |
+| ss_cold | 0.055 | 1.115 / 1.100 | 0.514 | 0.501 | 0.446 | latch A, rising edge |
+| ff_hot | 0.138 | 1.367 / 1.309 | 0.118 | 1.149 | 1.011 | latch A, rising edge |
+
+Per crossing (margin, V): tt 0.719 / 0.719 / 0.802 / 0.803; ss_cold 0.446 / 0.446 / 0.525 / 0.524;
+ff_hot 1.012 / 1.011 / 1.110 / 1.108 (A fall, A rise, B fall, B rise). Counts: 12,593 / 12,638 /
+12,728 transient iterations, 122 / 120 / 124 s of analysis. Both switches conduct at every
+crossing at every corner, with at least 0.45 V to spare beyond R2's 0.1 V.
+
+## The array's own bench (Part C 2, the locked array_zout row)
+
+benches/array_zout.sp: cayda_array alone in the new port order (VDD VSS VBP VBO GP0..GP19
+GN0..GN19 OUTP OUTN WOC), gates held at code 128 through 1 kOhm (cells 0..7 to OUTP; 8..14,
+15..18 and 19 to OUTN), VBP and VBO from cayda_bias on the bench reference, WOC through
+benches/rsub_est.spice, VSS to ground, outputs held at their mid-scale voltages found from a lone
+cayda_load as zout does, .ac at 500 kHz, zdiff_mohm. It checks at the pins that the operating
+point is code 128 (|I(OUTP) - I(OUTN)| < 125 nA, each side 16 uA within 8 %) and fails otherwise;
+a copy with cell 7 sent to OUTN (code 112) failed as it should. Run through a scratch
+configuration under build/ (the array's schematic, no layout here):
+
+| figure | tt | ss_cold | ff_hot | limit (array_zout) |
+|---|---|---|---|---|
+| zdiff_mohm | 11.21 | 10.26 | 12.18 | >= 1.0 |
+| vout_p_v / vout_n_v | 0.2013 / 0.2013 | 0.2240 / 0.2240 | 0.1792 / 0.1792 | |
+| ip_ua / in_ua | 16.098 / 16.094 | 16.055 / 16.056 | 16.138 / 16.139 | |
+
+The whole IP's zout gives the same 11.21 / 10.26 / 12.18 MOhm on the same netlists (2026-12-25),
+against 5.25 / 4.98 / 5.49 before D4 took the array's wire estimates out; the extracted array
+brings its wiring back, so these are not the drawn array's figures.
+
+zout.sp: its figure read only pins already (the ammeters Vap, Van, the held voltages); the
+latches' .nodeset lines name nodes of undrawn latches only to guide the operating point. It now
+checks at the pins that the point is code 128, as array_zout does, so a missed latch state fails
+the run instead of giving another code's impedance.
+
+## Where the run's counts come from (issue 5, A1)
+
+The sign-off command runs each deck in its own folder, build/signoff/OUT/spec/BENCH/CORNER (with a
+sample suffix for seeded rows), which is $SIGNOFF_DIR for the post; ngspice's output is run.log
+there, beside wave.dat, and the post's own output goes to post.log. post.tcl reads the last
+"Transient iterations", "Accepted timepoints", "Rejected timepoints" and "Total analysis time
+(seconds)" lines of run.log (not "Transient iterations for the last time point") and prints
+tran_iterations, tran_accepted, tran_rejected and analysis_cpu_s in every mode. A missing run.log,
+a missing or unreadable line, or a run with no transient iteration is an error, never a zero
+(tests post-rusage-*). Checked through signoff on the step at all three corners (table above); the
+ramp and tone were not run here (their decks are another helper's), only their post paths tested.
+
+## Failures met, with cause and fix
+
+- E1. The first step run at tt (2026-12-25) ended "can't read settle_band". Cause: the sign-off
+  command reads tcl/post.tcl when the post starts, and the file was half edited. Fix: the run was
+  repeated on the finished post.
+- E2. A second `signoff sim` of the latch bench refused to start ("another run is using
+  build/signoff/cayda.sim.latch"). Cause: both used the default folder. Fix: --out per run.
+- E3. The first R2 bound took |vth|; at ff_hot the N = 1 switch's vth is negative at the crossing
+  bias, so abs() made the bound about 0.05 V too low. Fix: vth signed, as ngspice gives it in the
+  device's own sense (checked against a constant-current threshold, section above).
+- E4. The first code-128 check in zout and array_zout accepted any side current from 8 to 24 uA,
+  so codes 64 to 192 would have passed; and one edit left a stray `quit 1` after the `if`, which
+  stopped array_zout every time. Fix: |I(OUTP) - I(OUTN)| < 125 nA and 16 uA +-8 % a side; the
+  stray lines removed; the check shown to fail on code 112.
+- E5. The case generator stopped on `format` with a NaN: Tcl's `string is double` accepts "nan"
+  (as C2 in the design notes). Fix: NaN cells are written as text.
+- E6. tests/all.tcl failed post-step-clean though post.test alone passed. Cause: all.tcl runs every
+  file in one interpreter and another file leaves a global array `e`; the test set `e`. Fix: the
+  test reads the expected value from its namespace variable.
+
+## Open
+
+- array_zout has run only on the array's schematic through a scratch configuration; the drawn,
+  extracted array and signoff/cayda_array.toml are the layout helper's. The deck needs cayda_bias and
+  cayda_load from the configuration's library (their xschem netlists comment out the .subckt line,
+  so a deck cannot include them itself): signoff/cayda_array.toml must list them (schematic only).
+- The latch bench's @m...[vth] names hold only with --schematic; its cells instantiate cayda_steer
+  and cayda_src, which leave the library list once the array is drawn.
+- The S-node dip of 0.36 to 0.56 V is a design finding for the steering cell (I4), not judged.
