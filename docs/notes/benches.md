@@ -134,8 +134,11 @@ there, beside wave.dat, and the post's own output goes to post.log. post.tcl rea
 (seconds)" lines of run.log (not "Transient iterations for the last time point") and prints
 tran_iterations, tran_accepted, tran_rejected and analysis_cpu_s in every mode. A missing run.log,
 a missing or unreadable line, or a run with no transient iteration is an error, never a zero
-(tests post-rusage-*). Checked through signoff on the step at all three corners (table above); the
-ramp and tone were not run here (their decks are another helper's), only their post paths tested.
+(tests post-rusage-*). Checked through signoff on the step at all three corners (table above) and
+on the tone at tt (2026-12-25: power_uw 66.13, error_lsb 0.0313, ifs_ua 32.187, tran_iterations
+71,946, 13,375 accepted and 4,063 rejected time points, analysis_cpu_s 578.1). The ramp was not run
+here (its deck is another helper's, and a run takes over half an hour); its post path is tested only
+on the synthetic ramps of tests/post.test.
 
 ## Failures met, with cause and fix
 
