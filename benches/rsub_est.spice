@@ -11,23 +11,33 @@
 * A cell brings its cascodes' bodies out on one pin (W), so the three branches meet at WOC here
 * and act in parallel; they stay three resistors so a drawn layout can give each its own distance.
 *
-* Values (estimate, not extracted), from tap spacing and the n-well sheet resistance:
+* Values (estimate, not extracted), from the drawn tap spacing and the n-well sheet resistance:
 *   n-well sheet resistance rnw = 1.7 kOhm/sq (the kit's parameter rnw, 1.70e3, in its ngspice
-*     parameters montecarlo.spice);
-*   one N = 16 cell: its cascode pair in a well ~6 um tall, an n-tap stripe 6 um long on each side
-*     of the cell (the architecture, section Layout: taps beside every cell); lateral path from a
-*     region to the taps ~3 um; each region takes one third of the well's width:
-*     R(region) = rnw x 3 um / (6 um / 3) / 2 taps = 1.28 kOhm; the three in parallel 0.43 kOhm.
+*     parameters montecarlo.spice; Magic's extraction rules give 0.95, 0.55 to 1.35 kOhm/sq, so
+*     this errs high);
+*   drawn distances (layout/cayda_array.tcl; the layout notes, section Floorplan): WOC is one
+*     n-well stripe along the steering row, 262.9 um long and 5.25 um tall, with one n-tap stripe
+*     along its top edge, contacted over its whole length; every cascode lies under it with its
+*     gates perpendicular to the row, so its source, channel and drain regions lie side by side,
+*     each as deep as the finger is wide. An N = 16 cascode (two fingers of 4.0 um) runs from
+*     0.48 um below the tap's edge down to 4.48 um: the mean path from each of its regions to the
+*     tap is 0.48 + 4.0 / 2 = 2.48 um (smaller cells share the same bottom edge and lie deeper);
+*   one N = 16 cell's share of the well along the row is 262.9 um / 20 = 13.1 um; each region takes
+*     one third of it, 4.38 um, and reaches the one stripe above it:
+*     R(region) = rnw x 2.48 um / 4.38 um = 0.96 kOhm; the three in parallel 0.32 kOhm
+*     (the first estimate, before the array was drawn, assumed a 3 um path to taps on both sides of
+*     a 6 um cell: 1.28 kOhm a region).
 *   NCELL cells share the well and their taps: each branch divides by NCELL. The default, 20, is the
 *     whole array's WOC (benches of the whole IP); cell_y22 sets NCELL = 1 for one cell alone.
-* Left out (estimate): the n-well to p-substrate capacitance of WOC (its other plate is VSS, not a
-* pin here; ~0.1 fF/um2 over ~1200 um2, 0.1 pF to an AC ground, which shunts nothing at 500 kHz
-* beside a 0.4 kOhm path), the taps' own contact and metal resistance (a few Ohm).
+* Left out (estimate): the taps' own contact and metal resistance (a few Ohm). The n-well to
+* p-substrate capacitance of WOC is no longer left out: the extracted array carries it (Magic's
+* 0.12 fF/um2 over 1380 um2 and the edges: 0.18 pF from WOC to VSS, signoff extract); at 500 kHz
+* it shunts nothing beside a 16 Ohm path.
 .subckt rsub_est WOC VDD NCELL=20
 * estimate: drain-junction region to the taps
-Rdb WOC VDD {1.28k/NCELL}
+Rdb WOC VDD {0.96k/NCELL}
 * estimate: channel region to the taps
-Rbb WOC VDD {1.28k/NCELL}
+Rbb WOC VDD {0.96k/NCELL}
 * estimate: source-junction region to the taps
-Rsb WOC VDD {1.28k/NCELL}
+Rsb WOC VDD {0.96k/NCELL}
 .ends rsub_est
