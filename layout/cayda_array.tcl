@@ -8,20 +8,27 @@
 # Every layer is painted here: diffusion, poly (Magic's pfet/pfetlvt types where poly crosses
 # diffusion; Magic adds the implants, LVTN among them), contacts, li and metal 1 to 3. Straight
 # tracks only, placed by the rules below; no router, no generator cells. Units are um; Magic's
-# internal grid is 5 nm. The floorplan, its pitches and the routing plan: docs/notes/layout.md.
+# internal grid is 5 nm. The floorplan, its pitches and the routing plan: the layout notes (docs/notes/).
 #
 # Ports (the schematic's order): VDD VSS VBP VBO GP0..GP19 GN0..GN19 OUTP OUTN WOC, all labelled on
 # metal at the block's left edge (GP, GN at the bottom edge); the inner nets s0..s19 are labelled
 # on their metal-3 buses.
 
+# CAYDA_CC_TABLE and CAYDA_LAYOUT_DIR, when set, name another table and another output folder
+# (tests/layout.test). Everything runs under one catch: any error, a bad table's included, ends
+# Magic with exit status 1 and leaves no GDS.
+if {[catch {
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root tcl gen_array.tcl]
-set table [ccarray::read_table [file join $root spice cayda_cc_table.txt]]
+set tablefile [file join $root spice cayda_cc_table.txt]
+if {[info exists ::env(CAYDA_CC_TABLE)]} { set tablefile [file normalize $::env(CAYDA_CC_TABLE)] }
 set out [file join $root build layout]
+if {[info exists ::env(CAYDA_LAYOUT_DIR)]} { set out [file normalize $::env(CAYDA_LAYOUT_DIR)] }
 file mkdir $out
 cd $out
 file delete -force cayda_array.mag cayda_array.gds
+set table [ccarray::read_table $tablefile]
 
 drc off
 units internal
@@ -384,4 +391,8 @@ puts "cayda_array: [join [lmap v [box values] {format %.2f [expr {$v / 200.0}]}]
  steering cells at x = [join [lmap i [lsort -integer [array names cellx]] {set cellx($i)}] { }]"
 save cayda_array.mag
 gds write cayda_array.gds
+} msg]} {
+    puts stderr "error: cayda_array.tcl: $msg"
+    exit 1
+}
 quit -noprompt
