@@ -21,6 +21,6 @@ view.load_layout(gds, True)
 view.load_layer_props(lyp)
 view.max_hier()
 view.zoom_fit()
-# 1600 x 400 pixels holds the block's 4.6 : 1 outline with a margin; 2x oversampling for thin lines
-view.save_image_with_options(png, 1600, 400, 0, 0, 0, pya.DBox(), False)
+# 2000 x 560 pixels hold the block (273.5 x 70.3 um, 3.9 : 1) with a margin
+view.save_image_with_options(png, 2000, 560, 0, 0, 0, pya.DBox(), False)
 print("wrote %s" % png)
