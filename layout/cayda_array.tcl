@@ -2,13 +2,15 @@
 # the common-centroid table spice/cayda_cc_table.txt (the table the schematic assembly is made
 # from), and writes build/layout/cayda_array.mag and cayda_array.gds.
 #
-#   make layout      (magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
-#                     layout/cayda_array.tcl, run in build/layout/)
+#   make layout
+#   (= cd build/layout && magic -dnull -noconsole -rcfile SKY130A_MAGICRC ../../layout/cayda_array.tcl,
+#    SKY130A_MAGICRC being $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc)
 #
 # Every layer is painted here: diffusion, poly (Magic's pfet/pfetlvt types where poly crosses
 # diffusion; Magic adds the implants, LVTN among them), contacts, li and metal 1 to 3. Straight
 # tracks only, placed by the rules below; no router, no generator cells. Units are um; Magic's
-# internal grid is 5 nm. The floorplan, its pitches and the routing plan: the layout notes (docs/notes/).
+# internal grid is 5 nm. The floorplan, its pitches and the routing plan: the layout notes
+# (docs/notes/).
 #
 # Ports (the schematic's order): VDD VSS VBP VBO GP0..GP19 GN0..GN19 OUTP OUTN WOC, all labelled on
 # metal at the block's left edge (GP, GN at the bottom edge); the inner nets s0..s19 are labelled
@@ -63,8 +65,10 @@ proc lab {name layer x1 y1 x2 y2 {port ""}} {
 # column. Grid column gc (0..17) starts at x = gc * PC; grid row g (0 at the top, farthest from the
 # steering row) has its diffusion at y = (17 - g) * PY .. + 0.5. Table row r, col c is grid r+1, c+1.
 set NG 18
-set PC 15.0     ;# column pitch: 0.41 n-tap + 0.27 + 12.58 diffusion + 0.18 well, 1.27 well gap, 0.18
-set PY 1.2      ;# row pitch: 0.5 diffusion + 0.7 gap (a poly contact fits: 0.235 to diffusion each side)
+# column pitch: well 0.18 + n-tap 0.41 + 0.27 + diffusion 12.58 + well 0.18, then 1.38 (nwell.2a:
+# 1.27) to the next column's well, with the p-tap stripe in it
+set PC 15.0
+set PY 1.2      ;# row pitch: diffusion 0.5 + gap 0.7 (a poly contact fits, 0.265 from each strip)
 set XL -3.0     ;# the block's left edge: pins and the VSS spine
 proc X {gc} { return [expr {$gc * $::PC}] }
 proc Yr {g} { return [expr {(17 - $g) * $::PY}] }
@@ -216,7 +220,7 @@ for {set i 0} {$i < 20} {incr i} {
 set XR [expr {max($cellx(19) + 3.6, $XE + 0.5)}]
 
 # ---- source buses and drops ---------------------------------------------------------------------
-# bottom of every switch pair's diffusion: its n-tap (up to 7.6 above) stays 0.7 under the last bus
+# bottom of every switch pair's diffusion: its well (up to 7.58 above) stays 0.62 under the last bus
 set YSW0 [expr {[YB 19] - 8.4}]
 for {set i 0} {$i < 20} {incr i} {
     set yb [YB $i]
@@ -249,7 +253,9 @@ for {set i 0} {$i < 20} {incr i} {
 # vertical, in its own n-well tied to S by the n-tap above it. The output cascodes MCP/MCN
 # (pfet_01v8_lvt W = N x 0.5, L 0.5) sit below in the common WOC well: two fingers of W/2 round a
 # shared drain (half the drain junction of one finger) for N >= 2, one finger for N = 1.
-set YC0 [expr {$YSW0 - 7.2}]   ;# bottom of every cascode's diffusion
+# bottom of every cascode's diffusion: the switch wells, 1.27 of well spacing and the p-tap between,
+# WOC's n-tap stripe, then an N = 16 cascode (4.0 tall) whose source bar stays 0.23 under its li
+set YC0 [expr {$YSW0 - 7.2}]
 # output buses 2.6 apart: at 0.4 the two ran side by side along the row and coupled 27 fF
 set YOUTP [expr {$YC0 - 3.1}]
 set YOUTN [expr {$YC0 - 6.1}]
