@@ -1,6 +1,8 @@
 # CAYDA: build everything from source, run the main job, run the tests.
 #   make            netlists, synthesis, gate netlist to SPICE, then the tone at tt (the main job)
-#   make test       the project's own tests, then `signoff run` on every configuration, whole
+#   make test       the project's own tests, then `signoff run` on every configuration, whole:
+#                   signoff/cayda.toml (the whole IP, kind models) and signoff/cayda_array.toml
+#                   (the drawn array, kind analog)
 #   make headroom   the node-voltage budget (.op) at all three corners
 # One block's build rules live in mk/BLOCK.mk; this file only ties them together.
 
@@ -31,9 +33,10 @@ netlists: $(CELL_NETS) $(GENERATED)
 main: netlists
 	signoff sim signoff/cayda.toml tone --corner tt
 
-test: netlists
+test: netlists layout
 	tclsh tests/all.tcl
 	signoff run signoff/cayda.toml
+	signoff run signoff/cayda_array.toml
 
 clean:
 	rm -rf $(B) spec
