@@ -34,15 +34,17 @@ test stim-1.5 {a code bit's PWL moves only after a CLK fall (review R3 frame)} -
     set text [stim::include_text step {0 255}]
     # bit 0: 128 -> 0 (stays 0) -> 255: one move, 5 ns after the fall at lead + 1 period
     regexp {VCODE0 CODE0_src 0 PWL\(\n\+ 0 0\n\+ (\S+) 0\n} $text -> t
-    format %.4e $t
-} -result 1.0505e-05
+    format %.4e [expr {$t - $stim::lead}]
+} -result 5.0500e-07
 
 test stim-1.6 {the clock's falls land on lead + n*period} -body {
     set text [stim::include_text ramp {0}]
     regexp {PULSE\(\{vdd\} 0 (\S+) (\S+) (\S+) (\S+) (\S+)\)} $text -> td tr tf pw per
-    # mid-point of the n-th fall: td + tr/2 + (n-1)*per; with n = 20 it must be the 10 us lead
-    format %.4e [expr {$td + $tr / 2 + 19 * $per}]
-} -result 1.0000e-05
+    # mid-point of the n-th fall: td + tr/2 + (n-1)*per; the lead-in is a whole number of periods,
+    # so the fall numbered lead / period lands on the lead
+    set n [expr {int(round($stim::lead / $stim::period))}]
+    expr {abs($td + $tr / 2 + ($n - 1) * $per - $stim::lead) < 1e-15}
+} -result 1
 
 test stim-1.7 {latch states at the reset code 128: unary 0..7 to OUTP, all else to OUTN} -body {
     set text [stim::latch_ic_text]
