@@ -81,7 +81,12 @@ mismatch sample 1; TMAX is the .tran's fourth field.
 `make ramp-study` repeats the chosen row against the first cut's options, lead-in and edges: the
 ramp at tt by signoff, then sample 1's deck rerun with reltol=1e-4 method=gear klu, a 10 us
 lead-in and 1 ns edges (a stimulus that tcl/ramp_levels.tcl remakes equal to the first cut's, as
-checked against the base's deck), then the comparison; it fails above 0.01 LSB.
+checked against the base's deck), then the comparison; it fails above 0.01 LSB. Run once on
+this branch (2026-12-25, 2 then 1 ngspice runs, 33 minutes wall): the reference reproduced A1
+exactly (248,187 iterations, 44,916 / 13,921 points, dnl 0.1178, inl 0.2536) in 1067 CPU s on a
+quieter machine than A1's 1930 s, and the chosen run is A14 again (117,299 iterations, 515 CPU
+s): largest level change 0.00042 LSB at code 0, of I(OUTP) + I(OUTN) 0.00013 LSB. The same deck's
+CPU time thus varied by 1.8x with the machine's load; the counts did not.
 
 ## Where the iterations and the rejected time points go
 
@@ -106,6 +111,11 @@ the latches and the array do not; "ramp": the cut as it is.
   nanosecond after each clock edge). That is the options' doing, not a node of the IP: loosening
   reltol (1e-4 to 1e-3) and raising trtol removed most of them (2,391 rejected at reltol 1e-3,
   1 ns edges, against 13,921).
+- Under the chosen settings 17 % of the time points are still rejected (4,693 of 28,127 at tt,
+  sample 1). They are the truncation-error test holding the small inner nodes, which chgtol
+  1e-15 asks it to do, and they follow the same edges: the clock alone 62 % of them (hold cut: 318
+  of 513), the decoder's gates 17 %, the register, latches and array 21 %. Those are kept: the
+  settings that rejected fewer points gave wrong bits.
 - What is left is the cost of resolving the kit cells at each clock edge: without junction areas
   their inner nodes switch in tens of picoseconds, and a step that does not resolve them gives a
   wrong answer (sections The flipped bit and Settings that failed). Under the chosen settings the
@@ -304,9 +314,6 @@ R7. tcl/ramp_levels.tcl first took every run's frame from benches/ramp.frame, so
   and the design benches op, cell_y22 and latch (latch has its own 1 ns edges; its crossing and
   skew figures are for those edges, while the whole-IP benches now have 0.2 ns). The op bench has
   no transient; cell_y22 and zout are .ac, where reltol and chgtol matter little.
-- `make ramp-study` was not run end to end (about 50 minutes: signoff's two ramp runs, then the
-  first cut's rerun alone); its pieces were: the rerun's stimulus at 10 us and 1 ns was checked
-  equal to the first cut's deck, and the comparison is the one that made the tables above.
 
 For the lead (files this branch may not touch):
 - signoff/pending: the dnl and inl rows can go (met in all 15 runs, schematic).
