@@ -18,6 +18,11 @@
 * array's pins through the bench's 0 V ammeters: no inner net of the array is probed.
 .include ../spice/cayda_array.spice
 .include rsub_est.spice
+* the bias and the load around the array: schematic blocks of the IP, read as bench fixtures
+* (plain subcircuits that mk/analog.mk makes from their xschem netlists), not cells of the drawn
+* array's configuration, which judges the array alone
+.include ../build/fixtures/cayda_bias.spice
+.include ../build/fixtures/cayda_load.spice
 
 .param rsrc=1000
 Vsup VDD 0 {vdd}

@@ -30,3 +30,17 @@ cell_y22: netlists
 # below it): remake it when either changes, or the sign-off command finds a subcircuit "defined
 # twice, in different ways".
 $(B)/xschem/cayda_bias.spice: xschem/cayda_src.sch xschem/cayda_steer.sch
+
+# Bench fixtures: a block that a bench needs around the block it judges, as a plain subcircuit
+# that a deck can .include (xschem comments out its top cell's .subckt and .ends lines and ends
+# the file with .end). The drawn array's own bench (benches/array_zout.sp, signoff/cayda_array.toml)
+# takes VBP and VBO from the bias and its outputs' voltages from the load this way: schematic
+# blocks around the extracted array, not cells of that configuration.
+FIXTURES := $(B)/fixtures/cayda_bias.spice $(B)/fixtures/cayda_load.spice
+$(B)/fixtures/%.spice: $(B)/xschem/%.spice
+	@mkdir -p $(B)/fixtures
+	sed -e '1i * $*: bench fixture made by mk/analog.mk from $< (the xschem netlist, top cell uncommented)' \
+	    -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends$$/.ends/' -e '/^\.end$$/d' $< > $@
+	@grep -q '^\.subckt $* ' $@ && grep -q '^\.ends$$' $@ || { echo "error: $@ has no .subckt $* ... .ends" >&2; exit 1; }
+
+GENERATED += $(FIXTURES)

@@ -1,15 +1,20 @@
 # CAYDA design notes
 
 Each design failure met while building CAYDA, with its cause and its fix; the headroom budget; the
-whole IP's first figures; simulation time. Every figure here is from the schematic (xschem netlists,
-the kit's models, junction areas and estimated wire loads), run as `signoff sim signoff/cayda.toml
-BENCH --corner C` on this machine, unless it says otherwise. Nothing is drawn or extracted yet, and
-no figure here comes from a model. Block details are in the block notes: the analog core notes, the
-array notes and the logic notes (docs/notes/).
+whole IP's figures; the drawn array; simulation time. Every figure names its run and says whether
+it is schematic (xschem netlists, the kit's models, junction areas and estimated wire loads) or
+extracted (the current-source and switch array drawn by layout/cayda_array.tcl and extracted by
+the sign-off command, capacitance only, inside a whole IP whose other blocks are schematic). Runs
+are `signoff sim signoff/cayda.toml BENCH --corner C` on this machine unless they say otherwise.
+Since issue 5 every whole-IP bench simulates the extracted array; the figures of the first cut
+(issue 2) were schematic throughout and are kept below as such. No figure here comes from a model.
+Block details are in the block notes (docs/notes/): the analog core, the array, the logic, the
+benches, the ramp's cost and the layout.
 
 ## Headroom (the review's R1)
 
-op bench, full scale, schematic.
+op bench, full scale, schematic. Since the array is drawn, the op bench runs with --schematic (as
+`make headroom` does): it reads device operating points by name, which the extracted array renumbers.
 
 Run: `make headroom` (= `signoff sim signoff/cayda.toml op --corner C --schematic` for C = tt,
 ss_cold, ff_hot). Array: spice/cayda_array.spice as committed. First run by the analog core's helper; rerun on
@@ -44,7 +49,7 @@ layout; while every block is schematic the names survive with or without --schem
 run at tt and agree), but the bench is meant to run with --schematic, as make headroom does.
 
 
-## The whole IP, first figures
+## The whole IP, first cut (issue 2, schematic)
 
 Schematic, the whole IP of spice/cayda_top.spice in each bench (decoder gate netlist, clock buffer,
 20 second-cut latches, bias, array) with the mixer-input loads, bench IREF and the substrate
@@ -139,9 +144,11 @@ I4. The project's goal on the least I(OUTP) + I(OUTN) (sum_min_pct >= 90) is not
     takes charge from the S node (S carries the array's estimated 0.1 pF of wire for a unary
     cell): the sum rose to about 54 uA near the crossing and dipped to 29 uA 12 to 16 ns later in
     (b), while the unit currents recharged S. Slower edges help the first, not the second, and
-    they cost the crossing and skew budgets. Not fixed in this issue: it needs the steering cell
-    (a keep-alive current in the off side, or a smaller S node once drawn); the goal stays in the
-    pending list with its figure.
+    they cost the crossing and skew budgets. Not fixed: it needs the steering cell (a keep-alive
+    current in the off side, or a smaller S node). Since issue 5 the goal is gone (the design
+    review, N4: signoff records no bench figure, and the sum also counts gate charge and charge
+    sharing while both switches conduct); R2 is shown by the latch bench's crossing against
+    V(S) - |Vt,sw| - 0.1 V, and the step bench prints the S-node dip (section Settling on the load).
 I5. res_xhigh_po, tried in I3 (b), is slow in ngspice and loses its temperature coefficient
     (Known on these machines, section ngspice), and its model carries a voltage coefficient; the
     sweep moved to res_high_po before (b) was dropped altogether.
@@ -170,7 +177,96 @@ I9. CI's ramp at ss_cold, mismatch sample 1 (signoff run on a clean clone, 2026-
     it. Cause not settled: a flop whose input and clock do not move should not flip, so this looks
     like a numerical jump of the flop's static latch on a long time step, helped by the kit's cell
     SPICE carrying no junction areas (its inner nodes have almost no capacitance); a physical
-    upset is not ruled out. Not fixed in this issue; the rows dnl and inl are pending with it.
+    upset is not ruled out. Settled in issue 5 as numerical (I12).
+I10. D4 (issue 5): the drawn leaf cayda_steer held three ideal capacitors (CWS, CWP, CWN) and the
+    generated array 24 Cw* lines; the first LVS of a drawn array would have failed on them, and an
+    extracted array that kept them would count its wires twice (the design review, N6, D4). Fix:
+    cayda_steer is four transistors; its estimates stand beside the replica XRS in cayda_bias
+    (CWSR 8 fF on its S, CWIR 2 fF on IREF) and in the lone-cell benches (latch, cell_y22);
+    tcl/gen_array.tcl writes none (tests net-no-ideal, net-devices). Effect while the array was
+    still simulated as a schematic: zout at tt 5.25 -> 11.21 MOhm (no wire at all on the outputs);
+    extracted, 6.12 MOhm.
+I11. Settle on the load voltage (issue 5, N3) moved with the simulator's step, not the circuit:
+    at tt, array extracted, settle_ns read 98.4 ns (reltol 1e-4, TMAX 50 ns), 79.1 ns (the chosen
+    options, TMAX 50 ns), 96.9 ns (the chosen options with reltol 1e-4, TMAX 50 ns). Cause: the
+    figure is the last crossing of a 1.6 mV band (0.5 LSB of an 0.80 V swing) by the tail of a
+    13.8 ns exponential, interpolated linearly between time points that are up to 50 ns apart
+    there. Fix: the step deck's own TMAX of 1 ns: 101.13 / 101.35 / 101.39 ns at reltol 1e-3 /
+    1e-4 / 1e-5 (step runs in a scratch configuration, 2026-12-25, extracted array, tt); 22,552
+    iterations, 159 s of analysis. The ramp and tone judge settled values 495 ns after the edge
+    and keep TMAX 50 ns.
+I12. N2 (the flipped bit of I9) is numerical. The very deck of CI's ss_cold sample 1, rerun alone
+    with the flop's nodes saved, repeats dnl 16.0237: the flop's D, RESET_B and clock did not
+    move, and its master's stored node jumped from 1.62 to 0.26 V in one 0.29 ns time step while
+    the bench clock was inside its edge; the same deck with steps held under 20 ps around that
+    one edge gives no flip (dnl 0.1153). The kit cell's held nodes carry under 2 fC (its SPICE has
+    no junction areas), below ngspice's default chgtol of 1e-14 C, so the truncation-error test
+    does not hold them. Looser tolerances brought the same kind of event back elsewhere (a latch
+    master at tt, a flop missing its data at ss_cold under trapezoidal integration). Fix: chgtol
+    1e-15 in the [spice] options, with gear, reltol 1e-3, trtol 20 and 0.2 ns bench edges; none
+    of the 15 ramp runs (5 samples x 3 corners, schematic) shows a wrong bit (the ramp notes,
+    sections The flipped bit and The 15 runs).
+I13. The ramp's budget of 60,000 transient iterations at tt (the design review, D2) is missed by
+    2x: 117,299 at tt, sample 1 (117,000 to 125,000 over the 15 runs). Attempts, each a full ramp
+    run (the ramp notes, section The tolerance study, and below):
+    (a) the looser options that the review's cut suggested (reltol 1e-3, trtol 20; trtol 40;
+        reltol 2e-3; trapezoidal integration): 63,000 to 86,000 iterations, but each gave a
+        wrong bit in at least one run at tt or ss_cold (I12);
+    (b) chgtol 3e-15: 94,655, right in the two runs tried, not enough runs to trust;
+    (c) the decoder's and clock buffer's kit cells simulated from their extracted layouts (the
+        sign-off command's parasitics = "c" for each kit cell), so that their inner nodes carry
+        junction and wire capacitance: with chgtol 1e-15, 111,529 iterations but 920 s of analysis
+        against 590 s (tt, sample 1, array extracted); without chgtol, 81,310 iterations and 680 s,
+        but a 16 LSB flip at ss_cold, sample 2 (scratch configuration, 2026-12-25).
+    Cause (the ramp notes, section Where the iterations go): under settings that resolve the kit
+    cells the clock alone costs about 283 iterations a period, 74,000 over the ramp's 262 periods,
+    before any code moves; the register's 19 flops and the 20 latches switch their clock stages
+    at every edge. Not fixed: it needs fewer clocked cells or cells with better-conditioned inner
+    nodes; the review table's rows R10, N1 and D2 stay open with the figure.
+
+### The drawn array (layout/cayda_array.tcl; the layout notes)
+
+L1. First Magic DRC of the drawn array: 3,824 errors, metal 2 not far enough past via1 and via2 on
+    0.14 um tracks (Magic's via carries its own metal, but the rule wants metal past a whole pair
+    of edges). Fix: metal-2 pads at every via on a track; zero in Magic's full rules and the kit's
+    KLayout deck.
+L2. First extraction: neighbouring S buses coupled 36 fF, and OUTP to OUTN 26.8 fF (which counts
+    twice in |Zdiff|), over their 250 to 270 um of parallel run. Fix: bus pitch 1.2 um and the
+    output buses 3.0 um apart: 26 fF and 8.3 fF; the block grew from 58.5 to 70.3 um tall.
+L3. A Tcl error in the script left Magic's exit status 0. Fix: the drawing runs under one catch
+    that exits 1, and the make rule fails when no GDS was written.
+
+### The benches' post-processing and the step bench (issue 5; the bench notes)
+
+E1. The first step run ended "can't read settle_band": tcl/post.tcl was read while half edited.
+    Fix: the run was repeated on the finished post.
+E2. A second `signoff sim` of one bench refused to start while the first used the default folder.
+    Fix: --out per run.
+E3. The first R2 bound took |vth|; at ff_hot the N = 1 switch's BSIM4 vth is slightly negative at
+    the crossing, so the bound read 0.05 V low. Fix: vth signed, cross-checked against a
+    constant-current threshold.
+E4. The first code-128 check in zout and array_zout accepted codes 64 to 192, and an edit left a
+    stray `quit 1` that stopped array_zout every time. Fix: |I(OUTP) - I(OUTN)| < 125 nA and 16 uA
+    +-8 % a side; shown to fail on code 112.
+E5. The test-case generator stopped on `format` with a NaN (Tcl's `string is double` accepts
+    "nan", as C2). Fix: NaN cells written as text.
+E6. tests/all.tcl failed a post test that passed alone: another test file left a global array of
+    the same name. Fix: the test reads its expected value from its namespace.
+
+### The ramp's tolerance study (issue 5; the ramp notes, section Settings that failed)
+
+T1. reltol 1e-3 with trtol 20 (gear) gave a wrong level at tt (a latch master fell, -4 LSB), and
+    with 0.2 ns edges wrong bits in 2 of 5 samples. Cause and fix: I12 (chgtol 1e-15).
+T2. Trapezoidal integration missed a flop's data at ss_cold without chgtol and rang by 0.011 to
+    0.024 LSB in sampled levels with it, over the study's 0.01 LSB. Fix: gear.
+T3. trtol 40 or reltol 2e-3 flipped a unary cell at ss_cold. Fix: reltol 1e-3, trtol 20.
+T4. A clock source with no breakpoints (a behavioural tanh of a sine) was stepped over (10 to
+    50 ns steps across its edges; levels wrong by up to 34 LSB). Not kept: the clock stays a PULSE.
+T5. Counting iterations by windows with `stop when` and `resume` changed the run it counted.
+    Replaced by cut variants.
+T6. tcl/ramp_levels.tcl first took every run's frame from benches/ramp.frame and so judged the
+    first cut's runs (10 us lead-in) at the wrong times (129 LSB). Fix: the period and lead-in come
+    from each deck's own stimulus line.
 
 ### The analog core (bias, unit source, steering cell, load)
 
