@@ -4,6 +4,7 @@
 #                   signoff/cayda.toml (the whole IP, kind models) and signoff/cayda_array.toml
 #                   (the drawn array, kind analog)
 #   make headroom   the node-voltage budget (.op) at all three corners
+#   make ci-cost    after `make test`: every ngspice run's iterations, CPU and wall minutes, by bench
 # One block's build rules live in mk/BLOCK.mk; this file only ties them together.
 
 SHELL      := /bin/bash
@@ -18,7 +19,7 @@ B          := build
 CELLS      := cayda_src cayda_steer cayda_bias cayda_latch cayda_load
 CELL_NETS  := $(CELLS:%=$(B)/xschem/%.spice)
 
-.PHONY: all netlists main test headroom clean
+.PHONY: all netlists main test headroom ci-cost clean
 all: netlists main
 
 $(B)/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
@@ -35,8 +36,14 @@ main: netlists
 
 test: netlists layout
 	tclsh tests/all.tcl
+	@echo "Open items, every row of signoff/pending (the sign-off command prints only the rows under a failure):"
+	@grep -v '^#' signoff/pending | grep .
 	signoff run signoff/cayda.toml
 	signoff run signoff/cayda_array.toml
+
+# Reads the run.log files that `make test` left; fails on a run with no rusage counts.
+ci-cost:
+	tclsh tcl/ci_cost.tcl $(B)/signoff/cayda $(B)/signoff/cayda_array
 
 clean:
 	rm -rf $(B) spec

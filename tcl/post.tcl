@@ -398,16 +398,12 @@ proc post::vbp_drift {frame wave} {
     return [expr {abs($a - $b) * 1e3}]
 }
 
-# The run's cost, from the deck's own `rusage all` lines in DIR/run.log (ngspice's output, which
-# the sign-off command writes into the run folder beside wave.dat). Returns figures:
-#   tran_iterations  "Transient iterations = N"  (not "... for the last time point")
-#   tran_accepted    "Accepted timepoints = N"
-#   tran_rejected    "Rejected timepoints = N"
-#   analysis_cpu_s   "Total analysis time (seconds) = X"
-# ngspice's counts are totals over the run, so where rusage printed more than once the last
-# line of each is taken. A line that is missing or not a number is an error, as is a run with
-# no transient iteration or no accepted time point: these benches are transients.
-proc post::rusage {path} {
+# The counts named in SPEC ({name label integer ...}) from ngspice's `rusage all` lines
+# "LABEL = VALUE" in the log at PATH, as a dict name -> value. ngspice's counts are totals over
+# the run, so where rusage printed more than once the last line of each is taken. A missing log,
+# a missing line or a value that is not a count (integer where INTEGER is 1, else a finite number
+# >= 0) is an error. tcl/ci_cost.tcl and tcl/ramp_levels.tcl read their counts through it too.
+proc post::rusage_counts {path spec} {
     if {![file readable $path]} {
         error "cannot read the run's log '$path' (the deck's output, for its rusage counts)"
     }
@@ -415,12 +411,7 @@ proc post::rusage {path} {
     set text [read $f]
     close $f
     set res {}
-    foreach {name label integer} {
-        tran_iterations {Transient iterations}          1
-        tran_accepted   {Accepted timepoints}           1
-        tran_rejected   {Rejected timepoints}           1
-        analysis_cpu_s  {Total analysis time (seconds)} 0
-    } {
+    foreach {name label integer} $spec {
         set value {}
         foreach line [split $text \n] {
             set line [string trim $line]
@@ -436,6 +427,24 @@ proc post::rusage {path} {
         if {!$ok} { error "$path: '$label = $value' is not a count that can be read" }
         lappend res $name [expr {$integer ? wide($value) : double($value)}]
     }
+    return $res
+}
+
+# The run's cost, from the deck's own `rusage all` lines in DIR/run.log (ngspice's output, which
+# the sign-off command writes into the run folder beside wave.dat). Returns figures:
+#   tran_iterations  "Transient iterations = N"  (not "... for the last time point")
+#   tran_accepted    "Accepted timepoints = N"
+#   tran_rejected    "Rejected timepoints = N"
+#   analysis_cpu_s   "Total analysis time (seconds) = X"
+# read by post::rusage_counts; a run with no transient iteration or no accepted time point is
+# an error too: these benches are transients.
+proc post::rusage {path} {
+    set res [rusage_counts $path {
+        tran_iterations {Transient iterations}          1
+        tran_accepted   {Accepted timepoints}           1
+        tran_rejected   {Rejected timepoints}           1
+        analysis_cpu_s  {Total analysis time (seconds)} 0
+    }]
     if {[dict get $res tran_iterations] == 0 || [dict get $res tran_accepted] == 0} {
         error "$path: [dict get $res tran_iterations] transient iterations and [dict get $res tran_accepted] accepted time points: no transient ran"
     }

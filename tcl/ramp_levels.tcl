@@ -40,24 +40,16 @@ proc levels::slurp {path} {
     return $t
 }
 
-# ngspice's rusage counts from a run.log; a missing count is an error, never a zero.
+# ngspice's rusage counts from a run.log, read by tcl/post.tcl's rusage reader; a missing count
+# is an error, never a zero.
 proc levels::cost {log} {
-    set text [slurp $log]
-    set keys {
-        iterations {Transient iterations}
-        points     {Transient timepoints}
-        accepted   {Accepted timepoints}
-        rejected   {Rejected timepoints}
-        cpu_s      {Transient analysis time}
+    post::rusage_counts $log {
+        iterations {Transient iterations}    1
+        points     {Transient timepoints}    1
+        accepted   {Accepted timepoints}     1
+        rejected   {Rejected timepoints}     1
+        cpu_s      {Transient analysis time} 0
     }
-    set res {}
-    foreach {k label} $keys {
-        if {![regexp -line "^$label\[^=\]*= *(\[0-9.eE+-\]+) *\$" $text -> v]} {
-            error "$log: no '$label' line (was `rusage all` run after the transient?)"
-        }
-        dict set res $k $v
-    }
-    return $res
 }
 
 # The deck's tolerance settings: its .option line without the seed.

@@ -66,7 +66,7 @@ test levels-1.1 {ngspice's counts are read from the rusage lines} -body {
 
 test levels-1.2 {a log without a count is an error, not a zero} -body {
     levels::cost [file join $::lv_test::cases run_norejected.log]
-} -returnCodes error -match glob -result {*no 'Rejected timepoints' line*}
+} -returnCodes error -match glob -result {*no 'Rejected timepoints = ...' line*}
 
 test levels-1.3 {the settings are the deck's .option line without the seed} -body {
     levels::settings [file join $::lv_test::cases run.sp]
