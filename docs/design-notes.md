@@ -73,6 +73,92 @@ figure here to the digits shown.
 The power at tt is 66 uW against 150: the array's 32 uA and the bias's 3 uA (63 uW at 1.8 V) and
 about 3 uW of decoder, clock and latches.
 
+## The drawn array (issue 5; the layout notes)
+
+layout/cayda_array.tcl draws cayda_array in Magic from spice/cayda_cc_table.txt, the table the
+generated assembly uses (`make layout`, built into build/layout/, never committed; picture:
+docs/cayda_array.png, made by layout/cayda_array_png.py, `make layout-png`). 273.5 x 70.3 um
+(19,238 um2): an 18 x 18 grid of unit sources (the 16 x 16 of the table in a ring of 68 dummies,
+every terminal on VDD), column pitch 15 um, row pitch 1.2 um, the 12 um channels along x so each
+column shares one poly gate band; each column its own VDD n-well with an n-tap stripe beside every
+unit's source and a p-tap stripe (VSS) beside every unit's drain; one metal-2 drain track a cell
+a column down to that cell's metal-3 source bus s<i> (pitch 1.2 um); the 20 steering cells in a
+row below, each switch pair in its own n-well tied to its S, the 40 output cascodes in one WOC well
+with its own n-tap stripe, p-taps between. Every port is labelled on metal in the top cell, and
+s0 .. s19 are labelled too, so the extracted netlist keeps those names for the step bench's probes.
+
+signoff/cayda_array.toml (kind analog, the locked array limits), `signoff run` on 2026-12-25:
+DRC zero (the kit's KLayout deck and Magic's full rules), LVS match (336 devices, 47 ports; the
+dummies dropped as shorted), extraction 2,429 fF of wiring (capacitance only), array_zout met at
+every corner (5.87 to 6.33 MOhm, extracted array, schematic bias and load as the bench's
+fixtures), the planted layout fault (a unit of cell 0 wired to cell 1's drain track: LVS reads
+W 8.5 and 7.5 um against 8) caught by LVS, SIGNOFF PASS. signoff/cayda.toml lists cayda_array as
+its drawn leaf, so every whole-IP bench simulates the extracted array.
+
+Extracted wiring on the outputs: OUTP 46.0 fF, OUTN 49.8 fF (8.3 fF of it between them), under
+the budget of 0.15 pF a side. Hand check against zout (|Zdiff| ~ 2 / (w C)): zout at tt, array
+extracted, 6.121 MOhm gives C = 2 / (2 pi x 500 kHz x 6.121 MOhm) = 104 fF a side; by hand, the
+wiring with the mutual part counted twice (54.3 and 58.1 fF) plus the 38 cascode fingers' drain
+junctions and overlap at the outputs' 1.6 V from WOC (27.9 fF, the kit's tt junction parameters)
+makes 82 to 86 fF: about 20 % of the capacitance that zout implies is not in this hand sum (the
+cascodes' channel charge and what the conducting ones pass through from their sources). The S
+nodes carry 71 to 111 fF of wiring (unary cells) against the first cut's 112 to 148 fF estimates;
+the small binary cells' are above theirs (s15, s19: 21 fF against about 12). 35 to 67 % of a unary
+S node's wiring is coupling to its two neighbouring buses. The substrate estimate
+benches/rsub_est.spice is revalued from the drawn WOC tap spacing (the stripe 0.48 um above the
+N = 16 cascodes, mean path 2.48 um, 13.1 um of well a cell): 0.96 kOhm a branch, 0.32 kOhm for one
+cell (it was 1.28 and 0.43), still an estimate.
+
+## The whole IP with the array extracted (issue 5, CI)
+
+Runs: CI's `signoff run signoff/cayda.toml` (`.ci/run` on a clean clone of commit 18fa75f, empty
+HOME, 2026-12-25, SIGNOFF OPEN with only not-built rows failing). Every whole-IP bench simulates
+the drawn array as the sign-off command extracted it (capacitance only), inside bias, latches,
+clock buffer, decoder gate netlist and loads that are schematic; the ramp with its 5 fixed-seed
+mismatch samples at each corner, the other benches without mismatch. Margin: the least distance to
+the limit over the corners, as a share of the limit.
+
+| figure | tt | ss_cold | ff_hot | limit | least margin |
+|---|---|---|---|---|---|
+| ramp dnl_lsb (worst of 5; span) | 0.184 (0.113 to 0.184) | 0.179 (0.110 to 0.179) | 0.173 (0.109 to 0.173) | <= 0.5 | 0.316 LSB (63 %) |
+| ramp inl_lsb (worst of 5; span) | 0.366 (0.132 to 0.366) | 0.364 (0.140 to 0.364) | 0.344 (0.122 to 0.344) | <= 1.0 | 0.634 LSB (63 %) |
+| zout zdiff_mohm | 6.121 | 5.870 | 6.334 | >= 1 (stretch 3) | 4.87 MOhm (stretch: 2.87) |
+| step settle_ns (up / down) | 101.1 (98.5 / 101.1) | 122.0 (119.6 / 122.0) | 85.3 (82.4 / 85.3) | <= 250 | 128 ns (51 %) |
+| step ifs_ua | 32.210 | 32.132 | 32.299 | 29.44 to 34.56 | 2.26 uA |
+| tone power_uw | 66.18 | (59.04) | (73.86) | <= 150, tt only | 83.8 uW (56 %) |
+| tone error_lsb (function) | 0.044 | 0.054 | 0.038 | <= 1 | 0.946 LSB |
+| step s_dip_mv (design only, no row) | 326 | 260 | 393 | | |
+| vbp_drift_mv (ramp worst / step / tone) | 0.0019 / 0.0014 / 0.0093 | 0.0022 / 0.0019 / 0.0116 | 0.0018 / 0.0012 / 0.0071 | | |
+
+No ramp run shows a flipped or missed bit: the largest DNL of the 15 is 0.184 LSB, of the size the
+units' mismatch gives. Against the schematic array (the ramp notes, section The 15 runs; the same
+options, seeds and stimulus) the extracted array moves the worst DNL from 0.214 / 0.210 / 0.203 to
+0.184 / 0.179 / 0.173 LSB and the worst INL from 0.325 / 0.323 / 0.307 to 0.366 / 0.364 / 0.344
+LSB: the seeds' draws are the same, but each sample's worst code moves (tt sample 4: INL 0.184
+schematic, 0.366 extracted); the drawn array's S-bus coupling (35 to 67 % of a unary S node's
+wiring is to its neighbours) and its different node capacitance are the likely cause. Not
+separated further: a schematic ramp with the extracted S capacitances added one at a time would do
+it. zout is 5.87 to 6.33 MOhm against the schematic's 4.98 to 5.49: the extracted output wiring
+(46 to 50 fF a side) is below the first cut's estimates plus the steering cells' old ideal
+capacitors (the hand check is in the section The drawn array).
+
+Settling on the load (N3), extracted, TMAX 1 ns in the step deck (I11): 101.1 / 122.0 / 85.3 ns.
+The load-set floor, ln 510 x R (1 pF + C_out) with C_out about 0.10 pF a side (the hand check in
+the section The drawn array), is about 86 ns at tt (12.51 kOhm, tau 13.8 ns) and 96 ns at ss_cold
+(13.95 kOhm, the high resistor); the figures are 15 and 26 ns above it. That remainder is not
+broken down here (the latch and switch delay is about 1 ns; the rest is a slower part of the
+tail). The first cut's figures (70.6 / 84.6 / 58.8 ns) read the load current, and the
+bench helper's voltage figures on the schematic (91.8 / 112.4 / 75.6 ns) were taken at TMAX 50 ns,
+which reads the crossing up to 20 ns early (I11); neither compares with these.
+
+The S-node dip (N4; R2 seen from the cell): the deepest fall of any cell's S node through the two
+full-scale edges, 326 / 260 / 393 mV extracted (tt / ss_cold / ff_hot), against 455 / 359 / 558 mV
+on the schematic array (the bench notes, section The S-node dip, TMAX 50 ns), whose S nodes carried
+no wire capacitance once D4 took the estimates off; the extracted S buses (71 to 111 fF a unary
+cell) hold S up. It is charge sharing between S and the cascode source of the side turning on,
+while both switches conduct (the latch's crossing, section Latch driver): no row judges it, and the
+settle row is met with it.
+
 ## Latch driver, second cut
 
 The first-cut latch missed settle by a factor of 7 (design failures, I3). The second cut
@@ -81,22 +167,67 @@ no held node, and keeps the low crossing with output inverters that pull down fa
 Latch bench, schematic: crossing 0.090 / 0.055 / 0.138 V, skew 0.16 / 0.20 / 0.14 ns, 0.25 / 0.19 /
 0.34 uW a latch (tt / ss_cold / ff_hot); the whole table is in the logic notes, section Latch driver.
 
-## Simulation time (the review's R10)
+R2 at every corner (issue 5): the latch bench (`signoff sim signoff/cayda.toml latch --corner C
+--schematic`, 2026-12-25, schematic, the bench's own 1 ns clock edges) prints the crossing of GP and
+GN against V(S) - |Vt,sw| - 0.1 V, V(S) the cell's steady source 10 ns before the edge and Vt,sw
+the BSIM4 vth of the harder-to-turn-on switch at the crossing (signed; the bench notes, section
+The latch bench's crossing):
 
-T_ramp, the ramp at tt (139 us of the whole IP: 10 us lead-in, 256 codes at 2 MS/s), `signoff sim
-signoff/cayda.toml ramp --corner tt` on 2026-12-24, second-cut latch, its 5 mismatch samples run
-at once on this machine's 8 cores while other benches ran beside them (load average 8 to 15):
-2281 to 2339 s a run (38 to 39 minutes), 44,300 to 45,400 time points each. The first-cut design,
-an earlier run under a similar load (10 runs on 8 cores), took 1746 and 1799 s for the two
-samples that finished; its other three hit the 30-minute limit (design failures, I8).
-The ramp's minutes in signoff/cayda.toml are 60, about 1.5 times the longest measured run.
-Other benches, the same day at tt: step 192 s, tone about 600 s, zout 14 s, latch 135 s.
+| corner | crossing_v (worst of 4) | V(S) N = 16 / N = 1 | vth_sw_v | bound (least) | margin (least) |
+|---|---|---|---|---|---|
+| tt | 0.090 | 1.257 / 1.220 | 0.348 | 0.809 | 0.719 |
+| ss_cold | 0.055 | 1.115 / 1.100 | 0.514 | 0.501 | 0.446 |
+| ff_hot | 0.138 | 1.367 / 1.309 | 0.118 | 1.149 | 1.011 |
 
-CI: the ramp runs 15 times (5 samples at 3 corners), so by the review's budget CI takes about
-ceil(15 / 8) x T_ramp + the rest = 2 x 39 + about 15 minutes, some 95 minutes on 8 cores, against
-the specification's aim of 30 minutes. Measured: `.ci/run` on a clean clone with an empty HOME,
-2026-12-24, took 5037 s (84 minutes) wall time, `signoff run` 4889 s of it for the rows and 144 s
-for the planted fault; its 15 ramp runs took 1912 to 2093 s each, 8 at a time.
+Both switches conduct at every crossing, with at least 0.45 V beyond R2's 0.1 V.
+
+## Simulation time (the review's R10; the design review's N1 and D2)
+
+Budget (the architecture, Simulation and CI): the ramp <= 60,000 transient iterations a run at tt
+(aim 40,000); every ngspice run of CI together <= 200 core-minutes, so CI also fits a 2-core
+machine; CI <= 45 minutes wall on 8 cores. Counts are ngspice's `rusage all`, which every deck
+prints; the ramp's, step's and tone's post-processing print tran_iterations, tran_accepted,
+tran_rejected and analysis_cpu_s as bench figures (not rows).
+
+CI with the array extracted: `.ci/run` on a clean clone of commit 18fa75f with an empty HOME,
+2026-12-25, on this machine's 8 cores, nothing else running: 2563 s wall (42.7 minutes), exit 0;
+`signoff run signoff/cayda.toml` 2339 s for the rows and 206 s for the planted fault (its step at
+three corners), `signoff run signoff/cayda_array.toml` 20 s (DRC, LVS, extraction, array_zout,
+the layout fault). The table is `make ci-cost` (tcl/ci_cost.tcl over build/signoff/cayda and
+build/signoff/cayda_array after that run): one row a bench folder, CPU minutes being ngspice's
+analysis time summed over its runs (each run one thread, so one core), wall minutes the same runs'
+elapsed time.
+
+| bench folder | runs | transient iterations a run | CPU core-minutes | wall minutes |
+|---|---|---|---|---|
+| cayda/spec/ramp | 15 | 116,659 to 125,305 (tt: 117,175 to 122,558) | 262.8 | 264.2 |
+| cayda/spec/tone | 3 | 32,584 to 33,610 | 13.2 | 13.4 |
+| cayda/spec/step | 3 | 22,364 to 22,618 | 10.7 | 10.9 |
+| cayda/faults/bias_7_of_8/run/spec/step (the planted fault) | 3 | 22,370 to 22,614 | 9.5 | 9.8 |
+| cayda/spec/zout | 3 | 0 (.ac) | 0.3 | 0.6 |
+| cayda_array/spec/array_zout | 3 | 0 (.ac) | 0.0 | 0.1 |
+| all | 30 | | 296.5 | 298.9 |
+
+Against the budget:
+- CI wall time: 42.7 minutes, within 45 (met). The ramps ran 8 at once, then 7 beside the other
+  benches: 1014 to 1094 CPU s a ramp run under that load, against 576 to 674 s for the same
+  schematic decks run 5 at once (the ramp notes).
+- Core-minutes: 296.5 against 200, missed by 96.5 (48 %); the ramp alone is 262.8. On a 2-core
+  machine the same CI would take about 300 / 2 = 150 minutes of ngspice, over CI's 120.
+- The ramp at tt: 117,175 to 122,558 transient iterations a run (all 15: 116,659 to 125,305)
+  against 60,000, missed by about 2x. Three recorded attempts and more (the ramp notes, sections
+  The tolerance study and Settings that failed; I13): every setting under 90,000 iterations gave a
+  wrong bit in at least one run; chgtol 3e-15 (94,655, right in the two runs tried) would save
+  about 20 %, which still misses; the kit cells with their extracted capacitance (I13c) took
+  111,000. Cause: under settings that resolve the kit cells' inner nodes the clock alone costs
+  about 74,000 iterations over the ramp's 262 periods (the register's 19 flops and the 20 latches
+  switch their clock stages at every edge). It needs fewer cells clocked at each edge or
+  better-conditioned kit cells, a circuit change not made here. The review table's R10, N1 and D2
+  stay open with these figures, and signoff/pending holds the row ci_budget.
+
+The first cut (issue 2, schematic, reltol 1e-4 and a 10 us lead-in) took 248,187 iterations and
+2281 to 2339 s a ramp run at tt, and CI 84 minutes wall (5037 s, `.ci/run` on a clean clone,
+2026-12-24).
 
 ## Design failures
 
@@ -268,6 +399,16 @@ T6. tcl/ramp_levels.tcl first took every run's frame from benches/ramp.frame and
     first cut's runs (10 us lead-in) at the wrong times (129 LSB). Fix: the period and lead-in come
     from each deck's own stimulus line.
 
+### The simulation-cost table (tcl/ci_cost.tcl)
+
+S1. The first read of CI's logs stopped on build/signoff/cayda/faults/bias_7_of_8/run.log: that is
+    the sign-off command's own log of the planted fault's run, with no rusage lines (its ngspice
+    runs are in folders below it). Fix: a run.log counts as an ngspice run only beside its deck
+    run.sp (test cost-2.6).
+S2. The test cases under tests/cases/ci_cost/*/spec/ were not added to git: .gitignore's `spec/`
+    ignored every folder of that name, not only the sign-off command's default output at the
+    root. Fix: `/spec/`.
+
 ### The analog core (bias, unit source, steering cell, load)
 
 A1. Unit source 0.5 x 7.5 um: sigma(I)/I 1.95 to 2.48 % over 3 seeds, above the 2 % budget.
@@ -337,16 +478,22 @@ B7. The first latch (all L = 0.15 um) drew 0.379 uW at ff_hot against 0.4 uW, 0.
 
 ## Open
 
-- The project's goal step.sum_min_pct is missed (I4); it is in signoff/pending. `signoff run` also
-  records no bench figure that no row uses, so it reports the goal as not measured ("this run
-  measured no figure step.sum_min_pct"); the step bench prints it, and that print stands in.
-- dnl and inl miss at ss_cold, mismatch sample 1, from one decoder flop's one-period flip (I9).
+- The simulation budget (section Simulation time): the ramp's 117,175 to 122,558 iterations a
+  run at tt against 60,000, and CI's 296.5 core-minutes against 200; CI's wall time (42.7
+  minutes) is within 45. It needs fewer clocked cells or better-conditioned kit cells.
 - The kit's sky130_fd_sc_hd cell SPICE, which the decoder's gate netlist and the clock buffer use as
   the kit has it, gives its transistors no junction areas (ad, as, pd, ps): their drain capacitance
   is missing from every bench, so the decoder's and clock buffer's power and edges read somewhat
-  low. The project's own cells all carry junction areas.
-- Estimated wire loads return to two conventions: cayda_steer's to the global node 0, the array
-  assembly's to VDD and WOC (the array notes, section Open). One is to be chosen when drawn.
-- CI takes about 95 minutes on 8 cores against the specification's aim of 30 (section Simulation
-  time); the ramp's 15 runs are nearly all of it.
-- Nothing is drawn: every transistor row is judged on the schematic.
+  low, and their inner nodes switch in tens of picoseconds, which is most of the ramp's cost. The
+  project's own cells all carry junction areas.
+- Extracted against schematic, the ramp's worst INL rose by 0.04 LSB at each corner; the share of
+  the S-bus coupling in it is not separated (section The whole IP with the array extracted).
+- LVS merges each cell's parallel units, so two units exchanged between two cells, one each way,
+  keep every width and would pass it (the layout notes, section What LVS can and cannot see). What
+  guards the placement is the table's own test (tests/gen_array.test) and the layout script's
+  reading of that same table; no check reads the placement back from the drawn GDS.
+- The latch bench keeps its own 1 ns clock edges; the whole-IP benches have 0.2 ns edges since
+  the ramp study. Its crossing and skew figures are for 1 ns edges.
+- Only capacitance is extracted (the sign-off command's extraction of the array); wire resistance
+  of the 1.2 um-pitch buses is not in any figure.
+- The model, the fitter, the logic bench, the flow and the datasheet are not built (signoff/pending).

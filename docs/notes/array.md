@@ -43,21 +43,15 @@ The quadratic floor is the centre binaries: cells 15 and 16 sit at r^2 = 0.5 aga
 unary cells' cumulative error alternates in sign (within 0.0005 LSB). For comparison a clustered
 placement (cells in index order, row by row) gives 0.68 LSB INL under the linear y gradient.
 
-## Wire-load estimates in the generated netlist
+## Wire loads (first cut; gone since the array is drawn)
 
-Plain capacitors, each marked "estimated wire load"; they stand for wires not yet drawn and go
-when the array is drawn and extracted. Assumptions: unit pitch 6 um along a row x 10 um along a
-column (array 96 x 160 um), 0.1 fF/um of metal1 over field (area plus fringe), the 20 steering
-cells in index order in a row below the array, 20 um from a bus end to the block's pin.
-
-- s<i>: per column holding units of cell i, a vertical run from its topmost unit to the bottom
-  edge, plus one run along the bottom channel spanning those columns and the cell's slot. Unary
-  cells 96 to 132 fF (0.96 to 1.32 mm), 18: 72 fF, 17: 40 fF, 16: 19 fF, 15: 11 fF, 19: 12 fF.
-- OUTP, OUTN: 96 um bus plus 20 um: 11.6 fF each. VBP: a strap on each row plus a spine,
-  1.70 mm: 170 fF. VBO: 116 um: 11.6 fF.
-- Return node: the array has no VSS pin, so wires over the units' n-well (s<i>, VBP) load VDD and
-  wires over the steering row's cascode well (OUTP, OUTN, VBO) load WOC. (cayda_steer's own
-  estimated loads go to the global node 0; the two conventions differ, see below.)
+The first cut's generated netlist carried plain capacitors marked "estimated wire load" for the
+undrawn wires (s<i> 11 to 132 fF, OUTP and OUTN 11.6 fF, VBP 170 fF, VBO 11.6 fF, on a 6 x 10 um
+pitch that the drawing did not keep). Since issue 5 the array is drawn (layout/cayda_array.tcl) and
+extracted, so tcl/gen_array.tcl writes no estimate and no other ideal element
+(tests/gen_array.test, net-no-ideal); the extracted wiring is in the CAYDA design notes, section
+The drawn array. The undrawn levels keep their estimates: beside the replica in cayda_bias and in
+the bench decks.
 
 ## Post-processing (tcl/post.tcl)
 
@@ -67,10 +61,11 @@ I(OUTN), v(xdut.vbp) optional. Frame of the review's R3 from the frame file; sam
 t_s(j) = lead + (j+2) period - guard, linear between rows.
 
 - ramp: dnl_lsb, inl_lsb (endpoint LSB), ifs_ua; codes must be 0..255 in order.
-- step: settle_ns (only full-scale steps 0 -> 255 and 255 -> 0; the last crossing of the 125 nA
-  band before the run's last sample, interpolated between rows, minus the switching fall
-  t_f(j+1)), ifs_ua, sum_min_pct (least I(OUTP)+I(OUTN) from the first full-scale edge to the
-  last row, % of I_FS); a note line says only full-scale steps count.
+- step: since issue 5 settle_ns reads the differential load voltage V(OUTP) - V(OUTN) as the lock
+  says (the bench notes have the whole rule: from the clock edge that updates the switches until it
+  stays within 0.5 LSB of its own settled full-scale swing over 255; a step that never settles is
+  an error), with settle_up_ns, settle_down_ns, ifs_ua and s_dip_mv; sum_min_pct is gone (the
+  design review, N4).
 - tone: error_lsb over every listed code, ifs_ua.
 - all modes: vbp_drift_mv when the VBP column is present.
 - Fails with exit 1, one "error: ..." line on stderr and no figure on: missing wave or frame
@@ -78,17 +73,13 @@ t_s(j) = lead + (j+2) period - guard, linear between rows.
   sample beyond the last row (run ended early), an empty code list, a non-positive I_FS.
 - A figure below 1e-9 in its unit prints as 0 (rounding noise of ideal data).
 
-Runs: `tclsh tests/post.test` (20 tests pass); a private `signoff sim` of a pipeline deck (PWL
+Runs: `tclsh tests/post.test` (40 tests pass, 2026-12-25; 20 in the first cut); in the first cut a private `signoff sim` of a pipeline deck (PWL
 currents, no IP) at tt ran post through the sign-off command and got its figures; a synthetic
 300,000-row ramp file takes 3.3 s.
 
 ## Open
 
-- The array has no VSS pin (fixed interface); the estimated wire loads return to VDD and WOC,
-  while cayda_steer's own estimated loads return to node 0. One convention should be chosen.
-- The s<i> route estimate (about 0.1 pF per unary cell) is the price of spreading 16 units over
-  four quadrants; the drawn layout replaces it.
 - post.tcl treats two rows at the same time as an error (times not increasing); ngspice wrote no
-  such rows in the runs seen, including five whole-IP ramps at tt (44,300 to 45,400 rows each).
+  such rows in the runs seen, the 15 ramps of CI with the array extracted among them.
 
 Design failures met in this block: the CAYDA design notes, section Design failures.

@@ -53,6 +53,11 @@ afresh and compares, stand for a first-line note.
 The architecture's estimate at ss_cold, the load-set floor ln 510 x R (1 pF + C_out) = 97 ns plus
 about 10 ns of latch and switch delay, is about 105 ns; the step gives 112.4 ns.
 
+These step figures are schematic and were taken with the deck's TMAX of 50 ns, which reads the
+settling crossing early (the CAYDA design notes, I11). The step deck now has TMAX 1 ns; with the
+array extracted CI gives settle_ns 101.1 / 122.0 / 85.3 ns and s_dip_mv 326 / 260 / 393 mV (tt /
+ss_cold / ff_hot; the design notes, section The whole IP with the array extracted).
+
 ## The S-node dip (N4; R2 seen from the cell)
 
 s_dip_mv: the largest fall of any cell's v(xdut.xarr.s<i>) below its value at the judged sample just
