@@ -61,7 +61,7 @@ row of 20 steering cells.
 
 Every locked row of the specification (signoff/cayda.limits.toml and signoff/cayda_array.limits.toml),
 its limit, its value at each corner and the least margin. Run "CI" is `signoff run` inside `.ci/run`
-on a clean clone of commit 18fa75f with an empty HOME, 2026-12-25 (SIGNOFF OPEN for cayda.toml, every
+on a clean clone of commit 387220d with an empty HOME, 2026-12-25 (SIGNOFF OPEN for cayda.toml, every
 failure on signoff/pending; SIGNOFF PASS for cayda_array.toml). "extracted" means the whole IP with
 the drawn array extracted (capacitance only) and every other block schematic; "schematic" means the
 xschem and SPICE netlists with the kit's models, junction areas and estimated wire loads. The ramp
@@ -109,8 +109,8 @@ switch at the crossing. Both switches conduct at every crossing.
 | ff_hot | 0.138 | 1.149 | 1.011 |
 
 Simulation cost (the design notes, section Simulation time; `make ci-cost` after `make test`): CI
-took 42.7 minutes wall on 8 cores (budget 45), its ngspice runs 296.5 CPU core-minutes (budget 200,
-missed) and the ramp 117,175 to 122,558 transient iterations a run at tt (budget 60,000, missed by
+took 35.1 minutes wall on 8 cores (budget 45), its ngspice runs 243.0 CPU core-minutes (budget 200,
+missed; 296.5 in an earlier run of the same decks) and the ramp 117,175 to 122,558 transient iterations a run at tt (budget 60,000, missed by
 about 2x); both misses are on signoff/pending (ci_budget).
 
 ## Use
@@ -125,7 +125,7 @@ ngspice, Icarus, Magic, netgen, KLayout and `signoff` on the PATH):
                   # `signoff run` on signoff/cayda.toml and on signoff/cayda_array.toml, whole
 
 `.ci/run` installs what the project uses and calls `make test`; it works with an empty HOME and
-takes about 45 minutes on 8 cores. Other targets: `make headroom` (the node-voltage budget at the
+takes 35 to 45 minutes on 8 cores. Other targets: `make headroom` (the node-voltage budget at the
 three corners), `make layout` and `make layout-png` (the drawn array and its picture), `make
 ramp-study` (the ramp's tolerance study against the first cut's settings), `make ci-cost` (every
 ngspice run's iterations and minutes after `make test`).

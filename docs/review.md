@@ -5,7 +5,7 @@ review of the first cut (N1 to N6) and the review of the plan for drawing and mo
 what in the project handles it, and the test or run that shows it, or 'open' with why. Runs named
 here are `signoff sim signoff/cayda.toml BENCH --corner C`, schematic, unless marked; "extracted"
 marks runs with the drawn array extracted (every whole-IP bench since issue 5). "CI" is `.ci/run` on
-a clean clone of commit 18fa75f with an empty HOME, 2026-12-25 (the CAYDA design notes, section
+a clean clone of commit 387220d with an empty HOME, 2026-12-25 (the CAYDA design notes, section
 Simulation time).
 
 | finding | handled by | shown by | status |
@@ -19,7 +19,7 @@ Simulation time).
 | R7 VBP settles slowly; latches start undefined | the transient starts from the operating point with .ic on every latch (benches/latch_ic.inc), and a 2 us lead-in with CLK running and RST_N low (tcl/gen_stimulus.tcl; it was 10 us); VBP drift printed | the ramp notes, section Lead-in: VBP moved < 0.1 uV over the first cut's whole 10 us lead-in, and 2 us against 10 us moved no level by more than 0.00017 LSB; ramp, step and tone print vbp_drift_mv in CI | handled: vbp_drift_mv at most 0.002 mV in CI's ramps (extracted) |
 | R8 model fault could not move the model | superseded by D1: the N = 8 cell as N = 4 moves nothing; the fault becomes the gate lines of binary cells 17 and 18 crossed at Xarr | open, model not built (signoff/pending: fault_model) | open |
 | R9 latch-skew fault could not fail settle | [[fault]] in signoff/cayda.toml: tests/faults/bias_7_of_8.patch (bias reference from 7 of its 8 units), fails = spec:ifs; latch skew held by R2's crossing | CI (extracted): clean step ifs_ua 32.210 / 32.132 / 32.299 uA (tt / ss_cold / ff_hot), in 29.44 to 34.56; the patched copy 36.799 / 36.708 / 36.902 uA, caught by spec:ifs at every corner | handled |
-| R10 CI time rests on an unmeasured ramp | ramp time measured by count: every deck prints ngspice's `rusage all`, post prints tran_iterations and analysis_cpu_s; bench minutes set from the runs | the CAYDA design notes, section Simulation time (CI's per-bench table) | open: the ramp is measured and CI's wall time is within its budget (42.7 minutes on 8 cores against 45, CI), but CI's ngspice runs take 296.5 CPU core-minutes against 200 and the ramp 117,175 to 122,558 iterations a run at tt against 60,000 (N1, D2; signoff/pending: ci_budget) |
+| R10 CI time rests on an unmeasured ramp | ramp time measured by count: every deck prints ngspice's `rusage all`, post prints tran_iterations and analysis_cpu_s; bench minutes set from the runs | the CAYDA design notes, section Simulation time (CI's per-bench table) | open: the ramp is measured and CI's wall time is within its budget (35.1 minutes on 8 cores against 45, CI), but CI's ngspice runs take 243.0 CPU core-minutes against 200 (296.5 in an earlier run of the same decks) and the ramp 117,175 to 122,558 iterations a run at tt against 60,000 (N1, D2; signoff/pending: ci_budget) |
 | R11 delay cells behind the register do nothing | none in rtl/cayda_decoder.sv; the build fails over 60 cells or 700 transistors (mk/decoder.mk) | `make netlists` prints 43 cells, 614 transistors; build/rtl/cayda_decoder.stat lists no delay cell | handled |
 | R12 swing ignored +8% and high resistor; LSB ambiguous | 0.50 V in the headroom budget; one LSB = one code step, 0.5 LSB = 125 nA differential in tcl/post.tcl | op at ss_cold (vout_v); tests/post.test | handled: vout_v 0.446 V at ss_cold (I_FS 32.11 uA, the high resistor corner); post.tcl's LSB tests in tests/post.test |
 | N1 the ramp's cost would stop CI once extracted | tolerance study (the ramp notes): reltol 1e-3, trtol 20, chgtol 1e-15, gear, KLU, 0.2 ns bench edges, 2 us lead-in; decoder on transistors | `make ramp-study` (the chosen settings against the first cut's on the 256 settled levels at tt, sample 1: largest change 0.00042 LSB, limit 0.01); ramp at tt in CI: 117,175 to 122,558 transient iterations a run (extracted) | open: the budget is missed by about 2x (<= 60,000 a run at tt, aim 40,000); under settings that resolve the kit cells the clock alone costs about 74,000 (the ramp notes, section Where the iterations go), so it needs fewer clocked cells or better-conditioned kit cells |
@@ -29,7 +29,7 @@ Simulation time).
 | N5 R10 called handled with CI at 84 min | R10, N1 and D2 kept open until CI meets the budget; this table lists N1 to N6 and D1 to D5 | this table | handled (the rows themselves stay open) |
 | N6 ideal wire loads in a drawn cell | cayda_steer is four transistors; the array's schematic holds no ideal element; estimates stay in undrawn levels (cayda_bias's replica, decks) | `signoff run signoff/cayda_array.toml`: LVS match (336 devices, 47 ports), SIGNOFF PASS; tests/gen_array.test, net-no-ideal (no C, R, L, V, I, E, G, F, H or B line) | handled |
 | D1 the model fault could not move the model | the gate lines of binary cells 17 and 18 crossed at Xarr in spice/cayda_top.spice, fails = spec:model_match | open, model not built (signoff/pending: fault_model) | open |
-| D2 a ramp budget of 100,000 iterations breaks CI's | the ramp at <= 60,000 a run at tt; every deck prints its CPU time; the per-bench core-minutes table with the array extracted | the CAYDA design notes, section Simulation time: the ramp 117,175 to 122,558 iterations a run at tt; CI 296.5 CPU core-minutes, 42.7 minutes wall | open: missed, the ramp by about 2x and CI's core-minutes by 96.5 (48 %); CI's wall time is met (N1; signoff/pending: ci_budget) |
+| D2 a ramp budget of 100,000 iterations breaks CI's | the ramp at <= 60,000 a run at tt; every deck prints its CPU time; the per-bench core-minutes table with the array extracted | the CAYDA design notes, section Simulation time: the ramp 117,175 to 122,558 iterations a run at tt; CI 243.0 CPU core-minutes, 35.1 minutes wall | open: missed, the ramp by about 2x and CI's core-minutes by 43.0 (22 %; 96.5 in an earlier run); CI's wall time is met (N1; signoff/pending: ci_budget) |
 | D3 the fitter cannot fit the real cell with the bare formula | benches/cell_y22.sp to record the terminal voltages; a fifth, unnamed term; the branch sum as check | open, model not built (signoff/pending: fitter) | open |
 | D4 cayda_steer is both drawn leaf and replica, with ideal capacitors | cayda_steer is four transistors (xschem/cayda_steer.sch), one n-well a switch pair tied to its S, the cascodes in WOC; the wire estimates beside the replica in xschem/cayda_bias.sch; tcl/gen_array.tcl writes no Cw* line (tests/gen_array.test, net-no-ideal); cayda_array's schematic includes both leaf subcircuits | `signoff run signoff/cayda_array.toml`: DRC zero, LVS match; tests/gen_array.test | handled |
 | D5 the model's array parameters from the extracted array | per-cell currents at the pins in one run across alter; both sides' admittance from all 20 cells plus the extracted bus | open, model not built (signoff/pending: model) | open |
