@@ -2,10 +2,11 @@
 #
 #   tclsh tcl/ci_cost.tcl DIR ?DIR ...?
 #
-# Walks each DIR (a `signoff run` log folder such as build/signoff/cayda) for every run.log that
-# ngspice wrote (a run.log beside its deck run.sp; the sign-off command's own run.log of a planted
-# fault's run has no deck beside it and is passed over, its ngspice runs being in folders below
-# it), reads the lines that `rusage all` prints at the end of each deck:
+# Walks each DIR (a `signoff run` log folder such as build/signoff/cayda) for every log that
+# ngspice wrote: a run.log beside its deck run.sp, and a command bench's NAME.log beside its deck
+# NAME.sp (the model bench writes several decks into one run folder; each is one ngspice run). The
+# sign-off command's own run.log of a planted fault's run has no deck beside it and is passed over,
+# its ngspice runs being in folders below it. It reads the lines that `rusage all` prints at the end of each deck:
 #   Transient iterations = N      (0 for a deck with no transient)
 #   Total analysis time (seconds) = S     (CPU seconds of the analyses)
 #   Total elapsed time (seconds) = S      (the run's wall time, from ngspice's start)
@@ -22,11 +23,12 @@
 namespace eval ci_cost {}
 source [file join [file dirname [file normalize [info script]]] post.tcl]
 
-# Every ngspice run.log (one with run.sp beside it) under dir, sorted.
+# Every ngspice log (NAME.log with its deck NAME.sp beside it) under dir, sorted.
 proc ci_cost::find_logs {dir} {
     set out {}
-    if {[file isfile [file join $dir run.log]] && [file isfile [file join $dir run.sp]]} {
-        lappend out [file join $dir run.log]
+    foreach deck [glob -nocomplain -directory $dir -types f *.sp] {
+        set log [file rootname $deck].log
+        if {[file isfile $log]} { lappend out $log }
     }
     foreach d [glob -nocomplain -directory $dir -types d *] {
         lappend out {*}[find_logs $d]
@@ -51,7 +53,7 @@ proc ci_cost::table {dirs} {
     foreach dir $dirs {
         set logs [find_logs $dir]
         if {[llength $logs] == 0} {
-            lappend errors "$dir: no ngspice run.log (with run.sp beside it) found"
+            lappend errors "$dir: no ngspice log (NAME.log with its deck NAME.sp beside it) found"
             continue
         }
         foreach f $logs {

@@ -7,12 +7,13 @@ configure -testdir [file dirname [file normalize [info script]]] -singleproc 1
 set ::failed 0
 set ::total 0
 set ::skipped 0
+# In one process tcltest's counts run on from file to file, so the last file's are the totals.
 proc ::tcltest::cleanupTestsHook {} {
     if {[file extension [info script]] ne ".test"} return
     variable numTests
-    incr ::failed $numTests(Failed)
-    incr ::total $numTests(Total)
-    incr ::skipped $numTests(Skipped)
+    set ::failed $numTests(Failed)
+    set ::total $numTests(Total)
+    set ::skipped $numTests(Skipped)
 }
 runAllTests
 # A skipped test is a check that did not run: it fails the suite.

@@ -37,6 +37,11 @@ test cost-1.2 {the printed table sums every run: 19.1 CPU core-minutes, 19.7 wal
     list $code [lindex [split [string trim $out] \n] end]
 } -result {0 {| all | 3 | | 19.1 | 19.7 |}}
 
+test cost-1.3 {a command bench's folder: each NAME.log beside its deck NAME.sp is one run; command.log is passed over} -body {
+    set rows [ci_cost::table [list [file join $::cc_test::cases command]]]
+    dict get $rows command/spec/model
+} -result {2 0 4400 60.0 60.0}
+
 test cost-2.1 {a run cut short (no elapsed-time line) is an error, not a zero} -body {
     ::cc_test::run [file join $::cc_test::cases cut]
 } -match glob -result {1 {error: *cut/spec/step/tt/run.log: no 'Total elapsed time (seconds) = ...' line*}}
@@ -47,7 +52,7 @@ test cost-2.2 {a garbled count (nan) is an error} -body {
 
 test cost-2.3 {a folder with no run.log is an error} -body {
     ::cc_test::run [makeDirectory empty_signoff_dir]
-} -match glob -result {1 {error: *empty_signoff_dir: no ngspice run.log (with run.sp beside it) found}}
+} -match glob -result {1 {error: *empty_signoff_dir: no ngspice log (NAME.log with its deck NAME.sp beside it) found}}
 
 test cost-2.6 {a run.log with no deck beside it (the sign-off command's own log) is passed over} -body {
     lsort [dict keys [ci_cost::table [list [file join $::cc_test::cases good]]]]

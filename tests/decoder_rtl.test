@@ -1,6 +1,7 @@
 # decoder_rtl.test -- rtl/cayda_decoder.sv in Icarus (iverilog -g2012): every code decodes,
 # and the register resets, asynchronously and with no unknown bit, to code 128.
-# A small check; the project's self-checking logic bench (around the model) comes later.
+# A small check of the RTL alone, beside the sign-off bench "logic" (benches/logic_tb.sv, run by
+# tcl/logic_bench.tcl), which checks the decoder inside the model.
 package require tcltest 2
 namespace import ::tcltest::*
 

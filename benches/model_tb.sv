@@ -1,0 +1,76 @@
+// model_tb: drives CAYDA's real-number model (model/cayda_dac.sv) through the transistor benches'
+// frame and writes what they judge. Run by tcl/model_bench.tcl, which sets the parameters:
+//   PARAMS  the model's parameter file ("" = nominal)
+//   CODES   a file of codes, one a line, presented in order
+//   OUT     the file written: one line a code, "j code i_outp i_outn v_outp v_outn" (A, V)
+// Frame (the same numbers as tcl/gen_stimulus.tcl; the design review, R3): CLK falls at
+// lead + n * period; RST_N is low until a quarter period before the CLK rise that precedes lead;
+// code j is put on CODE a bench delay after the fall at lead + j * period, the register takes it at
+// the next rise, the latch drivers at the fall after, and it is judged a guard time before the fall
+// at lead + (j + 2) * period.
+`timescale 1ns / 1ps
+
+module model_tb #(
+  parameter PARAMS = "",          // strings (Icarus passes only untyped string parameters on)
+  parameter CODES  = "codes.txt",
+  parameter OUT    = "model_out.txt"
+);
+  localparam real PERIOD = 500.0;  // ns, 2 MS/s
+  localparam real LEAD   = 2000.0; // ns, lead-in with RST_N low
+  localparam real GUARD  = 5.0;    // ns, judged this long before the CLK fall
+  localparam real DELAY  = 5.0;    // ns, CODE moves this long after the CLK fall
+
+  logic       clk = 1'b1, rst_n = 1'b0;
+  logic [7:0] code = 8'd128;
+  real        i_outp, i_outn, v_outp, v_outn;
+
+  cayda_dac #(.PARAMS(PARAMS)) dut (
+    .clk(clk), .rst_n(rst_n), .code(code),
+    .i_outp(i_outp), .i_outn(i_outn), .v_outp(v_outp), .v_outn(v_outn));
+
+  // CLK high at t = 0, falls at every multiple of the period
+  always begin
+    #(PERIOD / 2) clk = 1'b0;
+    #(PERIOD / 2) clk = 1'b1;
+  end
+  initial begin
+    #(LEAD - 0.75 * PERIOD) rst_n = 1'b1;
+  end
+
+  int codes [$];
+  initial begin : run
+    integer fd, fo, c, n;
+    fd = $fopen(CODES, "r");
+    if (fd == 0) begin $display("error: model_tb: cannot open %s", CODES); $fatal(1); end
+    while (!$feof(fd)) begin
+      n = $fscanf(fd, "%d\n", c);
+      if (n != 1) begin $display("error: model_tb: %s: not a code list", CODES); $fatal(1); end
+      if (c < 0 || c > 255) begin $display("error: model_tb: code %0d", c); $fatal(1); end
+      codes.push_back(c);
+    end
+    $fclose(fd);
+    if (codes.size() == 0) begin $display("error: model_tb: %s is empty", CODES); $fatal(1); end
+    fo = $fopen(OUT, "w");
+    if (fo == 0) begin $display("error: model_tb: cannot write %s", OUT); $fatal(1); end
+    // present code j at lead + j * period + delay
+    fork
+      begin
+        #(LEAD + DELAY);
+        foreach (codes[j]) begin
+          code = 8'(codes[j]);
+          #(PERIOD);
+        end
+      end
+      begin
+        #(LEAD + 2 * PERIOD - GUARD);
+        foreach (codes[j]) begin
+          $fdisplay(fo, "%0d %0d %.9e %.9e %.9e %.9e", j, codes[j], i_outp, i_outn, v_outp, v_outn);
+          #(PERIOD);
+        end
+      end
+    join
+    $fclose(fo);
+    $display("model_tb: %0d codes judged", codes.size());
+    $finish;
+  end
+endmodule

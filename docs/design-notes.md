@@ -504,3 +504,66 @@ B7. The first latch (all L = 0.15 um) drew 0.379 uW at ff_hot against 0.4 uW, 0.
 - Only capacitance is extracted (the sign-off command's extraction of the array); wire resistance
   of the 1.2 um-pitch buses is not in any figure.
 - The model, the fitter, the logic bench, the flow and the datasheet are not built (signoff/pending).
+
+## Logic bench and flow (issue 6)
+
+**Logic bench** (benches/logic_tb.sv, run by tcl/logic_bench.tcl with Icarus 13, iverilog -g2012):
+the decoder RTL inside the real-number model (model/cayda_dac.sv, PARAMS = "": nominal), 793
+periods of 500 ns: every code rising, falling and in a scrambled order (k x 167 + 89 mod 256), 13
+full- and mid-scale jumps, four periods in reset from time zero with CODE moving, and an
+asynchronous reset between edges held through a rise. 8,726 checks: d after each fall and before
+and after each rise against a decode of its own (shift and subtract); the four outputs 25 ns after
+each rise (within 0.01 LSB) and 1 ns before each fall (within 0.001 LSB) against k x 125 nA,
+(256 - k) x 125 nA and those currents into 12.5 kOhm, for the code the latches took at the last fall.
+
+| figure | value | run (2026-12-25) |
+|---|---|---|
+| logic.failures | 0 | `signoff sim signoff/cayda.toml logic --corner tt` (1.6 s) |
+| logic.reset_unknowns | 0 | the same |
+| failures with tests/faults/therm_off_by_one.patch | 8,053 of 8,726 checks (reset_unknowns 0) | `tclsh tcl/logic_bench.tcl` in a copy of the project, patched; the unpatched copy 0 |
+
+Mutants of the model, run by hand on copies in /tmp (not kept): latches at CLK rise 1,574
+failures; latches fed from CODE (no register) 6,312; latches at both edges 8, which only the
+asynchronous reset between edges shows; latches starting unknown, outputs NaN: 3,172 failures and
+3,172 unknowns.
+
+**Flow** (flow/flow.tcl with flow/config.mk, flow/cayda_decoder.sdc, flow/post_cts.tcl and
+flow/corners.tcl): ORFS at $FLOW_HOME, sky130hd, synthesis by slang, 60 x 60 um core in an
+80 x 80 um die, CORNERS = slow fast (ss_100C_1v60, ff_n40C_1v95), 5 % derates on cells and nets
+early and late, 500 ns clock, CODE and RST_N 250 ns after CLK rise, D held 1 ns either side of the
+next CLK fall, SKIP_CTS_REPAIR_TIMING with the SDC read again after the tree. Routed: 19 flops, 20
+gates, 29 port and fanout buffers, 4 clock buffers, 812 um2 of cells (24 %). Each corner is timed
+on its own extraction (the kit's max RC rules at slow, min RC at fast), with recovery and removal on.
+
+| figure | value | figure | value |
+|---|---|---|---|
+| flow.drc_violations | 0 | flow.setup_slack_slow_ns | 247.0095 |
+| flow.antenna_violations | 0 | flow.hold_slack_slow_ns | 249.3397 |
+| flow.period_ns | 500 | flow.setup_slack_fast_ns | 248.3602 |
+| flow.derate_pct | 5 | flow.hold_slack_fast_ns | 249.4653 |
+
+Run: `signoff sim signoff/cayda.toml flow --corner tt`, 2026-12-25, 61 s wall on 2 cores (and
+`tclsh flow/flow.tcl`, 68 s, the same figures). The worst setup path is D to the latches at CLK
+fall (clock to Q 1.13 ns at slow); the stock final report's one-RC worst setup slack is 247.02 ns.
+Not covered: the flow's GDS went through no DRC deck and no LVS (the router's DRC and OpenROAD's
+check_antennas give the figures; `make lvs` fails as installed); the sign-off command does not time
+this configuration (kind models); recovery and removal are timed in the final report only, not in
+the flow's repair; the 1 ns latch budget is assumed, not measured; the flow synthesises on its own,
+so its netlist is not build/rtl/cayda_decoder.v, which the transistor benches simulate. No conb_1
+cell came out, so the conb_1 padding of the closing notes was not needed.
+
+Failures met:
+F1. The stock flow buffered all 28 ports with sky130_fd_sc_hd__clkdlybuf4s15_1, a delay cell
+   (against the design review, R11). Fix: the kit's delay cells in DONT_USE_CELLS; the ports get
+   buf_1 (cells 987 -> 812 um2, setup slack at slow 246.86 -> 247.01 ns).
+F2. The stock final report extracts once, with the platform's rules, for both corners, and OpenSTA
+   leaves recovery and removal off, so RST_N's constraint timed nothing. Fix: flow/corners.tcl
+   extracts again with the kit's max and min RC rules, one corner each, turns recovery and removal
+   on and writes 6_corners.rpt (RST_N's recovery at slow: 249.89 ns of slack). write_sdc does not
+   carry the SDC's analysis type into later stages, so the report prints it and flow/flow.tcl fails
+   unless it is on_chip_variation (it is, OpenSTA's default).
+F3. flow/flow.tcl read an SDC line as a Tcl list: a derate on [get_cells {input9}] threw "list
+   element in braces" instead of its own message (tests/flow.test, flow-6.3). Fix: words split at
+   white space.
+F4. The bench's message tag, a ?: of two string literals, came out padded to the longer one in
+   Icarus. Fix: an if.
