@@ -503,7 +503,96 @@ B7. The first latch (all L = 0.15 um) drew 0.379 uW at ff_hot against 0.4 uW, 0.
   the ramp study. Its crossing and skew figures are for 1 ns edges.
 - Only capacitance is extracted (the sign-off command's extraction of the array); wire resistance
   of the 1.2 um-pitch buses is not in any figure.
-- The model, the fitter, the logic bench, the flow and the datasheet are not built (signoff/pending).
+- The model's impedance reads 5.2 to 7.7 % below the extracted array's at 500 kHz (section The
+  real-number model); the share of each drawn cell's and the buses' capacitance in it is not
+  separated.
+- The transistor ramp settles a slow tail of about 20 nA after the lead-in's 128 -> 0 step, which
+  the model does not carry; it sets model.error_lsb at code 0 (section The real-number model).
+
+## The Y22 fitter (issue 6; the design review, R6 and D3)
+
+tcl/fit_y22.tcl fits the .ac sweep of benches/cell_y22.sp (one N = 16 cell on its 16 units, WOC
+through the substrate estimate, 10 kHz to 100 MHz, 10 points a decade) branch by branch, each
+against its own terminal voltages: the VBO branch (Cgd, with Cgs and Cgb), the W branch (Cjdb,
+with Cjsb, Cgb and the well's real current), Rsub from v(W) / i(vaw), and the rest of Y22 as
+Gds + jw Cother + (Gs + jw Cs) dv, where dv is the cascode source's move from its low-frequency
+value. Its check is the sum of the branches against the simulated Y22 at every point. It is the
+cell_y22 bench's post script, and the model bench fits every drawn cell with it.
+
+| corner | gds_ns | cgd_ff | cjdb_ff | rsub_kohm | cother_ff | d_500k | s_cs_ff | fit_err_pct (whole sweep) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.934 (0.931 to 0.949) | 0.1602 | 2.715 | 0.320 | 2.883 (2.798 to 3.016) | 2.73e-6 | 61.2 | 1.50 |
+| ss_cold | 1.320 (1.315 to 1.337) | 0.1545 | 2.966 | 0.320 | 3.045 (2.944 to 3.222) | 2.98e-6 | 64.2 | 1.65 |
+| ff_hot | 0.622 (0.620 to 0.635) | 0.1661 | 2.475 | 0.320 | 2.792 (2.722 to 2.899) | 2.49e-6 | 59.1 | 1.31 |
+
+Runs: `signoff sim signoff/cayda.toml cell_y22 --corner C --samples 0`, 2026-12-25, schematic (the
+spans in brackets are the fitter's; Cgd and Cjdb spans are within 0.1 %). Cother is half of Im Y22 / w
+at 500 kHz (5.79 fF at tt): the S node seen through the cascode and the 1 fF wire estimate. On the
+20 drawn cells of the model bench (extracted devices and capacitors), the branch sums meet their
+sweeps within 2.97 % at tt, 3.00 % at ss_cold and 3.42 % at ff_hot (fit_err_pct, the largest over each
+corner's unseeded and five seeded model runs below).
+The test cases (tests/cases/fit_y22/, written by tcl/gen_fit_cases.tcl from known values) are listed
+with their results by tests/fit_y22.test (fit-0.1): the four recovery cases within 5 % on every
+value (they are written from a linear circuit, so within 1e-8 %), the three swapped cases reported as
+swapped, the seven bad sweeps and three unconstrained ones each with its error. No case misses.
+
+Failures met:
+F5. The bare formula (Gds + w^2 Rsub Cjdb^2/(1+D^2) + jw (Cgd + Cjdb/(1+D^2))) left half of Im Y22
+   unnamed, and VBO, a bias node of about 0.3 MOhm, is not an AC ground, so i(vavb) / jw is not Cgd
+   alone (the design review, D3). Fix: benches/cell_y22.sp records v(VBOC), v(WC) and the cascode's
+   source, and each branch is fitted against its own voltages, with Cother as the fifth term.
+F6. With Gds and Cother constant, the branch sum missed the N = 16 cell's Y22 by 26.6 % at 100 MHz
+   (within 5 % to 20 MHz): above 10 MHz the cascode's source node falls behind the drain and the
+   cascode carries more current into it, and Re Y22 rises 600-fold. Fix: the S-node term
+   (Gs + jw Cs) dv on the measured source voltage: 1.50 % over the whole sweep at tt.
+F7. In the N = 1 cells of the drawn array the source node moves from about 1 MHz, and Gds and
+   Cother taken as the middle of their bands (100 kHz and 10 MHz) missed by 9.4 % at 10 kHz. Fix:
+   Gds, Cother, Gs and Cs in one weighted least squares over the whole sweep; the bands give only
+   the spans: 1.6 % for the N = 1 cells.
+
+## The real-number model (issue 6; the design review, R4, D1, D2, D5)
+
+model/cayda_dac.sv: the decoder RTL (rtl/cayda_decoder.sv) registers CODE at CLK rise; the model
+latches its 20 steering lines at CLK fall, as the latches do. Each side is its sources and its
+admittance: I_x = sum of the per-cell currents steered to x, G_x and C_x the sum of each cell's
+on-state fit where steered there and its off-state point elsewhere, plus the bus capacitance and
+the load at the corner. Its voltage moves exponentially, V_x = R (I_x + G_x vmid) / (1 + G_x R) as
+the end value, with the settling constant tau, from the fall plus tdel, and the output current is
+V_x / R + C_load dV_x/dt. Its 130 parameters come from one file that tcl/model_bench.tcl writes at the
+run's corner and seed (the bench's header says what each block simulation does).
+
+| corner | sfdr_dbc, 5 samples (unseeded) | error_lsb | zout model / array (MOhm) | tau_ns | tdel_ns | ifs_ua |
+|---|---|---|---|---|---|---|
+| tt | 67.216 to 67.388 (67.359) | 0.0845 | 5.709 / 6.123 (-6.8 %) | 14.42 | 3.28 | 32.215 |
+| ss_cold | 67.325 to 67.388 (67.359) | 0.1014 | 5.423 / 5.871 (-7.6 %) | 17.75 | 2.48 | 32.141 |
+| ff_hot | 67.326 to 67.386 (67.358) | 0.0728 | 5.961 / 6.335 (-5.9 %) | 11.50 | 4.23 | 32.302 |
+
+Runs: `signoff sim signoff/cayda.toml model --corner C` (unseeded and seeds 1 to 5), 2026-12-25;
+model, with its parameters from the extracted array, schematic bias, latches and loads; error_lsb
+against the whole IP on transistors with the array extracted. Limits: sfdr_dbc >= 50 dBc (58 the
+stretch), error_lsb <= 0.25 LSB. The SFDR is the tone's own 8-bit quantisation (its largest spur at
+bin 1575, 1291 or 615, with or without mismatch): the five samples of a corner span 0.17 dB at most.
+The unseeded run takes 3.3 to 3.9 minutes (the 64-code transistor ramp, about 34,800 transient
+iterations); a seeded run about 18 s (4,400 iterations, the step).
+
+The planted fault of the design review's D1 (tests/faults/cells_17_18_crossed.patch: the gate lines
+of binary cells 17 and 18 crossed at Xarr in spice/cayda_top.spice), on a patched copy of the
+project, `signoff sim signoff/cayda.toml model --corner C --samples 0`, 2026-12-25: error_lsb 4.069 /
+4.070 / 4.073 LSB at tt / ss_cold / ff_hot (limit 0.25; clean 0.0845 / 0.1014 / 0.0728): missed at
+every corner, as the review expects (bit 2 steers 8 units and bit 3 four). Its model figures are the
+clean design's, since the model is built from the array alone.
+
+Failures met:
+M1. The first model took each cell's admittance from the schematic cell, and its impedance at code
+   128 read 20 % below the extracted array's: the drawn drain junctions are half the schematic's
+   estimate. Fix: each cell as drawn (its extracted devices and capacitors, other cells' nets
+   grounded), the buses from the extracted capacitors on OUTP and OUTN alone: -5.2 to -7.7 %.
+   Leaving out the couplings between the cells' S nodes instead gave +14 %.
+M2. Code 0 sets error_lsb: after the lead-in's step from 128 to 0, the transistor outputs still drift
+   by about 20 nA 400 ns later (a slow tail of the array's S nodes and the bias), which the model's
+   single exponential does not carry. The difference falls along the ramp as the tail dies: at tt
+   0.085 LSB at code 0, 0.049 at 4, 0.029 at 8, at most 0.017 from code 12 on (model_ramp64.csv).
+M3. Icarus passes no typed string parameter between modules: the model's PARAMS is untyped.
 
 ## Logic bench and flow (issue 6)
 
