@@ -1,0 +1,3 @@
+* The cells of bench step
+.subckt cayda_array VDD VSS
+.ends

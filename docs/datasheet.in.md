@@ -1,0 +1,132 @@
+# CAYDA datasheet
+
+CAYDA is an 8-bit segmented current-steering DAC IP on SKY130 for the transmit baseband of a
+low-power radio. 256 PMOS unit sources of 125 nA steer 32 uA full scale, differentially, into a
+mixer input of 12.5 kOhm || 1 pF per side, at 2 MS/s, from 1.62 to 1.98 V over 0 to 85 C, from a
+1 uA reference. Each steering cell puts an output cascode above its switch pair and is sized by its
+full output admittance Y22.
+
+Every figure below names the run that made it and is marked by its source (section Sources of the
+figures). Nothing in this datasheet is measured on silicon.
+
+## Pins
+
+The pins of the whole IP, spice/cayda_top.spice (subcircuit cayda_top), in its port order.
+
+| pin | direction | function |
+|---|---|---|
+| VDD | supply | 1.62 to 1.98 V: bias, array, latch drivers, decoder, clock buffer |
+| VSS | ground | 0 V; the p-substrate taps of the array |
+| CLK | input | 2 MS/s sample clock, 500 ns period, CMOS levels. Its rise takes the code into the decoder's register, its fall switches the array |
+| RST_N | input | active-low asynchronous reset: the decoder's register goes to mid-scale, code 128 (zero differential current) |
+| CODE0 .. CODE7 | input | the sample, offset binary, CODE7 the MSB; it changes at a CLK fall (section Frame and latency) |
+| IREF | input (current) | the 1 uA reference, sunk out of the pin by the user's reference (the benches: 1 uA with 100 MOhm and 1 pF of its own) |
+| OUTP | output (current) | I(OUTP) = k x 125 nA for code k, into the next stage |
+| OUTN | output (current) | I(OUTN) = (256 - k) x 125 nA; I(OUTP) + I(OUTN) = I_FS = 32 uA at every code |
+| WOC | bias | the output cascodes' own n-well; a chip ties it to VDD in metal (the benches tie it to VDD through the substrate estimate) |
+
+## Block diagram
+
+```
+                 CODE[7:0] (changes at CLK fall)        RST_N
+                     |                                    |
+CLK --+--> sky130_fd_sc_hd__clkbuf_4 --CLKB--+------------|-----------------+
+      |                                      |            |                 |
+      |                      cayda_decoder (rtl/cayda_decoder.sv, Yosys):   |
+      |                      15 thermometer lines + 4 LSBs, one 19-bit      |
+      |                      register at CLK rise, reset to code 128        |
+      |                                      | D[18:0]                      |
+      |                                      v                              v
+      |                      20 x cayda_latch (D19 tied low): master-slave, switch at CLK fall,
+      |                      GP/GN cross low, so both switches conduct at the crossing
+      |                                      | GP[19:0], GN[19:0]
+IREF --> cayda_bias --VBP, VBO-->  cayda_array: 256 x cayda_src (pfet_01v8, W 0.5 L 12 um)
+         (8-unit reference under   -> 20 x cayda_steer (lvt switch pair, lvt output cascode,
+          a replica cell)              cascode n-well on WOC) -> OUTP, OUTN
+                                             |
+                                    OUTP, OUTN --> mixer input (benches: cayda_load,
+                                                  res_high_po 12.5 kOhm || cap_mim_m3_1 1 pF)
+```
+
+The four MSBs steer 15 unary cells of 16 units; the four LSBs steer binary cells of 8, 4, 2 and 1
+units; one more unit always flows to OUTN. The array (cayda_array) is drawn in Magic
+(layout/cayda_array.tcl), common-centroid, with dummies and substrate taps beside every cell; the
+bias, latches and loads are xschem schematics, the clock buffer the kit's sky130_fd_sc_hd__clkbuf_4,
+and the decoder a sky130_fd_sc_hd gate netlist synthesised by Yosys.
+
+## Operating conditions
+
+| quantity | value |
+|---|---|
+| supply VDD | 1.62 to 1.98 V (typical 1.8 V) |
+| temperature | 0 to 85 C (typical 27 C) |
+| sample rate | 2 MS/s (CLK period 500 ns) |
+| reference | IREF = 1 uA; one unit = IREF / 8 = 125 nA |
+| full scale | I_FS = I(OUTP) + I(OUTN) = 32 uA, untrimmed |
+| one LSB | one code step: 125 nA in I(OUTP) or I(OUTN) alone, 250 nA in I(OUTP) - I(OUTN) |
+| load, per side | 12.5 kOhm (res_high_po) to VSS in parallel with 1 pF (cap_mim_m3_1): the mixer input; each output at most 0.5 V (budget at ss_cold with I_FS + 8%) |
+
+The corners at which every figure is simulated (the specification's locked limits):
+
+@CORNERS@
+
+## Frame and latency
+
+CODE changes at CLK fall n - 1; the decoder's register takes it at the next CLK rise, half a
+period (250 ns) later; the latch drivers switch the array at CLK fall n, half a period after that;
+the output is judged just before CLK fall n + 1. The latency from the CLK fall at which a code is
+presented to the edge that switches the array is one period (500 ns), and the output then has one
+period to settle before it is judged. CODE is held for half a period on each side of the register's
+edge, and the latches take the register's output half a period after it changes, so there is no
+race at either edge. At the switching edge GP and GN of each cell cross low, so both switches of a
+cell conduct at the crossing and the cell's source node is never left open.
+
+## Sources of the figures
+
+Each figure is marked by what was simulated to make it:
+
+- **extracted**: the whole IP on transistors in ngspice with the drawn array (cayda_array)
+  extracted by Magic, capacitance only, and every other block schematic (bias, latch drivers,
+  clock buffer, the decoder's gate netlist on the kit's cell SPICE, loads). For array_zout: the
+  drawn array alone, extracted, with the bias and load schematic. The substrate resistance on WOC
+  is an estimate from tap spacing (extraction gives capacitance only).
+- **schematic**: the xschem and SPICE netlists with the kit's models, junction areas and estimated
+  wire loads, the array included.
+- **model**: the real-number SystemVerilog model (model/cayda_dac.sv) in Icarus, with parameters
+  from block simulations at the same corner and mismatch sample (the extracted array with the
+  bias, each cell's fitted Y22, the array, bias and loads stepped). model.error_lsb compares the
+  model with the whole IP on transistors (extracted) over codes 0, 4, ..., 252.
+- **RTL**: the decoder's SystemVerilog RTL and the model in Icarus.
+- **flow (routed)**: the decoder through the kit's stock OpenROAD flow on sky130hd, routed, read
+  from the flow's own reports (timed at the kit's slow and fast Liberty with a 5% derate).
+
+Mismatch: rows with samples run fixed-seed mismatch samples at each corner.
+"CORNER sN" below is mismatch sample N at that corner; a corner alone is the run without mismatch.
+
+## Specification and figures
+
+Every row of the specification, its limit, and the least, typical and greatest figure over the
+corners and samples the run gave, each with where it was found. Typical is the tt figure of the
+run without mismatch, or the median of the tt samples where the row has samples; the cell says
+which. "over" is where the row is judged (the specification's corners and samples), with any place
+the run did not measure; "source" is the mark (section Sources of the figures); "run" names the run
+in the list under the table. The figures are printed as the run wrote them; this table does not
+judge them (the sign-off command does). A stretch row is printed and gates nothing.
+
+@SPECIFICATION@
+
+What each row measures (the specification's locked rows):
+
+@ROWS@
+
+## Plots
+
+### The drawn array
+
+![cayda_array, drawn](cayda_array.png)
+
+The drawn array, from the GDS that layout/cayda_array.tcl draws (`make layout-png`, by
+layout/cayda_array_png.py): 273.5 x 70.3 um, the 16 x 16 unit sources in a ring of dummies above
+the row of 20 steering cells. Layout, not a simulation.
+
+@PLOTS@

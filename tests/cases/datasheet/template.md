@@ -1,0 +1,17 @@
+# Test datasheet
+
+## Corners
+
+@CORNERS@
+
+## Table
+
+@SPECIFICATION@
+
+## Rows
+
+@ROWS@
+
+## Plots
+
+@PLOTS@

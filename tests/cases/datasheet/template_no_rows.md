@@ -1,0 +1,16 @@
+# Test datasheet
+
+## Corners
+
+@CORNERS@
+
+## Table
+
+@SPECIFICATION@
+
+## Rows
+
+
+## Plots
+
+@PLOTS@
