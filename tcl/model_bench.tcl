@@ -213,9 +213,10 @@ proc mb::gate_levels {side vdd} {
     return [expr {$side ? [list 0 $vdd] : [list $vdd 0]}]
 }
 
-proc mb::cells_deck {vdd} {
-    set d [preamble "model bench: per-cell currents at the array's pins, the array's impedance, the load"]
-    append d {
+# The supply, the bench reference, the substrate estimate on WOC, the bias and the extracted array
+# with its gate lines GP0..19, GN0..19: what the cells and step decks share.
+proc mb::array_bias {} {
+    set d {
 Vsup VDD 0 {vdd}
 Vss VSS 0 0
 * bench reference: 1 uA with 100 MOhm || 1 pF of its own (as in the transistor benches)
@@ -229,6 +230,12 @@ Xbias VDD VSS IREF VBP VBO cayda_bias
     set gn {}
     for {set i 0} {$i < 20} {incr i} { lappend gp GP$i; lappend gn GN$i }
     append d "Xarr VDD VSS VBP VBO [join $gp] [join $gn] OUTP OUTN WOC cayda_array\n"
+    return $d
+}
+
+proc mb::cells_deck {vdd} {
+    set d [preamble "model bench: per-cell currents at the array's pins, the array's impedance, the load"]
+    append d [array_bias]
     append d "* every gate through the bench's 1 kOhm; every cell to OUTN to start\n"
     for {set i 0} {$i < 20} {incr i} {
         lassign [gate_levels 0 $vdd] a b
@@ -338,19 +345,7 @@ rusage all
 
 proc mb::step_deck {vdd} {
     set d [preamble "model bench: the array, bias and loads alone, a full-scale step both ways"]
-    append d {
-Vsup VDD 0 {vdd}
-Vss VSS 0 0
-Iref IREF VSS 1u
-Rref IREF VSS 100meg
-Cref IREF VSS 1p
-Xsub WOC VDD rsub_est
-Xbias VDD VSS IREF VBP VBO cayda_bias
-}
-    set gp {}
-    set gn {}
-    for {set i 0} {$i < 20} {incr i} { lappend gp GP$i; lappend gn GN$i }
-    append d "Xarr VDD VSS VBP VBO [join $gp] [join $gn] OUTP OUTN WOC cayda_array\n"
+    append d [array_bias]
     # code 0 until 50 ns, 255 until 550 ns, then 0: cells 0..18 move, 19 stays on OUTN
     append d "* the gates through the bench's 1 kOhm with 0.2 ns edges: code 0 -> 255 at 50 ns -> 0 at 550 ns\n"
     for {set i 0} {$i < 20} {incr i} {
