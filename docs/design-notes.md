@@ -189,38 +189,42 @@ machine; CI <= 45 minutes wall on 8 cores. Counts are ngspice's `rusage all`, wh
 prints; the ramp's, step's and tone's post-processing print tran_iterations, tran_accepted,
 tran_rejected and analysis_cpu_s as bench figures (not rows).
 
-CI with the array extracted: `.ci/run` on a clean clone of commit 387220d with an empty HOME,
-2026-12-25, on this machine's 8 cores, nothing else running: 2106 s wall (35.1 minutes), exit 0;
-`signoff run signoff/cayda.toml` 1919 s for the rows and 174 s for the planted fault (its step at
-three corners), `signoff run signoff/cayda_array.toml` 14 s (DRC, LVS, extraction, array_zout,
-the layout fault). The table is `make ci-cost` (tcl/ci_cost.tcl over build/signoff/cayda and
-build/signoff/cayda_array after that run): one row a bench folder, CPU minutes being ngspice's
-analysis time summed over its runs (each run one thread, so one core), wall minutes the same runs'
-elapsed time.
+CI with every part built: `.ci/run` on a clean clone of commit f09cdd6 with an empty HOME,
+2026-12-25, on this machine's 8 cores, nothing else running: 2643 s wall (44.0 minutes), exit 0;
+`signoff run signoff/cayda.toml` 2158 s for the rows and 466 s for the three planted faults (the
+step at three corners, the model bench unseeded at three corners, the logic bench), `signoff run
+signoff/cayda_array.toml` about 16 s (DRC, LVS, extraction, array_zout, the layout fault). The
+table is `make ci-cost` (tcl/ci_cost.tcl over build/signoff/cayda and build/signoff/cayda_array
+after that run): one row a bench folder, CPU minutes being ngspice's analysis time summed over its
+runs (each run one thread, so one core), wall minutes the same runs' elapsed time. The model
+bench's rows count every deck of every run (the cells, the 20 drawn cells, the step and, unseeded,
+the 64-code transistor ramp); the logic bench and the flow run no ngspice.
 
 | bench folder | runs | transient iterations a run | CPU core-minutes | wall minutes |
 |---|---|---|---|---|
-| cayda/spec/ramp | 15 | 116,659 to 125,305 (tt: 117,175 to 122,558) | 214.3 | 215.6 |
-| cayda/spec/tone | 3 | 32,584 to 33,610 | 11.5 | 11.7 |
-| cayda/spec/step | 3 | 22,364 to 22,618 | 8.8 | 8.9 |
-| cayda/faults/bias_7_of_8/run/spec/step (the planted fault) | 3 | 22,370 to 22,614 | 8.1 | 8.4 |
-| cayda/spec/zout | 3 | 0 (.ac) | 0.2 | 0.4 |
+| cayda/spec/ramp | 15 | 116,659 to 125,305 (tt: 117,175 to 122,558) | 229.9 | 231.3 |
+| cayda/spec/model | 399 decks (18 runs) | 0 to 30,439 (the unseeded ramp64; the step about 4,400) | 12.0 | 14.8 |
+| cayda/spec/tone | 3 | 32,584 to 33,610 | 11.9 | 12.2 |
+| cayda/spec/step | 3 | 22,364 to 22,618 | 9.9 | 10.1 |
+| cayda/faults/cells_17_18_crossed/run/spec/model (the planted fault) | 69 decks (3 runs) | 0 to 30,509 | 10.8 | 11.6 |
+| cayda/faults/bias_7_of_8/run/spec/step (the planted fault) | 3 | 22,370 to 22,614 | 8.6 | 8.9 |
+| cayda/spec/zout | 3 | 0 (.ac) | 0.3 | 0.6 |
 | cayda_array/spec/array_zout | 3 | 0 (.ac) | 0.0 | 0.1 |
-| all | 30 | | 243.0 | 245.0 |
+| all | 498 | | 283.4 | 289.5 |
 
-An earlier CI run of the same circuits, benches and settings on this machine (2026-12-25, from a
-checkout whose commits were later made again as 387220d and its parent) gave the same iteration
-counts and figures but 296.5 core-minutes (the ramp 262.8) and 42.7 minutes wall: ngspice's CPU
-time for the same iterations varies by about a fifth between runs here, so the core-minutes are
-read from both runs and the iterations, which do not vary, are the budget's firm measure.
+The CI before the model was built (a clean clone of 387220d, 2026-12-25, the same circuits and
+ramp settings) took 35.1 minutes wall and 243.0 core-minutes (the ramp 214.3), and a run before it
+296.5 (the ramp 262.8), with the same iteration counts: ngspice's CPU time for the same iterations
+varies by about a fifth between runs here, so the iterations, which do not vary, are the budget's
+firm measure.
 
 Against the budget:
-- CI wall time: 35.1 minutes, within 45 (met; 42.7 in the earlier run). The ramps ran 8 at once,
-  then 7 beside the other benches: 811 to 912 CPU s a ramp run under that load, against 576 to
-  674 s for the same schematic decks run 5 at once (the ramp notes).
-- Core-minutes: 243.0 against 200, missed by 43.0 (22 %; 296.5 in the earlier run, missed by 48 %);
-  the ramp alone is 214.3. On a 2-core machine the same CI would take about 243 / 2 = 122 minutes
-  of ngspice or more.
+- CI wall time: 44.0 minutes, within 45 (met, by one minute). The ramps ran 8 at once, then 7
+  beside the other benches; the model bench and its fault add about 9 minutes at the end (their
+  unseeded runs, 3.3 to 3.9 minutes each alone).
+- Core-minutes: 283.4 against 200, missed by 83.4 (42 %); the ramp alone is 229.9, so the budget
+  is missed by the ramp before any other bench. On a 2-core machine the same CI would take about
+  283 / 2 = 142 minutes of ngspice.
 - The ramp at tt: 117,175 to 122,558 transient iterations a run (all 15: 116,659 to 125,305)
   against 60,000, missed by about 2x. Three recorded attempts and more (the ramp notes, sections
   The tolerance study and Settings that failed; I13): every setting under 90,000 iterations gave a
@@ -486,8 +490,8 @@ B7. The first latch (all L = 0.15 um) drew 0.379 uW at ff_hot against 0.4 uW, 0.
 ## Open
 
 - The simulation budget (section Simulation time): the ramp's 117,175 to 122,558 iterations a
-  run at tt against 60,000, and CI's 243.0 core-minutes against 200 (296.5 in an earlier run);
-  CI's wall time (35.1 minutes) is within 45. It needs fewer clocked cells or better-conditioned kit cells.
+  run at tt against 60,000, and CI's 283.4 core-minutes against 200 (CI on a clean clone of
+  f09cdd6); CI's wall time (44.0 minutes) is within 45, by one minute. It needs fewer clocked cells or better-conditioned kit cells.
 - The kit's sky130_fd_sc_hd cell SPICE, which the decoder's gate netlist and the clock buffer use as
   the kit has it, gives its transistors no junction areas (ad, as, pd, ps): their drain capacitance
   is missing from every bench, so the decoder's and clock buffer's power and edges read somewhat
