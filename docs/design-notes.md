@@ -212,6 +212,10 @@ the 64-code transistor ramp); the logic bench and the flow run no ngspice.
 | cayda_array/spec/array_zout | 3 | 0 (.ac) | 0.0 | 0.1 |
 | all | 498 | | 283.4 | 289.5 |
 
+A second CI on a clean clone of 3a09fc3 (the same circuits and benches; the model bench's decks
+differ by one comment line), 2026-12-25: exit 0, SIGNOFF PASS on both configurations, every figure
+and iteration count the same, 2431 s wall (40.5 minutes) and 258.1 core-minutes (the ramp 208.4).
+
 The CI before the model was built (a clean clone of 387220d, 2026-12-25, the same circuits and
 ramp settings) took 35.1 minutes wall and 243.0 core-minutes (the ramp 214.3), and a run before it
 296.5 (the ramp 262.8), with the same iteration counts: ngspice's CPU time for the same iterations
