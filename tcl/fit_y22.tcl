@@ -574,15 +574,25 @@ proc fit_y22::fit_core {data} {
         set gspan [list [expr {$gs - 3 * $sgs}] [expr {$gs + 3 * $sgs}]]
         set cspan [list [expr {$cs - 3 * $scs}] [expr {$cs + 3 * $scs}]]
     }
-    # spans: each point's own Gds (at or below 100 kHz) and Cother (at or below 10 MHz), the other
-    # terms held at their fit
+    # each point's own Gds (at or below 100 kHz) and Cother (at or below 10 MHz) with the other
+    # terms held at their fit, for the spans; and the check, the sum of the branches against the
+    # simulated Y22 at every point: sum - Y22 = (Gds + jw Cother + S node) - rest, as rest is
+    # Y22 less the two named branches
     set g {}
     set c {}
-    foreach fr $f r $rest vp [dict get $data vcs] om $w {
+    set err 0.0
+    set errband 0.0
+    set f5 0.0
+    set within 1
+    foreach fr $f r $rest vp [dict get $data vcs] om $w yd [dict get $data yd] {
         set sn [cmul [list $gs [expr {$om * $cs}]] [csub $vp $v0]]
         set q [csub $r $sn]
         if {$fr <= $gds_band * (1 + 1e-9)} { lappend g [lindex $q 0] }
         if {$fr <= $model_band * (1 + 1e-9)} { lappend c [expr {[lindex $q 1] / $om}] }
+        set e [expr {[cabs [csub [list $gds [expr {$om * $cother}]] $q]] / [cabs $yd] * 100}]
+        set err [expr {max($err, $e)}]
+        if {$fr <= $model_band * (1 + 1e-9)} { set errband [expr {max($errband, $e)}] }
+        if {$within && $e <= $err_tol} { set f5 $fr } else { set within 0 }
     }
     if {[llength $g] < 2} {
         error "Gds is not constrained: the sweep has [llength $g] point(s) at or below [expr {$gds_band / 1e3}] kHz, it needs 2"
@@ -596,23 +606,6 @@ proc fit_y22::fit_core {data} {
     set clo [tcl::mathfunc::min $cother {*}$c]; set chi [tcl::mathfunc::max $cother {*}$c]
     span_check Cother $cother $clo $chi [expr {$cgd + $cjdb + abs($cother)}] fF 1e15 "at or below 10 MHz"
 
-    # the check: the sum of the branches against the simulated Y22
-    set err 0.0
-    set errband 0.0
-    set f5 0.0
-    set within 1
-    foreach yd [dict get $data yd] vg [dict get $data vg] vw [dict get $data vw] vp [dict get $data vcs] om $w fr $f {
-        set cap [expr {$cgd * (1 - [lindex $vg 0]) + $cjdb * (1 - [lindex $vw 0]) + $cother}]
-        set capi [expr {-$cgd * [lindex $vg 1] - $cjdb * [lindex $vw 1]}]
-        # j w (cap + j capi) = -w capi + j w cap
-        set sum [list [expr {$gds - $om * $capi}] [expr {$om * $cap}]]
-        set dv [csub $vp $v0]
-        set sum [cadd $sum [cmul [list $gs [expr {$om * $cs}]] $dv]]
-        set e [expr {[cabs [csub $sum $yd]] / [cabs $yd] * 100}]
-        set err [expr {max($err, $e)}]
-        if {$fr <= $model_band * (1 + 1e-9)} { set errband [expr {max($errband, $e)}] }
-        if {$within && $e <= $err_tol} { set f5 $fr } else { set within 0 }
-    }
     set wd [expr {2 * $pi * $f_d}]
     set d [expr {$wd * $rsub * $cjdb}]
     set span [dict create \
