@@ -424,6 +424,15 @@ S2. The test cases under tests/cases/ci_cost/*/spec/ were not added to git: .git
     ignored every folder of that name, not only the sign-off command's default output at the
     root. Fix: `/spec/`.
 
+### The test harness (issue 6)
+
+T1. tests/all.tcl added tcltest's counts after each file, but in one process those counts run on
+   from file to file, so it printed running sums (1,551 passed where 224 tests ran; issue 5's
+   "402"). Fix: the last file's counts are the totals.
+T2. A test body in tests/fit_y22.test set a global scalar `e`, and gen_array.test's table test,
+   run later in the same process, then failed on its array `e`. Fix: the fit test names its
+   variables apart.
+
 ### The analog core (bias, unit source, steering cell, load)
 
 A1. Unit source 0.5 x 7.5 um: sigma(I)/I 1.95 to 2.48 % over 3 seeds, above the 2 % budget.
