@@ -427,7 +427,7 @@ S2. The test cases under tests/cases/ci_cost/*/spec/ were not added to git: .git
 ### The test harness (issue 6)
 
 T1. tests/all.tcl added tcltest's counts after each file, but in one process those counts run on
-   from file to file, so it printed running sums (1,551 passed where 224 tests ran; issue 5's
+   from file to file, so it printed running sums (1,551 passed where 222 tests ran; issue 5's
    "402"). Fix: the last file's counts are the totals.
 T2. A test body in tests/fit_y22.test set a global scalar `e`, and gen_array.test's table test,
    run later in the same process, then failed on its array `e`. Fix: the fit test names its
