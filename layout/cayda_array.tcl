@@ -10,7 +10,7 @@
 # diffusion; Magic adds the implants, LVTN among them), contacts, li and metal 1 to 3. Straight
 # tracks only, placed by the rules below; no router, no generator cells. Units are um; Magic's
 # internal grid is 5 nm. The floorplan, its pitches and the routing plan: the layout notes
-# (docs/notes/).
+# (doc/notes/).
 #
 # Ports (the schematic's order): VDD VSS VBP VBO GP0..GP19 GN0..GN19 OUTP OUTN WOC, all labelled on
 # metal at the block's left edge (GP, GN at the bottom edge); the inner nets s0..s19 are labelled

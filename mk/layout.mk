@@ -1,7 +1,7 @@
 # mk/layout.mk: the drawn array (included by the Makefile).
 #   make layout       draws cayda_array with Magic from the common-centroid table into build/layout/
 #                     (cayda_array.gds, the view that the sign-off checks read, and cayda_array.mag)
-#   make layout-png   renders docs/cayda_array.png from that GDS (committed; layout/cayda_array_png.py)
+#   make layout-png   renders doc/cayda_array.png from that GDS (committed; layout/cayda_array_png.py)
 # The layout is built, never committed. `make netlists` (and so `make` and `make test`) builds it.
 
 LAYOUT_SCRIPT := layout/cayda_array.tcl
@@ -20,6 +20,6 @@ $(LAYOUT_GDS): $(LAYOUT_SCRIPT) spice/cayda_cc_table.txt tcl/gen_array.tcl
 layout: $(LAYOUT_GDS)
 
 layout-png: $(LAYOUT_GDS)
-	klayout -zz -r layout/cayda_array_png.py -rd gds=$(LAYOUT_GDS) -rd png=docs/cayda_array.png
+	klayout -zz -r layout/cayda_array_png.py -rd gds=$(LAYOUT_GDS) -rd png=doc/cayda_array.png
 
 GENERATED += $(LAYOUT_GDS)

@@ -1,8 +1,8 @@
-# mk/plots.mk: the datasheet (docs/datasheet.md) and its plots, from a sign-off run's own outputs.
+# mk/plots.mk: the datasheet (doc/datasheet.md) and its plots, from a sign-off run's own outputs.
 # Included by the Makefile.
-#   make plots      docs/cayda_dnl_inl.png, docs/cayda_step.png, docs/cayda_spectrum.png from the
+#   make plots      doc/cayda_dnl_inl.png, doc/cayda_step.png, doc/cayda_spectrum.png from the
 #                   ramp's and the step's wave.dat at tt and the model's tone (tcl/plots.tcl)
-#   make datasheet  the plots, then docs/datasheet.md from docs/datasheet.in.md and the values.csv
+#   make datasheet  the plots, then doc/datasheet.md from doc/datasheet.in.md and the values.csv
 #                   of both configurations' runs (tcl/datasheet.tcl)
 # Both read a finished `signoff run` (make test leaves them in build/signoff/): RUN is the run of
 # signoff/cayda.toml, ARRAY_RUN the run of signoff/cayda_array.toml, RUN_NAME the name that the
@@ -11,7 +11,7 @@
 # PLOTS_ARGS and DATASHEET_ARGS pass more options (tclsh tcl/plots.tcl and tcl/datasheet.tcl
 # describe them), e.g. PLOTS_ARGS="-ramp build/signoff/cayda.sim.ramp" for one bench's
 # `signoff sim` folder. Nothing is simulated here; gnuplot (Debian: gnuplot-nox) draws the plots.
-# The PNGs and docs/datasheet.md are committed with their generators; build/plots/ is not.
+# The PNGs and doc/datasheet.md are committed with their generators; build/plots/ is not.
 
 RUN            ?= $(B)/signoff/cayda
 ARRAY_RUN      ?= $(B)/signoff/cayda_array
@@ -22,9 +22,9 @@ DATASHEET_ARGS ?=
 
 .PHONY: plots datasheet
 plots:
-	tclsh tcl/plots.tcl -run $(RUN) -run-name "$(RUN_NAME)" -work $(PLOTS_WORK) -out docs \
+	tclsh tcl/plots.tcl -run $(RUN) -run-name "$(RUN_NAME)" -work $(PLOTS_WORK) -out doc \
 	  $(PLOTS_ARGS) all
 
 datasheet: plots
 	tclsh tcl/datasheet.tcl -run $(RUN) -run $(ARRAY_RUN) -run-name "$(RUN_NAME)" \
-	  -plots $(PLOTS_WORK) -out docs/datasheet.md $(DATASHEET_ARGS)
+	  -plots $(PLOTS_WORK) -out doc/datasheet.md $(DATASHEET_ARGS)

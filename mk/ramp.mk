@@ -1,4 +1,4 @@
-# mk/ramp.mk: the ramp's tolerance study (docs/notes/ramp.md, section Tolerance study). Included
+# mk/ramp.mk: the ramp's tolerance study (doc/notes/ramp.md, section Tolerance study). Included
 # by the Makefile.
 #   make ramp-study   the ramp at tt under the configured [spice] options (signoff sim, mismatch
 #                     samples 1 and 2: signoff runs no fewer than two), then sample 1's deck rerun

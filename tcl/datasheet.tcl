@@ -1,5 +1,5 @@
-# datasheet.tcl -- writes CAYDA's datasheet (docs/datasheet.md) from its hand-written template
-# (docs/datasheet.in.md), the specification's locked rows and the figures of named sign-off runs.
+# datasheet.tcl -- writes CAYDA's datasheet (doc/datasheet.md) from its hand-written template
+# (doc/datasheet.in.md), the specification's locked rows and the figures of named sign-off runs.
 #
 #   tclsh tcl/datasheet.tcl -run DIR ?-run DIR ...? ?-run-name TEXT ...? ?-limits FILE ...?
 #                           ?-plots DIR? ?-template FILE? ?-out FILE? ?-draft TEXT? ?-partial?
@@ -17,7 +17,7 @@
 #   -plots     the records that tcl/plots.tcl leaves beside its data (default build/plots):
 #              cayda_dnl_inl.txt, cayda_step.txt, cayda_spectrum.txt, one for each PNG, which must
 #              be in the output's folder
-#   -template  default docs/datasheet.in.md; -out default docs/datasheet.md
+#   -template  default doc/datasheet.in.md; -out default doc/datasheet.md
 #   -draft     prints TEXT as a draft notice under the generated-file notice
 #   -partial   only with -draft: a row of the specification that no run gives is printed as "not
 #              measured (no run given)" instead of being an error (a draft from one bench's runs)
@@ -467,8 +467,8 @@ proc ds::main {argv} {
     set names {}
     set limits {}
     set plotdir [file join $root build plots]
-    set template [file join $root docs datasheet.in.md]
-    set out [file join $root docs datasheet.md]
+    set template [file join $root doc datasheet.in.md]
+    set out [file join $root doc datasheet.md]
     set draft {}
     set partial 0
     for {set i 0} {$i < [llength $argv]} {incr i} {

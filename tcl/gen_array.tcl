@@ -6,7 +6,7 @@
 # The table is a 16 x 16 grid of steering-cell indices (row 0 is the row farthest from the
 # steering row, column 0 the left one); unit k = row*16 + col is instance Xu<k>. The same table
 # is read by the layout. The procs below also give the table's figures (centroids, residual
-# errors under gradients) for tests/gen_array.test and docs/notes/array.md.
+# errors under gradients) for tests/gen_array.test and doc/notes/array.md.
 #
 # Cells (the architecture's block table): 0..14 unary (N = 16 units each), 15..18 binary for code
 # bits 0..3 (N = 1, 2, 4, 8), 19 the always-on unit steered to OUTN (N = 1).

@@ -16,14 +16,14 @@ namespace eval stim {
     variable period 500e-9   ;# 2 MS/s
     # lead-in (review R7): every transient starts from the operating point with the latches'
     # .ic, so VBP starts at its DC value; the first cut's 10 us moved VBP by < 0.1 uV and a
-    # 2 us lead-in moved no ramp level by more than 0.0002 LSB (docs/notes/ramp.md, Lead-in).
+    # 2 us lead-in moved no ramp level by more than 0.0002 LSB (doc/notes/ramp.md, Lead-in).
     # 2 us keeps four clock periods with RST_N low before the first code.
     variable lead   2e-6
     variable guard  5e-9     ;# judged this long before the CLK fall
     # 10-90 edge of every bench source (0-100 in edge/0.8). 0.2 ns: ngspice crosses a linear
     # edge in three or four steps of up to a third of its length, so with the first cut's 1 ns
     # the clock buffer switched inside steps of up to 0.5 ns (the N2 flip came in such a step);
-    # 0.2 ns took 30 % fewer iterations under gear (docs/notes/ramp.md).
+    # 0.2 ns took 30 % fewer iterations under gear (doc/notes/ramp.md).
     variable edge   0.2e-9
     variable delay  5e-9     ;# CODE moves this long after the CLK fall (bench driver delay)
     variable rsrc   1000     ;# source impedance of every bench logic driver, ohm

@@ -1,4 +1,4 @@
-# plots.tcl -- the datasheet's plots (docs/datasheet.md), from named runs' own outputs.
+# plots.tcl -- the datasheet's plots (doc/datasheet.md), from named runs' own outputs.
 #
 #   tclsh tcl/plots.tcl ?-run DIR? ?-run-name TEXT? ?-ramp DIR? ?-step DIR? ?-model DIR?
 #                       ?-ramp-name TEXT? ?-step-name TEXT? ?-model-name TEXT?
@@ -16,7 +16,7 @@
 #             name one bench's run (default: -run-name; without either, the folder)
 #   -work     where the plotted data, the gnuplot scripts and each plot's record go (default
 #             build/plots)
-#   -out      where the PNGs go (default docs)
+#   -out      where the PNGs go (default doc)
 #
 # `make plots RUN=DIR RUN_NAME=TEXT` (mk/plots.mk) runs it from the project's root. The PNGs are
 # committed; the data files, scripts and records under build/plots/ are not, and waveforms are
@@ -24,17 +24,17 @@
 #
 # Plots (760 x 540 pixels, gnuplot's pngcairo terminal; each names its run, corner, sample and
 # netlist in its title and footer):
-#   dnl_inl   docs/cayda_dnl_inl.png: DNL and INL against code from the ramp's wave.dat at tt, read
+#   dnl_inl   doc/cayda_dnl_inl.png: DNL and INL against code from the ramp's wave.dat at tt, read
 #             by tcl/post.tcl's own readers (post::read_wave, post::samples) in the ramp's frame
 #             (benches/ramp.frame), with post::ramp's definitions: endpoint LSB, one code step.
 #             Of the ramp's runs at tt (tt_sample_N, and tt without mismatch where it was run),
 #             DNL comes from the run with the largest dnl_lsb and INL from the one with the largest
 #             inl_lsb, each read from the runs' post.log.
-#   step      docs/cayda_step.png: V(OUTP) - V(OUTN) of the step bench's wave.dat at tt (the run
+#   step      doc/cayda_step.png: V(OUTP) - V(OUTN) of the step bench's wave.dat at tt (the run
 #             without mismatch), and below it each full-scale edge's distance from its final value
 #             in LSBs of its own settled swing (post::step's definitions: edge, final value, band),
 #             against the 0.5 LSB band.
-#   spectrum  docs/cayda_spectrum.png: the model's I(OUTP) - I(OUTN) over the coherent tone
+#   spectrum  doc/cayda_spectrum.png: the model's I(OUTP) - I(OUTN) over the coherent tone
 #             (model_tone.csv, 4096 samples, 205 cycles) of the model run with the lowest sfdr_dbc
 #             of all its corners and samples, by a real FFT (tcllib math::fourier, mean removed,
 #             as tcl/model_bench.tcl does it), in dBc against the fundamental.
@@ -44,7 +44,7 @@
 # runs are marked model.
 #
 # Each plot's record, WORK/cayda_NAME.txt (key-value lines: png, title, run, source, mark,
-# netlist, figures), is what tcl/datasheet.tcl prints under the plot in docs/datasheet.md.
+# netlist, figures), is what tcl/datasheet.tcl prints under the plot in doc/datasheet.md.
 #
 # The numbers are the bench's: every figure that a plot shows (largest DNL and INL, the settle
 # times, the SFDR and its spur) is recomputed from the same data and compared with what the run
@@ -538,7 +538,7 @@ proc plots::plot_spectrum {opts} {
 proc plots::main {argv} {
     variable root
     set opts [dict create run [file join $root build signoff cayda] \
-        work [file join $root build plots] out [file join $root docs] run-name {}]
+        work [file join $root build plots] out [file join $root doc] run-name {}]
     set keys {run run-name ramp ramp-name step step-name model model-name work out}
     set which {}
     for {set i 0} {$i < [llength $argv]} {incr i} {

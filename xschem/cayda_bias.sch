@@ -161,7 +161,7 @@ A long, narrow lvt device runs at a large overdrive, so |Vgs(MV)| - |Vgs(cascode
 (>= |Vdsat| + 0.1 V, ~0.37 V) and the replica cascode saturated (its margin 0.42 V at ff_hot, the least).
 Why from VDD, not a diode stack from VSS: VBO must follow VDD. A stack from VSS is highest at ss_cold
 and lowest at ff_hot, the reverse of what is needed (needed VBO: <= 0.59 V ss_cold, >= 0.69 V ff_hot for
-the replica cascode to stay saturated), so no stack serves all three corners (docs/notes/analog.md).} 560 40 0 0 0.2 0.2 {}
+the replica cascode to stay saturated), so no stack serves all three corners (doc/notes/analog.md).} 560 40 0 0 0.2 0.2 {}
 C {capa.sym} -700 100 0 0 {name=CWP
 m=1
 value=20f

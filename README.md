@@ -12,7 +12,7 @@ current-source and switch array is drawn (layout/cayda_array.tcl, Magic), clean 
 every whole-IP bench simulates it extracted; bias, latches, clock buffer, decoder gate netlist and
 loads are schematic. The Y22 fitter (tcl/fit_y22.tcl), the real-number model (model/cayda_dac.sv)
 with its bench (tcl/model_bench.tcl), the logic bench (benches/logic_tb.sv), the decoder's OpenROAD
-flow (flow/) and the datasheet (docs/datasheet.md) are built. Every row of the specification is met
+flow (flow/) and the datasheet (doc/datasheet.md) are built. Every row of the specification is met
 at tt, ss_cold and ff_hot, with 5 mismatch samples a corner where the row has samples, and the four
 planted faults are caught. `signoff run signoff/cayda.toml` and `signoff run
 signoff/cayda_array.toml` both end SIGNOFF PASS (CI, below). One item of the architecture stays
@@ -52,20 +52,20 @@ cell_y22 bench's post script), model/cayda_dac.sv (the real-number model) with t
 (its bench), benches/logic_tb.sv with tcl/logic_bench.tcl (the logic bench), flow/ (the decoder
 through the stock OpenROAD flow), tcl/plots.tcl and tcl/datasheet.tcl (the datasheet and its plots),
 signoff/ (the two sign-off configurations, their locked limits and the pending list), tests/
-(tcltest). Design notes: docs/design-notes.md
-(failures, headroom, the whole IP's figures, the drawn array, simulation time), docs/review.md (one
-line for each finding of the design review: R1 to R12, N1 to N6, D1 to D5), docs/notes/ (block
+(tcltest). Design notes: doc/design-notes.md
+(failures, headroom, the whole IP's figures, the drawn array, simulation time), doc/review.md (one
+line for each finding of the design review: R1 to R12, N1 to N6, D1 to D5), doc/notes/ (block
 notes).
 
-The drawn array (docs/cayda_array.png, made by layout/cayda_array_png.py from the GDS of the
+The drawn array (doc/cayda_array.png, made by layout/cayda_array_png.py from the GDS of the
 committed script; layout): 273.5 x 70.3 um, the 16 x 16 unit sources in a ring of dummies above the
 row of 20 steering cells.
 
-![cayda_array, drawn](docs/cayda_array.png)
+![cayda_array, drawn](doc/cayda_array.png)
 
 ## Results
 
-The datasheet, docs/datasheet.md, holds every row of the specification with its limit and its
+The datasheet, doc/datasheet.md, holds every row of the specification with its limit and its
 least, typical and greatest figure over the corners and mismatch samples, each marked model,
 schematic, extracted, RTL or flow and naming its run, with the pins, operating conditions, the
 frame and latency, and the main plots (DNL and INL, the step, the model's spectrum, the layout).
@@ -135,7 +135,7 @@ takes about 45 minutes on 8 cores (44.0 in CI). Other targets: `make headroom` (
 budget at the three corners), `make layout` and `make layout-png` (the drawn array and its picture), `make
 ramp-study` (the ramp's tolerance study against the first cut's settings), `make ci-cost` (every
 ngspice run's iterations and minutes after `make test`), `make datasheet RUN_NAME=...` (the
-plots and docs/datasheet.md from the sign-off run in build/signoff).
+plots and doc/datasheet.md from the sign-off run in build/signoff).
 
 `signoff` is a required tool: the machine's tested sign-off command, which judges every row of the
 specification from the project's benches and checks the drawn array (DRC, LVS, extraction). Its

@@ -8,7 +8,7 @@ the sign-off command, capacitance only, inside a whole IP whose other blocks are
 are `signoff sim signoff/cayda.toml BENCH --corner C` on this machine unless they say otherwise.
 Since issue 5 every whole-IP bench simulates the extracted array; the figures of the first cut
 (issue 2) were schematic throughout and are kept below as such. No figure here comes from a model.
-Block details are in the block notes (docs/notes/): the analog core, the array, the logic, the
+Block details are in the block notes (doc/notes/): the analog core, the array, the logic, the
 benches, the ramp's cost and the layout.
 
 ## Headroom (the review's R1)
@@ -77,7 +77,7 @@ about 3 uW of decoder, clock and latches.
 
 layout/cayda_array.tcl draws cayda_array in Magic from spice/cayda_cc_table.txt, the table the
 generated assembly uses (`make layout`, built into build/layout/, never committed; picture:
-docs/cayda_array.png, made by layout/cayda_array_png.py, `make layout-png`). 273.5 x 70.3 um
+doc/cayda_array.png, made by layout/cayda_array_png.py, `make layout-png`). 273.5 x 70.3 um
 (19,238 um2): an 18 x 18 grid of unit sources (the 16 x 16 of the table in a ring of 68 dummies,
 every terminal on VDD), column pitch 15 um, row pitch 1.2 um, the 12 um channels along x so each
 column shares one poly gate band; each column its own VDD n-well with an n-tap stripe beside every

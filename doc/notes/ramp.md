@@ -317,10 +317,10 @@ R7. tcl/ramp_levels.tcl first took every run's frame from benches/ramp.frame, so
 
 For the lead (files this branch may not touch):
 - signoff/pending: the dnl and inl rows can go (met in all 15 runs, schematic).
-- docs/design-notes.md: I9 is settled (numerical; this note, section The flipped bit) and the
+- doc/design-notes.md: I9 is settled (numerical; this note, section The flipped bit) and the
   section Simulation time and the Open list need these figures; the architecture's Simulation and
   CI still says reltol 1e-3 with trtol 20 is enough, which this study contradicts (R1), and its
   "lead-in of at least 10 us" (R7) is now 2 us, justified here.
 - benches/step.sp says "1 ns edges" and "10 us lead-in"; its stimulus is now 0.2 ns and 2 us.
-  docs/review.md's R7 row says 10 us. README's results and Simulation-time figures are the first
+  doc/review.md's R7 row says 10 us. README's results and Simulation-time figures are the first
   cut's.

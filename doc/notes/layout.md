@@ -1,7 +1,7 @@
 # The drawn array: cayda_array in Magic (helper LAYOUT)
 
 Files: layout/cayda_array.tcl (the layout script), mk/layout.mk (`make layout`, `make layout-png`),
-layout/cayda_array_png.py (docs/cayda_array.png), signoff/cayda_array.toml (the drawn array's
+layout/cayda_array_png.py (doc/cayda_array.png), signoff/cayda_array.toml (the drawn array's
 sign-off configuration, kind analog, with its planted fault), the [library] part of
 signoff/cayda.toml (cayda_array the drawn leaf), benches/rsub_est.spice (revalued),
 tests/faults/layout_unit_to_neighbour.patch, tests/layout.test.
@@ -15,7 +15,7 @@ them, when it writes GDS), contacts, li, metal 1 to 3. No router, no generator c
 writer: every track is a rectangle placed by a rule below. Any error, a bad table's included,
 ends Magic with exit status 1 and leaves no GDS.
 
-Figure: docs/cayda_array.png, the GDS of the committed script in the kit's KLayout colours
+Figure: doc/cayda_array.png, the GDS of the committed script in the kit's KLayout colours
 (`make layout-png`, run 2026-12-25), layout.
 
 ## Floorplan

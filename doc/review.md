@@ -11,7 +11,7 @@ of the CI on 387220d.
 
 | finding | handled by | shown by | status |
 |---|---|---|---|
-| R1 four-high stack can't be biased | three-high stack: pfet_01v8 units, pfet_01v8_lvt switches and output cascodes, cascode bodies on WOC (xschem/cayda_src.sch, xschem/cayda_steer.sch) | benches/op.sp at tt, ss_cold, ff_hot (`make headroom`); numbers in docs/design-notes.md | handled (schematic): every margin positive at ss_cold, least 0.234 V (unit source); vout_v 0.446 V <= 0.50 V |
+| R1 four-high stack can't be biased | three-high stack: pfet_01v8 units, pfet_01v8_lvt switches and output cascodes, cascode bodies on WOC (xschem/cayda_src.sch, xschem/cayda_steer.sch) | benches/op.sp at tt, ss_cold, ff_hot (`make headroom`); numbers in doc/design-notes.md | handled (schematic): every margin positive at ss_cold, least 0.234 V (unit source); vout_v 0.446 V <= 0.50 V |
 | R2 crossing above the switches' threshold leaves both off | latch second cut: output inverters pull down fast, up slow, behind a NAND pair that crosses high (xschem/cayda_latch.sch); the goal on step.sum_min_pct is removed (N4) | latch bench (`signoff sim signoff/cayda.toml latch --corner C --schematic`, 2026-12-25): crossing_v 0.090 / 0.055 / 0.138 V against V(S) - Vt,sw - 0.1 V = 0.809 / 0.501 / 1.149 V (tt / ss_cold / ff_hot), least margin 0.446 V at ss_cold (the CAYDA design notes, section Latch driver); the step bench prints the S nodes' deepest dip for design | handled (schematic latch): both switches conduct at every crossing at every corner |
 | R3 sample frame races the decoder register | CODE moves at CLK fall, register at rise, latches at the next fall, judged before the fall after (tcl/gen_stimulus.tcl, tcl/post.tcl) | tests/gen_stimulus.test (stim-1.5, stim-1.6), tests/post.test; function_tt in `signoff run` | handled: function_tt and function met (tone error_lsb 0.044 / 0.054 / 0.038 LSB at tt / ss_cold / ff_hot, limit 1; CI, extracted) |
 | R4 model SFDR could not fail | the model's parameters from block simulations at the run's corner and seed (tcl/model_bench.tcl), so the per-cell currents carry the sample's mismatch; sfdr and sfdr_stretch over the unseeded and five seeded runs a corner | `signoff sim signoff/cayda.toml model --corner C`, 2026-12-25 (model, parameters from the extracted array): sfdr_dbc 67.216 to 67.388 / 67.325 to 67.388 / 67.326 to 67.386 dBc (tt / ss_cold / ff_hot), limit 50, stretch 58 (CI: the same 15 figures); the CAYDA design notes, section The real-number model | handled: the row can fail on a sample's mismatch; at this mismatch the SFDR is the tone's 8-bit quantisation |
