@@ -7,18 +7,23 @@
 # use too; d_small alone is written as under wr_singlescale, with one frequency column): frequency, then re and im of yd, yg, yw, vg, vw, vcs, 10 points a decade from 10 kHz
 # to 100 MHz, per volt of drive, but from a small linear circuit with known values instead of
 # ngspice. Its first line says it is generated; the fitter reads lines starting with # before
-# the line of names as notes.
+# the line of names as notes. Every value has numdgt + 1 = 11 significant digits, as ngspice
+# prints it ("% .10e"); the cell case is also laid out byte for byte as wrdata lays it out.
 #
 # The circuit (every element linear, solved exactly at each frequency; v(OUTP) = 1):
-#   drain OUTP:  Gds and Cother to ground, Cgd to VBO, Cjdb to W
+#   drain OUTP:  Gds and Cother to ground, Cgd to VBO, Cjdb and Gdw to W, and the S-node branch
 #   VBO:         Cgd from the drain, Cgs from the cascode source, Cgb to W, and the bias to ground:
 #                Rb (0: VBO is an AC ground)
-#   W:           Cjdb from the drain, Cjsb from the cascode source, Cgb to VBO, Rsub to ground
-#                (0: W is an AC ground)
+#   W:           Cjdb and Gdw from the drain, Cjsb from the cascode source, Cgb to VBO, Rsub to
+#                ground (0: W is an AC ground)
 #   cascode source: an imposed voltage vcs = p0 / (1 + j f / fp) (the real cell: about 0.031,
 #                rotating by -42 degrees at 100 MHz), or p0 at every frequency (fp 0)
-# so that yd = Gds + jw (Cother + Cgd (1 - vg) + Cjdb (1 - vw)), yg = jw (Cgd (1 - vg) + Cgs (vcs -
-# vg) + Cgb (vw - vg)) = vg / Rb, yw = jw (Cjdb (1 - vw) + Cjsb (vcs - vw) + Cgb (vg - vw)) = vw / Rsub.
+#   S-node branch: a current (Gs + jw Cs) dv into the drain, dv = vcs - vcs(fstart): what the
+#                cascode carries more once its source falls behind the drain
+# so that yd = Gds + Gdw (1 - vw) + (Gs + jw Cs) dv + jw (Cother + Cgd (1 - vg) + Cjdb (1 - vw)),
+# yg = jw (Cgd (1 - vg) + Cgs (vcs - vg) + Cgb (vw - vg)) = vg / Rb, yw = jw (Cjdb (1 - vw) + Cjsb
+# (vcs - vw) + Cgb (vg - vw)) + Gdw (1 - vw) = vw / Rsub. Gdw is part of the drain's low-frequency
+# conductance, so the Gds the fitter must find is Gds + Gdw.
 # The known values of each case are gen_fit::known NAME (the test reads them from here).
 #
 # Cases (the values beside the real cell's: cell_y22 at tt, schematic, fitted by tcl/fit_y22.tcl):
@@ -26,6 +31,16 @@
 #   d_near_1    D = 1 at 500 kHz: Rsub 117.9 MOhm, VBO an AC ground, Cother 1 fF
 #   vbo_300k    Rsub 320 Ohm, VBO through 0.3 MOhm to ground, Cother 2.6 fF
 #   plain       only Gds, Cgd, Cjdb, Rsub (D = 0.5 at 500 kHz) and Cother: the model's own formula
+#   cell        vbo_300k with an S-node branch, Gs 3 uS and Cs 60 fF (the real cell: 61 fF), and
+#               a drain-to-well conductance Gdw of 20 pS (Gds found: 1.02 nS); written in wrdata's
+#               own layout (a leading space, each value "% .10e " with its trailing space)
+#   cell_n1     an N = 1 cell: the cascode source's pole at 1 MHz, D = 1 at 500 kHz, Gs -0.5 uS,
+#               Cs 4 fF, Gdw 2 pS, Cother 1.5 fF
+#   near_limit  cell with i(vavb) 4.6 % high at 1 MHz: the VBO branch's terms miss it by just
+#               under the fitter's 5 %, so it must fit, every value within 5 %
+#   beyond_limit  the same 6 % high: over 5 %, so the fitter must refuse it
+#   plain_top_off plain with Y22 4.6 % high at 50.1 MHz and 8 % high at 79.4 and 100 MHz: the
+#               branch sum is within 5 % up to 63.1 MHz (fit_5pct_mhz) and misses by over 5 % above
 #   swap_*      each of the three first cases with yg and yw written into each other's columns
 #   bad inputs, from vbo_300k: empty (this note only), truncated (cut inside row 20), garbled
 #               (a letter O for a digit), nan, not_rising (rows 11 and 12 exchanged), no_header
@@ -40,18 +55,34 @@ namespace eval gen_fit {
     # the real cell's branch values, rounded (cell_y22 at tt: Cgd 0.160, Cgs 2.54, Cgb 12.0, Cjdb
     # 2.72, Cjsb 5.75 fF)
     variable base {gds 1.0e-9 cgd 0.16e-15 cgs 2.5e-15 cgb 12e-15 cjdb 2.7e-15 cjsb 5.7e-15
-                   rsub 320 rb 0 cother 1.0e-15 p0 0.031 fp 100e6 fstart 1e4}
+                   rsub 320 rb 0 cother 1.0e-15 p0 0.031 fp 100e6 fstart 1e4 gdw 0 gs 0 cs 0}
+    # wrdata's digits after the point: benches/cell_y22.sp sets option numdgt=10
+    variable numdgt 10
     variable cases
     set rnear [expr {1 / (2 * $pi * 500e3 * 2.7e-15)}]
     set rhalf [expr {0.5 / (2 * $pi * 500e3 * 2.7e-15)}]
+    set cell {rb 0.3e6 cother 2.6e-15 gs 3e-6 cs 60e-15 gdw 20e-12}
+    set plain [list cgs 0 cgb 0 cjsb 0 p0 0 rsub $rhalf]
     set cases [dict create \
         d_small    {} \
         d_near_1   [list rsub $rnear] \
         vbo_300k   {rb 0.3e6 cother 2.6e-15} \
-        plain      [list cgs 0 cgb 0 cjsb 0 p0 0 rsub $rhalf] \
+        plain      $plain \
+        cell       $cell \
+        cell_n1    [list rsub $rnear fp 1e6 gs -0.5e-6 cs 4e-15 gdw 2e-12 cother 1.5e-15] \
+        near_limit $cell \
+        beyond_limit $cell \
+        plain_top_off $plain \
         no_low     {rb 0.3e6 cother 2.6e-15 fstart 2e5} \
         w_grounded {rsub 0} \
         cp_flat    {fp 0}]
+    # added errors: {vector frequency factor ...}, the vector's value at that point times factor
+    variable edits [dict create \
+        near_limit    {yg 1e6 1.052} \
+        beyond_limit  {yg 1e6 1.058} \
+        plain_top_off {yd 50.118723e6 1.06 yd 79.432823e6 1.08 yd 100e6 1.08}]
+    # written in wrdata's own layout
+    variable wrdata_cases {cell}
     variable names {yd yg yw vg vw vcs}
 }
 
@@ -62,12 +93,15 @@ proc gen_fit::params {name} {
     return [dict merge $base [dict get $cases $name]]
 }
 
-# The values the fitter must find: gds cgd cjdb rsub cother d500k.
+# The values the fitter must find: gds (Gds + Gdw) cgd cjdb rsub cother d500k, the S node's gs
+# and cs, and the branch terms cgs cgb cjsb gdw.
 proc gen_fit::known {name} {
     variable pi
     set p [params $name]
     set k [dict filter $p key gds cgd cjdb rsub cother]
+    dict set k gds [expr {[dict get $p gds] + [dict get $p gdw]}]
     dict set k d500k [expr {2 * $pi * 500e3 * [dict get $p rsub] * [dict get $p cjdb]}]
+    foreach key {gs cs cgs cgb cjsb gdw} { dict set k $key [dict get $p $key] }
     return $k
 }
 
@@ -95,7 +129,7 @@ proc gen_fit::point {p f} {
     dict with p {}
     set w [expr {2 * $pi * $f}]
     set one {1.0 0.0}
-    set vp [expr {$fp > 0 ? [cdiv [list $p0 0.0] [list 1.0 [expr {$f / $fp}]]] : [list $p0 0.0]}]
+    set vp [vcs $p $f]
     # node equations for vg and vw: a11 vg + a12 vw = b1, a21 vg + a22 vw = b2 (a node that is an
     # AC ground is held at 0)
     set b1 [jw $w [cadd [list $cgd 0.0] [cs $vp $cgs]]]
@@ -107,6 +141,11 @@ proc gen_fit::point {p f} {
     }
     if {$rsub > 0} {
         set a22 [list [expr {1.0 / $rsub}] [expr {$w * ($cjdb + $cjsb + $cgb)}]]
+    }
+    # Gdw only where it is there: a zero added would turn a -0.0 of the older cases into 0.0
+    if {$gdw != 0} {
+        set b2 [cadd $b2 [list $gdw 0.0]]
+        if {$rsub > 0} { set a22 [cadd $a22 [list $gdw 0.0]] }
     }
     if {$rb > 0 && $rsub > 0} {
         set det [csub [cmul $a11 $a22] [cmul $a12 $a21]]
@@ -125,7 +164,23 @@ proc gen_fit::point {p f} {
     set yg [jw $w [cadd [cs [csub $one $vg] $cgd] [cs [csub $vp $vg] $cgs] [cs [csub $vw $vg] $cgb]]]
     set yw [jw $w [cadd [cs [csub $one $vw] $cjdb] [cs [csub $vp $vw] $cjsb] [cs [csub $vg $vw] $cgb]]]
     set yd [cadd [list $gds 0.0] [jw $w [cadd [list $cother 0.0] [cs [csub $one $vg] $cgd] [cs [csub $one $vw] $cjdb]]]]
+    if {$gdw != 0} {
+        set iwell [cs [csub $one $vw] $gdw]
+        set yw [cadd $yw $iwell]
+        set yd [cadd $yd $iwell]
+    }
+    if {$gs != 0 || $cs != 0} {
+        set dv [csub $vp [vcs $p $fstart]]
+        set yd [cadd $yd [cmul [list $gs [expr {$w * $cs}]] $dv]]
+    }
     return [dict create yd $yd yg $yg yw $yw vg $vg vw $vw vcs $vp]
+}
+
+# The cascode source's voltage at f.
+proc gen_fit::vcs {p f} {
+    set p0 [dict get $p p0]
+    set fp [dict get $p fp]
+    expr {$fp > 0 ? [cdiv [list $p0 0.0] [list 1.0 [expr {$f / $fp}]]] : [list $p0 0.0]}
 }
 
 # The frequencies: 10 a decade from fstart (on the decade grid) to 100 MHz, as ngspice's ac dec 10.
@@ -136,13 +191,14 @@ proc gen_fit::freqs {fstart} {
     return $out
 }
 
-proc gen_fit::num {v} { format "% .10e" $v }
+proc gen_fit::num {v} { variable numdgt; format "% .${numdgt}e" $v }
 
 # The text of a sweep: the note lines, the line of names, the rows. vecs: the vectors to write.
 # single: one frequency column, as wrdata writes under wr_singlescale.
 proc gen_fit::sweep_text {name notes rows {vecs {yd yg yw vg vw vcs}} {single 0}} {
     set t "# generated by tcl/gen_fit_cases.tcl; do not edit\n"
     foreach n $notes { append t "# $n\n" }
+    if {$single eq "wrdata"} { return "$t[wrdata_text $rows $vecs]" }
     set head ""
     if {$single} { append head [format " %-17s" frequency] }
     foreach v $vecs {
@@ -164,28 +220,73 @@ proc gen_fit::sweep_text {name notes rows {vecs {yd yg yw vg vw vcs}} {single 0}
     return $t
 }
 
-proc gen_fit::rows {p} {
+# wrdata's own layout (ngspice's ft_writesimple with numdgt N): each name " %-(N+7)s", the
+# frequency before each vector; each value "% .Ne " (its sign or a space, then a trailing space).
+proc gen_fit::wrdata_text {rows vecs} {
+    variable numdgt
+    set wd [expr {$numdgt + 7}]
+    set t ""
+    foreach v $vecs { append t [format " %-*s %-*s %-*s" $wd frequency $wd $v $wd $v] }
+    append t \n
+    foreach row $rows {
+        lassign $row f pt
+        foreach v $vecs {
+            lassign [dict get $pt $v] re im
+            append t [format "% .*e % .*e % .*e " $numdgt $f $numdgt $re $numdgt $im]
+        }
+        append t \n
+    }
+    return $t
+}
+
+# The rows of a case: {f point} at each frequency, with the case's added errors.
+proc gen_fit::rows {p {name ""}} {
+    variable edits
     set rows {}
-    foreach f [freqs [dict get $p fstart]] { lappend rows [list $f [point $p $f]] }
+    foreach f [freqs [dict get $p fstart]] {
+        set pt [point $p $f]
+        if {[dict exists $edits $name]} {
+            foreach {v fe factor} [dict get $edits $name] {
+                if {abs($f - $fe) <= 1e-6 * $fe} { dict set pt $v [cs [dict get $pt $v] $factor] }
+            }
+        }
+        lappend rows [list $f $pt]
+    }
     return $rows
 }
 
 proc gen_fit::describe {name} {
+    variable edits
     set k [known $name]
-    format "case %s, known: Gds %.4g nS, Cgd %.4g fF, Cjdb %.4g fF, Rsub %.6g Ohm, Cother %.4g fF, D(500 kHz) %.4g" \
+    set t [format "case %s, known: Gds %.4g nS, Cgd %.4g fF, Cjdb %.4g fF, Rsub %.6g Ohm, Cother %.4g fF, D(500 kHz) %.4g" \
         $name [expr {[dict get $k gds] * 1e9}] [expr {[dict get $k cgd] * 1e15}] [expr {[dict get $k cjdb] * 1e15}] \
-        [dict get $k rsub] [expr {[dict get $k cother] * 1e15}] [dict get $k d500k]
+        [dict get $k rsub] [expr {[dict get $k cother] * 1e15}] [dict get $k d500k]]
+    if {[dict get $k gs] != 0 || [dict get $k cs] != 0} {
+        append t [format ", S node Gs %.4g nS, Cs %.4g fF" [expr {[dict get $k gs] * 1e9}] [expr {[dict get $k cs] * 1e15}]]
+    }
+    if {[dict get $k gdw] != 0} { append t [format ", Gdw %.4g pS (in Gds)" [expr {[dict get $k gdw] * 1e12}]] }
+    if {[dict exists $edits $name]} {
+        foreach {v fe factor} [dict get $edits $name] {
+            append t [format "; %s x %.4g at %.4g MHz" $v $factor [expr {$fe / 1e6}]]
+        }
+    }
+    return $t
 }
 
 # Every file's name and text, in order.
 proc gen_fit::files {} {
     variable cases
     set out {}
+    variable wrdata_cases
     dict for {name -} $cases {
         set single [expr {$name eq "d_small"}]
         set notes [list [describe $name]]
         if {$single} { lappend notes "written as under wr_singlescale: one frequency column" }
-        lappend out $name.dat [sweep_text $name $notes [rows [params $name]] {yd yg yw vg vw vcs} $single]
+        if {$name in $wrdata_cases} {
+            set single wrdata
+            lappend notes "written in wrdata's own layout at the bench's numdgt"
+        }
+        lappend out $name.dat [sweep_text $name $notes [rows [params $name] $name] {yd yg yw vg vw vcs} $single]
     }
     # swapped: yg and yw in each other's columns
     foreach name {d_small d_near_1 vbo_300k} {

@@ -3,8 +3,12 @@
 # Cases: the sweeps in tests/cases/fit_y22/, written from known values by tcl/gen_fit_cases.tcl
 # (which says what circuit each stands for; fit-cases-fresh regenerates them and compares). The
 # known values are read from the generator, gen_fit::known. Recovery is judged within 5 % of each
-# known value (gds, cgd, cjdb, rsub, cother, d500k). A case that misses stays in as a listed miss
-# (the CAYDA design notes, section Fitter (issue 6)).
+# known value (gds, cgd, cjdb, rsub, cother, d500k, the S node's gs and cs), and every figure the
+# command line prints is judged against its known value too (fit-6.4). Two cases carry an S-node
+# current and a well conductance (cell, cell_n1); cell is written in wrdata's own layout at the
+# bench's numdgt; near_limit, beyond_limit and plain_top_off put a branch's miss just under and
+# just over the fitter's 5 %. A case that misses stays in as a listed miss. tests/mutate.tcl plants
+# mutations of tcl/fit_y22.tcl in a copy and runs this file there (tests/mutate.test).
 
 package require tcltest 2
 namespace import -force ::tcltest::*
@@ -14,7 +18,10 @@ namespace eval ::fit_test {
     variable cases [file join $root tests cases fit_y22]
     variable work  [file join $root build tests fit_y22]
     variable tclsh [info nameofexecutable]
-    variable keys  {gds cgd cjdb rsub cother d500k}
+    variable keys  {gds cgd cjdb rsub cother d500k gs cs}
+    # cases that must fit, and those of them whose added error widens the spans
+    variable fits  {d_small d_near_1 vbo_300k plain cell cell_n1 near_limit plain_top_off}
+    variable noisy {near_limit plain_top_off}
 }
 source [file join $::fit_test::root tcl fit_y22.tcl]
 source [file join $::fit_test::root tcl gen_fit_cases.tcl]
@@ -27,6 +34,28 @@ proc ::fit_test::fit {name} {
     return $r
 }
 
+# Within 5 % of a known value b; a known zero is judged against 5 % of the scale given.
+proc ::fit_test::near {a b {scale 0}} {
+    expr {abs($a - $b) <= 0.05 * max(abs($b), abs($scale))}
+}
+
+# |a - b| / |a| of two complex {re im}.
+proc ::fit_test::reldiff {a b} {
+    lassign $a ar ai; lassign $b br bi
+    expr {hypot($ar - $br, $ai - $bi) / hypot($ar, $ai)}
+}
+
+# The scale a known zero is judged against: the S node's Gs against Gds, its Cs against Cother.
+proc ::fit_test::scale {known k} {
+    switch -- $k {
+        gs      { return [dict get $known gds] }
+        cs      { return [dict get $known cother] }
+        s_gs_ns { return [expr {[dict get $known gds] * 1e9}] }
+        s_cs_ff { return [expr {[dict get $known cother] * 1e15}] }
+    }
+    return 0
+}
+
 # Parameters more than 5 % off their known value, as {name fitted known}; {} when all are within.
 proc ::fit_test::misses {name} {
     variable keys
@@ -37,7 +66,7 @@ proc ::fit_test::misses {name} {
     foreach k $keys {
         set a [dict get $fit $k]
         set b [dict get $known $k]
-        if {abs($a - $b) > 0.05 * abs($b)} { lappend out [list $k $a $b] }
+        if {![near $a $b [scale $known $k]]} { lappend out [list $k $a $b] }
     }
     return $out
 }
@@ -80,6 +109,62 @@ proc ::fit_test::figure {out name} {
     return {}
 }
 
+# The printed figures with the unit factor of each: name, key of gen_fit::known, factor.
+set ::fit_test::printed {gds_ns gds 1e9 cgd_ff cgd 1e15 cjdb_ff cjdb 1e15 rsub_kohm rsub 1e-3
+    cother_ff cother 1e15 d_500k d500k 1 s_gs_ns gs 1e9 s_cs_ff cs 1e15}
+
+# Every figure the command line prints for a case, judged against its known value: each value
+# within 5 %; each span holds its value and the known value (5 % either side), and where the
+# case has no added error its ends are within 5 % too; fit_err_pct and fit_err_band_pct below
+# 0.01 % and fit_5pct_mhz 100 (plain_top_off: the figures fit-9.3 gives). Returns the misses as
+# {figure printed known}, or the error; a figure printed that is not judged here is a miss.
+proc ::fit_test::printed_misses {name} {
+    variable noisy
+    lassign [run [case $name]] code out err
+    if {$code != 0} { return [list "exit $code: $err"] }
+    set fig [dict create]
+    foreach line [split $out \n] {
+        if {![regexp {^(\S+) = (\S+)$} $line -> n v] || ![string is double -strict $v]} {
+            return [list "not a figure line: $line"]
+        }
+        dict set fig $n $v
+    }
+    set known [gen_fit::known $name]
+    set miss {}
+    set judged {}
+    foreach {n key factor} $::fit_test::printed {
+        set b [expr {[dict get $known $key] * $factor}]
+        set sc [scale $known $n]
+        foreach m [list $n ${n}_lo ${n}_hi] { lappend judged $m }
+        if {![dict exists $fig $n] || ![dict exists $fig ${n}_lo] || ![dict exists $fig ${n}_hi]} {
+            lappend miss [list $n missing]
+            continue
+        }
+        set a [dict get $fig $n]; set lo [dict get $fig ${n}_lo]; set hi [dict get $fig ${n}_hi]
+        if {![near $a $b $sc]} { lappend miss [list $n $a $b] }
+        # the value in its span (to rounding), the known value in it within 5 %
+        set eps [expr {1e-9 * abs($a)}]
+        set tol [expr {0.05 * max(abs($b), abs($sc))}]
+        if {$lo > $a + $eps || $hi < $a - $eps || $lo > $b + $tol || $hi < $b - $tol} {
+            lappend miss [list ${n}_span $lo $hi $b]
+        }
+        if {$name ni $noisy} {
+            if {![near $lo $b $sc]} { lappend miss [list ${n}_lo $lo $b] }
+            if {![near $hi $b $sc]} { lappend miss [list ${n}_hi $hi $b] }
+        }
+    }
+    lappend judged fit_err_pct fit_err_band_pct fit_5pct_mhz
+    if {$name ne "plain_top_off"} {
+        foreach {n ok} {fit_err_pct {$v < 0.01} fit_err_band_pct {$v < 0.01} fit_5pct_mhz {[near $v 100.0]}} {
+            if {![dict exists $fig $n]} { lappend miss [list $n missing]; continue }
+            set v [dict get $fig $n]
+            if {![expr $ok]} { lappend miss [list $n $v] }
+        }
+    }
+    dict for {n v} $fig { if {$n ni $judged} { lappend miss [list $n unjudged] } }
+    return $miss
+}
+
 proc ::fit_test::slurp {path} { set f [open $path]; set t [read $f]; close $f; return $t }
 
 # ---- the generated cases are what their generator writes -------------------------------------------
@@ -100,7 +185,7 @@ test fit-cases-fresh {the committed sweeps equal a fresh run of tcl/gen_fit_case
     }
     foreach name $b { if {$name ni $a} { lappend diff "not generated: $name" } }
     list [llength $a] $diff
-} -result {17 {}}
+} -result {22 {}}
 
 test fit-cases-note {every committed sweep says in its first line that it is generated} -body {
     set bad {}
@@ -129,7 +214,8 @@ test fit-0.1 {every committed case's result, printed: fitted against known value
                 set a [dict get $fit $k]
                 if {[dict exists $known $k]} {
                     set b [dict get $known $k]
-                    set pct [expr {$b == 0 ? 0.0 : 100.0 * ($a - $b) / abs($b)}]
+                    set sc [::fit_test::scale $known $k]
+                    set pct [expr {max(abs($b), abs($sc)) == 0 ? 0.0 : 100.0 * ($a - $b) / max(abs($b), abs($sc))}]
                     append line [format " %s %.4g (%+.2f %%)" $k $a $pct]
                     if {abs($pct) > 5} { lappend miss $k }
                 } else {
@@ -181,6 +267,42 @@ test fit-1.6 {the fitted terminal-voltage terms of vbo_300k: Cgs, Cgb (both bran
     }
     set out
 } -result {}
+
+test fit-1.7 {an S-node branch (Gs 3 uS, Cs 60 fF) and a 20 pS drain-to-well conductance: every value within 5 %, Gds as Gds + Gdw} -body {
+    ::fit_test::misses cell
+} -result {}
+
+test fit-1.8 {an N = 1 cell (source pole at 1 MHz, D = 1 at 500 kHz, Gs -0.5 uS, Cs 4 fF, Gdw 2 pS): every value within 5 %} -body {
+    ::fit_test::misses cell_n1
+} -result {}
+
+test fit-1.9 {the terminal-voltage terms of cell and cell_n1: Cgs, Cgb (both branches), Cjsb and Gdw within 5 %} -body {
+    set out {}
+    foreach name {cell cell_n1} {
+        set t [dict get [::fit_test::fit $name] terms]
+        set k [gen_fit::known $name]
+        foreach {key known} [list cgs [dict get $k cgs] cgb_vbo [dict get $k cgb] cgb_w [dict get $k cgb] \
+                                  cjsb [dict get $k cjsb] gdw [dict get $k gdw]] {
+            if {![::fit_test::near [dict get $t $key] $known]} { lappend out $name $key [dict get $t $key] }
+        }
+    }
+    set out
+} -cleanup {
+    unset -nocomplain out name t k key known
+} -result {}
+
+test fit-1.10 {the cell case's S-node current is over 5 % of |Y22| at 100 MHz and its well current over 5 % of i(vaw) at 10 kHz (so a fit without either must miss)} -body {
+    set p [gen_fit::params cell]
+    set full [gen_fit::point $p 100e6]
+    set nos [gen_fit::point [dict replace $p gs 0 cs 0] 100e6]
+    set lo [gen_fit::point $p 1e4]
+    set nowell [gen_fit::point [dict replace $p gdw 0] 1e4]
+    set ds [::fit_test::reldiff [dict get $full yd] [dict get $nos yd]]
+    set dw [::fit_test::reldiff [dict get $lo yw] [dict get $nowell yw]]
+    list [expr {$ds > 0.05}] [expr {$dw > 0.05}]
+} -cleanup {
+    unset -nocomplain p full nos lo nowell ds dw
+} -result {1 1}
 
 # ---- the model's formula ---------------------------------------------------------------------------
 
@@ -306,10 +428,72 @@ test fit-6.2 {a bad sweep: exit 1, one "error: ..." line on stderr, no figure} -
     set out
 } -result {nan 1 1 1 1 truncated 1 1 1 1 swap_vbo_300k 1 1 1 1 no_low 1 1 1 1 no_such 1 1 1 1}
 
+test fit-6.4 {every figure printed for each case that must fit, against its known value (values within 5 %, spans holding them)} -body {
+    set out {}
+    foreach name $::fit_test::fits {
+        set m [::fit_test::printed_misses $name]
+        if {[llength $m]} { lappend out $name $m }
+    }
+    set out
+} -cleanup {
+    unset -nocomplain out name m
+} -result {}
+
 test fit-6.3 {no file named: exit 1 with the usage} -body {
     lassign [::fit_test::run] code out err
     list $code [string match "error: fit_y22: usage:*" $err]
 } -result {1 1}
+
+# ---- the simulator's printed precision ---------------------------------------------------------------
+
+test fit-8.1 {the cell case is written as wrdata writes it at the bench's numdgt: each name " %-(N+7)s", each value "% .Ne "} -body {
+    set deck [::fit_test::slurp [file join $::fit_test::root benches cell_y22.sp]]
+    if {![regexp -line {^option numdgt=(\d+)$} $deck -> nd]} { error "benches/cell_y22.sp sets no numdgt" }
+    set lines [split [string trimright [::fit_test::slurp [::fit_test::case cell]] \n] \n]
+    while {[string index [lindex $lines 0] 0] eq "#"} { set lines [lrange $lines 1 end] }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set head ""
+    foreach n $names { append head [format " %-*s" [expr {$nd + 7}] $n] }
+    set bad 0
+    foreach line [lrange $lines 1 end] {
+        set again ""
+        foreach v [regexp -all -inline {\S+} $line] { append again [format "% .*e " $nd $v] }
+        if {$again ne $line} { incr bad }
+    }
+    list $nd [expr {$head eq [lindex $lines 0]}] [llength [lrange $lines 1 end]] $bad
+} -cleanup {
+    unset -nocomplain deck nd lines names head n bad line again v
+} -result {10 1 41 0}
+
+# ---- the 5 % limits ---------------------------------------------------------------------------------
+
+test fit-9.1 {i(vavb) 5.2 % high at 1 MHz: the VBO branch misses by just under 5 % (4.5 to 5), and the sweep fits} -body {
+    set fit [::fit_test::fit near_limit]
+    if {[string match "error: *" $fit]} { return $fit }
+    set resid_pct [expr {[dict get $fit terms resid_vbo] * 100}]
+    list [expr {$resid_pct > 4.5 && $resid_pct < 5.0}] [::fit_test::misses near_limit]
+} -cleanup {
+    unset -nocomplain fit resid_pct
+} -result {1 {}}
+
+test fit-9.2 {i(vavb) 5.8 % high at 1 MHz: the VBO branch misses by over 5 % (up to 5.8), and the fitter refuses the sweep} -body {
+    set msg [::fit_test::failure beyond_limit]
+    set ok [regexp {^the VBO branch's terms miss its current by up to ([0-9.]+) %} $msg -> miss_pct]
+    lassign [::fit_test::run [::fit_test::case beyond_limit]] code out err
+    list $ok [expr {$ok && $miss_pct > 5.0 && $miss_pct <= 5.8}] $code [expr {![string match "* = *" $out]}] [string match "error: fit_y22: the VBO branch's terms miss*" $err]
+} -cleanup {
+    unset -nocomplain msg ok miss_pct code out err
+} -result {1 1 1 1 1}
+
+test fit-9.3 {Y22 6 % high at 50.1 MHz and 8 % at 79.4 and 100 MHz: the branch sum within 5 % to 63.1 MHz (fit_5pct_mhz), over 5 % above} -body {
+    lassign [::fit_test::run [::fit_test::case plain_top_off]] code out err
+    set f5 [::fit_test::figure $out fit_5pct_mhz]
+    set err_pct [::fit_test::figure $out fit_err_pct]
+    set band_pct [::fit_test::figure $out fit_err_band_pct]
+    list $code [expr {abs($f5 - 63.0957) < 1e-3}] [expr {$err_pct > 5.0 && $err_pct <= 8.0}] [expr {$band_pct < 5.0}]
+} -cleanup {
+    unset -nocomplain code out err f5 err_pct band_pct
+} -result {0 1 1 1}
 
 # ---- the bench writes what the fitter reads --------------------------------------------------------
 

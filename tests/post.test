@@ -7,7 +7,10 @@
 # glitch, a step that never settles, and NaN, garbled, missing-column, missing-S-node and truncated
 # variants; run logs with good, missing, unreadable and zero rusage counts). The ramp cases are
 # written by the helpers below into build/tests/post/ each run: an ideal ramp and a ramp with one
-# known step error.
+# known step error. The sign cases, written by tests/cases/post/gen_sign_cases.tcl with their
+# figures, put the worst of each worst-of figure where a lost abs or a swapped sign would miss it:
+# a ramp whose worst DNL and INL are negative, a tone whose worst code is low, VBP falling, an
+# undershoot after the down step and an S node that falls among S nodes that rise.
 
 package require tcltest
 namespace import -force ::tcltest::*
@@ -276,6 +279,75 @@ foreach {name dir pattern} {
         list $code [::post_test::nofigure $out] [llength [split $err \n]] [string match $pattern $err]
     } -result {1 1 1 1}
 }
+
+# ---- worst-of figures whose worst lies on the negative side ------------------------------------
+
+source [file join $::post_test::cases gen_sign_cases.tcl]
+
+proc ::post_test::sign {mode frame case} {
+    ::post_test::run $mode [file join $::post_test::cases $frame] [file join $::post_test::cases $case]
+}
+
+test post-sign-dnl {worst DNL negative (codes 100 on 0.4 LSB low, 200 on 0.15 back up): dnl_lsb 0.3994, not the high side's 0.1511} -body {
+    lassign [::post_test::sign ramp ramp256.frame ramp_under] code out err
+    set k [gen_sign::known ramp_under]
+    list $code [expr {abs([::post_test::fig $out dnl_lsb] - [dict get $k dnl_lsb]) < 1e-5}] \
+        [expr {abs([::post_test::fig $out ifs_ua] - 32.0) < 1e-6}] [expr {[dict get $k dnl_pos] < 0.2}] $err
+} -result {0 1 1 1 {}}
+
+test post-sign-inl {worst INL negative (the same ramp): inl_lsb 0.3023, not the high side's 0.0972} -body {
+    lassign [::post_test::sign ramp ramp256.frame ramp_under] code out err
+    set k [gen_sign::known ramp_under]
+    list $code [expr {abs([::post_test::fig $out inl_lsb] - [dict get $k inl_lsb]) < 1e-5}] \
+        [expr {[dict get $k inl_pos] < 0.1}] $err
+} -result {0 1 1 {}}
+
+test post-sign-tone {code 64 0.5 LSB low, code 192 0.25 LSB high: error_lsb 0.5, not 0.25} -body {
+    lassign [::post_test::sign tone tone4.frame tone4_under] code out err
+    list $code [expr {abs([::post_test::fig $out error_lsb] - [dict get [gen_sign::known tone4_under] error_lsb]) < 1e-9}] \
+        [::post_test::fig $out ifs_ua] $err
+} -result {0 1 32 {}}
+
+test post-sign-vbp {VBP falling 12.5 uV a period: vbp_drift_mv +0.0125} -body {
+    lassign [::post_test::sign tone tone4.frame tone4_vbp_fall] code out err
+    list $code [expr {abs([::post_test::fig $out vbp_drift_mv] - [dict get [gen_sign::known tone4_vbp_fall] vbp_drift_mv]) < 1e-6}] $err
+} -result {0 1 {}}
+
+test post-sign-step {an undershoot below the final value after the down step: settle_down_ns and settle_ns 303.5, settle_up_ns 115.985, within 0.05 ns} -body {
+    lassign [::post_test::sign step step6.frame step6_undershoot] code out err
+    set k [gen_sign::known step6_undershoot]
+    set out2 {}
+    foreach name {settle_ns settle_up_ns settle_down_ns} {
+        lappend out2 $name [expr {abs([::post_test::fig $out $name] - [dict get $k $name]) < 0.05}]
+    }
+    list $code $out2 $err
+} -result {0 {settle_ns 1 settle_up_ns 1 settle_down_ns 1} {}}
+
+test post-sign-sdip {one S node falls by 12 mV (cell 7) while the others rise by 20 mV: s_dip_mv 12, naming cell 7} -body {
+    lassign [::post_test::sign step step6.frame step6_undershoot] code out err
+    list $code [expr {abs([::post_test::fig $out s_dip_mv] - [dict get [gen_sign::known step6_undershoot] s_dip_mv]) < 1e-6}] \
+        [string match "*deepest S-node fall, cell 7 at the edge 0 -> 255*" $out]
+} -result {0 1 1}
+
+test post-sign-cases-fresh {the committed sign cases equal a fresh run of gen_sign_cases.tcl} -setup {
+    set fresh [file join $::post_test::work fresh_sign]
+    file delete -force $fresh
+    file mkdir $fresh
+    exec $::post_test::tclsh [file join $::post_test::cases gen_sign_cases.tcl] $fresh
+} -body {
+    set diff {}
+    set n 0
+    foreach path [lsort [glob -directory $fresh -type f * */*]] {
+        set rel [string range $path [expr {[string length $fresh] + 1}] end]
+        set f [open $path]; set a [read $f]; close $f
+        set cpath [file join $::post_test::cases $rel]
+        if {![file exists $cpath]} { lappend diff "missing $rel"; continue }
+        set f [open $cpath]; set b [read $f]; close $f
+        if {$a ne $b} { lappend diff $rel }
+        incr n
+    }
+    list $n $diff
+} -result {9 {}}
 
 # ---- the run's cost from run.log (rusage all) -------------------------------------------------
 

@@ -1,0 +1,197 @@
+# mutate.tcl -- plants a named mutation in a copy of the code under build/mutate/PID/NAME and runs
+# the test file that must catch it there; the project's own files are never touched.
+#
+#   tclsh tests/mutate.tcl ?-root DIR? ?NAME ...?   every mutation when none is named; "list"
+#                                       lists them; -root copies from DIR instead of the project
+#                                       (a tree of an older commit's tcl/ and tests/, from git archive)
+#   source it: mutate::run NAME -> dict status (caught, survived or broke), by (the tests that
+#              failed, or the file the suite named), detail
+#
+# The copy holds tcl/, the fitter's and the posts' test files with their cases, tests/all.tcl,
+# benches/cell_y22.sp and signoff/cayda.toml. A mutation replaces one text that must occur exactly
+# once in its file (else it cannot be planted: an error, never a pass). Kinds:
+#   file   run that test file in the copy: caught when its summary line counts a failed test
+#   suite  run tests/all.tcl in the copy: caught when it exits non-zero with an "error: FILE: ..."
+#          line naming the file
+# A run with no summary line is "broke": the file did not run to its end, which is not a test
+# catching the mutation. "none" is the control: the suite in the copy unchanged must pass.
+# Prints one line a mutation; exits 1 unless every one named is caught (the control: passes).
+
+namespace eval mutate {
+    variable root  [file normalize [file join [file dirname [info script]] ..]]
+    variable tclsh [info nameofexecutable]
+    # one folder a process: suites run at once must not share copies
+    variable base  [file join $root build mutate [pid]]
+    # name {kind file old new run}; run: the test file, or the file the suite must name
+    variable table {
+        cgd_printed_x2 {file tcl/fit_y22.tcl {cgd_ff cgd 1e15} {cgd_ff cgd 2e15} fit_y22.test}
+        cjdb_printed_x2 {file tcl/fit_y22.tcl {cjdb_ff cjdb 1e15} {cjdb_ff cjdb 2e15} fit_y22.test}
+        gds_printed_x2 {file tcl/fit_y22.tcl {gds_ns gds 1e9} {gds_ns gds 2e9} fit_y22.test}
+        d_printed_x2 {file tcl/fit_y22.tcl {d_500k d500k 1 } {d_500k d500k 2 } fit_y22.test}
+        rsub_printed_x2 {file tcl/fit_y22.tcl {rsub_kohm rsub 1e-3} {rsub_kohm rsub 2e-3} fit_y22.test}
+        cother_printed_x2 {file tcl/fit_y22.tcl {cother_ff cother 1e15} {cother_ff cother 2e15} fit_y22.test}
+        s_gs_printed_x2 {file tcl/fit_y22.tcl {s_gs_ns gs 1e9} {s_gs_ns gs 2e9} fit_y22.test}
+        s_cs_printed_x2 {file tcl/fit_y22.tcl {s_cs_ff cs 1e15} {s_cs_ff cs 2e15} fit_y22.test}
+        cgd_fit_x2 {file tcl/fit_y22.tcl {set cgd [dict get $bg value]}
+            {set cgd [expr {2 * [dict get $bg value]}]} fit_y22.test}
+        cjdb_fit_x2 {file tcl/fit_y22.tcl {set cjdb [dict get $bw value]}
+            {set cjdb [expr {2 * [dict get $bw value]}]} fit_y22.test}
+        gds_fit_x2 {file tcl/fit_y22.tcl {lassign $x gds cother gs cs}
+            {lassign $x gds cother gs cs; set gds [expr {2 * $gds}]} fit_y22.test}
+        d_fit_x2 {file tcl/fit_y22.tcl {set d [expr {$wd * $rsub * $cjdb}]}
+            {set d [expr {2 * $wd * $rsub * $cjdb}]} fit_y22.test}
+        snode_off {file tcl/fit_y22.tcl {set snode [expr {$dvmax >= $negligible}]} {set snode 0}
+            fit_y22.test}
+        gdw_off {file tcl/fit_y22.tcl {lappend wg [overjw [csub $one $vw] $om]} {lappend wg {0.0 0.0}}
+            fit_y22.test}
+        err_tol_50 {file tcl/fit_y22.tcl {variable err_tol 5.0 } {variable err_tol 50.0 } fit_y22.test}
+        branch_tol_50 {file tcl/fit_y22.tcl {variable branch_tol 0.05 } {variable branch_tol 0.5 }
+            fit_y22.test}
+        tone_abs_off {file tcl/post.tcl
+            {set e [expr {abs($d - (2.0 * $c - 256.0) * $ifs / 256.0) / ($ifs / 128.0)}]}
+            {set e [expr {($d - (2.0 * $c - 256.0) * $ifs / 256.0) / ($ifs / 128.0)}]} post.test}
+        dnl_abs_off {file tcl/post.tcl {if {abs($step) > $dnl} { set dnl [expr {abs($step)}] }}
+            {if {$step > $dnl} { set dnl $step }} post.test}
+        inl_abs_off {file tcl/post.tcl {if {abs($lin) > $inl} { set inl [expr {abs($lin)}] }}
+            {if {$lin > $inl} { set inl $lin }} post.test}
+        vbp_abs_off {file tcl/post.tcl {return [expr {abs($a - $b) * 1e3}]}
+            {return [expr {($a - $b) * 1e3}]} post.test}
+        dip_sign {file tcl/post.tcl {set f [expr {$y0 - [lindex $y $i]}]}
+            {set f [expr {[lindex $y $i] - $y0}]} post.test}
+        settle_abs_off {file tcl/post.tcl {if {abs([lindex $y $i] - $final) > $band} { set last $i }}
+            {if {[lindex $y $i] - $final > $band} { set last $i }} post.test}
+        settle_sign {file tcl/post.tcl {if {abs([lindex $y $i] - $final) > $band} { set last $i }}
+            {if {$final - [lindex $y $i] > $band} { set last $i }} post.test}
+        settle_worst_last {file tcl/post.tcl {if {$v > $settle} { set settle $v }} {set settle $v}
+            post.test}
+        settle_worst_first {file tcl/post.tcl {if {$v > $settle} { set settle $v }}
+            {if {$settle == 0.0} { set settle $v }} post.test}
+        suite_first_line {suite tcl/fit_y22.tcl {} "error {mutation: an error on the first line}\n"
+            fit_y22.test}
+        suite_error_mid {suite tests/post.test {# ---- tone and the small file cases}
+            "error {mutation: an error between two tests}\n# ---- tone and the small file cases"
+            post.test}
+        suite_return {suite tests/post.test {# ---- tone and the small file cases}
+            "return\n# ---- tone and the small file cases" post.test}
+        suite_exit {suite tests/post.test {# ---- tone and the small file cases}
+            "exit 0\n# ---- tone and the small file cases" post.test}
+        suite_cleanup_early {suite tests/post.test {# ---- tone and the small file cases}
+            "cleanupTests\nreturn\n# ---- tone and the small file cases" post.test}
+    }
+    variable copied {tcl tests/all.tcl tests/fit_y22.test tests/post.test tests/cases/fit_y22
+                     tests/cases/post benches/cell_y22.sp signoff/cayda.toml}
+}
+
+# A fresh copy for a mutation: build/mutate/NAME.
+proc mutate::copy {name} {
+    variable root
+    variable base
+    variable copied
+    set dir [file join $base $name]
+    file delete -force $dir
+    foreach rel $copied {
+        set src [file join $root $rel]
+        if {![file exists $src]} { error "mutate: the project has no $rel to copy" }
+        file mkdir [file dirname [file join $dir $rel]]
+        file copy $src [file join $dir $rel]
+    }
+    return $dir
+}
+
+# Replaces old (which must occur exactly once; {} means the file's start) by new in dir/rel.
+proc mutate::plant {dir rel old new} {
+    set path [file join $dir $rel]
+    set f [open $path r]; set text [read $f]; close $f
+    if {$old eq ""} {
+        set text "$new$text"
+    } else {
+        set n [llength [regexp -all -indices -inline -- "***=$old" $text]]
+        if {$n != 1} { error "mutate: the text to change occurs $n times in $rel, not once: $old" }
+        set k [string first $old $text]
+        set text [string replace $text $k [expr {$k + [string length $old] - 1}] $new]
+    }
+    set f [open $path w]; fconfigure $f -translation lf; puts -nonewline $f $text; close $f
+}
+
+# Runs a script in dir; returns {exitcode output}.
+proc mutate::exec_in {dir args} {
+    variable tclsh
+    set here [pwd]
+    cd $dir
+    set code [catch {exec $tclsh {*}$args 2>@1} out opts]
+    cd $here
+    if {$code} {
+        set ec [dict get $opts -errorcode]
+        if {[lindex $ec 0] ne "CHILDSTATUS"} { error "mutate: $args did not run: $out" }
+        regsub {\nchild process exited abnormally$} $out {} out
+        return [list [lindex $ec 2] $out]
+    }
+    return [list 0 $out]
+}
+
+# A test file's run in dir: {total failed {failed tests}}, or {} when it printed no summary.
+proc mutate::test_file {dir file} {
+    lassign [exec_in $dir [file join tests $file]] code out
+    if {![regexp -line "^[file rootname $file].test:\tTotal\t(\\d+)\tPassed\t(\\d+)\tSkipped\t(\\d+)\tFailed\t(\\d+)$" \
+            $out -> total passed skipped failed]} {
+        return {}
+    }
+    set names {}
+    foreach {- n} [regexp -all -line -inline {^==== (\S+) FAILED$} $out] { lappend names $n }
+    return [list $total [expr {$failed + $skipped}] [lsort -unique $names]]
+}
+
+proc mutate::names {} { variable table; dict keys $table }
+
+proc mutate::run {name} {
+    variable table
+    if {$name eq "none"} {
+        lassign [exec_in [copy none] tests/all.tcl] code text
+        set last [lindex [split [string trimright $text \n] \n] end]
+        return [dict create status [expr {$code == 0 ? "passed" : "failed"}] by {} detail $last]
+    }
+    if {![dict exists $table $name]} { error "mutate: no mutation '$name' ([join [names] {, }])" }
+    lassign [dict get $table $name] kind rel old new file
+    set dir [copy $name]
+    plant $dir $rel $old $new
+    if {$kind eq "file"} {
+        set r [test_file $dir $file]
+        if {$r eq ""} { return [dict create status broke by {} detail "$file printed no summary"] }
+        lassign $r total failed names
+        if {$failed > 0} { return [dict create status caught by $names detail "$failed of $total failed"] }
+        return [dict create status survived by {} detail "all $total passed"]
+    }
+    lassign [exec_in $dir tests/all.tcl] code text
+    set named [regexp -all -line -inline "^error: [string map {. \\.} $file]: .*$" $text]
+    if {$code != 0 && [llength $named]} {
+        return [dict create status caught by $file detail [lindex $named 0]]
+    }
+    return [dict create status survived by {} detail "exit $code, [llength $named] lines naming $file"]
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    set argv $::argv
+    if {[lindex $argv 0] eq "-root"} {
+        if {[llength $argv] < 2} { puts stderr "usage: tclsh tests/mutate.tcl ?-root DIR? ?NAME ...?"; exit 2 }
+        set mutate::root [file normalize [lindex $argv 1]]
+        set argv [lrange $argv 2 end]
+    }
+    if {$argv eq "list"} {
+        foreach n [mutate::names] { puts "$n: [lrange [dict get $mutate::table $n] 0 1]" }
+        exit 0
+    }
+    set names [expr {[llength $argv] ? $argv : [list none {*}[mutate::names]]}]
+    puts "copies of $mutate::root in $mutate::base"
+    set ok 1
+    foreach n $names {
+        if {[catch {mutate::run $n} r]} {
+            puts "$n: error: $r"
+            set ok 0
+            continue
+        }
+        set st [dict get $r status]
+        puts [format "%-20s %-8s %s (%s)" $n $st [dict get $r by] [dict get $r detail]]
+        if {$st ni {caught passed}} { set ok 0 }
+    }
+    exit [expr {!$ok}]
+}

@@ -1,0 +1,64 @@
+# mutate.test -- each mutation of tests/mutate.tcl is caught, on a copy under build/mutate/, by the
+# test that claims it (or, for the suite's, tests/all.tcl names the file); the copy unchanged
+# passes. Takes about 30 s: every mutation runs a test file or the suite in its own copy.
+
+package require tcltest 2
+namespace import -force ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] mutate.tcl]
+
+# mutation, then the tests (or the file) among those that must catch it
+set ::mutate_expect {
+    cgd_printed_x2 fit-6.4
+    cjdb_printed_x2 fit-6.4
+    gds_printed_x2 fit-6.4
+    d_printed_x2 fit-6.4
+    rsub_printed_x2 fit-6.4
+    cother_printed_x2 fit-6.4
+    s_gs_printed_x2 fit-6.4
+    s_cs_printed_x2 fit-6.4
+    cgd_fit_x2 {fit-1.1 fit-6.4}
+    cjdb_fit_x2 {fit-1.1 fit-6.4}
+    gds_fit_x2 {fit-1.1 fit-6.4}
+    d_fit_x2 {fit-1.1 fit-6.4}
+    snode_off {fit-1.7 fit-1.8 fit-6.4}
+    gdw_off {fit-1.7 fit-1.9}
+    err_tol_50 fit-9.3
+    branch_tol_50 fit-9.2
+    tone_abs_off post-sign-tone
+    dnl_abs_off post-sign-dnl
+    inl_abs_off post-sign-inl
+    vbp_abs_off post-sign-vbp
+    dip_sign {post-sign-sdip post-step-sdip}
+    settle_abs_off {post-sign-step post-step-clean}
+    settle_sign {post-step-clean post-step-glitch}
+    settle_worst_last post-step-glitch
+    settle_worst_first post-sign-step
+    suite_first_line fit_y22.test
+    suite_error_mid post.test
+    suite_return post.test
+    suite_exit post.test
+    suite_cleanup_early post.test
+}
+
+test mutate-table {every mutation of tests/mutate.tcl has its test here} -body {
+    expr {[lsort [mutate::names]] eq [lsort [dict keys $::mutate_expect]]}
+} -result 1
+
+test mutate-none {the copy unchanged: its suite (fit_y22.test, post.test) passes} -body {
+    dict get [mutate::run none] status
+} -result passed
+
+foreach {name expect} $::mutate_expect {
+    test mutate-$name "$name is caught by [join $expect {, }]" -body {
+        set r [mutate::run $name]
+        set missing {}
+        foreach e $expect { if {$e ni [dict get $r by]} { lappend missing $e } }
+        list [dict get $r status] $missing
+    } -cleanup {
+        unset -nocomplain r missing e
+    } -result {caught {}}
+}
+unset -nocomplain name expect
+file delete -force $mutate::base
+
+cleanupTests
