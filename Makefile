@@ -5,6 +5,7 @@
 #                   (the drawn array, kind analog)
 #   make headroom   the node-voltage budget (.op) at all three corners
 #   make ci-cost    after `make test`: every ngspice run's iterations, CPU and wall minutes, by bench
+#   make draw-check after `make test`: the model's per-cell currents and SFDR against the ramp's
 # One block's build rules live in mk/BLOCK.mk; this file only ties them together.
 
 SHELL      := /bin/bash
@@ -19,7 +20,7 @@ B          := build
 CELLS      := cayda_src cayda_steer cayda_bias cayda_latch cayda_load
 CELL_NETS  := $(CELLS:%=$(B)/xschem/%.spice)
 
-.PHONY: all netlists main test headroom ci-cost clean
+.PHONY: all netlists main test headroom ci-cost draw-check clean
 all: netlists main
 
 $(B)/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
@@ -37,9 +38,14 @@ main: netlists
 test: netlists layout
 	tclsh tests/all.tcl
 	@echo "Open items, every row of signoff/pending (the sign-off command prints only the rows under a failure):"
-	@grep -v '^#' signoff/pending | grep .
+	@grep -v '^#' signoff/pending | grep . || echo "(none)"
 	signoff run signoff/cayda.toml
+	tclsh tcl/draw_check.tcl $(B)/signoff/cayda
 	signoff run signoff/cayda_array.toml
+
+# The model's draw against the ramp's at each seed, from the last `make test`.
+draw-check:
+	tclsh tcl/draw_check.tcl $(B)/signoff/cayda
 
 # Reads the run.log files that `make test` left; fails on a run with no rusage counts.
 ci-cost:

@@ -1,23 +1,21 @@
-// model_tb: drives CAYDA's real-number model (model/cayda_dac.sv) through the transistor benches'
-// frame and writes what they judge. Run by tcl/model_bench.tcl, which sets the parameters:
-//   PARAMS  the model's parameter file ("" = nominal)
-//   CODES   a file of codes, one a line, presented in order
-//   OUT     the file written: one line a code, "j code i_outp i_outn v_outp v_outn" (A, V)
-// Frame (the same numbers as tcl/gen_stimulus.tcl; the design review, R3): CLK falls at
-// lead + n * period; RST_N is low until a quarter period before the CLK rise that precedes lead;
-// code j is put on CODE a bench delay after the fall at lead + j * period, the register takes it at
-// the next rise, the latch drivers at the fall after, and it is judged a guard time before the fall
-// at lead + (j + 2) * period.
+// model_tb: the model through the transistor benches' frame, one line a judged code.
+//   PARAMS  parameter file ("" = nominal)
+//   CODES   codes, one a line, presented in order
+//   OUT     "j code i_outp i_outn v_outp v_outn" (A, V) a code
+//   GUARD   judged this long before the CLK fall (ns)
+// Prints "zout_mohm = X", the model's |Zdiff| at 500 kHz and code 128.
+// CLK falls at lead + n * period; code j goes on CODE a bench delay after the fall at
+// lead + j * period, and is judged GUARD before the fall at lead + (j + 2) * period.
 `timescale 1ns / 1ps
 
 module model_tb #(
   parameter PARAMS = "",          // strings (Icarus passes only untyped string parameters on)
   parameter CODES  = "codes.txt",
-  parameter OUT    = "model_out.txt"
+  parameter OUT    = "model_out.txt",
+  parameter real GUARD = 5.0      // ns, judged this long before the CLK fall
 );
   localparam real PERIOD = 500.0;  // ns, 2 MS/s
   localparam real LEAD   = 2000.0; // ns, lead-in with RST_N low
-  localparam real GUARD  = 5.0;    // ns, judged this long before the CLK fall
   localparam real DELAY  = 5.0;    // ns, CODE moves this long after the CLK fall
 
   logic       clk = 1'b1, rst_n = 1'b0;
@@ -28,10 +26,17 @@ module model_tb #(
     .clk(clk), .rst_n(rst_n), .code(code),
     .i_outp(i_outp), .i_outn(i_outn), .v_outp(v_outp), .v_outn(v_outn));
 
-  // CLK high at t = 0, falls at every multiple of the period
-  always begin
-    #(PERIOD / 2) clk = 1'b0;
-    #(PERIOD / 2) clk = 1'b1;
+  // the model's own impedance at code 128 (none when nominal: no admittance)
+  initial if (PARAMS != "") #1 $display("zout_mohm = %.9e", dut.zdiff_mohm(500e3, 19'h000FF));
+
+  // CLK high until its first fall at one period, then falls at every multiple of the period
+  initial begin
+    #(PERIOD);
+    forever begin
+      clk = 1'b0;
+      #(PERIOD / 2) clk = 1'b1;
+      #(PERIOD / 2);
+    end
   end
   initial begin
     #(LEAD - 0.75 * PERIOD) rst_n = 1'b1;

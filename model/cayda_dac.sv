@@ -1,30 +1,18 @@
-// cayda_dac: CAYDA's real-number model (the CAYDA architecture, section Fitter and model).
+// cayda_dac: real-number model of CAYDA, decoder and latch drivers as in the product.
 //
-// The logic is the product's own: the decoder RTL (rtl/cayda_decoder.sv) with its output register
-// taken at CLK rise, and the 19 latch drivers, which pass the register on at CLK fall. The analog
-// part is the array and the loads, written as their equations, with numbers that the model bench
-// (tcl/model_bench.tcl) measures on transistors at one corner and mismatch sample:
+// The array and loads are written as their equations, with numbers that tcl/model_bench.tcl
+// measures on transistors at one corner and mismatch sample. Each side x is a Norton source
+// (the cells' currents at vmid and their conductance G_x) with its capacitance C_x, into the
+// load R_x || cload; its voltage moves with the pole those give, from the switches' move tdel
+// after CLK fall. With PARAMS = "" every number is nominal (the logic bench's reference).
 //
-//   cell states     sw[i] = 1: cell i steers to OUTP (i = 0..18); cell 19 always to OUTN
-//   source currents I_P,src = ip0 + sum_i sw[i] dip[i]          (all cells to OUTN, then each alone
-//                   I_N,src = in0 - sum_i sw[i] din[i]           to OUTP, outputs held at vmid)
-//   conductance     G_P = sum_i (sw[i] ? gon[i] : goff[i]) + goff[19]
-//                   G_N = sum_i (sw[i] ? goff[i] : gon[i]) + gon[19]
-//   capacitance     C_P, C_N alike from con, coff, plus the extracted bus cbus_p, cbus_n
-//   settled load    a cell's current at the load voltage V is its current at vmid less G (V - vmid),
-//                   so with the load R:  V_x = R_x (I_x,src + G_x vmid) / (1 + G_x R_x)
-//   settling        after the switches move (CLK fall + tdel), each load voltage approaches its
-//                   settled value with the one time constant tau of the array's step:
-//                   V_x(t) = V_x,fin + (V_x,start - V_x,fin) exp(-(t - t_sw) / tau)
-//   load current    what the bench's ammeter reads, into R || C:  I_x = V_x / R_x + cload dV_x/dt
-//
-// With PARAMS = "" every number is nominal (125 nA units, no output conductance, 12.5 kOhm || 1 pF,
-// tau = 12.5 ns): the logic bench's reference. Otherwise PARAMS names a file of "key value" lines
-// written by the model bench; a missing file, an unknown key, a key left out or a value that is not
-// a finite number stops the simulation with an error.
-//
-// Frame and latency (the design review, R3): CODE changes at CLK fall n-1, the register takes it at
-// CLK rise, the latches switch at CLK fall n, and it is judged just before CLK fall n + 1.
+//   I_P,src = ip0 + sum_i sw[i] dip[i]          I_N,src = in0 - sum_i sw[i] din[i]
+//   G_x     = sum_i (steered to x ? gon[i] : goff[i])       C_x likewise (con, coff) + cbus_x
+//   V_x,fin = (I_x,src + G_x vmid) / (1 / R_x + G_x)
+//   tau_x   = (cload + C_x) / (1 / R_x + G_x)
+//   V_x(t)  = V_x,fin + (V_x,start - V_x,fin) exp(-(t - t_sw) / tau_x)
+//   I_x     = V_x / R_x + cload dV_x/dt            (the load's current, as the bench's ammeter)
+//   Zdiff   = 1 / (G_P + jwC_P) + 1 / (G_N + jwC_N)   (loads removed)
 `timescale 1ns / 1ps
 
 module cayda_dac #(
@@ -40,7 +28,7 @@ module cayda_dac #(
   output real        v_outn       // V, on the OUTN load
 );
   localparam int NC = 20;         // steering cells: 0..14 unary, 15..18 binary, 19 always to OUTN
-  localparam int NKEYS = 10 + 6 * NC;  // a parameter file gives every key once: 10 scalars, 6 a cell
+  localparam int NKEYS = 9 + 6 * NC;   // a parameter file gives every key once: 9 scalars, 6 a cell
 
   // ---- parameters (SI units), nominal values first ----
   real vmid   = 0.2;              // V, the held output voltage of the current measurement
@@ -55,7 +43,6 @@ module cayda_dac #(
   real cbus_p = 0.0, cbus_n = 0.0;// F, the drawn output buses (extracted)
   real rload_p = 12.5e3, rload_n = 12.5e3;  // Ohm, the loads at the corner
   real cload  = 1e-12;            // F, each load's capacitor
-  real tau    = 12.5;             // ns, settling constant of the load voltage
   real tdel   = 0.0;              // ns, from CLK fall to the switches' move
 
   // the units of each cell: 15 x 16, then 1, 2, 4, 8 (binary), 1 (always on)
@@ -100,7 +87,6 @@ module cayda_dac #(
       else if (key == "rload_p") rload_p = v;
       else if (key == "rload_n") rload_n = v;
       else if (key == "cload")   cload   = v;
-      else if (key == "tau")     tau     = v * 1e9;
       else if (key == "tdel")    tdel    = v * 1e9;
       else if ($sscanf(key, "dip_%d", idx) == 1 && idx >= 0 && idx < NC)  dip[idx]  = v;
       else if ($sscanf(key, "din_%d", idx) == 1 && idx >= 0 && idx < NC)  din[idx]  = v;
@@ -111,13 +97,13 @@ module cayda_dac #(
       else begin $display("error: cayda_dac: %s: unknown key %s", path, key); $fatal(1); end
     end
     $fclose(fd);
-    // vmid ip0 in0 cbus_p cbus_n rload_p rload_n cload tau tdel, and dip din gon goff con coff a cell
+    // vmid ip0 in0 cbus_p cbus_n rload_p rload_n cload tdel, and dip din gon goff con coff a cell
     if (seen != NKEYS) begin
       $display("error: cayda_dac: %s holds %0d values, not %0d", path, seen, NKEYS);
       $fatal(1);
     end
-    if (tau <= 0.0 || rload_p <= 0.0 || rload_n <= 0.0) begin
-      $display("error: cayda_dac: %s: tau and the loads must be positive", path); $fatal(1);
+    if (tdel < 0.0 || rload_p <= 0.0 || rload_n <= 0.0 || cload <= 0.0) begin
+      $display("error: cayda_dac: %s: the loads must be positive and tdel not negative", path); $fatal(1);
     end
   endtask
 
@@ -130,27 +116,17 @@ module cayda_dac #(
   initial sw = 19'h000FF;
   always @(negedge clk) sw <= d;
 
-  // ---- analog: settled values of one state of the switches ----
-  function automatic real side_v(input bit p, input logic [18:0] s);
-    real isrc, g;
+  // ---- analog: one state of the switches ----
+  // source current of one side at vmid
+  function automatic real side_i(input bit p, input logic [18:0] s);
+    real isrc;
     isrc = p ? ip0 : in0;
-    g    = p ? goff[19] : gon[19];
-    for (int i = 0; i < 19; i++) begin
-      if (p) begin isrc += s[i] ? dip[i] : 0.0;  g += s[i] ? gon[i] : goff[i]; end
-      else   begin isrc -= s[i] ? din[i] : 0.0;  g += s[i] ? goff[i] : gon[i]; end
-    end
-    return (p ? rload_p : rload_n) * (isrc + g * vmid) / (1.0 + g * (p ? rload_p : rload_n));
+    for (int i = 0; i < 19; i++)
+      if (s[i]) isrc += p ? dip[i] : -din[i];
+    return isrc;
   endfunction
 
-  // output capacitance of one side in a state of the switches (for the admittance check)
-  function automatic real side_c(input bit p, input logic [18:0] s);
-    real c;
-    c = p ? (cbus_p + coff[19]) : (cbus_n + con[19]);
-    for (int i = 0; i < 19; i++) c += (s[i] == p) ? con[i] : coff[i];
-    return c;
-  endfunction
-
-  // conductance of one side in a state of the switches
+  // conductance of one side
   function automatic real side_g(input bit p, input logic [18:0] s);
     real g;
     g = p ? goff[19] : gon[19];
@@ -158,30 +134,67 @@ module cayda_dac #(
     return g;
   endfunction
 
-  // ---- the exponential between switch events ----
-  real vp_start, vn_start, vp_fin, vn_fin, t_sw;
+  // capacitance of one side, the bus included
+  function automatic real side_c(input bit p, input logic [18:0] s);
+    real c;
+    c = p ? (cbus_p + coff[19]) : (cbus_n + con[19]);
+    for (int i = 0; i < 19; i++) c += (s[i] == p) ? con[i] : coff[i];
+    return c;
+  endfunction
+
+  function automatic real rload(input bit p);
+    return p ? rload_p : rload_n;
+  endfunction
+
+  function automatic real side_vfin(input bit p, input logic [18:0] s);
+    return (side_i(p, s) + side_g(p, s) * vmid) / (1.0 / rload(p) + side_g(p, s));
+  endfunction
+
+  // ns
+  function automatic real side_tau(input bit p, input logic [18:0] s);
+    return 1e9 * (cload + side_c(p, s)) / (1.0 / rload(p) + side_g(p, s));
+  endfunction
+
+  // |Zdiff| in MOhm at f (Hz), loads removed
+  function automatic real zdiff_mohm(input real f, input logic [18:0] s);
+    real w, zr, zi, g, b;
+    w = 2.0 * 3.14159265358979 * f;
+    zr = 0.0; zi = 0.0;
+    for (int p = 0; p < 2; p++) begin
+      g = side_g(p, s);
+      b = w * side_c(p, s);
+      zr += g / (g * g + b * b);
+      zi -= b / (g * g + b * b);
+    end
+    return $sqrt(zr * zr + zi * zi) / 1e6;
+  endfunction
+
+  // ---- each side's pole between switch events ----
+  real vp_start, vn_start, vp_fin, vn_fin, taup, taun, t_sw;
   initial begin
     #0;                           // after the parameters are read
-    vp_fin = side_v(1, sw); vn_fin = side_v(0, sw);
+    vp_fin = side_vfin(1, sw); vn_fin = side_vfin(0, sw);
+    taup = side_tau(1, sw); taun = side_tau(0, sw);
     vp_start = vp_fin; vn_start = vn_fin; t_sw = 0.0;
   end
 
   always @(sw) begin
-    // the switches move tdel after the latch drivers; the voltage reached so far is the new start
     #(tdel);
     vp_start = v_outp; vn_start = v_outn;
-    vp_fin = side_v(1, sw); vn_fin = side_v(0, sw);
+    vp_fin = side_vfin(1, sw); vn_fin = side_vfin(0, sw);
+    taup = side_tau(1, sw); taun = side_tau(0, sw);
     t_sw = $realtime;
   end
 
   always begin : track
-    real e;
+    real ep, en;
     #(TSTEP);
-    e = $exp(-($realtime - t_sw) / tau);
-    v_outp = vp_fin + (vp_start - vp_fin) * e;
-    v_outn = vn_fin + (vn_start - vn_fin) * e;
-    // I = V / R + C dV/dt, with dV/dt = -(V_start - V_fin) e / tau (tau in ns)
-    i_outp = v_outp / rload_p - cload * (vp_start - vp_fin) * e / (tau * 1e-9);
-    i_outn = v_outn / rload_n - cload * (vn_start - vn_fin) * e / (tau * 1e-9);
+    ep = $exp(-($realtime - t_sw) / taup);
+    en = $exp(-($realtime - t_sw) / taun);
+    v_outp = vp_fin + (vp_start - vp_fin) * ep;
+    v_outn = vn_fin + (vn_start - vn_fin) * en;
+    // dV/dt = -(V_start - V_fin) e / tau, tau in ns
+    i_outp = v_outp / rload_p - cload * (vp_start - vp_fin) * ep / (taup * 1e-9);
+    i_outn = v_outn / rload_n - cload * (vn_start - vn_fin) * en / (taun * 1e-9);
   end
 endmodule

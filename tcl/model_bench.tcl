@@ -1,46 +1,18 @@
-# model_bench.tcl -- CAYDA's model bench (the CAYDA architecture, sections Benches and Fitter and
-# model): block simulations at one corner and mismatch sample, the parameter file they give, the
-# real-number model (model/cayda_dac.sv) over a tone and a 64-code ramp, and in an unseeded run the
-# whole IP on transistors over the same 64 codes.
+# model_bench.tcl -- the model bench: block simulations at one corner and seed, the parameter
+# file they give, and the model over the sfdr tone; unseeded, also the whole IP on transistors
+# over codes 0, 4, ..., 252 against the model. A command bench of signoff/cayda.toml.
 #
-#   tclsh tcl/model_bench.tcl        a command bench of signoff/cayda.toml; from the project's root
+# Decks (one thread, each printing rusage):
+#   cells.sp   bias and extracted array, outputs held at vmid: every cell to OUTN, then each alone
+#              to OUTP (one draw across alter); code 128 .ac at 500 kHz; the load alone
+#   cellI.sp   cell I as drawn: on-state sweep for tcl/fit_y22.tcl, off-state point at 500 kHz
+#   step.sp    array, bias and loads, gates driven 0 -> 255 -> 0: the switches' delay
+#   ramp64.sp  unseeded only: the whole IP over the 64 codes
 #
-# The sign-off command sets SIGNOFF_DIR (the run's folder, where everything is written),
-# SIGNOFF_HEADER (models, options, corner, seed), SIGNOFF_NETLIST (the listed blocks: the drawn
-# array extracted, the bias, latch and load from their schematics, and the leaf cells cayda_src and
-# cayda_steer that the bias carries), SIGNOFF_SEED (empty: no mismatch) and SIGNOFF_VDD.
-#
-# Block simulations (ngspice, one thread each, every deck printing its `rusage all` counts):
-#   cells.sp  the extracted array with the bias, WOC through the substrate estimate, outputs held at
-#             vmid = 16 uA x the load's resistance (the mid-scale voltage): 21 operating points in
-#             one run, so one mismatch draw (the design review, D5): every cell to OUTN, then each
-#             of the 20 cells alone to OUTP. Then code 128 and an .ac at 500 kHz with the outputs
-#             driven +-0.5 V: the array's own differential impedance, which the model's admittance
-#             must reproduce. The load alone at the corner: its resistance (op) and capacitance (.ac).
-#   cellI.sp  each of the 20 steering cells as drawn: the extracted devices on its own nets (its
-#             unit sources, switches and cascodes, with their drawn junctions) and the extracted
-#             capacitors on them, biased and probed as benches/cell_y22.sp does it (same names): the
-#             on-state sweep for tcl/fit_y22.tcl, and the off-state admittance at 500 kHz (the cell
-#             steered to the other side). The buses are the extracted capacitors on OUTP and OUTN.
-#   step.sp   the extracted array, bias and loads alone, every gate driven by a bench source (1 kOhm,
-#             0.2 ns edges), code 0 -> 255 -> 0: the settling constant of V(OUTP) - V(OUTN) and the
-#             delay from the gate edge (no whole-IP transient in a seeded run: the design review, D2).
-#   ramp64.sp only without a seed: the whole IP on transistors (decoder gate netlist on the kit's
-#             cells, clock buffer, latches, bias, the extracted array) over codes 0, 4, ..., 252.
-#
-# Figures ("name = number"):
-#   sfdr_dbc         the model over a coherent -1 dBFS tone, 205 cycles in 4096 samples, from a real
-#                    FFT (tcllib math::fourier) of I(OUTP) - I(OUTN) sampled as the benches judge it
-#   error_lsb        only without a seed: the largest |model - transistors| of I(OUTP) - I(OUTN) over
-#                    the 64 codes, in LSB (250 nA, one code step of the difference)
-#   zout_model_mohm, zout_array_mohm, zout_check_pct: the model's differential impedance at code
-#                    128 and 500 kHz against the extracted array's own; the bench fails if they
-#                    differ by more than 10 percent
-#   tau_ns, tdel_ns, ifs_ua, vmid_v, rload_kohm, cload_pf: the model's main parameters
-#   tran_iterations  the transient iterations of every deck of the run together (the run's cost)
-# Any failed simulation, missing number or unreadable file prints "error: ..." and exits 1.
-
-package require math::fourier
+# Figures: sfdr_dbc, sfdr_spur_bin; error_lsb (unseeded); zout_mohm (the model's own),
+# zout_array_mohm, zout_check_pct (fails beyond 10 %); tdel_ns, pole_tau_ns (OUTP at code 255),
+# step_tau_ns (measured); ifs_ua, vmid_v, rload_kohm, cload_pf, fit_err_pct; tran_iterations.
+# Any failed simulation, missing number or unreadable file: "error: ..." and exit 1.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl post.tcl]
@@ -454,8 +426,10 @@ rusage all
 
 # ---- the model --------------------------------------------------------------------------------
 
-# Runs the model over CODES with PARAMS; returns a list of {ip in vp vn}, one per code.
-proc mb::model_run {tag params codes} {
+# Runs the model over CODES with PARAMS, judged GUARD ns before each CLK fall. Returns a dict:
+# rows, one {ip in vp vn} a code, and zout_mohm, the model's own |Zdiff| at 500 kHz, code 128
+# (empty when nominal).
+proc mb::model_run {tag params codes {guard 5.0}} {
     variable root
     variable dir
     write codes_$tag.txt "[join $codes \n]\n"
@@ -463,11 +437,17 @@ proc mb::model_run {tag params codes} {
     set out [file join $dir model_$tag.txt]
     set rc [catch {exec iverilog -g2012 -o $sim \
         -Pmodel_tb.PARAMS="$params" -Pmodel_tb.CODES="[file join $dir codes_$tag.txt]" -Pmodel_tb.OUT="$out" \
+        -Pmodel_tb.GUARD=[format %.6f $guard] \
         [file join $root rtl cayda_decoder.sv] [file join $root model cayda_dac.sv] \
         [file join $root benches model_tb.sv] 2>@1} msg]
     if {$rc} { error "iverilog failed on the model: [lindex [split $msg \n] 0]" }
     set rc [catch {exec vvp -n $sim 2>@1} msg]
     if {$rc || [regexp -line {^error:} $msg]} { error "the model's simulation failed: [lindex [split $msg \n] 0]" }
+    set zout {}
+    if {$params ne "" && (![regexp -line {^zout_mohm = (\S+)$} $msg -> zout] || ![string is double -strict $zout]
+        || [string match -nocase *nan* $zout] || [string match -nocase *inf* $zout])} {
+        error "the model printed no impedance that can be read"
+    }
     set f [open $out r]
     set rows {}
     foreach line [split [read $f] \n] {
@@ -482,27 +462,21 @@ proc mb::model_run {tag params codes} {
     if {[llength $rows] != [llength $codes]} {
         error "model_$tag.txt: [llength $rows] rows for [llength $codes] codes"
     }
-    return $rows
+    return [dict create rows $rows zout_mohm $zout]
 }
 
-# SFDR of the samples x (a coherent tone in bin k), from a real FFT: the fundamental's magnitude
-# over the largest other bin up to Nyquist, DC left out. Returns {dbc spur_bin}.
-proc mb::sfdr {x k} {
-    set n [llength $x]
-    set mean [expr {[tcl::mathop::+ {*}$x] / double($n)}]
-    set data {}
-    foreach v $x { lappend data [list [expr {$v - $mean}] 0.0] }
-    set spec [math::fourier::dft $data]
-    set fund 0.0
-    set spur 0.0
-    set sbin 0
-    for {set b 1} {$b <= $n / 2} {incr b} {
-        lassign [lindex $spec $b] re im
-        set m [expr {hypot($re, $im)}]
-        if {$b == $k} { set fund $m } elseif {$m > $spur} { set spur $m; set sbin $b }
+# A side's pole (s) with every switchable cell steered to ONSIDE (p or n): the load and the
+# cells' conductance and capacitance, as the model forms them.
+proc mb::pole {p side onside} {
+    set g 0.0
+    set c [dict get $p cbus_$side]
+    for {set i 0} {$i < 20} {incr i} {
+        set to [expr {$i == 19 ? "n" : $onside}]
+        set k [expr {$to eq $side ? "on" : "off"}]
+        set g [expr {$g + [dict get $p g${k}_$i]}]
+        set c [expr {$c + [dict get $p c${k}_$i]}]
     }
-    if {$fund <= 0 || $spur <= 0} { error "sfdr: no fundamental or no spur in the spectrum" }
-    return [list [expr {20.0 * log10($fund / $spur)}] $sbin]
+    return [expr {([dict get $p cload] + $c) / (1.0 / [dict get $p rload_$side] + $g)}]
 }
 
 # ---- the bench --------------------------------------------------------------------------------
@@ -553,20 +527,23 @@ proc mb::main {} {
     dict set p cbus_p [dict get $bus OUTP]
     dict set p cbus_n [dict get $bus OUTN]
 
-    # 3. the settling constant
+    # 3. the switches' delay: each side's 1/e time after each edge, less its pole
     write step.sp [step_deck $vdd]
     ngspice step.sp
     set wave [post::read_wave [file join $dir step.dat]]
     set t [post::times $wave]
-    set vp [post::column $wave {v(outp)}]
-    set vn [post::column $wave {v(outn)}]
-    set vd {}
-    foreach a $vp b $vn { lappend vd [expr {$a - $b}] }
-    lassign [fit_step $t $vd 50e-9 545e-9] tau_up del_up
-    lassign [fit_step $t $vd 550e-9 1045e-9] tau_dn del_dn
-    set tau [expr {($tau_up + $tau_dn) / 2}]
-    set tdel [expr {max(0.0, ($del_up + $del_dn) / 2)}]
-    dict set p tau $tau
+    set dels {}
+    set taus {}
+    foreach side {p n} {
+        set v [post::column $wave v(out$side)]
+        foreach {te tend onside} {50e-9 545e-9 p 550e-9 1045e-9 n} {
+            lassign [fit_step $t $v $te $tend] tau del
+            lappend taus $tau
+            lappend dels [expr {$tau + $del - [pole $p $side $onside]}]
+        }
+    }
+    set tdel [expr {max(0.0, [tcl::mathop::+ {*}$dels] / 4.0)}]
+    set step_tau [expr {[tcl::mathop::+ {*}$taus] / 4.0}]
     dict set p tdel $tdel
 
     # the parameter file
@@ -576,39 +553,18 @@ proc mb::main {} {
     write model_params.txt "[join $lines \n]\n"
     set params [file join $dir model_params.txt]
 
-    # the model's impedance at code 128 and 500 kHz against the array's own
-    set w [expr {2 * acos(-1) * 500e3}]
-    foreach side {p n} {
-        set g 0.0
-        set c [dict get $p cbus_$side]
-        for {set i 0} {$i < 20} {incr i} {
-            # code 128: cells 0..7 on OUTP, 8..19 on OUTN
-            set on [expr {($side eq "p") == ($i < 8)}]
-            set g [expr {$g + [dict get $p [expr {$on ? "gon" : "goff"}]_$i]}]
-            set c [expr {$c + [dict get $p [expr {$on ? "con" : "coff"}]_$i]}]
-        }
-        set y($side) [list $g [expr {$w * $c}]]
-    }
-    # Zdiff = 1/Yp + 1/Yn
-    set zr 0.0
-    set zi 0.0
-    foreach side {p n} {
-        lassign $y($side) g b
-        set m2 [expr {$g * $g + $b * $b}]
-        set zr [expr {$zr + $g / $m2}]
-        set zi [expr {$zi - $b / $m2}]
-    }
-    set zmod [expr {hypot($zr, $zi) / 1e6}]
+    # 4. the model over the tone: 205 cycles in 4096 samples, -1 dBFS
+    lassign [post::sfdr_tone] tone tbin
+    set run [model_run tone $params $tone]
+    set x [lmap r [dict get $run rows] {expr {[lindex $r 0] - [lindex $r 1]}}]
+
+    # the model's own impedance at code 128 and 500 kHz against the array's
+    set zmod [dict get $run zout_mohm]
     set zarr [dict get $cv zout_array_mohm]
     set zerr [expr {100.0 * ($zmod - $zarr) / $zarr}]
-    lappend out zout_model_mohm $zmod zout_array_mohm $zarr zout_check_pct $zerr
+    lappend out zout_mohm $zmod zout_array_mohm $zarr zout_check_pct $zerr
 
-    # 4. the model over the tone: 205 cycles in 4096 samples, -1 dBFS
-    set tone [stim::tone_codes 4096 205 -1.0]
-    set rows [model_run tone $params $tone]
-    set x {}
-    foreach r $rows { lappend x [expr {[lindex $r 0] - [lindex $r 1]}] }
-    lassign [sfdr $x 205] sfdr sbin
+    lassign [post::sfdr $x $tbin] sfdr sbin
     lappend out sfdr_dbc $sfdr sfdr_spur_bin $sbin
     write model_tone.csv "[join [lmap c $tone v $x {format "%d,%.9e" $c $v}] \n]\n"
 
@@ -620,7 +576,7 @@ proc mb::main {} {
         ngspice ramp64.sp
         set frame [post::read_frame [file join $dir model.frame]]
         set s [post::samples $frame [post::read_wave [file join $dir wave.dat]]]
-        set rows [model_run ramp64 $params $codes]
+        set rows [dict get [model_run ramp64 $params $codes] rows]
         set err 0.0
         set csv {}
         foreach c $codes d [dict get $s idiff] r $rows {
@@ -633,9 +589,8 @@ proc mb::main {} {
         lappend out error_lsb $err
     }
 
-    set ifs 0.0
-    for {set i 0} {$i < 20} {incr i} { set ifs [expr {$ifs + [dict get $p dip_$i]}] }
-    lappend out tau_ns [expr {$tau * 1e9}] tdel_ns [expr {$tdel * 1e9}] \
+    lappend out tdel_ns [expr {$tdel * 1e9}] step_tau_ns [expr {$step_tau * 1e9}] \
+        pole_tau_ns [expr {[pole $p p p] * 1e9}] \
         ifs_ua [expr {($ip0 + $in0) * 1e6}] vmid_v $vmid rload_kohm [expr {$rload / 1e3}] \
         cload_pf [expr {[dict get $p cload] * 1e12}] \
         fit_err_pct [tcl::mathfunc::max {*}$errs] \

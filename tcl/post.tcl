@@ -18,7 +18,9 @@
 #
 # Figures, one a line as "name = number":
 #   ramp: dnl_lsb inl_lsb ifs_ua (codes 0..255 in order, endpoint LSB; from the currents, one LSB
-#         being one code step, 250 nA of I(OUTP) - I(OUTN) at 32 uA full scale)
+#         being one code step, 250 nA of I(OUTP) - I(OUTN) at 32 uA full scale);
+#         sfdr_static_dbc, sfdr_static_spur_bin: the model bench's tone played through these
+#         256 settled levels, by the same post::sfdr
 #   step: settle_ns (with settle_up_ns, settle_down_ns) from the load voltage, ifs_ua from the
 #         currents, and for design only s_dip_mv (no row judges it); see post::step
 #   tone: error_lsb ifs_ua (currents)
@@ -29,6 +31,9 @@
 # On any defect of the data it prints no figure, writes one line "error: ..." on stderr and
 # exits 1: a figure is never taken from partial data, and a count that is missing or cannot be
 # read is an error, never a zero.
+
+package require math::fourier
+source [file join [file dirname [file normalize [info script]]] gen_stimulus.tcl]
 
 namespace eval post {
     variable settle_lsb 0.5       ;# the lock's settle band, in LSBs of the step's own settled swing
@@ -237,7 +242,36 @@ proc post::ramp {frame wave} {
         if {abs($step) > $dnl} { set dnl [expr {abs($step)}] }
         if {abs($lin) > $inl} { set inl [expr {abs($lin)}] }
     }
-    return [list dnl_lsb $dnl inl_lsb $inl ifs_ua [expr {[dict get $s ifs] * 1e6}]]
+    lassign [sfdr [lmap c [lindex [sfdr_tone] 0] {lindex $d $c}] [lindex [sfdr_tone] 1]] sdb sbin
+    return [list dnl_lsb $dnl inl_lsb $inl ifs_ua [expr {[dict get $s ifs] * 1e6}] \
+        sfdr_static_dbc $sdb sfdr_static_spur_bin $sbin]
+}
+
+# The sfdr row's tone: -1 dBFS, 205 cycles in 4096 samples. Returns {codes bin}.
+proc post::sfdr_tone {} {
+    return [list [stim::tone_codes 4096 205 -1.0] 205]
+}
+
+# SFDR of samples x holding a coherent tone in bin k: the fundamental over the largest other bin
+# from 1 to maxbin (default n/2), mean removed. Returns {dbc spur_bin}.
+proc post::sfdr {x k {maxbin {}}} {
+    set n [llength $x]
+    if {$maxbin eq ""} { set maxbin [expr {$n / 2}] }
+    if {$n < 4 || $k < 1 || $k > $maxbin || $maxbin > $n / 2} {
+        error "sfdr: bin $k and maxbin $maxbin do not fit $n samples"
+    }
+    set mean [expr {[tcl::mathop::+ {*}$x] / double($n)}]
+    set spec [math::fourier::dft [lmap v $x {list [expr {$v - $mean}] 0.0}]]
+    set fund 0.0
+    set spur 0.0
+    set sbin 0
+    for {set b 1} {$b <= $maxbin} {incr b} {
+        lassign [lindex $spec $b] re im
+        set m [expr {hypot($re, $im)}]
+        if {$b == $k} { set fund $m } elseif {$m > $spur} { set spur $m; set sbin $b }
+    }
+    if {$fund <= 0 || $spur <= 0} { error "sfdr: no fundamental or no spur in the spectrum" }
+    return [list [expr {20.0 * log10($fund / $spur)}] $sbin]
 }
 
 # Time after the edge te of the last moment, up to tend, at which |y - final| exceeds band (the

@@ -21,15 +21,61 @@ proc ::mt::tmpdir {} {
 
 # ---- the spectrum and the step ----
 
-test model-1.1 {SFDR of a coherent tone in bin 205 with one spur 60 dB down at its third harmonic} -body {
+test model-1.1 {post::sfdr: a coherent tone in bin 205 with one spur 60 dB down at its third harmonic} -body {
     set pi [expr {acos(-1)}]
     set x {}
     for {set n 0} {$n < 4096} {incr n} {
         lappend x [expr {sin(2 * $pi * 205 * $n / 4096.0) + 1e-3 * sin(2 * $pi * 615 * $n / 4096.0) + 0.5}]
     }
-    lassign [mb::sfdr $x 205] dbc bin
+    lassign [post::sfdr $x 205] dbc bin
     list [format %.3f $dbc] $bin
 } -result {60.000 615}
+
+test model-1.1a {post::sfdr: a spur above maxbin is left out} -body {
+    set pi [expr {acos(-1)}]
+    set x {}
+    for {set n 0} {$n < 1024} {incr n} {
+        lappend x [expr {sin(2 * $pi * 51 * $n / 1024.0) + 1e-2 * sin(2 * $pi * 300 * $n / 1024.0) + 1e-4 * cos(2 * $pi * 153 * $n / 1024.0)}]
+    }
+    lassign [post::sfdr $x 51 256] dbc bin
+    lassign [post::sfdr $x 51] dball binall
+    list [format %.3f $dbc] $bin [format %.3f $dball] $binall
+} -result {80.000 153 40.000 300}
+
+test model-1.1b {post::sfdr: a fundamental bin outside the spectrum is an error} -body {
+    post::sfdr {0 1 0 -1 0 1 0 -1} 5
+} -returnCodes error -result {sfdr: bin 5 and maxbin 4 do not fit 8 samples}
+
+# Levels bowed by a (k - 128)^2: the tone's second harmonic dominates; its level from two
+# single-bin sums over the played samples, not the FFT.
+test model-1.1c {the ramp's static SFDR: the sfdr tone through 256 bowed levels} -body {
+    set lsb 250e-9
+    set a [expr {$lsb * 4e-4}]
+    set frame [dict create period 500e-9 lead 2e-6 guard 5e-9 codes [stim::ramp_codes]]
+    set t {}; set ip {}; set in {}
+    for {set j 0} {$j < 256} {incr j} {
+        set d [expr {$lsb * ($j - 128) + $a * ($j - 128) ** 2}]
+        foreach tt [list [expr {2e-6 + ($j + 1) * 500e-9 + 1e-9}] [expr {2e-6 + ($j + 2) * 500e-9 - 1e-9}]] {
+            lappend t $tt; lappend ip [expr {16e-6 + $d / 2}]; lappend in [expr {16e-6 - $d / 2}]
+        }
+    }
+    set wave [dict create names {time i(vmp) i(vmn)} cols [list $t $ip $in] rows [llength $t] path synthetic]
+    set r [post::ramp $frame $wave]
+    set pi [expr {acos(-1)}]
+    lassign [post::sfdr_tone] codes k
+    foreach b [list $k [expr {2 * $k}]] {
+        set re 0.0; set im 0.0; set n 0
+        foreach c $codes {
+            set v [expr {$lsb * ($c - 128) + $a * ($c - 128) ** 2}]
+            set re [expr {$re + $v * cos(2 * $pi * $b * $n / 4096.0)}]
+            set im [expr {$im - $v * sin(2 * $pi * $b * $n / 4096.0)}]
+            incr n
+        }
+        set m($b) [expr {hypot($re, $im)}]
+    }
+    set want [expr {20 * log10($m($k) / $m([expr {2 * $k}]))}]
+    list [expr {abs([dict get $r sfdr_static_dbc] - $want) < 1e-6}] [dict get $r sfdr_static_spur_bin] [expr {$want > 30 && $want < 50}]
+} -result {1 410 1}
 
 test model-1.2 {the step's time constant and delay from an exponential: 15 ns after 3 ns} -body {
     set t {}
@@ -87,7 +133,7 @@ test model-2.4 {a netlist with no cayda_array is an error} -setup {
 test model-3.1 {nominal model: code k gives k x 125 nA into OUTP and (256 - k) x 125 nA into OUTN, one period late} -setup {
     set mb::dir [::mt::tmpdir]
 } -body {
-    set rows [mb::model_run t31 "" {0 1 127 128 255}]
+    set rows [dict get [mb::model_run t31 "" {0 1 127 128 255}] rows]
     lmap c {0 1 127 128 255} r $rows {
         list $c [format %.4f [expr {[lindex $r 0] / 125e-9}]] [format %.4f [expr {[lindex $r 1] / 125e-9}]]
     }
@@ -101,7 +147,7 @@ test model-3.2 {a parameter file that leaves keys out stops the model with an er
     mb::model_run t32 [file join $::mt::cases params_short.txt] {0 255}
 } -cleanup {
     file delete -force $mb::dir
-} -returnCodes error -match glob -result {the model's simulation failed: error: cayda_dac: *params_short.txt holds 10 values, not 130}
+} -returnCodes error -match glob -result {the model's simulation failed: error: cayda_dac: *params_short.txt holds 9 values, not 129}
 
 test model-3.3 {a value that is not a number stops the model with an error} -setup {
     set mb::dir [::mt::tmpdir]
@@ -110,5 +156,53 @@ test model-3.3 {a value that is not a number stops the model with an error} -set
 } -cleanup {
     file delete -force $mb::dir
 } -returnCodes error -match glob -result {the model's simulation failed: error: cayda_dac: *params_nan.txt: unreadable line: cload nan*}
+
+# By hand from params_known.txt. Code 128: OUTP has cells 0..7 on (1 nS, 3 fF) and 12 off
+# (0.5 nS, 2 fF); OUTN 12 on and 8 off; 40 fF of bus each.
+test model-3.4 {the model's own impedance at code 128 and 500 kHz, from the cells' conductance and capacitance} -setup {
+    set mb::dir [::mt::tmpdir]
+} -body {
+    set w [expr {2 * acos(-1) * 500e3}]
+    set zr 0.0; set zi 0.0
+    foreach {g c} {14e-9 88e-15 16e-9 92e-15} {
+        set b [expr {$w * $c}]
+        set zr [expr {$zr + $g / ($g * $g + $b * $b)}]
+        set zi [expr {$zi - $b / ($g * $g + $b * $b)}]
+    }
+    set want [expr {hypot($zr, $zi) / 1e6}]
+    set z [dict get [mb::model_run t34 [file join $::mt::cases params_known.txt] {128}] zout_mohm]
+    list [format %.4f $want] [expr {abs($z / $want - 1) < 1e-6}]
+} -cleanup {
+    file delete -force $mb::dir
+} -result {7.0671 1}
+
+# Code 0 -> 255, judged 20.5 ns after the CLK fall: 17 ns after the switches move (tdel 3 ns, the
+# model's 1 ns grid). OUTP then has 19 cells on and cell 19 off; OUTN 19 off and cell 19 on.
+test model-3.5 {each side moves with its own pole: R || (1 pF + its cells and bus), conductance included} -setup {
+    set mb::dir [::mt::tmpdir]
+} -body {
+    set r 12500.0
+    set want {}
+    foreach side {p n} {
+        if {$side eq "p"} {
+            lassign {0.0 10e-9 80e-15 31.875e-6 19.5e-9 99e-15} i0 g0 c0 i1 g1 c1
+        } else {
+            lassign {32e-6 20e-9 100e-15 0.125e-6 10.5e-9 81e-15} i0 g0 c0 i1 g1 c1
+        }
+        set v0 [expr {($i0 + $g0 * 0.2) / (1 / $r + $g0)}]
+        set v1 [expr {($i1 + $g1 * 0.2) / (1 / $r + $g1)}]
+        set tau [expr {(1e-12 + $c1) / (1 / $r + $g1)}]
+        set e [expr {exp(-17e-9 / $tau)}]
+        set v [expr {$v1 + ($v0 - $v1) * $e}]
+        lappend want $v [expr {$v / $r - 1e-12 * ($v0 - $v1) * $e / $tau}]
+    }
+    set row [lindex [dict get [mb::model_run t35 [file join $::mt::cases params_known.txt] {0 0 0 255 255} 479.5] rows] 3]
+    lassign $row ip in vp vn
+    lmap got [list $vp $ip $vn $in] w [list [lindex $want 0] [lindex $want 1] [lindex $want 2] [lindex $want 3]] {
+        expr {abs($got - $w) < 1e-6 * abs($w) + 1e-12}
+    }
+} -cleanup {
+    file delete -force $mb::dir
+} -result {1 1 1 1}
 
 cleanupTests
