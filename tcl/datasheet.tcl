@@ -73,11 +73,15 @@ proc ds::slurp {path what} {
 }
 
 # PATH relative to the project's root where it lies inside it.
+# A path as the project names it: relative to its root, or to the root of the clone that made
+# a run (from its build/ on); never a machine's path.
 proc ds::rel {path} {
     variable root
     set p [file normalize $path]
     if {[string first $root/ $p] == 0} { return [string range $p [string length $root/] end] }
-    return $path
+    set k [string last /build/ $p]
+    if {$k >= 0} { return [string range $p [expr {$k + 1}] end] }
+    error "'$path' is neither in the project nor in a clone's build folder"
 }
 
 # ---- the limits (a TOML subset: what the locked limits files hold) -------------------------

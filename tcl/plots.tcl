@@ -324,11 +324,15 @@ proc plots::write_data {path what rows} {
 }
 
 # PATH relative to the project's root where it lies inside it (records name no machine's folders).
+# A path as the project names it: relative to its root, or to the root of the clone that made
+# a run (from its build/ on); never a machine's path.
 proc plots::rel {path} {
     variable root
     set p [file normalize $path]
     if {[string first $root/ $p] == 0} { return [string range $p [string length $root/] end] }
-    return $path
+    set k [string last /build/ $p]
+    if {$k >= 0} { return [string range $p [expr {$k + 1}] end] }
+    error "'$path' is neither in the project nor in a clone's build folder"
 }
 
 # Writes the plot's record WORK/NAME.txt (NAME the PNG's name without .png), one "key {value}"

@@ -256,4 +256,8 @@ test plots-4.8 {an unknown plot name is an error} -body {apply {{} {
     ::pt::run -work [file join $::pt::work out_x] -out [file join $::pt::work out_x] bode
 }}} -result {1 {} {error: unknown plot 'bode' (dnl_inl, step, spectrum or all)}}
 
+test plots-9.1 {a run is named from its clone's build folder, never by a machine's path} -body {
+    list [plots::rel /tmp/ci7/build/signoff/cayda/spec/step/tt] [catch {plots::rel /tmp/x/wave.dat}]
+} -result {build/signoff/cayda/spec/step/tt 1}
+
 cleanupTests
