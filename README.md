@@ -53,9 +53,9 @@ cell_y22 bench's post script), model/cayda_dac.sv (the real-number model) with t
 through the stock OpenROAD flow), tcl/plots.tcl and tcl/datasheet.tcl (the datasheet and its plots),
 signoff/ (the two sign-off configurations, their locked limits and the pending list), tests/
 (tcltest). Design notes: doc/design-notes.md
-(failures, headroom, the whole IP's figures, the drawn array, simulation time), doc/review.md (one
-line for each finding of the design review: R1 to R12, N1 to N6, D1 to D5), doc/notes/ (block
-notes).
+(failures, headroom, the whole IP's figures, the drawn array, simulation time),
+doc/design_review.rst (one row for each finding of the design review, with its severity, fix and
+the test or run that covers it), doc/notes/ (block notes).
 
 The drawn array (doc/cayda_array.png, made by layout/cayda_array_png.py from the GDS of the
 committed script; layout): 273.5 x 70.3 um, the 16 x 16 unit sources in a ring of dummies above the

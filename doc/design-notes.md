@@ -134,11 +134,12 @@ No ramp run shows a flipped or missed bit: the largest DNL of the 15 is 0.184 LS
 units' mismatch gives. Against the schematic array (the ramp notes, section The 15 runs; the same
 options, seeds and stimulus) the extracted array moves the worst DNL from 0.214 / 0.210 / 0.203 to
 0.184 / 0.179 / 0.173 LSB and the worst INL from 0.325 / 0.323 / 0.307 to 0.366 / 0.364 / 0.344
-LSB: the seeds' draws are the same, but each sample's worst code moves (tt sample 4: INL 0.184
-schematic, 0.366 extracted); the drawn array's S-bus coupling (35 to 67 % of a unary S node's
-wiring is to its neighbours) and its different node capacitance are the likely cause. Not
-separated further: a schematic ramp with the extracted S capacitances added one at a time would do
-it. zout is 5.87 to 6.33 MOhm against the schematic's 4.98 to 5.49: the extracted output wiring
+LSB. These are other mismatch samples, not the same samples moved: mismatch draws follow the order
+in which the flattened deck instantiates devices, and the extracted array is flat, renumbered and
+carries its 68 dummies among the units, so a seed draws another value for each unit than in the
+schematic array. Capacitance cannot move a settled level. (An earlier version of these notes put
+the change on the S-bus coupling; that was wrong.)
+zout is 5.87 to 6.33 MOhm against the schematic's 4.98 to 5.49: the extracted output wiring
 (46 to 50 fF a side) is below the first cut's estimates plus the steering cells' old ideal
 capacitors (the hand check is in the section The drawn array).
 
@@ -510,8 +511,6 @@ B7. The first latch (all L = 0.15 um) drew 0.379 uW at ff_hot against 0.4 uW, 0.
   is missing from every bench, so the decoder's and clock buffer's power and edges read somewhat
   low, and their inner nodes switch in tens of picoseconds, which is most of the ramp's cost. The
   project's own cells all carry junction areas.
-- Extracted against schematic, the ramp's worst INL rose by 0.04 LSB at each corner; the share of
-  the S-bus coupling in it is not separated (section The whole IP with the array extracted).
 - LVS merges each cell's parallel units, so two units exchanged between two cells, one each way,
   keep every width and would pass it (the layout notes, section What LVS can and cannot see). What
   guards the placement is the table's own test (tests/gen_array.test) and the layout script's

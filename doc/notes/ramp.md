@@ -322,5 +322,5 @@ For the lead (files this branch may not touch):
   CI still says reltol 1e-3 with trtol 20 is enough, which this study contradicts (R1), and its
   "lead-in of at least 10 us" (R7) is now 2 us, justified here.
 - benches/step.sp says "1 ns edges" and "10 us lead-in"; its stimulus is now 0.2 ns and 2 us.
-  doc/review.md's R7 row says 10 us. README's results and Simulation-time figures are the first
+  The review table's R7 row said 10 us. README's results and Simulation-time figures are the first
   cut's.
