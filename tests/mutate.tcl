@@ -7,9 +7,11 @@
 #   source it: mutate::run NAME -> dict status (caught, survived or broke), by (the tests that
 #              failed, or the file the suite named), detail
 #
-# The copy holds tcl/, the fitter's and the posts' test files with their cases, tests/all.tcl,
-# benches/cell_y22.sp and signoff/cayda.toml. A mutation replaces one text that must occur exactly
-# once in its file (else it cannot be planted: an error, never a pass). Kinds:
+# The copy holds tcl/, the fitter's, the posts', the model's and the draw check's test files with
+# their cases, tests/all.tcl, what those read (the model, the decoder RTL, benches/model_tb.sv,
+# benches/ramp.frame, benches/cell_y22.sp) and signoff/cayda.toml. A mutation replaces one text
+# that must occur exactly once in its file (else it cannot be planted: an error, never a pass).
+# Kinds:
 #   file   run that test file in the copy: caught when its summary line counts a failed test
 #   suite  run tests/all.tcl in the copy: caught when it exits non-zero with an "error: FILE: ..."
 #          line naming the file
@@ -66,6 +68,26 @@ namespace eval mutate {
             post.test}
         settle_worst_first {file tcl/post.tcl {if {$v > $settle} { set settle $v }}
             {if {$settle == 0.0} { set settle $v }} post.test}
+        sfdr_fund_bin {file tcl/post.tcl {if {$b == $k} { set fund $m }}
+            {if {$b == $k + 1} { set fund $m }} model.test}
+        sfdr_static_code {file tcl/post.tcl {[lmap c [lindex [sfdr_tone] 0] {lindex $d $c}]}
+            {[lmap c [lindex [sfdr_tone] 0] {lindex $d [expr {$c + 1}]}]} model.test}
+        cell_c_x2 {file model/cayda_dac.sv {for (int i = 0; i < 19; i++) c += (s[i] == p) ? con[i] : coff[i];}
+            {for (int i = 0; i < 19; i++) c += 2.0 * ((s[i] == p) ? con[i] : coff[i]);} model.test}
+        cell_c_zero {file model/cayda_dac.sv {for (int i = 0; i < 19; i++) c += (s[i] == p) ? con[i] : coff[i];}
+            {for (int i = 0; i < 19; i++) c += 0.0;} model.test}
+        pole_g_off {file model/cayda_dac.sv {return 1e9 * (cload + side_c(p, s)) / (1.0 / rload(p) + side_g(p, s));}
+            {return 1e9 * (cload + side_c(p, s)) * rload(p);} model.test}
+        zout_one_side {file model/cayda_dac.sv {for (int p = 0; p < 2; p++) begin}
+            {for (int p = 0; p < 1; p++) begin} model.test}
+        zout_code_127 {file benches/model_tb.sv {dut.zdiff_mohm(500e3, 19'h000FF)}
+            {dut.zdiff_mohm(500e3, 19'h0007F)} model.test}
+        draw_cell_abs_off {file tcl/draw_check.tcl {if {abs($d) > $cell_lsb}} {if {$d > $cell_lsb}}
+            draw_check.test}
+        draw_sfdr_abs_off {file tcl/draw_check.tcl {if {abs($d) > $sfdr_db}} {if {$d > $sfdr_db}}
+            draw_check.test}
+        draw_pair_off {file tcl/draw_check.tcl {[expr {16 * $i + 31}]} {[expr {16 * $i + 32}]}
+            draw_check.test}
         suite_first_line {suite tcl/fit_y22.tcl {} "error {mutation: an error on the first line}\n"
             fit_y22.test}
         suite_error_mid {suite tests/post.test {# ---- tone and the small file cases}
@@ -79,7 +101,9 @@ namespace eval mutate {
             "cleanupTests\nreturn\n# ---- tone and the small file cases" post.test}
     }
     variable copied {tcl tests/all.tcl tests/fit_y22.test tests/post.test tests/cases/fit_y22
-                     tests/cases/post benches/cell_y22.sp signoff/cayda.toml}
+                     tests/cases/post benches/cell_y22.sp signoff/cayda.toml
+                     tests/model.test tests/cases/model model rtl/cayda_decoder.sv
+                     benches/model_tb.sv benches/ramp.frame tests/draw_check.test}
 }
 
 # A fresh copy for a mutation: build/mutate/NAME.

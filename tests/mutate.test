@@ -33,6 +33,16 @@ set ::mutate_expect {
     settle_sign {post-step-clean post-step-glitch}
     settle_worst_last post-step-glitch
     settle_worst_first post-sign-step
+    sfdr_fund_bin model-1.1
+    sfdr_static_code model-1.1c
+    cell_c_x2 {model-3.4 model-3.5}
+    cell_c_zero {model-3.4 model-3.5}
+    pole_g_off model-3.5
+    zout_one_side model-3.4
+    zout_code_127 model-3.4
+    draw_cell_abs_off dc-1.3
+    draw_sfdr_abs_off dc-1.5
+    draw_pair_off {dc-1.1 dc-1.2}
     suite_first_line fit_y22.test
     suite_error_mid post.test
     suite_return post.test
@@ -44,7 +54,7 @@ test mutate-table {every mutation of tests/mutate.tcl has its test here} -body {
     expr {[lsort [mutate::names]] eq [lsort [dict keys $::mutate_expect]]}
 } -result 1
 
-test mutate-none {the copy unchanged: its suite (fit_y22.test, post.test) passes} -body {
+test mutate-none {the copy unchanged: its suite (fit_y22, post, model and draw_check tests) passes} -body {
     dict get [mutate::run none] status
 } -result passed
 

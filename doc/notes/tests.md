@@ -63,8 +63,8 @@ here: each bin's magnitude is a hypot, and their test is model.test's.
 
 ## Mutations
 
-tests/mutate.tcl plants one mutation in a copy (build/mutate/PID/NAME: tcl/, the two test files
-with their cases, tests/all.tcl, the cell_y22 deck and signoff/cayda.toml) and runs the test file
+tests/mutate.tcl plants one mutation in a copy (build/mutate/PID/NAME: tcl/, the test files
+with their cases, tests/all.tcl, what they read and signoff/cayda.toml) and runs the test file
 there, or the copy's suite for the suite's mutations; the text it replaces must occur once, or
 the mutation is an error. tests/mutate.test runs every one in the suite (about 30 s) and checks
 that the tests listed below are among those that fail. Before: `tclsh tests/mutate.tcl -root
@@ -104,6 +104,24 @@ tests/mutate.tcl` on the working tree (tcl/post.tcl with the static SFDR figures
 | `return` between two tests of post.test | the suite | exit 0 | exit 1, names post.test |
 | `exit 0` between two tests of post.test | the suite | exit 0 | exit 1, names post.test ("called exit") |
 | `cleanupTests; return` mid-file in post.test | the suite | exit 0 | exit 1, names post.test |
+
+The model's and the draw check's, added with those parts (`tclsh tests/mutate.tcl NAME ...` on the
+working tree, 2026-12-25; the copy then also holds model/, rtl/cayda_decoder.sv,
+benches/model_tb.sv, benches/ramp.frame, tests/model.test with its cases and
+tests/draw_check.test):
+
+| mutation | file | caught by |
+|---|---|---|
+| the fundamental's bin off by one | tcl/post.tcl (post::sfdr) | model-1.1, 1.1a, 1.1c |
+| the static SFDR's tone read one code up | tcl/post.tcl (post::ramp) | model-1.1c |
+| the cells' capacitance x 2 | model/cayda_dac.sv (side_c) | model-3.4, 3.5 |
+| the cells' capacitance zero | model/cayda_dac.sv (side_c) | model-3.4, 3.5 |
+| the pole without the cells' conductance | model/cayda_dac.sv (side_tau) | model-3.5 |
+| the impedance from OUTP alone | model/cayda_dac.sv (zdiff_mohm) | model-3.4 |
+| the impedance at code 127's state | benches/model_tb.sv | model-3.4 |
+| abs off in the per-cell check | tcl/draw_check.tcl | dc-1.3 |
+| abs off in the SFDR check | tcl/draw_check.tcl | dc-1.5 |
+| unary pair one code up | tcl/draw_check.tcl | dc-1.1 to dc-2.3 |
 
 None survives.
 
