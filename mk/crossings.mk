@@ -1,0 +1,14 @@
+# mk/crossings.mk: the corner crossings, each block's shortest bench once at six crossings of
+# process, supply, temperature and passives (tcl/crossings.tcl). Not part of CI.
+#   make crossings   scratch configuration, 30 runs three at once, build/crossings/table.md;
+#                    exits 1 if a run failed or a figure misses, after writing the table
+
+CROSSINGS := $(B)/crossings
+
+.PHONY: crossings
+crossings: netlists layout
+	rm -rf $(CROSSINGS)
+	tclsh tcl/crossings.tcl config signoff/cayda.toml $(CROSSINGS)
+	signoff validate $(CROSSINGS)/crossings.toml
+	set -o pipefail; tclsh tcl/crossings.tcl runs | xargs -P 3 -L 1 tclsh tcl/crossings.tcl run $(CROSSINGS); \
+	  rc=$$?; tclsh tcl/crossings.tcl table $(CROSSINGS) || exit 1; exit $$rc
