@@ -1,32 +1,20 @@
 * latch -- cayda_latch driving one steering cell's switch pair: crossing_v, delay_ns, power_uw, skew_ns
-*
-* Transistors (schematic netlist of xschem/cayda_latch.sch), at the corner signoff gives.
-* CLK: bench source, 1 ns edges, 1 kOhm, into the kit clock buffer sky130_fd_sc_hd__clkbuf_4, as in the
-* top assembly; the buffer drives all it drives there: 20 latches and the decoder's 19 flip-flops
-* (gate netlist build/rtl/cayda_decoder.spice), plus the clock wire's estimated load.
-* Latch A drives an N = 16 cell, latch B an N = 1 cell; both take D from a bench source (1 ns edges,
-* 1 kOhm) that toggles 5 ns after every CLK rise, as the decoder register's output does (review R3),
-* so each CLK fall switches both latches, in alternating directions. The other 18 latches take the
-* decoder's outputs (CODE toggles 0 <-> 255 in step), each loaded by its cell (15 x N = 16, N = 1, 2, 4).
-* Cell under each latch: cayda_steer (schematic netlist of xschem/cayda_steer.sch) with its N,
-* on N unit sources (cayda_src) and the estimated S wire load, VBP and VBO from the bias block
-* (cayda_bias) on a bench reference, and every cell's outputs into two mixer-input loads (cayda_load).
-* Figures (latch A and B, the 3rd and 4th CLK falls, after a full period of settling):
+* The clock buffer drives all it drives in the top: 20 latches, the decoder's 19 flops and the wire
+* estimate. Latch A drives an N = 16 cell, latch B an N = 1 cell, both from a D that toggles 5 ns
+* after every CLK rise, as the register's output does; the other 18 latches take the decoder's
+* outputs with CODE toggling 0 <-> 255. Figures at the 3rd and 4th CLK falls:
 *   crossing_v   the larger voltage at which GP and GN cross, both directions, both latches
-*   delay_ns     from CLK fall (50 %, at the latch pin) to the GP/GN crossing, larger of A's two
+*   delay_ns     CLK fall (50 %, at the latch pin) to the GP/GN crossing, larger of A's two
 *   skew_ns      |crossing time A - crossing time B| at the same edge, the larger of the two edges
 *   power_uw     latch A's supply power, 2 MHz, D toggling every period, over two periods
-*   vs_v         V(S) of A's N = 16 cell while it steers (for the review's R2: Vx <= V(S) - |Vt| - 0.1 V)
-*   vth_sw_v     |Vt,sw|: the larger threshold of the two switches of a cell at its crossing instant,
-*                from the kit's device model (@m...[vth], BSIM4 at that bias: DIBL and narrow width
-*                included; no body effect, the switches' bodies being on S). ngspice gives it in the
-*                device's own sense, positive for a PMOS that needs Vsg > vth to conduct, so it is
-*                taken signed (at ff_hot the N = 1 switch's is slightly negative); the largest over
-*                both latches and both edges
-*   r2_bound_v   V(S) - |Vt,sw| - 0.1 V, each with its cell's V(S) 10 ns before the edge (steady, the
-*                switch on) and |Vt,sw| at that crossing; the least over both latches and both edges
-*   r2_margin_v  bound less crossing voltage, the least of the four crossings: >= 0 means both
-*                switches conduct at every crossing with 0.1 V to spare (the review's R2)
+*   vs_v         V(S) of A's N = 16 cell while it steers
+*   vth_sw_v     |Vt,sw|: the larger threshold of a cell's two switches at its crossing, from the
+*                device model (@m...[vth]: DIBL and narrow width included, no body effect). ngspice
+*                gives it signed, positive for a PMOS that needs Vsg > vth (at ff_hot the N = 1
+*                switch's is slightly negative); the largest over both latches and both edges
+*   r2_bound_v   V(S) - |Vt,sw| - 0.1 V, V(S) 10 ns before the edge; the least of the four crossings
+*   r2_margin_v  bound less crossing voltage, the least of the four: >= 0 means both switches
+*                conduct at every crossing with 0.1 V to spare
 *   r2_margin_<edge>_<latch>_v   the same for each crossing (fall: D = 1, GP falls; rise: D = 0)
 *   rise_ns, fall_ns   10-90 % rise of the slow (rising) output and fall of the fast one, latch A
 *   clkfall_ns   10-90 % fall time of the buffered clock at the latches
@@ -39,9 +27,7 @@
 
 .param tper=500n
 
-* a steering cell (cayda_steer, N units) on its N unit sources (separate cayda_src instances at the
-* bias block's VBP, so each draws its own mismatch: units2 = 2 units1, and so on), with the array's
-* estimated wire load on S (its notes give 11 to 132 fF: about 7 fF per unit); cascode well on VDD
+* a steering cell on its N separate units, so each draws its own mismatch; cascode well on VDD
 .subckt units1 VDD VBP S
 Xu VDD VBP S cayda_src
 .ends units1
@@ -63,7 +49,7 @@ Xd VDD VBP S units4
 Xu VDD VBP s units16
 Cw s VDD 112f  $ estimated wire load: the S bus over the unit array
 Xs s GP GN VBO OP ON VDD cayda_steer N=16
-Cws s 0 16f  $ estimated wire load of the lone cell (was inside cayda_steer until drawn): N x 1 fF of S wire to its units
+Cws s 0 16f  $ estimated wire load of the lone cell: N x 1 fF of S wire to its units
 Cwp OP 0 1f  $ estimated wire load: ~10 um of metal1 from the cascode drain to the output bus
 Cwn ON 0 1f  $ estimated wire load: the same on the other side
 .ends cell16
@@ -71,7 +57,7 @@ Cwn ON 0 1f  $ estimated wire load: the same on the other side
 Xu VDD VBP s units4
 Cw s VDD 28f  $ estimated wire load: the S bus over the unit array
 Xs s GP GN VBO OP ON VDD cayda_steer N=4
-Cws s 0 4f  $ estimated wire load of the lone cell (was inside cayda_steer until drawn): N x 1 fF of S wire to its units
+Cws s 0 4f  $ estimated wire load of the lone cell: N x 1 fF of S wire to its units
 Cwp OP 0 1f  $ estimated wire load: ~10 um of metal1 from the cascode drain to the output bus
 Cwn ON 0 1f  $ estimated wire load: the same on the other side
 .ends cell4
@@ -79,7 +65,7 @@ Cwn ON 0 1f  $ estimated wire load: the same on the other side
 Xu VDD VBP s units2
 Cw s VDD 14f  $ estimated wire load: the S bus over the unit array
 Xs s GP GN VBO OP ON VDD cayda_steer N=2
-Cws s 0 2f  $ estimated wire load of the lone cell (was inside cayda_steer until drawn): N x 1 fF of S wire to its units
+Cws s 0 2f  $ estimated wire load of the lone cell: N x 1 fF of S wire to its units
 Cwp OP 0 1f  $ estimated wire load: ~10 um of metal1 from the cascode drain to the output bus
 Cwn ON 0 1f  $ estimated wire load: the same on the other side
 .ends cell2
@@ -87,7 +73,7 @@ Cwn ON 0 1f  $ estimated wire load: the same on the other side
 Xu VDD VBP s units1
 Cw s VDD 7f  $ estimated wire load: the S bus over the unit array
 Xs s GP GN VBO OP ON VDD cayda_steer N=1
-Cws s 0 1f  $ estimated wire load of the lone cell (was inside cayda_steer until drawn): N x 1 fF of S wire to its units
+Cws s 0 1f  $ estimated wire load of the lone cell: N x 1 fF of S wire to its units
 Cwp OP 0 1f  $ estimated wire load: ~10 um of metal1 from the cascode drain to the output bus
 Cwn ON 0 1f  $ estimated wire load: the same on the other side
 .ends cell1
@@ -116,8 +102,7 @@ Vpd VDD VDDD 0
 Xdec VDDD VSS CLK RSTN CODE CODE CODE CODE CODE CODE CODE CODE
 + DD0 DD1 DD2 DD3 DD4 DD5 DD6 DD7 DD8 DD9 DD10 DD11 DD12 DD13 DD14 DD15 DD16 DD17 DD18 cayda_decoder
 
-* VBP and VBO for the cells under the latches from the bias block, on a bench 1 uA reference with
-* 100 MOhm || 1 pF of its own (as in the whole-IP benches)
+* bias on the bench reference: 1 uA, 100 MOhm || 1 pF
 Iref IREF VSS 1u
 Rref IREF VSS 100meg
 Cref IREF VSS 1p
@@ -170,8 +155,8 @@ XC16 VDD VBP GP16 GN16 VBO OUT OUT cell2
 XL17 VDD VSS CLK DD17 GP17 GN17 cayda_latch
 XC17 VDD VBP GP17 GN17 VBO OUT OUT cell4
 
-* defined start (the review's R7): every latch holds D = 0 (m low, qp low, GP high, GN low) at t = 0;
-* the decoder is reset for the first 5 ns, so its outputs move in the first period
+* defined start: every latch holds D = 0 (m low, qp low, GP high, GN low) at t = 0; the decoder is
+* reset for the first 5 ns, so its outputs move in the first period
 .ic v(xla.m)=0 v(xla.mb)={vdd} v(xla.qp)=0 v(xla.qn)={vdd} v(gpa)={vdd} v(gna)=0
 .ic v(xlb.m)=0 v(xlb.mb)={vdd} v(xlb.qp)=0 v(xlb.qn)={vdd} v(gpb)={vdd} v(gnb)=0
 .ic v(xl0.m)=0 v(xl0.mb)={vdd} v(xl0.qp)=0 v(xl0.qn)={vdd} v(gp0)={vdd} v(gn0)=0 v(xl1.m)=0 v(xl1.mb)={vdd} v(xl1.qp)=0 v(xl1.qn)={vdd} v(gp1)={vdd} v(gn1)=0
@@ -187,8 +172,7 @@ XC17 VDD VBP GP17 GN17 VBO OUT OUT cell4
 .tran 0.02n 2010n 0 0.5n
 .control
 set num_threads=1
-* saved besides the nodes: the four switches' threshold voltages from the device model (the review's
-* R2); device names as in the schematic netlist, so run this bench with --schematic
+* the switches' thresholds: device names of the schematic netlist, so run with --schematic
 save v(vdd) v(clk) v(gpa) v(gna) v(gpb) v(gnb) v(gp0) v(gn0) v(xca.s) v(xcb.s) i(vpa) i(vpc) i(vpd)
 + @m.xca.xs.xmsp.msky130_fd_pr__pfet_01v8_lvt[vth] @m.xca.xs.xmsn.msky130_fd_pr__pfet_01v8_lvt[vth]
 + @m.xcb.xs.xmsp.msky130_fd_pr__pfet_01v8_lvt[vth] @m.xcb.xs.xmsn.msky130_fd_pr__pfet_01v8_lvt[vth]
@@ -226,7 +210,7 @@ meas tran vs1 find v(xca.s) at=1250n
 meas tran vs2 find v(xca.s) at=1750n
 meas tran vsb1 find v(xcb.s) at=1250n
 meas tran vsb2 find v(xcb.s) at=1750n
-* |Vt,sw| at each crossing: the larger of the cell's two switches (R2 asks both to conduct)
+* |Vt,sw| at each crossing: the larger of the cell's two switches, as both must conduct
 meas tran vtpa1 find @m.xca.xs.xmsp.msky130_fd_pr__pfet_01v8_lvt[vth] at=ta1
 meas tran vtna1 find @m.xca.xs.xmsn.msky130_fd_pr__pfet_01v8_lvt[vth] at=ta1
 meas tran vtpa2 find @m.xca.xs.xmsp.msky130_fd_pr__pfet_01v8_lvt[vth] at=ta2
@@ -298,7 +282,7 @@ echo "clk_uw = $&clk_uw"
 echo "dec_uw = $&dec_uw"
 echo "leak_uw = $&leak_uw"
 echo "glitch_v = $&glitch_v"
-* ngspice's own counts (iterations, time points accepted and rejected, analysis CPU time): the bench's cost
+* cost: iterations, time points, CPU time
 rusage all
 .endc
 .end

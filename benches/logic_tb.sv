@@ -1,36 +1,9 @@
-// logic_tb: CAYDA's self-checking logic bench (the sign-off bench "logic"; tcl/logic_bench.tcl runs
-// it in Icarus, iverilog -g2012). Around the real-number model model/cayda_dac.sv at its nominal
-// values (PARAMS = ""), whose decoder instance u_dec is rtl/cayda_decoder.sv.
-//
-// The frame (the CAYDA architecture, Numbers everything follows; the design review, R3): CODE
-// changes at CLK fall n-1, the decoder register takes it at CLK rise, the latch drivers switch at
-// CLK fall n, the output is judged just before CLK fall n+1. RST_N low resets the register
-// asynchronously to code 128 (d = 19'h000FF); the latch drivers take that code at the next fall.
-//
-// The bench keeps its own state of the frame (ref_reg: the code in the register; ref_sw: the code
-// in the latch drivers) and judges against it, in every period:
-//   d at fall + 1 ns and at rise - 1 ns   the old code: d moves with neither CODE nor the fall
-//   d at rise + 1 ns                      the new code, decoded by expect_d (shift and subtract,
-//                                         not the RTL's compare)
-//   outputs at rise + 25 ns               the latches' code within 0.01 LSB: the rise does not
-//                                         reach them (275 ns after the fall: settled for a time
-//                                         constant up to 27 ns)
-//   outputs at fall - 1 ns                the latches' code within 0.001 LSB (the model's
-//                                         interface: settled just before the next fall); the
-//                                         CODE change at the last fall has not reached them
-// The outputs, for code k: i_outp = k x 125 nA, i_outn = (256 - k) x 125 nA, and each load
-// voltage that current into 12.5 kOhm (nominal, no output conductance).
-//
-// Codes: every code rising (0 to 255), every code falling (255 to 0), every code in a scrambled
-// order (k x 167 + 89 mod 256: steps of +167 or -89 codes), full-scale and mid-scale jumps.
-// Reset: RST_N low from time zero (no clock edge yet), then four periods held low with CLK
-// running and CODE moving, released at a CLK fall; later an asynchronous reset between edges
-// (CLK low), held through a rise, released at a fall.
-//
-// Prints failures = N (mismatched outputs: each of d, i_outp, i_outn, v_outp, v_outn counts once
-// at each check it fails) and reset_unknowns = N (X or Z bits of d, and NaN outputs, at every
-// check: all come after RST_N went low at time zero; the outputs are judged from the first CLK
-// fall on, since the latch drivers hold no reset of their own), and checks = N (checks made).
+// logic_tb: self-checking logic bench around the model at nominal values (tcl/logic_bench.tcl).
+// It keeps its own register and latch codes and judges, each period, d after the fall and around
+// the rise, and the outputs 25 ns after the rise (0.01 LSB: the rise must not reach them) and
+// just before the next fall (0.001 LSB).
+// Prints failures = N (each mismatched signal once a check), reset_unknowns = N (X or Z bits of d,
+// NaN outputs) and checks = N.
 `timescale 1ns/1ps
 module logic_tb;
   localparam real T    = 500.0;              // ns, 2 MS/s
@@ -50,10 +23,10 @@ module logic_tb;
 
   int failures = 0, unknowns = 0, checks = 0;
   int ref_reg = 128;                         // code in the decoder register
-  int ref_sw  = -1;                          // code in the latch drivers; -1 before the first fall
+  int ref_sw  = -1;                          // code in the latch drivers; -1 before the first fall (no reset)
   int jumps[13] = '{0, 255, 0, 255, 128, 127, 128, 129, 15, 16, 240, 255, 255};
 
-  // The decode, stated independently: 2^msb - 1 thermometer lines, the LSBs straight.
+  // decode stated independently of the RTL: 2^msb - 1 thermometer lines, LSBs straight
   function automatic logic [18:0] expect_d(input int c);
     logic [15:0] t;
     logic [7:0]  k;
@@ -105,8 +78,7 @@ module logic_tb;
     check_one(where, "v_outn", v_outn, in * RL, IU * RL, tol);
   endtask
 
-  // One period, from a CLK fall to just before the next: the latch drivers take the register's
-  // code, the bench drives CODE (and RST_N) at the fall; async = assert RST_N 100 ns after it.
+  // One period from a CLK fall; async asserts RST_N 100 ns after the fall.
   task automatic period(input int c, input logic rst_level, input bit async);
     string tag;
     @(negedge clk);

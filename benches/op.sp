@@ -1,42 +1,30 @@
-* op -- CAYDA's headroom budget (the review's R1): the node voltages of the bias and the whole array
-* at full scale, at the corner that signoff sets (tt, ss_cold, ff_hot).
-*
-* Circuit: cayda_bias from the bench reference (1 uA sunk out of pin IREF by an ideal source with
-* its own output resistance, 100 MOhm || 1 pF), the whole array spice/cayda_array.spice at code 255
-* (cells 0..18 on to OUTP: GP at VSS, GN at VDD; cell 19, the always-on unit, to OUTN: GN at VSS,
-* GP at VDD), every gate held through the bench's source resistance, each output into its next
-* stage, one cayda_load, through a 0 V ammeter (figures from currents, the architecture's R5). WOC
-* reaches VDD through the substrate ESTIMATE benches/rsub_est.spice (whole array, NCELL = 20). The
-* bias has its own 0 V ammeter from VDD, for its supply current.
-*
-* Prints (schematic): vbp_v, vbo_v, vs_v (S of unary cell 0, v(xarr.s0)), vc_v (its cascode source),
-* vout_v (OUTP), ifs_ua = I(OUTP) + I(OUTN), margin_unit_v, margin_sw_v, margin_casc_v
-* (|Vds| - |Vdsat| of a unit of cell 0, of its on switch and of its on cascode: the switch works in
-* triode, so its margin is negative by design; drop_sw_v is its |Vds|), ibias_ua (all the bias draws
-* from VDD, IREF's 1 uA included) and ibias_extra_ua (the bias's own current besides IREF); and the
-* bias's own devices: vds_ref_v and margin_ref_v (a reference unit XR1: it should copy vds_unit_v),
-* margin_vbounit_v (XB1), margin_rcasc_v (the replica's cascode), margin_sink_v (MN2, VBO's sink).
-* The margins read device quantities (@m...[vds], [vdsat]); signoff renumbers devices unless it runs
-* with --schematic, so run this bench with --schematic (make headroom does).
+* op -- headroom: bias and whole-array node voltages at code 255, at the corner signoff sets
+* Prints (schematic; a margin is |Vds| - |Vdsat|): vbp_v, vbo_v, vs_v (cell 0's S), vc_v (its
+* cascode source), vout_v, ifs_ua, margin_unit_v, margin_sw_v, margin_casc_v (a unit of cell 0, its
+* on switch and on cascode), ibias_ua (all the bias draws from VDD, IREF included), ibias_extra_ua
+* (besides IREF), vds_ref_v, margin_ref_v (reference unit XR1: should copy vds_unit_v),
+* margin_vbounit_v (XB1), margin_rcasc_v (replica cascode), margin_sink_v (MN2, VBO's sink).
+* The switch works in triode: margin_sw_v is negative by design; drop_sw_v is its |Vds|.
+* The margins read @m...[vdsat]: run with --schematic, or signoff renumbers the devices.
 .include ../spice/cayda_array.spice
 .include rsub_est.spice
 
 .param rsrc=1k
 Vsup VDD 0 {vdd}
 Vss VSS 0 0
-* the bench reference: 1 uA sunk out of IREF, with its own output resistance and capacitance
+* bench reference: 1 uA, 100 MOhm || 1 pF
 Iref IREFB VSS 1u
 Rref IREFB VSS 100meg
 Cref IREFB VSS 1p
 Vai IREF IREFB 0
-* bias, fed through its own 0 V ammeter
+* bias, with its own supply ammeter
 Vab VDD VDDB 0
 Xbias VDDB VSS IREF VBP VBO cayda_bias
-* the whole array at code 255
+* array at code 255; WOC through the substrate estimate
 Xarr VDD VSS VBP VBO GP0 GP1 GP2 GP3 GP4 GP5 GP6 GP7 GP8 GP9 GP10 GP11 GP12 GP13 GP14 GP15 GP16 GP17 GP18 GP19
 + GN0 GN1 GN2 GN3 GN4 GN5 GN6 GN7 GN8 GN9 GN10 GN11 GN12 GN13 GN14 GN15 GN16 GN17 GN18 GN19 OUTP OUTN WOC cayda_array
 Xsub WOC VDD rsub_est
-* switch gates: held low (on) or high (off) through the bench's source resistance
+* switch gates through the source resistance: cells 0..18 to OUTP, 19 to OUTN
 Rgp0 GP0 VSS {rsrc}
 Rgn0 GN0 VDD {rsrc}
 Rgp1 GP1 VSS {rsrc}
@@ -77,7 +65,7 @@ Rgp18 GP18 VSS {rsrc}
 Rgn18 GN18 VDD {rsrc}
 Rgp19 GP19 VDD {rsrc}
 Rgn19 GN19 VSS {rsrc}
-* the next stage: one mixer-input load per side, through 0 V ammeters
+* loads through 0 V ammeters
 Vap OUTP LP 0
 Xlp LP VSS cayda_load
 Van OUTN LN 0
@@ -117,7 +105,7 @@ let vds_ref_v = abs(@m.xbias.xr1.xm1.msky130_fd_pr__pfet_01v8[vds])
 let margin_vbounit_v = abs(@m.xbias.xb1.xm1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xb1.xm1.msky130_fd_pr__pfet_01v8[vdsat])
 let margin_rcasc_v = abs(@m.xbias.xrs.xmcp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xbias.xrs.xmcp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let margin_sink_v = abs(@m.xbias.xmn2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xmn2.msky130_fd_pr__nfet_01v8[vdsat])
-* an operating point that failed leaves no 1 uA in the bench reference: stop rather than print
+* a failed operating point leaves no 1 uA in the reference: stop rather than print
 if abs(iref_ua - 1) gt 0.02
   echo "error: op: the bench reference carries $&iref_ua uA, not 1 uA: no operating point"
   quit 1
@@ -142,7 +130,7 @@ echo "margin_rcasc_v = $&margin_rcasc_v"
 echo "margin_sink_v = $&margin_sink_v"
 echo "ibias_ua = $&ibias_ua"
 echo "ibias_extra_ua = $&ibias_extra_ua"
-* ngspice's own counts (iterations, time points accepted and rejected, analysis CPU time): the bench's cost
+* cost: iterations, time points, CPU time
 rusage all
 .endc
 .end

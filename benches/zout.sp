@@ -1,17 +1,9 @@
-* zout -- CAYDA's differential output impedance at 500 kHz, mid-scale code 128: zdiff_mohm
-*
-* The whole IP at DC: RST_N held low, so the decoder register holds code 128 (its reset state),
-* CLK held high so every latch's master follows D and its slave holds (.nodeset on the latch
-* nodes at code 128, from latch_ic.inc). The loads are removed: each output is held by a bench
-* source at its own mid-scale voltage, found first from the load at this corner (a lone cayda_load
-* under 1 V gives its resistance; V = I(OUT) x R), then .ac with +-0.5 V differential drive.
-* WOC reaches VDD through the substrate estimate benches/rsub_est.spice (an estimate).
-* zdiff = (vp - vn) / ((ip - in) / 2), ip and in the currents into OUTP and OUTN.
-* The figure reads only the IP's pins: the currents through the bench's ammeters Vap, Van and the
-* held voltages, never an inner net or device of the array, whose names extraction changes. The
-* latch .nodeset lines (latch_ic.inc) name nodes of the undrawn latches only to guide the operating
-* point; whether it landed at code 128 is checked at the pins (each side about 16 uA, 128 units),
-* so a state missed there fails the run instead of giving another code's impedance.
+* zout -- differential output impedance at 500 kHz, code 128: zdiff_mohm
+* The whole IP at DC, RST_N low (register at code 128) and CLK high. Each output is held at its
+* own mid-scale voltage (its current times a lone load's resistance at this corner), then .ac with
+* +-0.5 V differential drive: zdiff = (vp - vn) / ((ip - in) / 2), WOC through the substrate estimate.
+* Only the pins are read: extraction renames the array's inner nets. The latch .nodeset only
+* guides the operating point; code 128 is checked at the pins, so a missed state fails the run.
 .include ../spice/cayda_top.spice
 .include rsub_est.spice
 .include latch_ic.inc
@@ -23,7 +15,7 @@ Iref IREF VSS 1u
 Rref IREF VSS 100meg
 Cref IREF VSS 1p
 Xsub WOC VDD rsub_est
-* logic inputs held through the bench's source impedance: CLK high, RST_N low, CODE = 128
+* CLK high, RST_N low, CODE = 128, through the source resistance
 VCLK CLK_src 0 {vdd}
 RCLK CLK_src CLK {rsrc}
 VRSTN RST_N_src 0 0
@@ -39,12 +31,12 @@ RC5 C_lo CODE5 {rsrc}
 RC6 C_lo CODE6 {rsrc}
 RC7 CODE7_src CODE7 {rsrc}
 Xdut VDD VSS CLK RST_N CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 IREF OUTP OUTN WOC cayda_top
-* outputs held by the bench, 0 V ammeters into the IP's pins
+* outputs held, 0 V ammeters into the pins
 Vp OUTPS 0 dc 0.2 ac 0.5
 Vap OUTPS OUTP 0
 Vn OUTNS 0 dc 0.2 ac 0.5 180
 Van OUTNS OUTN 0
-* the load at this corner, alone, to find the mid-scale voltage
+* a lone load, for its resistance at this corner
 Vrl RL 0 1
 Xrl RL VSS cayda_load
 
@@ -61,8 +53,7 @@ let vop = v(outp)
 let von = v(outn)
 let ip_ua = -i(vap) * 1e6
 let in_ua = -i(van) * 1e6
-* code 128 at the pins: 128 units a side (cell 19's unit on OUTN), so I(OUTP) - I(OUTN) is within
-* half a code step (125 nA) of zero, and each side is 16 uA within the full-scale tolerance of 8 %
+* code 128 at the pins: I(OUTP) - I(OUTN) within 125 nA of zero, each side 16 uA within 8 %
 let idiff_ua = ip_ua - in_ua
 if ( abs(idiff_ua) gt 0.125 | ip_ua lt 14.72 | ip_ua gt 17.28 | in_ua lt 14.72 | in_ua gt 17.28 )
   echo "error: I(OUTP) = $&ip_ua uA and I(OUTN) = $&in_ua uA: the operating point is not code 128"
@@ -76,7 +67,7 @@ ac lin 1 500k 500k
 let id = (i(vap) - i(van)) / 2
 let zd = mag(1 / id) / 1e6
 echo "zdiff_mohm = $&zd"
-* ngspice's own counts (iterations, time points accepted and rejected, analysis CPU time): the bench's cost
+* cost: iterations, time points, CPU time
 rusage all
 .endc
 .end

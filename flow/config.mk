@@ -1,7 +1,4 @@
-# flow/config.mk: cayda_decoder through the kit's stock OpenROAD flow (ORFS, platform sky130hd).
-# Read by $(FLOW_HOME)/Makefile as DESIGN_CONFIG; flow/flow.tcl runs it with WORK_HOME=build/flow.
-# The timing the flow repairs and reports: CORNERS = slow fast (the kit's ss_100C_1v60 and
-# ff_n40C_1v95 Liberty), the SDC's 500 ns clock and 5 % derates (flow/cayda_decoder.sdc).
+# cayda_decoder through the stock OpenROAD flow (ORFS, sky130hd): its DESIGN_CONFIG.
 CAYDA_ROOT := $(abspath $(dir $(DESIGN_CONFIG))..)
 CAYDA_LIB  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
@@ -15,28 +12,27 @@ export SDC_FILE           = $(CAYDA_ROOT)/flow/cayda_decoder.sdc
 # SDC_FILE is unset after synthesis: the post-CTS hook reads the SDC under this name.
 export CAYDA_SDC          = $(SDC_FILE)
 
-# Two corners, repaired and timed together (the stock flow repairs one corner otherwise).
+# two corners repaired and timed together (the stock flow repairs one)
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(CAYDA_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(CAYDA_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# 43 cells (rtl/synth.tcl's count) of about 20 um2 each: a 60 x 60 um core holds them at about a
-# quarter, with two met4 and two met5 straps of the platform's 27 um pitch across it.
+# 43 cells of ~20 um2: a 60 x 60 um core is about a quarter full and takes two met4 and two met5
+# straps at the platform's 27 um pitch
 export DIE_AREA      = 0 0 80 80
 export CORE_AREA     = 10 10 70 70
 export PLACE_DENSITY = 0.40
 
-# Timing repair after the tree from the SDC read again (flow/post_cts.tcl), not the stock step.
+# post-CTS repair against the SDC read again (flow/post_cts.tcl), not the stock step
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(CAYDA_ROOT)/flow/post_cts.tcl
 export HOLD_SLACK_MARGIN      = 0.1
-# After the stock final report: slack at each corner on its own extraction (max RC slow, min RC fast).
+# slack at each corner on its own extraction: max RC slow, min RC fast
 export POST_FINAL_REPORT_TCL  = $(CAYDA_ROOT)/flow/corners.tcl
 export CAYDA_RCX_MAX = $(PDK_ROOT)/sky130A/libs.tech/openlane/rules.openrcx.sky130A.max.calibre
 export CAYDA_RCX_MIN = $(PDK_ROOT)/sky130A/libs.tech/openlane/rules.openrcx.sky130A.min.calibre
 
-# No delay cells in the decoder (the design review, R11): without this the flow buffers every port
-# with clkdlybuf4s15_1.
+# no delay cells: without this the flow buffers every port with clkdlybuf4s15_1
 export DONT_USE_CELLS += sky130_fd_sc_hd__clkdlybuf4s* sky130_fd_sc_hd__dlygate* sky130_fd_sc_hd__dlymetal*
 
 export NUM_CORES = 2

@@ -1,9 +1,7 @@
-# flow/corners.tcl: ORFS's POST_FINAL_REPORT_TCL. After the stock final report (one extraction
-# for both corners), each corner is timed on its own extraction: slow with the kit's max RC rules,
-# fast with its min RC rules, and the registers' recovery and removal checks on (OpenSTA leaves them
-# off). Writes $REPORTS_DIR/6_corners.rpt, which flow/flow.tcl reads.
+# POST_FINAL_REPORT_TCL: each corner timed on its own extraction (slow on max RC, fast on min RC),
+# recovery and removal checks on, into $REPORTS_DIR/6_corners.rpt.
 set rpt $::env(REPORTS_DIR)/6_corners.rpt
-sta::set_recovery_removal_checks_enabled 1    ;# RST_N's release is timed (flow/cayda_decoder.sdc)
+sta::set_recovery_removal_checks_enabled 1    ;# OpenSTA leaves them off
 define_process_corner -ext_model_index 0 X
 foreach {corner rules} [list slow $::env(CAYDA_RCX_MAX) fast $::env(CAYDA_RCX_MIN)] {
   extract_parasitics -ext_model_file $rules

@@ -1,22 +1,14 @@
-# flow.tcl -- cayda_decoder through the kit's stock OpenROAD flow (ORFS at $FLOW_HOME, platform
-# sky130hd), routed, then its figures from the flow's own reports. The sign-off bench "flow".
+# flow.tcl -- cayda_decoder through the stock OpenROAD flow at $FLOW_HOME, routed, and its figures.
 #   tclsh flow/flow.tcl                  run the flow afresh in build/flow (2 cores), then read it
-#   tclsh flow/flow.tcl -read DIR        only read: DIR holds the files below side by side
-#   source flow/flow.tcl                 defines namespace flow (flow::figures) and runs nothing
-# Configuration: flow/config.mk (corners, floorplan, hooks), flow/cayda_decoder.sdc (the frame),
-# flow/post_cts.tcl (repair after the tree), flow/corners.tcl (slack at each corner on its own RC).
-# Figures, as "name = number", from:
-#   drc_violations       the route log's last DRT-0199 count, which must equal the entries of
-#                        5_route_drc.rpt (detailed routing must have completed)
-#   antenna_violations   violating nets of the route log's last check_antennas (ANT-0002);
-#                        drt_antennas.log must exist
-#   period_ns            the clock's period in 6_corners.rpt, equal to 6_final.sdc's create_clock
-#   derate_pct           the least of the early and late derates on cells and nets, clock and data,
-#                        in 6_final.sdc (the constraints as the flow wrote them); a type left
-#                        underated counts 0
+#   tclsh flow/flow.tcl -read DIR        only read the files in DIR
+#   source flow/flow.tcl                 defines flow::figures, runs nothing
+# Figures, as "name = number":
+#   drc_violations       last DRT-0199 count of the route log, equal to 5_route_drc.rpt's entries
+#   antenna_violations   nets of the last check_antennas (ANT-0002)
+#   period_ns            clock period in 6_corners.rpt, equal to 6_final.sdc's
+#   derate_pct           least early or late derate in 6_final.sdc; a type left underated counts 0
 #   setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns
-#                        the worst max (setup, recovery) and min (hold, removal) slack at each
-#                        corner in 6_corners.rpt, which must also say on_chip_variation
+#                        worst max (setup, recovery) and min (hold, removal) slack in 6_corners.rpt
 # A missing file or section, a garbled line or an untimed corner is an error: exit 1.
 
 namespace eval flow {}
@@ -60,7 +52,7 @@ proc flow::antenna {route_log ant_rpt} {
     set nets [grab [string range $log $at end] {ANT-0002} \
                   {^\[INFO ANT-0002\] Found (\d+) net violations\.$} $route_log]
     if {![llength $nets]} { error "$route_log: no check_antennas count (ANT-0002) after detailed routing" }
-    slurp $ant_rpt                            ;# the report must exist (empty when clean)
+    slurp $ant_rpt                            ;# must exist, empty when clean
     return [lindex $nets end]
 }
 

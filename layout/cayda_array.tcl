@@ -1,24 +1,11 @@
-# cayda_array.tcl -- draws cayda_array, CAYDA's current-source and steering array, in Magic from
-# the common-centroid table spice/cayda_cc_table.txt (the table the schematic assembly is made
-# from), and writes build/layout/cayda_array.mag and cayda_array.gds.
-#
+# cayda_array.tcl -- draws cayda_array in Magic from the common-centroid table of the schematic
+# assembly, into build/layout/ (.mag and .gds). Every layer is painted here in straight tracks; no
+# router, no generator cells; Magic adds the implants, LVTN among them. Units are um.
 #   make layout
-#   (= cd build/layout && magic -dnull -noconsole -rcfile SKY130A_MAGICRC ../../layout/cayda_array.tcl,
-#    SKY130A_MAGICRC being $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc)
-#
-# Every layer is painted here: diffusion, poly (Magic's pfet/pfetlvt types where poly crosses
-# diffusion; Magic adds the implants, LVTN among them), contacts, li and metal 1 to 3. Straight
-# tracks only, placed by the rules below; no router, no generator cells. Units are um; Magic's
-# internal grid is 5 nm. The floorplan, its pitches and the routing plan: the layout notes
-# (doc/notes/).
-#
-# Ports (the schematic's order): VDD VSS VBP VBO GP0..GP19 GN0..GN19 OUTP OUTN WOC, all labelled on
-# metal at the block's left edge (GP, GN at the bottom edge); the inner nets s0..s19 are labelled
-# on their metal-3 buses.
+# Ports are labelled at the left edge (GP, GN at the bottom), s0..s19 on their metal-3 buses.
 
-# CAYDA_CC_TABLE and CAYDA_LAYOUT_DIR, when set, name another table and another output folder
-# (tests/layout.test). Everything runs under one catch: any error, a bad table's included, ends
-# Magic with exit status 1 and leaves no GDS.
+# CAYDA_CC_TABLE and CAYDA_LAYOUT_DIR name another table and output folder. Any error, a bad
+# table's included, exits 1 and leaves no GDS.
 if {[catch {
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
@@ -98,8 +85,8 @@ for {set gc 1} {$gc <= 16} {incr gc} {
 }
 
 # Source buses in the channel under the array: cell i's metal-3 bus at y = -2.0 - BP i, 0.4 wide,
-# unary cells first, so their many tracks stay short. BP = 1.2 (0.8 apart): at the least spacing
-# (0.3) two neighbouring buses, side by side over the array's width, coupled 36 fF.
+# unary cells first, so their many tracks stay short. BP = 1.2 (0.8 apart): at the least spacing,
+# 0.3, neighbouring buses side by side over the array's width couple 36 fF.
 set BP 1.2
 proc YB {i} { return [expr {-2.0 - $::BP * $i}] }
 
@@ -256,7 +243,7 @@ for {set i 0} {$i < 20} {incr i} {
 # bottom of every cascode's diffusion: the switch wells, 1.27 of well spacing and the p-tap between,
 # WOC's n-tap stripe, then an N = 16 cascode (4.0 tall) whose source bar stays 0.23 under its li
 set YC0 [expr {$YSW0 - 7.2}]
-# output buses 2.6 apart: at 0.4 the two ran side by side along the row and coupled 27 fF
+# output buses 2.6 apart: 0.4 apart along the row they couple 27 fF
 set YOUTP [expr {$YC0 - 3.1}]
 set YOUTN [expr {$YC0 - 6.1}]
 set YBOT [expr {$YC0 - 6.8}]

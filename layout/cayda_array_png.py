@@ -1,11 +1,6 @@
-# cayda_array_png.py -- generates doc/cayda_array.png, the picture of the drawn array: the GDS
-# that layout/cayda_array.tcl writes (build/layout/cayda_array.gds), all layers, in the kit's
-# KLayout colours ($PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp).
-#
+# cayda_array_png.py -- doc/cayda_array.png from the drawn array's GDS, in the kit's KLayout colours.
 #   make layout-png
-#   (klayout -zz -r layout/cayda_array_png.py -rd gds=build/layout/cayda_array.gds -rd png=doc/cayda_array.png)
-#
-# KLayout's batch mode sets the variables gds and png from -rd.
+# KLayout's batch mode sets gds and png from -rd.
 import os
 import pya
 

@@ -1,6 +1,6 @@
-# mk/array.mk: the array assembly, generated from the common-centroid table (included by the Makefile).
-#   make spice/cayda_array.spice   regenerate the assembly (committed) from the table
-#   make check-array               regenerate into build/ and fail if it differs from the committed file
+# Array assembly, generated from the common-centroid table.
+#   make spice/cayda_array.spice   regenerate the committed assembly
+#   make check-array               fail if the committed assembly differs from a fresh one
 
 ARRAY_GEN   := tcl/gen_array.tcl
 ARRAY_TABLE := spice/cayda_cc_table.txt

@@ -1,7 +1,6 @@
-# mk/crossings.mk: the corner crossings, each block's shortest bench once at six crossings of
-# process, supply, temperature and passives (tcl/crossings.tcl). Not part of CI.
-#   make crossings   scratch configuration, 30 runs three at once, build/crossings/table.md;
-#                    exits 1 if a run failed or a figure misses, after writing the table
+# Corner crossings: each block's shortest bench at six crossings of process, supply, temperature
+# and passives. Not part of CI.
+#   make crossings   30 runs, three at once, into build/crossings/table.md; exits 1 on a miss
 
 CROSSINGS := $(B)/crossings
 

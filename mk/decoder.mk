@@ -1,6 +1,4 @@
-# mk/decoder.mk: the decoder, RTL -> Yosys (sky130_fd_sc_hd) -> gate netlist -> SPICE.
-# Included by the Makefile. The gate netlist and its SPICE are built, never committed.
-# The build prints the cell and transistor counts and fails over the budget (60 cells, 700 transistors).
+# Decoder: RTL -> Yosys (sky130_fd_sc_hd) -> gate netlist -> SPICE; fails over 60 cells or 700 FETs.
 
 DEC_RTL   := rtl/cayda_decoder.sv
 DEC_SYN   := rtl/synth.tcl

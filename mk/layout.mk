@@ -1,14 +1,12 @@
-# mk/layout.mk: the drawn array (included by the Makefile).
-#   make layout       draws cayda_array with Magic from the common-centroid table into build/layout/
-#                     (cayda_array.gds, the view that the sign-off checks read, and cayda_array.mag)
-#   make layout-png   renders doc/cayda_array.png from that GDS (committed; layout/cayda_array_png.py)
-# The layout is built, never committed. `make netlists` (and so `make` and `make test`) builds it.
+# Drawn array.
+#   make layout       cayda_array in Magic into build/layout/ (GDS and .mag)
+#   make layout-png   doc/cayda_array.png from that GDS
 
 LAYOUT_SCRIPT := layout/cayda_array.tcl
 LAYOUT_GDS    := $(B)/layout/cayda_array.gds
 MAGICRC       := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-# The script deletes the old views first and writes the GDS last, so a Tcl error leaves no GDS.
+# the script writes the GDS last: a Tcl error leaves none
 $(LAYOUT_GDS): $(LAYOUT_SCRIPT) spice/cayda_cc_table.txt tcl/gen_array.tcl
 	@mkdir -p $(B)/layout
 	cd $(B)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$(LAYOUT_SCRIPT) </dev/null >magic.log 2>&1 \

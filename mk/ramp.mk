@@ -1,13 +1,9 @@
-# mk/ramp.mk: the ramp's tolerance study (doc/notes/ramp.md, section Tolerance study). Included
-# by the Makefile.
-#   make ramp-study   the ramp at tt under the configured [spice] options (signoff sim, mismatch
-#                     samples 1 and 2: signoff runs no fewer than two), then sample 1's deck rerun
-#                     under the first cut's options, lead-in and edges; tcl/ramp_levels.tcl compares
-#                     the 256 settled levels (fails above 0.01 LSB) and prints each run's cost.
-# Two ngspice runs at once, then one; the reference run is the long one (about 200,000 transient
-# iterations). The table is left in build/ramp_study/table.md.
+# Ramp tolerance study: sample 1 of the ramp at tt against a tight-tolerance rerun of its deck.
+#   make ramp-study   build/ramp_study/table.md; fails if a settled level moves over 0.01 LSB
+# signoff runs no fewer than two samples. The reference run is long: ~200,000 transient iterations.
 
 RAMP_STUDY    := $(B)/ramp_study
+# reference: tight tolerances, long lead-in, 1 ns edges
 RAMP_REF_OPTS := reltol=1e-4 method=gear klu
 RAMP_REF_LEAD := 10e-6
 RAMP_REF_EDGE := 1e-9

@@ -1,18 +1,7 @@
-// cayda_dac: real-number model of CAYDA, decoder and latch drivers as in the product.
-//
-// The array and loads are written as their equations, with numbers that tcl/model_bench.tcl
-// measures on transistors at one corner and mismatch sample. Each side x is a Norton source
-// (the cells' currents at vmid and their conductance G_x) with its capacitance C_x, into the
-// load R_x || cload; its voltage moves with the pole those give, from the switches' move tdel
-// after CLK fall. With PARAMS = "" every number is nominal (the logic bench's reference).
-//
-//   I_P,src = ip0 + sum_i sw[i] dip[i]          I_N,src = in0 - sum_i sw[i] din[i]
-//   G_x     = sum_i (steered to x ? gon[i] : goff[i])       C_x likewise (con, coff) + cbus_x
-//   V_x,fin = (I_x,src + G_x vmid) / (1 / R_x + G_x)
-//   tau_x   = (cload + C_x) / (1 / R_x + G_x)
-//   V_x(t)  = V_x,fin + (V_x,start - V_x,fin) exp(-(t - t_sw) / tau_x)
-//   I_x     = V_x / R_x + cload dV_x/dt            (the load's current, as the bench's ammeter)
-//   Zdiff   = 1 / (G_P + jwC_P) + 1 / (G_N + jwC_N)   (loads removed)
+// cayda_dac: real-number model of CAYDA, with the decoder RTL and latch drivers of the IP.
+// Each side is a Norton source (the cells' currents at vmid, conductance G, capacitance C) into
+// its load R || cload, moving with one pole from tdel after CLK fall. The numbers come from a
+// parameter file that tcl/model_bench.tcl measures on transistors; PARAMS = "" is nominal.
 `timescale 1ns / 1ps
 
 module cayda_dac #(
@@ -40,7 +29,7 @@ module cayda_dac #(
   real goff   [NC];               // S, and on the other side
   real con    [NC];               // F, its output capacitance on the side it steers to
   real coff   [NC];               // F, and on the other side
-  real cbus_p = 0.0, cbus_n = 0.0;// F, the drawn output buses (extracted)
+  real cbus_p = 0.0, cbus_n = 0.0;// F, the output buses
   real rload_p = 12.5e3, rload_n = 12.5e3;  // Ohm, the loads at the corner
   real cload  = 1e-12;            // F, each load's capacitor
   real tdel   = 0.0;              // ns, from CLK fall to the switches' move
@@ -112,7 +101,7 @@ module cayda_dac #(
   logic [18:0] sw;                // the latch drivers (CLK fall): what the switches see
   cayda_decoder u_dec (.clk(clk), .rst_n(rst_n), .code(code), .d(d));
 
-  // The latch drivers start in the reset state (the benches' .ic at code 128) and follow d at CLK fall.
+  // latch drivers start at code 128, as the benches' .ic
   initial sw = 19'h000FF;
   always @(negedge clk) sw <= d;
 

@@ -1,8 +1,8 @@
 // cayda_decoder: CAYDA's code decoder and its 19-bit output register.
 // code[7:4] -> 15 thermometer lines d[14:0] (d[i] = 1 iff code[7:4] > i), one per unary cell;
 // code[3:0] -> d[18:15] straight, one per binary cell (N = 1, 2, 4, 8).
-// Frame (the design review, R3): CODE changes at CLK fall, this register takes it at CLK rise,
-// the latch drivers pass it on at the next CLK fall. No delay cells behind the register (R11).
+// CODE changes at CLK fall, this register takes it at CLK rise, and the latch drivers pass it on
+// at the next CLK fall. No delay cells behind the register.
 // rst_n low resets the register asynchronously to mid-scale, code 128: d[7:0] = 1, the rest 0.
 module cayda_decoder (
   input  logic        clk,

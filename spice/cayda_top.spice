@@ -1,24 +1,12 @@
-* cayda_top -- the whole CAYDA IP as one assembly (hand-written SPICE).
-*
-* Block diagram (the architecture, section Block diagram):
-*   CODE[7:0] -> cayda_decoder (sky130_fd_sc_hd gate netlist, built by make from rtl/cayda_decoder.sv)
-*             -> D[18:0] -> 20 x cayda_latch (switch at CLK fall) -> GP/GN[19:0] -> cayda_array
-*   IREF -> cayda_bias -> VBP, VBO -> cayda_array -> OUTP, OUTN
-* One kit clock buffer (sky130_fd_sc_hd__clkbuf_4) drives the decoder register and all 20 latches,
-* so the register (CLK rise) and the latches (CLK fall) share one clock net: the review's R3 frame.
-* Latch 19 is static: its D is tied to VSS so cell 19, the always-on unit, steers to OUTN.
-* WOC is the output cascodes' own n-well, a pin so that benches reach it through the substrate
+* cayda_top -- the whole CAYDA IP: decoder, clock buffer, 20 latches, bias and array.
+* WOC, the output cascodes' n-well, is a pin so that benches reach it through the substrate
 * estimate; a chip ties it to VDD in metal.
-* The array is drawn (layout/cayda_array.tcl) and its wires come from its extraction; the wire
-* loads below, of levels not drawn (the clock spine), are estimates and are marked so.
-*
-* Ports: VDD VSS CLK RST_N CODE0..CODE7 IREF OUTP OUTN WOC
 .include ../build/rtl/cayda_decoder.spice
 .include cayda_array.spice
 
 .subckt cayda_top VDD VSS CLK RST_N CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 IREF OUTP OUTN WOC
-* Bias and array come first: mismatch draws follow instance order, and the model
-* bench instantiates these two first too, so a seed gives both the same sample.
+* bias and array first: mismatch draws follow instance order, and the model bench
+* instantiates them first too, so a seed gives both the same sample
 * bias: wide-swing cascode mirror slaved to IREF (no loop, no start-up)
 Xbias VDD VSS IREF VBP VBO cayda_bias
 * array: 256 separate unit sources, 20 steering cells, common-centroid table spice/cayda_cc_table.txt
@@ -29,7 +17,7 @@ Xdec VDD VSS CLKB RST_N CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 D0 D1 D2
 * (about 20 x 8 fF + wire) with sub-ns edges, so latch-to-latch skew stays far under 1 ns
 Xckb CLK VSS VSS VDD VDD CLKB sky130_fd_sc_hd__clkbuf_4
 Cw_clkb CLKB VSS 40f  $ estimated wire load: clock spine across 20 latches and the decoder, ~400 um of metal1/2 at 0.1 fF/um
-* latch drivers: D<i> -> GP<i>, GN<i> (D = 1 steers the cell to OUTP)
+* latches: D = 1 steers the cell to OUTP
 Xl0 VDD VSS CLKB D0 GP0 GN0 cayda_latch
 Xl1 VDD VSS CLKB D1 GP1 GN1 cayda_latch
 Xl2 VDD VSS CLKB D2 GP2 GN2 cayda_latch

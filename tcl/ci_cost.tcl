@@ -1,24 +1,9 @@
-# ci_cost.tcl -- the simulation cost of a sign-off run, bench by bench, from ngspice's own counts.
-#
-#   tclsh tcl/ci_cost.tcl DIR ?DIR ...?
-#
-# Walks each DIR (a `signoff run` log folder such as build/signoff/cayda) for every log that
-# ngspice wrote: a run.log beside its deck run.sp, and a command bench's NAME.log beside its deck
-# NAME.sp (the model bench writes several decks into one run folder; each is one ngspice run). The
-# sign-off command's own run.log of a planted fault's run has no deck beside it and is passed over,
-# its ngspice runs being in folders below it. It reads the lines that `rusage all` prints at the end of each deck:
-#   Transient iterations = N      (0 for a deck with no transient)
-#   Total analysis time (seconds) = S     (CPU seconds of the analyses)
-#   Total elapsed time (seconds) = S      (the run's wall time, from ngspice's start)
-# and prints one row for each bench folder (the run folder's parent: spec/ramp, faults/.../step):
-# runs, transient iterations (least and most), CPU minutes and wall minutes summed over its runs;
-# then the totals. A core-minute here is one ngspice run on one core for one minute of its CPU time
-# (each run is one thread); the wall sum is the same runs' time on the clock, which counts the
-# waiting of an overloaded machine too.
-#
-# A run.log without any of the three lines (a run that crashed, timed out or was cut short), or a
-# DIR with no run.log at all, is an error: exit 1 with one "error: ..." line per fault on stderr and
-# no totals, because a missing count is not a zero.
+# ci_cost.tcl -- the simulation cost of a sign-off run, bench by bench, from ngspice's rusage counts.
+#   tclsh tcl/ci_cost.tcl DIR ?DIR ...?      DIR: a `signoff run` folder, e.g. build/signoff/cayda
+# Every NAME.log with its deck NAME.sp beside it is one ngspice run (a fault's own run.log has no
+# deck and is passed over). Prints a Markdown row a bench folder, then the totals: runs, transient
+# iterations a run, CPU core-minutes (analysis time, one thread a run) and wall minutes.
+# A log without its counts, or a DIR without logs, is an error: exit 1, no totals.
 
 namespace eval ci_cost {}
 source [file join [file dirname [file normalize [info script]]] post.tcl]
@@ -36,8 +21,7 @@ proc ci_cost::find_logs {dir} {
     return [lsort $out]
 }
 
-# The three counts of one run.log, as a dict, read by tcl/post.tcl's rusage reader (an error
-# names the file and the missing or unreadable line).
+# The three counts of one log, as a dict.
 proc ci_cost::read_log {file} {
     post::rusage_counts $file {
         iterations {Transient iterations}          1
@@ -61,7 +45,7 @@ proc ci_cost::table {dirs} {
                 lappend errors $c
                 continue
             }
-            # bench folder = the run folder's parent, relative to dir, with dir's own name first
+            # bench folder: the run folder's parent, under dir's own name
             set rel [file split [string range [file dirname [file dirname $f]] [string length $dir] end]]
             set bench [join [concat [file tail $dir] [lrange $rel 1 end]] /]
             if {![dict exists $rows $bench]} {

@@ -1,59 +1,20 @@
-# datasheet.tcl -- writes CAYDA's datasheet (doc/datasheet.md) from its hand-written template
-# (doc/datasheet.in.md), the specification's locked rows and the figures of named sign-off runs.
-#
+# datasheet.tcl -- writes doc/datasheet.md from its template, the limits files and the figures of
+# named sign-off runs.
 #   tclsh tcl/datasheet.tcl -run DIR ?-run DIR ...? ?-run-name TEXT ...? ?-limits FILE ...?
 #                           ?-plots DIR? ?-template FILE? ?-out FILE? ?-draft TEXT? ?-partial?
-#
-#   -run       the output folder of a sign-off run: `signoff run signoff/cayda.toml` writes
-#              build/signoff/cayda, `signoff run signoff/cayda_array.toml` build/signoff/cayda_array
-#              (`signoff sim CONFIG BENCH` folders are read the same way). Its spec/values.csv
-#              (header row,where,value,unit,netlist) gives the figures; its run folders
-#              spec/BENCH/WHERE/cells.spice say what each transistor bench simulated.
-#   -run-name  the name that the datasheet gives each run, in the order of -run (one name for all
-#              when given once), e.g. "CI on a clean clone of 1234abc, 2026-12-25"; default: the
-#              folder
-#   -limits    the specification's locked rows and corners (default signoff/cayda.limits.toml and
-#              signoff/cayda_array.limits.toml: every row of the specification)
-#   -plots     the records that tcl/plots.tcl leaves beside its data (default build/plots):
-#              cayda_dnl_inl.txt, cayda_step.txt, cayda_spectrum.txt, one for each PNG, which must
-#              be in the output's folder
+#   -run       a `signoff run` or `signoff sim` output folder: its spec/values.csv and run folders
+#   -run-name  each run's name, in -run's order (one for all when given once); default the folder
+#   -limits    default signoff/cayda.limits.toml and signoff/cayda_array.limits.toml
+#   -plots     tcl/plots.tcl's records (default build/plots); their PNGs must be in -out's folder
 #   -template  default doc/datasheet.in.md; -out default doc/datasheet.md
-#   -draft     prints TEXT as a draft notice under the generated-file notice
-#   -partial   only with -draft: a row of the specification that no run gives is printed as "not
-#              measured (no run given)" instead of being an error (a draft from one bench's runs)
-#
-# `make datasheet` (mk/plots.mk) runs the plots and then this script from the project's root.
-#
-# The template is Markdown with four lines that are each a single placeholder: @CORNERS@ (the
-# corners of the limits files), @SPECIFICATION@ (the table of every row), @ROWS@ (what each row
-# measures, from the limits' "about"), @PLOTS@ (each plot with its run, source and mark). A
-# missing placeholder, or any other @WORD@ left, is an error.
-#
-# The table: every row of the specification, in the limits files' order, with its figure, its
-# limit, and min / typical / max over the corners and mismatch samples that the run gave, each
-# with where it was found (CORNER, or CORNER sN for mismatch sample N). Typical is the tt figure
-# of the run without mismatch where there is one, else the median of the tt samples, and says
-# which. The values are printed as values.csv gives them (the run's own digits). A row, or a
-# corner or sample of a row, that the runs did not measure is printed as not measured, never
-# blank or zero. Each row is marked by where its figure comes from:
-# (values.csv's netlist column of the model bench says "schematic", of the logic and flow benches
-# "configured": the bench decides these three marks)
-#   model.*            model            (model/cayda_dac.sv over the model bench's block simulations)
-#   logic.*            RTL              (the decoder's RTL and the model in Icarus)
-#   flow.*             flow (routed)    (the stock OpenROAD flow's reports on the routed decoder)
-#   any other bench    extracted or schematic: a netlist column "layout" (a configuration of kind
-#                      analog simulates its drawn block extracted) is extracted; "schematic" is what
-#                      the sign-off command writes for every bench of a configuration of kind
-#                      models, also where the bench simulated the drawn array extracted, so the run
-#                      folder's own cells.spice decides: "* cayda_array, extracted by Magic" there
-#                      is extracted, a cayda_array subcircuit without it is schematic.
-#
-# Errors ("error: ..." on stderr, exit 1, nothing written): a row of the specification that no
-# run gives (unless -partial), a values.csv line that cannot be read (wrong header or field count,
-# an unknown row, corner or netlist, a unit other than the row's, a NaN or infinite value, a value
-# that is not a number, a row given twice at one place), a run folder's missing values.csv or
-# cells.spice, a limits line that cannot be read, a missing plot record or PNG, a template
-# placeholder missing or left over. A value field left empty is "not measured" at that place.
+#   -draft     TEXT as a draft notice
+#   -partial   only with -draft: a row that no run gives reads "not measured (no run given)"
+# The template's lines @CORNERS@, @SPECIFICATION@, @ROWS@ and @PLOTS@ are filled in. Each row gets
+# its limit and least, typical and greatest figure over corners and samples as values.csv prints
+# them; typical is tt without mismatch, else the median of the tt samples; an empty field is not
+# measured. A row is marked model, RTL or flow by its bench, else extracted or schematic by the run
+# folder's own cells.spice: signoff's netlist column says "schematic" even where the drawn array
+# was simulated extracted. Anything unread, missing or left over is an error: exit 1, nothing written.
 
 package require csv
 
@@ -84,7 +45,7 @@ proc ds::rel {path} {
     error "'$path' is neither in the project nor in a clone's build folder"
 }
 
-# ---- the limits (a TOML subset: what the locked limits files hold) -------------------------
+# ---- the limits (a TOML subset) -----------------------------------------------------------
 
 # A TOML value: "string", a number, true or false, or a one-line array of those.
 proc ds::toml_value {text where} {

@@ -1,64 +1,22 @@
-# fit_y22.tcl -- CAYDA's Y22 fitter: one steering cell's output admittance, branch by branch, from
-# the .ac sweep of benches/cell_y22.sp (the CAYDA architecture, section Fitter and model; the CAYDA
-# design review, R6 and D3).
-#
-#   tclsh tcl/fit_y22.tcl FILE     prints "name = number" lines; on bad input "error: ..." on
-#                                  stderr, no figure, exit 1 (the cell_y22 bench's post script)
-#   source tcl/fit_y22.tcl         defines namespace fit_y22:
-#       fit_y22::read_sweep FILE   -> the sweep (a dict); an error with a message on any bad input
-#       fit_y22::fit DATA          -> a dict: gds (S), cgd (F), cjdb (F), rsub (Ohm), cother (F),
-#                                     d500k, err_pct, span {NAME {lo hi}}; errors on an
-#                                     unconstrained parameter or on swapped branches
-#       fit_y22::y22 PARAMS F      -> {re im} of Y22 at F (Hz) with the cell's terminals as AC
-#                                     grounds: Gds + w^2 Rsub Cjdb^2/(1+D^2)
-#                                              + j w (Cgd + Cjdb/(1+D^2) + Cother), D = w Rsub Cjdb
-#
-# The sweep: ngspice's wrdata with wr_vecnames, so the first line names the columns (lines before
-# it that start with # are notes, as in the generated test cases). Columns are found by name:
-# frequency, then the re and im columns of each complex vector, each per volt of the drive on OUTP:
-#   yd  (or i(vad))    the drain current, Y22
-#   yg  (or i(vavb))   out of the cell's VBO pin into the bias
-#   yw  (or i(vaw))    out of the cell's W pin through the Rsub estimate to VDD
-#   vg  (or v(vboc))   the VBO pin; vw (or v(wc)) the W pin; vcs (or v(xc.cp)) the cascode source
-# with or without wr_singlescale (every frequency column must then hold the same frequencies).
-#
-# The fit. Each branch is fitted against its own terminal voltages (v(OUTP) = 1):
-#   W pin:   v(W) = Rsub i(vaw): Rsub from each point, which must be one real positive resistance
-#   VBO:     i(vavb) / jw = Cgd (1 - vg) + Cgs (vcs - vg) + Cgb (vw - vg)
-#   W:       i(vaw)  / jw = Cjdb (1 - vw) + Cjsb (vcs - vw) + Cgb (vg - vw) + Gdw (1 - vw) / jw
-#            (Cgs: the gate from the cascode's source; Cjsb its source junction and what the well
-#            sees from the source node; Cgb the gates to the well, seen by both branches; Gdw the
-#            well's real current from the drain, about 1 pS: impact ionisation, which is 7 % of an
-#            N = 1 cell's W current at 10 kHz), linear least squares over the whole sweep, re and
-#            im parts together. A capacitance whose voltage is below 1 uV per volt of drive at every
-#            point is left out.
-#   the rest: Y22 - jw Cgd (1 - vg) - jw Cjdb (1 - vw) = Gds + jw Cother + (Gs + jw Cs) dv, with
-#            dv = v(cs) - v(cs) at the lowest frequency, by one weighted (1 / |Y22|) linear least
-#            squares over the whole sweep. Gds is the cell's output conductance (the value at low
-#            frequency, where dv = 0; its span from the points at or below 100 kHz), Cother the
-#            capacitance no probe names (the S node seen through the cascode at low frequency, the
-#            wires; its span from the points at or below 10 MHz, the model's band: the load's pole,
-#            12.5 kOhm x 1.1 pF, is at 11.6 MHz). Gs + jw Cs is what the cascode carries more into
-#            its source node once that node falls behind the drain (from about 1 MHz in an N = 1
-#            cell, 30 MHz in an N = 16 one); it is left out when v(cs) moves by less than 1 uV per
-#            volt at every point, and printed as s_gs_ns and s_cs_ff with spans of three standard
-#            errors.
-# Spans: Rsub the lowest and highest of its per-point estimates (its value the middle); Gds (at or
-# below 100 kHz), Cother (at or below 10 MHz), Cgd and Cjdb the lowest and highest of the per-point
-# estimates with the other terms held at their fit, and the fitted value (least squares).
-# The check is the sum of the branches: Gds + jw (Cgd (1 - vg) + Cjdb (1 - vw) + Cother) + the S node's against the
-# simulated Y22 at each point; err_pct is the largest |difference| / |Y22| over the sweep.
-#
-# Errors. A parameter the data do not constrain (no point in its band, a zero voltage, terms that
-# the voltages cannot tell apart, an estimate whose span is wider than half its value) is an error.
-# So is a sweep the branches cannot describe: v(W) / i(vaw) not one real resistance, a branch that
-# its terms miss by over 5 %, a negative capacitance, or Cgd above Cjdb (in every cayda_steer the
-# drain junction, W x 0.29 um, is about 15 times the gate-drain overlap). Such a sweep is fitted
-# again with i(vavb) and i(vaw) exchanged; if that passes, the error says the two are swapped.
+# fit_y22.tcl -- Y22 fitter: one steering cell's output admittance, branch by branch, from the .ac
+# sweep of benches/cell_y22.sp (its post script).
+#   tclsh tcl/fit_y22.tcl FILE     prints "name = number"; on bad input "error: ..." and exit 1
+#   source tcl/fit_y22.tcl         defines fit_y22::read_sweep FILE, fit_y22::fit DATA and
+#                                  fit_y22::y22 PARAMS F (the model's Y22, terminals AC-grounded)
+# Prints gds_ns, cgd_ff, cjdb_ff, rsub_kohm, cother_ff, d_500k (D = w Rsub Cjdb), s_gs_ns and
+# s_cs_ff (the S node's Gs + jw Cs), each with _lo and _hi for its span; fit_err_pct and
+# fit_err_band_pct (the largest |branch sum - Y22| / |Y22| over the sweep and up to 10 MHz) and
+# fit_5pct_mhz (up to where the sum stays within 5 %).
+# VBO and W are not AC grounds, so each branch is fitted by linear least squares against its own
+# terminal voltages; Gds, Cother and the S node then come from what remains of Y22. A parameter
+# the data do not constrain, a branch its terms miss by over 5 %, a negative capacitance or Cgd
+# above Cjdb is an error; a sweep that fits with i(vavb) and i(vaw) exchanged is reported as swapped.
+# The W branch carries a real Gdw (impact ionisation, about 1 pS: 7 % of an N = 1 cell's W current
+# at 10 kHz).
 
 namespace eval fit_y22 {
     variable gds_band 100e3       ;# Gds from the points at or below this frequency (Hz)
-    variable model_band 10e6      ;# Cother's band, and err_band_pct's
+    variable model_band 10e6      ;# Cother's band, and err_band_pct's: under the load's 11.6 MHz pole
     variable f_d 500e3            ;# d500k: D = w Rsub Cjdb at this frequency
     variable rsub_phase 1e-3      ;# the largest |phase| of v(W) / i(vaw) at any point (rad)
     variable rsub_spread 1e-2     ;# the largest (hi - lo) / value of the per-point Rsub

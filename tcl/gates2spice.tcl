@@ -1,21 +1,12 @@
 #!/usr/bin/env tclsh
-# gates2spice.tcl: a Yosys gate netlist (write_verilog -noattr -noexpr, kit cells only)
-# to one SPICE subcircuit of kit standard cells, for ngspice transistor benches.
-#
+# gates2spice.tcl: a Yosys gate netlist (write_verilog -noattr -noexpr) to one SPICE subcircuit of
+# kit standard cells.
 #   tclsh tcl/gates2spice.tcl ?-lib CELLS.spice? ?-maxcells N? ?-maxfets N? IN.v OUT.spice
-#
-# -lib      the kit's cell SPICE (default
-#           $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice);
-#           each cell's port order is read from its .subckt line.
-# -maxcells, -maxfets   budgets: exceeding one is an error.
-#
-# The subcircuit takes the module's name; its ports are VDD VSS, then the module's ports in
-# their order, each bus bit by bit from its lowest index, named in upper case with the index
-# appended (code[3] -> CODE3, rst_n -> RST_N). Each cell instance is one X line with the kit
-# cell's ports in the kit's order; VGND and VNB go to VSS, VPWR and VPB to VDD. An unconnected
-# output pin gets its own node; a missing input, a constant, a multi-bit connection, a cell not in
-# the library or anything the parser does not know is an error: a message on stderr and exit 1.
-# Prints "NAME: C cells, T transistors" on stdout.
+# -lib defaults to the kit's sky130_fd_sc_hd SPICE; -maxcells and -maxfets are budgets.
+# Ports are VDD VSS, then the module's, bit by bit in upper case (code[3] -> CODE3); kit rails
+# VGND, VNB go to VSS and VPWR, VPB to VDD. A missing input, a constant, a multi-bit connection,
+# an unknown cell or construct, or a budget exceeded is an error: exit 1.
+# Prints "NAME: C cells, T transistors".
 
 namespace eval g2s {
     variable outpins {X Y Q Q_N HI LO SUM COUT CO S Z GCLK}

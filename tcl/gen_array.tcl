@@ -1,15 +1,8 @@
-# gen_array.tcl -- writes the assembly of CAYDA's current-source and steering array,
-# spice/cayda_array.spice, from the common-centroid table spice/cayda_cc_table.txt.
-#
+# gen_array.tcl -- writes the array assembly spice/cayda_array.spice from the common-centroid table.
 #   tclsh tcl/gen_array.tcl TABLE OUT
-#
-# The table is a 16 x 16 grid of steering-cell indices (row 0 is the row farthest from the
-# steering row, column 0 the left one); unit k = row*16 + col is instance Xu<k>. The same table
-# is read by the layout. The procs below also give the table's figures (centroids, residual
-# errors under gradients) for tests/gen_array.test and doc/notes/array.md.
-#
-# Cells (the architecture's block table): 0..14 unary (N = 16 units each), 15..18 binary for code
-# bits 0..3 (N = 1, 2, 4, 8), 19 the always-on unit steered to OUTN (N = 1).
+# The table is a 16 x 16 grid of cell indices, row 0 farthest from the steering row; unit k =
+# row*16 + col is Xu<k>. The layout reads the same table. The procs also give the table's
+# centroids and errors under gradients.
 
 namespace eval ccarray {
     variable ncells 20
@@ -243,7 +236,7 @@ proc ccarray::netlist {cells tablename} {
     }
     lappend out ""
     lappend out "* No wire estimate: the array is drawn (layout/cayda_array.tcl), so its wires come from the"
-    lappend out "* extracted layout and this schematic holds no ideal element (the design review, N6 and D4)."
+    lappend out "* extracted layout."
     lappend out ".ends cayda_array"
     return "[join $out \n]\n"
 }

@@ -1,59 +1,19 @@
 # gen_fit_cases.tcl -- writes the test sweeps of tests/fit_y22.test into tests/cases/fit_y22/.
-#
-#   tclsh tcl/gen_fit_cases.tcl ?DIR?       (default: tests/cases/fit_y22 under the project root)
-#
-# Each sweep is what benches/cell_y22.sp writes (wrdata with wr_vecnames, numdgt 10, no
-# wr_singlescale: a frequency column before each vector; the names the model bench's cell decks
-# use too; d_small alone is written as under wr_singlescale, with one frequency column): frequency, then re and im of yd, yg, yw, vg, vw, vcs, 10 points a decade from 10 kHz
-# to 100 MHz, per volt of drive, but from a small linear circuit with known values instead of
-# ngspice. Its first line says it is generated; the fitter reads lines starting with # before
-# the line of names as notes. Every value has numdgt + 1 = 11 significant digits, as ngspice
-# prints it ("% .10e"); the cell case is also laid out byte for byte as wrdata lays it out.
-#
-# The circuit (every element linear, solved exactly at each frequency; v(OUTP) = 1):
-#   drain OUTP:  Gds and Cother to ground, Cgd to VBO, Cjdb and Gdw to W, and the S-node branch
-#   VBO:         Cgd from the drain, Cgs from the cascode source, Cgb to W, and the bias to ground:
-#                Rb (0: VBO is an AC ground)
-#   W:           Cjdb and Gdw from the drain, Cjsb from the cascode source, Cgb to VBO, Rsub to
-#                ground (0: W is an AC ground)
-#   cascode source: an imposed voltage vcs = p0 / (1 + j f / fp) (the real cell: about 0.031,
-#                rotating by -42 degrees at 100 MHz), or p0 at every frequency (fp 0)
-#   S-node branch: a current (Gs + jw Cs) dv into the drain, dv = vcs - vcs(fstart): what the
-#                cascode carries more once its source falls behind the drain
-# so that yd = Gds + Gdw (1 - vw) + (Gs + jw Cs) dv + jw (Cother + Cgd (1 - vg) + Cjdb (1 - vw)),
-# yg = jw (Cgd (1 - vg) + Cgs (vcs - vg) + Cgb (vw - vg)) = vg / Rb, yw = jw (Cjdb (1 - vw) + Cjsb
-# (vcs - vw) + Cgb (vg - vw)) + Gdw (1 - vw) = vw / Rsub. Gdw is part of the drain's low-frequency
-# conductance, so the Gds the fitter must find is Gds + Gdw.
-# The known values of each case are gen_fit::known NAME (the test reads them from here).
-#
-# Cases (the values beside the real cell's: cell_y22 at tt, schematic, fitted by tcl/fit_y22.tcl):
-#   d_small     D << 1: Rsub 320 Ohm (d500k 2.7e-6), VBO an AC ground, Cother 1 fF
-#   d_near_1    D = 1 at 500 kHz: Rsub 117.9 MOhm, VBO an AC ground, Cother 1 fF
-#   vbo_300k    Rsub 320 Ohm, VBO through 0.3 MOhm to ground, Cother 2.6 fF
-#   plain       only Gds, Cgd, Cjdb, Rsub (D = 0.5 at 500 kHz) and Cother: the model's own formula
-#   cell        vbo_300k with an S-node branch, Gs 3 uS and Cs 60 fF (the real cell: 61 fF), and
-#               a drain-to-well conductance Gdw of 20 pS (Gds found: 1.02 nS); written in wrdata's
-#               own layout (a leading space, each value "% .10e " with its trailing space)
-#   cell_n1     an N = 1 cell: the cascode source's pole at 1 MHz, D = 1 at 500 kHz, Gs -0.5 uS,
-#               Cs 4 fF, Gdw 2 pS, Cother 1.5 fF
-#   near_limit  cell with i(vavb) 4.6 % high at 1 MHz: the VBO branch's terms miss it by just
-#               under the fitter's 5 %, so it must fit, every value within 5 %
-#   beyond_limit  the same 6 % high: over 5 %, so the fitter must refuse it
-#   plain_top_off plain with Y22 4.6 % high at 50.1 MHz and 8 % high at 79.4 and 100 MHz: the
-#               branch sum is within 5 % up to 63.1 MHz (fit_5pct_mhz) and misses by over 5 % above
-#   swap_*      each of the three first cases with yg and yw written into each other's columns
-#   bad inputs, from vbo_300k: empty (this note only), truncated (cut inside row 20), garbled
-#               (a letter O for a digit), nan, not_rising (rows 11 and 12 exchanged), no_header
-#               (the line of names left out), no_column (no vcs)
-#   unconstrained: no_low (vbo_300k from 200 kHz: no point for Gds), w_grounded (Rsub 0: v(W) is
-#               zero), cp_flat (d_small with vcs at 0.031 at every frequency: Cgd and Cgs cannot be
-#               told apart)
+#   tclsh tcl/gen_fit_cases.tcl ?DIR?
+# Each sweep is laid out as benches/cell_y22.sp's wrdata writes it, at 11 significant digits, but
+# comes from a small linear circuit of known values (gen_fit::known NAME), solved exactly with
+# v(OUTP) = 1 and the cascode source's voltage imposed, vcs = p0 / (1 + j f / fp):
+#   yd = Gds + Gdw (1 - vw) + (Gs + jw Cs) dv + jw (Cother + Cgd (1 - vg) + Cjdb (1 - vw))
+#   yg = jw (Cgd (1 - vg) + Cgs (vcs - vg) + Cgb (vw - vg)) = vg / Rb
+#   yw = jw (Cjdb (1 - vw) + Cjsb (vcs - vw) + Cgb (vg - vw)) + Gdw (1 - vw) = vw / Rsub
+# with dv = vcs - vcs(fstart); Rb or Rsub 0 makes its node an AC ground. Gdw is part of the drain's
+# low-frequency conductance, so the fitter must find Gds + Gdw. Each file's note lines say what it
+# holds.
 
 namespace eval gen_fit {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable pi [expr {acos(-1)}]
-    # the real cell's branch values, rounded (cell_y22 at tt: Cgd 0.160, Cgs 2.54, Cgb 12.0, Cjdb
-    # 2.72, Cjsb 5.75 fF)
+    # the real cell's branch values, rounded (cell_y22 at tt, schematic)
     variable base {gds 1.0e-9 cgd 0.16e-15 cgs 2.5e-15 cgb 12e-15 cjdb 2.7e-15 cjsb 5.7e-15
                    rsub 320 rb 0 cother 1.0e-15 p0 0.031 fp 100e6 fstart 1e4 gdw 0 gs 0 cs 0}
     # wrdata's digits after the point: benches/cell_y22.sp sets option numdgt=10

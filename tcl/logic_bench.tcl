@@ -1,13 +1,9 @@
-# logic_bench.tcl -- compiles and runs CAYDA's logic bench in Icarus; the sign-off bench "logic".
+# logic_bench.tcl -- compiles and runs the logic bench in Icarus and prints its output.
 #   tclsh tcl/logic_bench.tcl ?-bench FILE? ?-model FILE?
-#       compiles FILE (default benches/logic_tb.sv), rtl/cayda_decoder.sv and the model (default
-#       model/cayda_dac.sv) with iverilog -g2012, runs vvp, prints the simulation's output, and
-#       exits 1 when a file is missing, compilation or simulation fails, or a figure is not printed
-#       exactly once as "name = integer" (failures, reset_unknowns). The figures' values are the
-#       sign-off rows' to judge, not this script's.
-#   source tcl/logic_bench.tcl   defines namespace logic_bench and runs nothing.
-# Works in $SIGNOFF_DIR when the sign-off command sets it, else in a folder of its own under
-# $TMPDIR (or /tmp), removed afterwards.
+#   source tcl/logic_bench.tcl   defines namespace logic_bench, runs nothing
+# Exits 1 when a file is missing, a tool fails, or failures or reset_unknowns is not printed exactly
+# once as an integer; their values are for signoff to judge. Works in $SIGNOFF_DIR, else in a
+# temporary folder.
 
 namespace eval logic_bench {
     variable figures {failures reset_unknowns}
@@ -55,7 +51,7 @@ proc logic_bench::run {root bench model} {
         if {[catch {exec iverilog -g2012 -o $sim {*}$sources 2>@1} message]} {
             error "iverilog failed:\n$message"
         }
-        # vvp exits 1 on $fatal (the bench's time-out); its output is printed either way.
+        # vvp exits 1 on $fatal (the bench's time-out); print its output either way
         set failed [catch {exec vvp -n $sim 2>@1} output]
         puts $output
         if {$failed} { error "vvp failed ([lindex $::errorCode 0])" }

@@ -22,7 +22,7 @@ namespace eval mb {
     variable root
     variable dir
     variable period 500e-9
-    variable lsb_diff 250e-9           ;# one code step of I(OUTP) - I(OUTN), the lock's LSB
+    variable lsb_diff 250e-9           ;# one code step of I(OUTP) - I(OUTN)
     variable zcheck_pct 10.0           ;# largest allowed model-against-array impedance difference
     variable iters 0                   ;# transient iterations of every deck, summed
 }

@@ -1,64 +1,30 @@
-# plots.tcl -- the datasheet's plots (doc/datasheet.md), from named runs' own outputs.
-#
+# plots.tcl -- the datasheet's plots, from named runs' own outputs.
 #   tclsh tcl/plots.tcl ?-run DIR? ?-run-name TEXT? ?-ramp DIR? ?-step DIR? ?-model DIR?
 #                       ?-ramp-name TEXT? ?-step-name TEXT? ?-model-name TEXT?
 #                       ?-work DIR? ?-out DIR? PLOT ...
-#
-#   PLOT      dnl_inl, step, spectrum, or all (the three)
-#   -run      the output folder of a sign-off run (default build/signoff/cayda, where `signoff run
-#             signoff/cayda.toml` writes): every bench's runs under spec/BENCH/CORNER and
-#             spec/BENCH/CORNER_sample_N/
-#   -ramp, -step, -model   the folder of one bench, where it is not -run's: the output folder of
-#             `signoff sim signoff/cayda.toml BENCH ...` (build/signoff/cayda.sim.BENCH), read the
-#             same way (spec/BENCH/CORNER...)
-#   -run-name the run's name as the datasheet gives it (for example "CI on a clean clone of
-#             1234abc, 2026-12-25"), printed on each plot; -ramp-name, -step-name, -model-name
-#             name one bench's run (default: -run-name; without either, the folder)
-#   -work     where the plotted data, the gnuplot scripts and each plot's record go (default
-#             build/plots)
-#   -out      where the PNGs go (default doc)
-#
-# `make plots RUN=DIR RUN_NAME=TEXT` (mk/plots.mk) runs it from the project's root. The PNGs are
-# committed; the data files, scripts and records under build/plots/ are not, and waveforms are
-# never copied into the project.
-#
-# Plots (760 x 540 pixels, gnuplot's pngcairo terminal; each names its run, corner, sample and
-# netlist in its title and footer):
-#   dnl_inl   doc/cayda_dnl_inl.png: DNL and INL against code from the ramp's wave.dat at tt, read
-#             by tcl/post.tcl's own readers (post::read_wave, post::samples) in the ramp's frame
-#             (benches/ramp.frame), with post::ramp's definitions: endpoint LSB, one code step.
-#             Of the ramp's runs at tt (tt_sample_N, and tt without mismatch where it was run),
-#             DNL comes from the run with the largest dnl_lsb and INL from the one with the largest
-#             inl_lsb, each read from the runs' post.log.
-#   step      doc/cayda_step.png: V(OUTP) - V(OUTN) of the step bench's wave.dat at tt (the run
-#             without mismatch), and below it each full-scale edge's distance from its final value
-#             in LSBs of its own settled swing (post::step's definitions: edge, final value, band),
-#             against the 0.5 LSB band.
-#   spectrum  doc/cayda_spectrum.png: the model's I(OUTP) - I(OUTN) over the coherent tone
-#             (model_tone.csv, 4096 samples, 205 cycles) of the model run with the lowest sfdr_dbc
-#             of all its corners and samples, by a real FFT (tcllib math::fourier, mean removed,
-#             as tcl/model_bench.tcl does it), in dBc against the fundamental.
-# The netlist is read from each run folder's own cells.spice: "cayda_array, extracted by Magic"
-# there means the whole IP with the drawn array extracted (capacitance only) and every other block
-# schematic, marked extracted; a cayda_array subcircuit without it is marked schematic. The model's
-# runs are marked model.
-#
-# Each plot's record, WORK/cayda_NAME.txt (key-value lines: png, title, run, source, mark,
-# netlist, figures), is what tcl/datasheet.tcl prints under the plot in doc/datasheet.md.
-#
-# The numbers are the bench's: every figure that a plot shows (largest DNL and INL, the settle
-# times, the SFDR and its spur) is recomputed from the same data and compared with what the run
-# printed (post.log, command.log); a difference beyond the printed digits is an error. A missing
-# run, file, column or figure, a failed run (an "error:" line in its log), a missing gnuplot or a
-# PNG that gnuplot did not write is an error: "error: ..." on stderr, exit 1, and no plot is
-# claimed. Nothing is skipped silently.
+#   PLOT      dnl_inl, step, spectrum, or all
+#   -run      a `signoff run` output folder (default build/signoff/cayda)
+#   -ramp, -step, -model   one bench's `signoff sim` output folder, where it is not -run's
+#   -run-name the run's name printed on each plot; -ramp-name, -step-name, -model-name for one bench
+#   -work     data, gnuplot scripts and each plot's record (default build/plots)
+#   -out      the PNGs (default doc)
+# Plots:
+#   dnl_inl   doc/cayda_dnl_inl.png: DNL and INL against code from the ramp at tt, DNL from the run
+#             with the largest dnl_lsb and INL from the one with the largest inl_lsb
+#   step      doc/cayda_step.png: V(OUTP) - V(OUTN) of the step at tt without mismatch, and each
+#             full-scale edge's distance from its final value against the 0.5 LSB band
+#   spectrum  doc/cayda_spectrum.png: the model's I(OUTP) - I(OUTN) over the tone, from the model
+#             run with the lowest sfdr_dbc, in dBc
+# Every figure a plot shows is recomputed with post.tcl's definitions and must equal what the run
+# printed. Each plot's record, WORK/cayda_NAME.txt, is what tcl/datasheet.tcl prints under it. A
+# missing run, file or figure, a failed run or a missing gnuplot is an error: exit 1, no plot.
 
 package require math::fourier
 
 namespace eval plots {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable size {760 540}
-    variable tone_bin 205          ;# the lock's tone: 205 cycles in 4096 samples
+    variable tone_bin 205          ;# the sfdr tone: 205 cycles in 4096 samples
     variable tone_n 4096
     variable fs 2e6                ;# the sample rate, 2 MS/s
     variable floor_dbc -200.0      ;# a bin of exactly zero magnitude is drawn here

@@ -1,42 +1,22 @@
-# post.tcl -- post-processing of CAYDA's transient benches (ramp, step, tone).
-#
-#   tclsh tcl/post.tcl ?-dir DIR? MODE FRAMEFILE
-#
-# Run by the sign-off command after each transient run, from the project's root. It reads
-# DIR/wave.dat (DIR is $SIGNOFF_DIR unless -dir is given), written by ngspice's wrdata with
-# wr_singlescale and wr_vecnames: a line of names, then rows of numbers. Columns are found by
-# name: time, i(vmp) = I(OUTP) and i(vmn) = I(OUTN) (the currents into the loads, through the
-# bench's 0 V ammeters), and v(xdut.vbp) = VBP if present; the step also needs v(outp), v(outn)
-# (the load voltages: the ammeters sit between the pins and the loads) and every steering cell's
-# common source node v(xdut.xarr.s0) .. v(xdut.xarr.s19). FRAMEFILE holds the frame as Tcl dict
-# lines (period, lead, guard, codes), written by tcl/gen_stimulus.tcl. It also reads DIR/run.log,
-# the deck's ngspice output, for the counts that the deck's `rusage all` prints.
-#
-# Frame (the design review's R3): CLK falls at t_f(n) = lead + n*period; code j is put on CODE
-# at t_f(j), the latches switch at t_f(j+1), and it is judged at t_s(j) = lead + (j+2)*period
-# - guard, linearly interpolated between rows. Nothing before lead is judged.
-#
-# Figures, one a line as "name = number":
-#   ramp: dnl_lsb inl_lsb ifs_ua (codes 0..255 in order, endpoint LSB; from the currents, one LSB
-#         being one code step, 250 nA of I(OUTP) - I(OUTN) at 32 uA full scale);
-#         sfdr_static_dbc, sfdr_static_spur_bin: the model bench's tone played through these
-#         256 settled levels, by the same post::sfdr
-#   step: settle_ns (with settle_up_ns, settle_down_ns) from the load voltage, ifs_ua from the
-#         currents, and for design only s_dip_mv (no row judges it); see post::step
-#   tone: error_lsb ifs_ua (currents)
-#   every mode: vbp_drift_mv, when the wave holds VBP; and the run's cost from run.log:
-#         tran_iterations, tran_accepted, tran_rejected (transient iterations and accepted and
-#         rejected time points) and analysis_cpu_s (ngspice's total analysis time, CPU seconds)
-# A figure below 1e-9 (in its unit) is printed as 0: it is rounding noise of ideal data.
-# On any defect of the data it prints no figure, writes one line "error: ..." on stderr and
-# exits 1: a figure is never taken from partial data, and a count that is missing or cannot be
-# read is an error, never a zero.
+# post.tcl -- figures of the transient benches (ramp, step, tone) from DIR/wave.dat and DIR/run.log.
+#   tclsh tcl/post.tcl ?-dir DIR? MODE FRAMEFILE       DIR defaults to $SIGNOFF_DIR
+# Columns are found by name. CLK falls at t_f(n) = lead + n*period; code j goes on CODE at t_f(j),
+# reaches the switches at t_f(j+1) and is judged at t_s(j) = t_f(j+2) - guard. One LSB is one code
+# step. Figures, "name = number":
+#   ramp: dnl_lsb inl_lsb (endpoint) ifs_ua; sfdr_static_dbc, sfdr_static_spur_bin (the model
+#         bench's tone through the 256 settled levels)
+#   step: settle_ns, settle_up_ns, settle_down_ns, ifs_ua; s_dip_mv for design only
+#   tone: error_lsb ifs_ua
+#   all:  vbp_drift_mv (when VBP is saved), tran_iterations, tran_accepted, tran_rejected,
+#         analysis_cpu_s
+# A figure under 1e-9 prints as 0 (rounding noise). Any defect of the data, or a missing count,
+# prints no figure: "error: ..." and exit 1.
 
 package require math::fourier
 source [file join [file dirname [file normalize [info script]]] gen_stimulus.tcl]
 
 namespace eval post {
-    variable settle_lsb 0.5       ;# the lock's settle band, in LSBs of the step's own settled swing
+    variable settle_lsb 0.5       ;# settle band, in LSBs of the step's own settled swing
     variable ncells 20            ;# steering cells, each with its S node s<i>
 }
 
@@ -305,30 +285,16 @@ proc post::dip {t y y0 ta tb} {
     return $d
 }
 
-# The step (the locked settle row, the design review's N3 and N4):
-#
-# settle_ns: for each full-scale step (code 0 -> 255 or 255 -> 0 between consecutive entries of
-#   the code list; no other code change is judged), from the clock edge that updates the switches,
-#   t_f(j+1), until Vd = V(OUTP) - V(OUTN), the differential load voltage, stays within 0.5 LSB of
-#   its final value; the worse of all such steps (settle_up_ns and settle_down_ns: the worse of
-#   each direction).
-#   "Final value": Vd at the frame's judged sample of the last entry that holds the new code,
-#   t_s(jl), the sample just before the next switching edge. "Settled swing": that final value
-#   less Vd at the judged sample of the code before the step, t_s(j-1); one LSB is the swing over
-#   255, so each step is judged in LSBs of its own settled swing. A swing that does not move the
-#   way the step goes is an error.
-#   A step that never settles: if Vd is still outside the band in the second half of its judged
-#   interval (from t_f(j+1) to t_s(jl)), the step has no settled final value to judge against, so
-#   post prints no figure and exits 1 with an error naming the step ("does not settle"). It never
-#   reads as met. A departure in the first half (a late glitch after a first settling) counts:
-#   settle_ns runs to the end of the glitch.
-# ifs_ua: the mean of I(OUTP) + I(OUTN) over every judged sample (the currents).
-# s_dip_mv, for design only (no row judges it; the review's R2 shown by the S node): the largest
-#   fall of any cell's common source node v(xdut.xarr.s<i>), i = 0..19, below its value just
-#   before the edge (at the judged sample of the code before it, t_s(j-1) = t_f(j+1) - guard),
-#   over the rows from the switching edge t_f(j+1) to the next judged sample t_s(j), at every code
-#   change of the list (in the step's frame, its two full-scale edges). A missing S column is an
-#   error: the step deck must save all 20.
+# settle_ns: for each full-scale step (0 -> 255 or 255 -> 0 between consecutive codes), from the
+#   edge that moves the switches, t_f(j+1), until Vd = V(OUTP) - V(OUTN) stays within 0.5 LSB of its
+#   final value, Vd at t_s(jl) of the last entry holding the new code; one LSB is the step's own
+#   settled swing (from t_s(j-1)) over 255, and a swing the wrong way is an error. The worst step,
+#   and the worst of each direction. A step still outside the band in the second half of its
+#   interval does not settle: an error, never a figure. A late glitch in the first half counts to
+#   its end.
+# ifs_ua: the mean of I(OUTP) + I(OUTN) over every judged sample.
+# s_dip_mv, for design only: the largest fall of any cell's S node below its value at t_s(j-1),
+#   from t_f(j+1) to t_s(j), at every code change. The deck must save all 20 S nodes.
 proc post::step {frame wave} {
     variable settle_lsb
     variable ncells
@@ -432,11 +398,9 @@ proc post::vbp_drift {frame wave} {
     return [expr {abs($a - $b) * 1e3}]
 }
 
-# The counts named in SPEC ({name label integer ...}) from ngspice's `rusage all` lines
-# "LABEL = VALUE" in the log at PATH, as a dict name -> value. ngspice's counts are totals over
-# the run, so where rusage printed more than once the last line of each is taken. A missing log,
-# a missing line or a value that is not a count (integer where INTEGER is 1, else a finite number
-# >= 0) is an error. tcl/ci_cost.tcl and tcl/ramp_levels.tcl read their counts through it too.
+# The counts named in SPEC ({name label integer ...}) from the `rusage all` lines "LABEL = VALUE"
+# of the log at PATH, as a dict. The counts are totals over the run, so the last line of each is
+# taken. A missing log or line, or a value that is not a count, is an error.
 proc post::rusage_counts {path spec} {
     if {![file readable $path]} {
         error "cannot read the run's log '$path' (the deck's output, for its rusage counts)"
@@ -464,14 +428,8 @@ proc post::rusage_counts {path spec} {
     return $res
 }
 
-# The run's cost, from the deck's own `rusage all` lines in DIR/run.log (ngspice's output, which
-# the sign-off command writes into the run folder beside wave.dat). Returns figures:
-#   tran_iterations  "Transient iterations = N"  (not "... for the last time point")
-#   tran_accepted    "Accepted timepoints = N"
-#   tran_rejected    "Rejected timepoints = N"
-#   analysis_cpu_s   "Total analysis time (seconds) = X"
-# read by post::rusage_counts; a run with no transient iteration or no accepted time point is
-# an error too: these benches are transients.
+# The run's cost from its log. "Transient iterations", not "... for the last time point". A run
+# with no transient iteration or accepted time point is an error: these benches are transients.
 proc post::rusage {path} {
     set res [rusage_counts $path {
         tran_iterations {Transient iterations}          1

@@ -1,27 +1,16 @@
 # ramp_levels.tcl -- the ramp's tolerance study: the 256 settled levels of ramp runs against a
-# reference run, with each run's cost (the architecture, section Simulation and CI; the review's
-# N1 and D2).
-#
+# reference run, with each run's cost.
 #   tclsh tcl/ramp_levels.tcl compare REF RUN ?RUN ...?
-#       Each argument is a ramp run folder holding wave.dat (the deck's wrdata), run.log (its
-#       output, with ngspice's `rusage all`) and run.sp (the deck). The codes and the guard come
-#       from benches/ramp.frame, the period and the lead-in from the deck's own stimulus line
-#       (tper, tlead), so runs with different lead-ins are compared code by code. Prints one
-#       row a run: the deck's .option line, transient iterations, accepted and rejected time
-#       points, transient CPU seconds, dnl_lsb, inl_lsb, vbp_drift_mv, and the largest difference
-#       of any of the 256 levels of I(OUTP) - I(OUTN) from REF's, in LSB, with its code; also
-#       the largest difference of I(OUTP) + I(OUTN), which shows ringing that cancels in the
-#       difference. It exits 1 if any RUN's largest level difference exceeds 0.01 LSB.
-#
+#       Each a ramp run folder (wave.dat, run.log, run.sp). Prints a row a run: its .option line,
+#       transient iterations, accepted and rejected time points, CPU seconds, dnl_lsb, inl_lsb,
+#       vbp_drift_mv, and the largest difference of any level of I(OUTP) - I(OUTN) from REF's in
+#       LSB, with its code, and of I(OUTP) + I(OUTN) (ringing that cancels in the difference).
+#       Exits 1 if a RUN's largest level difference exceeds 0.01 LSB.
 #   tclsh tcl/ramp_levels.tcl rerun DECKDIR OUTDIR OPTIONS ?LEAD EDGE?
-#       Copies a ramp deck that signoff wrote (DECKDIR: run.sp and cells.spice) into OUTDIR with
-#       its .option line's tolerances replaced by OPTIONS (the seed is kept) and, if LEAD and EDGE
-#       are given (seconds: the lead-in and the sources' 10-90 edge), its stimulus remade by
-#       tcl/gen_stimulus.tcl with them; then runs it with ngspice, one thread, as signoff does
-#       (SPICE_USERINIT_DIR is signoff's spice folder: OUT/spice for a deck in OUT/spec/BENCH/RUN).
-#
-# Levels are what tcl/post.tcl judges (post::samples: I(OUTP) - I(OUTN) just before each CLK
-# fall, the frame of the review's R3). One LSB is one code step: 250 nA of I(OUTP) - I(OUTN).
+#       Reruns a deck that signoff wrote with OPTIONS for its tolerances (the seed kept) and, if
+#       given, a stimulus remade with another lead-in and 10-90 edge (seconds), as signoff runs it.
+# Each run's period and lead-in come from its own stimulus line, so runs with different lead-ins
+# are compared code by code. A level is I(OUTP) - I(OUTN) just before a CLK fall, as post judges it.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl post.tcl]
@@ -40,8 +29,7 @@ proc levels::slurp {path} {
     return $t
 }
 
-# ngspice's rusage counts from a run.log, read by tcl/post.tcl's rusage reader; a missing count
-# is an error, never a zero.
+# rusage counts of a run.log; a missing one is an error, never a zero
 proc levels::cost {log} {
     post::rusage_counts $log {
         iterations {Transient iterations}    1

@@ -1,7 +1,4 @@
-# ci_cost.test -- tcltest tests of tcl/ci_cost.tcl, the per-bench simulation cost of a sign-off run.
-#
-# Committed inputs are in tests/cases/ci_cost/ (its README says what each holds); an empty folder
-# is made by the test itself.
+# ci_cost.test -- tests of tcl/ci_cost.tcl on the cases in tests/cases/ci_cost/ (its README).
 
 package require tcltest 2
 namespace import -force ::tcltest::*

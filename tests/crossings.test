@@ -1,8 +1,5 @@
-# crossings.test -- tcltest tests of tcl/crossings.tcl: the scratch configuration and the table.
-#
-# Cases in tests/cases/crossings/ (its README): a small configuration with its limits, and run
-# folders of two crossings and three benches (good/), with overlays for a failed run and a missing
-# figure. Each table case is a copy of good/ in build/tests/crossings/, changed as the test says.
+# crossings.test -- tests of tcl/crossings.tcl: the scratch configuration and the table, on the
+# cases in tests/cases/crossings/ (its README), each table case a changed copy of good/.
 
 package require tcltest 2
 namespace import -force ::tcltest::*

@@ -1,7 +1,5 @@
-# decoder_rtl.test -- rtl/cayda_decoder.sv in Icarus (iverilog -g2012): every code decodes,
-# and the register resets, asynchronously and with no unknown bit, to code 128.
-# A small check of the RTL alone, beside the sign-off bench "logic" (benches/logic_tb.sv, run by
-# tcl/logic_bench.tcl), which checks the decoder inside the model.
+# decoder_rtl.test -- rtl/cayda_decoder.sv alone in Icarus: every code decodes, and the register
+# resets asynchronously, with no unknown bit, to code 128.
 package require tcltest 2
 namespace import ::tcltest::*
 
@@ -31,7 +29,7 @@ module tb_decoder;
     if (d !== 19'h000FF) begin failures++; $display("reset: d = %b", d); end
     rst_n = 1;
     for (int c = 0; c < 256; c++) begin
-      code = c[7:0];                             // CODE changes while CLK is low (R3)
+      code = c[7:0];                             // CODE changes while CLK is low
       #5 clk = 1; #5 clk = 0;
       want = expect_of(c[7:0]);
       if (d !== want) begin failures++; $display("code %0d: d = %b, want %b", c, d, want); end

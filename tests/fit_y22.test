@@ -1,14 +1,7 @@
-# fit_y22.test -- tcltest tests of tcl/fit_y22.tcl, the Y22 fitter of the cell_y22 sweep.
-#
-# Cases: the sweeps in tests/cases/fit_y22/, written from known values by tcl/gen_fit_cases.tcl
-# (which says what circuit each stands for; fit-cases-fresh regenerates them and compares). The
-# known values are read from the generator, gen_fit::known. Recovery is judged within 5 % of each
-# known value (gds, cgd, cjdb, rsub, cother, d500k, the S node's gs and cs), and every figure the
-# command line prints is judged against its known value too (fit-6.4). Two cases carry an S-node
-# current and a well conductance (cell, cell_n1); cell is written in wrdata's own layout at the
-# bench's numdgt; near_limit, beyond_limit and plain_top_off put a branch's miss just under and
-# just over the fitter's 5 %. A case that misses stays in as a listed miss. tests/mutate.tcl plants
-# mutations of tcl/fit_y22.tcl in a copy and runs this file there (tests/mutate.test).
+# fit_y22.test -- tests of tcl/fit_y22.tcl on the sweeps in tests/cases/fit_y22/, written from
+# known values by tcl/gen_fit_cases.tcl (fit-cases-fresh regenerates and compares them). Each
+# value is recovered within 5 %; near_limit, beyond_limit and plain_top_off sit just under and
+# just over the fitter's 5 %. A case that misses stays in as a listed miss.
 
 package require tcltest 2
 namespace import -force ::tcltest::*

@@ -1,7 +1,5 @@
-# flow.test -- tcltest tests of flow/flow.tcl's reading of the stock flow's files (the sign-off
-# bench "flow"), on the hand-written cases of tests/cases/flow/ (its README lists them): good/,
-# and each other folder laid over a copy of good/ in build/tests/flow/. The flow itself is not run
-# here (about a minute on 2 cores: `signoff sim signoff/cayda.toml flow --corner tt`).
+# flow.test -- tests of flow/flow.tcl's reading of the flow's reports, on the cases in
+# tests/cases/flow/ (its README), each laid over a copy of good/. The flow itself is not run here.
 package require tcltest 2
 namespace import -force ::tcltest::*
 

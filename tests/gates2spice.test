@@ -1,6 +1,4 @@
-# gates2spice.test -- tcl/gates2spice.tcl: a Yosys gate netlist to one SPICE subcircuit of kit cells.
-# Inputs are hand-written, in tests/cases/gates2spice/: a three-cell library in the kit's form
-# (cells.spice), a good netlist with its expected SPICE (good.v, good.spice), and broken ones.
+# gates2spice.test -- tests of tcl/gates2spice.tcl on the hand-written cases in tests/cases/gates2spice/.
 package require tcltest 2
 namespace import ::tcltest::*
 

@@ -1,7 +1,5 @@
-# gen_array.test -- tcltest tests of the common-centroid table (spice/cayda_cc_table.txt) and
-# its generator (tcl/gen_array.tcl): counts, symmetry, centroids, residual errors under
-# gradients (printed), the generated netlist, and the generator's errors on bad tables
-# (tests/cases/array/).
+# gen_array.test -- the common-centroid table and tcl/gen_array.tcl: counts, symmetry, centroids,
+# errors under gradients (printed), the netlist, and the errors on the bad tables of tests/cases/array/.
 
 package require tcltest
 namespace import -force ::tcltest::*

@@ -1,9 +1,6 @@
-# layout.test -- tcltest tests of the layout script layout/cayda_array.tcl, run in Magic (on the
-# PATH) into folders under build/tests/layout/: it refuses every bad common-centroid table of
-# tests/cases/array/ with the table's own error, exit status 1 and no GDS; from the committed
-# table it writes the GDS and the .mag, whose ports are the schematic's, in the schematic's order,
-# and whose inner labels s0 .. s19 are there for the benches' S-node probes.
-# DRC, LVS and extraction are the sign-off command's checks (signoff run signoff/cayda_array.toml).
+# layout.test -- layout/cayda_array.tcl in Magic: it refuses every bad table of tests/cases/array/
+# with exit 1 and no GDS; from the committed table its ports are the schematic's, in order, and
+# s0..s19 are labelled. DRC, LVS and extraction are signoff's.
 
 package require tcltest
 namespace import -force ::tcltest::*

@@ -1,8 +1,6 @@
-# logic_bench.test -- tcltest tests of tcl/logic_bench.tcl, the sign-off bench "logic".
-# Its figure reader on text (good, missing, repeated, garbled), and the script itself in Icarus on
-# the small benches in tests/cases/logic/ (a missing figure, $fatal, a compile error, a good one),
-# with no_model.sv there in place of the model. Last, the real bench around the decoder RTL and
-# model/cayda_dac.sv: the clean design prints failures = 0 and reset_unknowns = 0.
+# logic_bench.test -- tests of tcl/logic_bench.tcl: its figure reader, the script on the small
+# benches in tests/cases/logic/, and the real bench, which must print failures = 0 and
+# reset_unknowns = 0.
 package require tcltest 2
 namespace import -force ::tcltest::*
 

@@ -1,8 +1,5 @@
-# model.test -- tcltest tests of the model bench (tcl/model_bench.tcl) and the real-number model
-# (model/cayda_dac.sv, run in Icarus through benches/model_tb.sv).
-#
-# Committed inputs are in tests/cases/model/ (its README says what each holds); the synthetic
-# waves (a tone with one known spur, an exponential step) are made here from their formulas.
+# model.test -- tests of the model bench and the model, on tests/cases/model/ (its README) and on
+# waves made here from formulas.
 
 package require tcltest 2
 namespace import -force ::tcltest::*

@@ -1,23 +1,12 @@
-# mutate.tcl -- plants a named mutation in a copy of the code under build/mutate/PID/NAME and runs
-# the test file that must catch it there; the project's own files are never touched.
-#
-#   tclsh tests/mutate.tcl ?-root DIR? ?NAME ...?   every mutation when none is named; "list"
-#                                       lists them; -root copies from DIR instead of the project
-#                                       (a tree of an older commit's tcl/ and tests/, from git archive)
-#   source it: mutate::run NAME -> dict status (caught, survived or broke), by (the tests that
-#              failed, or the file the suite named), detail
-#
-# The copy holds tcl/, the fitter's, the posts', the model's and the draw check's test files with
-# their cases, tests/all.tcl, what those read (the model, the decoder RTL, benches/model_tb.sv,
-# benches/ramp.frame, benches/cell_y22.sp) and signoff/cayda.toml. A mutation replaces one text
-# that must occur exactly once in its file (else it cannot be planted: an error, never a pass).
-# Kinds:
-#   file   run that test file in the copy: caught when its summary line counts a failed test
-#   suite  run tests/all.tcl in the copy: caught when it exits non-zero with an "error: FILE: ..."
-#          line naming the file
-# A run with no summary line is "broke": the file did not run to its end, which is not a test
-# catching the mutation. "none" is the control: the suite in the copy unchanged must pass.
-# Prints one line a mutation; exits 1 unless every one named is caught (the control: passes).
+# mutate.tcl -- plants a named mutation in a copy under build/mutate/PID/NAME and runs the test
+# that must catch it there; the project's own files are never touched.
+#   tclsh tests/mutate.tcl ?-root DIR? ?NAME ...?   all when none is named; "list" lists them;
+#                                                   -root copies from DIR instead
+#   source it: mutate::run NAME -> dict status (caught, survived or broke), by, detail
+# A mutation replaces one text that must occur exactly once in its file. A file mutation is caught
+# when its test file counts a failure, a suite mutation when tests/all.tcl exits non-zero naming
+# the file; a run with no summary line broke, which is no catch. "none", the control, must pass.
+# Exits 1 unless every named mutation is caught.
 
 namespace eval mutate {
     variable root  [file normalize [file join [file dirname [info script]] ..]]

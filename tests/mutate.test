@@ -1,6 +1,5 @@
-# mutate.test -- each mutation of tests/mutate.tcl is caught, on a copy under build/mutate/, by the
-# test that claims it (or, for the suite's, tests/all.tcl names the file); the copy unchanged
-# passes. Takes about 30 s: every mutation runs a test file or the suite in its own copy.
+# mutate.test -- every mutation of tests/mutate.tcl is caught in its copy, and the unchanged copy
+# passes. About 30 s.
 
 package require tcltest 2
 namespace import -force ::tcltest::*

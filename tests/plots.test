@@ -1,13 +1,6 @@
-# plots.test -- tcltest tests of tcl/plots.tcl, the datasheet's plots.
-#
-# The curves are checked in-process on data made here from formulas: a coherent tone with one
-# known spur (the spectrum), a ramp with one code 0.3 LSB high in the ramp's own frame (DNL and
-# INL), and the clean step of tests/cases/post/step6_clean (the settle curves against post::step).
-# Whole plots run `tclsh tcl/plots.tcl` on run folders that the helpers below write into
-# build/tests/plots/ each run (the tone and ramp from the same formulas; the deck's first line,
-# cells.spice and the run's log as the sign-off command leaves them), and need gnuplot: a missing
-# gnuplot fails these tests, as it fails the script. tests/cases/plots/README lists the committed
-# inputs (the model tone's logs with a wrong and a failed figure).
+# plots.test -- tests of tcl/plots.tcl. The curves are checked in-process on data made here from
+# formulas; whole plots run the script on run folders written into build/tests/plots/ and need
+# gnuplot, whose absence fails them. tests/cases/plots/README lists the committed inputs.
 
 package require tcltest 2
 namespace import -force ::tcltest::*

@@ -1,16 +1,6 @@
-# post.test -- tcltest tests of tcl/post.tcl, the transient benches' post-processing.
-#
-# Small cases are files in tests/cases/post/: a four-code frame, tone4.frame, and its hand-written
-# wave.dat variants (good, truncated, garbled, NaN, short row, times out of order, no I(OUTN)
-# column, one code off); a six-code step frame, step6.frame, with its waves and the run logs
-# written by tests/cases/post/gen_step_cases.tcl (a clean exponential on the load voltage, a late
-# glitch, a step that never settles, and NaN, garbled, missing-column, missing-S-node and truncated
-# variants; run logs with good, missing, unreadable and zero rusage counts). The ramp cases are
-# written by the helpers below into build/tests/post/ each run: an ideal ramp and a ramp with one
-# known step error. The sign cases, written by tests/cases/post/gen_sign_cases.tcl with their
-# figures, put the worst of each worst-of figure where a lost abs or a swapped sign would miss it:
-# a ramp whose worst DNL and INL are negative, a tone whose worst code is low, VBP falling, an
-# undershoot after the down step and an S node that falls among S nodes that rise.
+# post.test -- tests of tcl/post.tcl on the cases in tests/cases/post/ (hand-written, or written by
+# its gen_step_cases.tcl and gen_sign_cases.tcl) and on ramps written into build/tests/post/. The
+# sign cases put each worst-of figure where a lost abs or a swapped sign would miss it.
 
 package require tcltest
 namespace import -force ::tcltest::*

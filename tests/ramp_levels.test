@@ -1,10 +1,5 @@
-# ramp_levels.test -- tcltest tests of tcl/ramp_levels.tcl, the ramp's tolerance study.
-#
-# Small committed inputs are in tests/cases/ramp_levels/ (a log with ngspice's rusage lines, one
-# without its rejected count, a deck head with its .option and stimulus lines, one with neither).
-# The 256-code waves are written by the helper below into a temporary folder each run: an ideal
-# ramp, the same with one level moved by a known amount, and the same ramp with a shorter lead-in
-# (its deck head's tlead changed to match).
+# ramp_levels.test -- tests of tcl/ramp_levels.tcl on the small cases in tests/cases/ramp_levels/
+# and on 256-code waves written each run: ideal, one level moved, and a shorter lead-in.
 
 package require tcltest 2
 namespace import -force ::tcltest::*

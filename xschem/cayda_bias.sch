@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {cayda_bias -- wide-swing cascode bias, slaved to IREF (1 uA sunk by the bench out of pin IREF): VBP for the 256 unit gates, VBO for the output cascodes} -900 -560 0 0 0.3 0.3 {}
-T {No feedback amplifier, no self-biased loop (the architecture, section Stability and start-up): with IREF = 0 every branch is off,
+T {No feedback amplifier, no self-biased loop: with IREF = 0 every branch is off,
 and with IREF flowing the only state is the one below. Budget: 1 uA (VBO generator) + 1 uA (its sink's diode) besides IREF.} -900 -520 0 0 0.2 0.2 {}
 C {xschem/cayda_src.sym} -800 -380 0 0 {name=XR1 }
 C {lab_pin.sym} -800 -420 2 0 {name=l_XR1_0 lab=VDD}
@@ -40,7 +40,7 @@ C {lab_pin.sym} -240 -420 2 0 {name=l_XR8_0 lab=VDD}
 C {lab_pin.sym} -280 -380 0 0 {name=l_XR8_1 lab=VBP}
 C {lab_pin.sym} -240 -340 2 0 {name=l_XR8_2 lab=SR}
 T {XR1..XR8: the reference, 8 separate cayda_src units (8 x 125 nA = IREF): separate instances, so each has its own mismatch
-draw like an array unit, and a planted fault can remove one (the review's R9: 7 of 8 gives I_FS +14 %).} -900 -460 0 0 0.2 0.2 {}
+draw like an array unit.} -900 -460 0 0 0.2 0.2 {}
 C {xschem/cayda_steer.sym} -500 -200 0 0 {name=XRS N=8}
 C {lab_pin.sym} -500 -260 2 0 {name=l_XRS_0 lab=SR}
 C {lab_pin.sym} -580 -220 0 0 {name=l_XRS_1 lab=VSS}
@@ -161,7 +161,7 @@ A long, narrow lvt device runs at a large overdrive, so |Vgs(MV)| - |Vgs(cascode
 (>= |Vdsat| + 0.1 V, ~0.37 V) and the replica cascode saturated (its margin 0.42 V at ff_hot, the least).
 Why from VDD, not a diode stack from VSS: VBO must follow VDD. A stack from VSS is highest at ss_cold
 and lowest at ff_hot, the reverse of what is needed (needed VBO: <= 0.59 V ss_cold, >= 0.69 V ff_hot for
-the replica cascode to stay saturated), so no stack serves all three corners (doc/notes/analog.md).} 560 40 0 0 0.2 0.2 {}
+the replica cascode to stay saturated), so no stack serves all three corners.} 560 40 0 0 0.2 0.2 {}
 C {capa.sym} -700 100 0 0 {name=CWP
 m=1
 value=20f
@@ -188,8 +188,7 @@ C {lab_pin.sym} -100 70 2 0 {name=l_CWIR_1 lab=IREF}
 C {lab_pin.sym} -100 130 2 0 {name=l_CWIR_2 lab=VSS}
 T {CWSR, CWIR: estimated wire loads of the replica XRS, which is not drawn: its S net runs ~10 um of
 metal per unit to its 8 reference units (N x 1 fF = 8 fF at 0.1 fF/um), and each cascode drain
-~10 um to the diode strap (1 fF each, 2 fF on IREF). They stood inside cayda_steer until the
-array was drawn (the design review, D4) and now stand here, beside the only undrawn copy.} -360 150 0 0 0.15 0.15 {}
+~10 um to the diode strap (1 fF each, 2 fF on IREF).} -360 150 0 0 0.15 0.15 {}
 T {CWP, CWO: estimated wire load, 20 fF each:
 ~200 um of metal2 from the bias to the array at 0.1 fF/um} -760 150 0 0 0.15 0.15 {}
 C {iopin.sym} -900 250 0 0 {name=p1 lab=VDD}

@@ -4,13 +4,13 @@ K {}
 V {}
 S {}
 E {}
-T {cayda_latch: CMOS master-slave driver of one steering cell's PMOS switch pair (CAYDA), second cut.} 0 -620 0 0 0.3 0.3 {}
+T {cayda_latch: CMOS master-slave driver of one steering cell's PMOS switch pair.} 0 -620 0 0 0.3 0.3 {}
 T {Master transparent while CLK high. At CLK fall the slave's 3-input NANDs (sb, rb) pulse only if the state must change, and flip} 0 -590 0 0 0.3 0.3 {}
 T {a cross-coupled NAND pair (qp, qn); output inverters drive the switch gates. D = 1 -> qp high -> GP low (current to OUTP).} 0 -560 0 0 0.3 0.3 {}
 T {qp and qn cross high (each pulls up fast and down through a series pair), and the inverters pull down faster than up,} 0 -530 0 0 0.3 0.3 {}
-T {so GP and GN cross low: both switches conduct at the crossing (review R2).} 0 -500 0 0 0.3 0.3 {}
+T {so GP and GN cross low: both switches conduct at the crossing.} 0 -500 0 0 0.3 0.3 {}
 T {Clock edges reach no held node: sb and rb stay high while the state is right (the third input is the pair's other output),} 0 -470 0 0 0.3 0.3 {}
-T {so the first cut's CLK-edge glitches on the switch gates (11 mV, +-1.6 uA spikes in the output at every edge) are gone.} 0 -440 0 0 0.3 0.3 {}
+T {so no CLK edge reaches the switch gates (a latch that let it through put 11 mV on them, +-1.6 uA spikes in the output).} 0 -440 0 0 0.3 0.3 {}
 T {State nodes for .ic: m, mb (master), qp, qn (slave), GP, GN (outputs); ckb, sb, rb and stack nodes follow from m, qp, qn and CLK.} 0 -410 0 0 0.3 0.3 {}
 T {Junction areas: ad = as = W x 0.29 um, pd = ps = 2 (W + 0.29 um). Sizes justified beside each device. L >= 0.18 um (leakage at ff_hot).} 0 -380 0 0 0.3 0.3 {}
 C {iopin.sym} 40 -280 0 0 {name=p1 lab=VDD}

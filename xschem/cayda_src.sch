@@ -9,8 +9,8 @@ T {pfet_01v8 W=0.5 L=12 (6 um2):
 - |Vov| = 0.28 V, |Vdsat| = 0.26 V at 125 nA, tt (|Vgs| 1.21 V): strong inversion, so
   the unit current follows VBP, not subthreshold exponentials
 - sigma(I)/I = 1.25 to 1.59 % (4 mismatch seeds x 48 separate devices of
-  this size at one gate voltage, tt, signoff sim --samples 4; schematic), under the 2 % of the architecture, section Budgets;
-  0.5 x 7.5 um (3.75 um2) gave 2.2 %, over it (doc/notes/analog.md)
+  this size at one gate voltage, tt, signoff sim --samples 4; schematic), under the 2 % budget;
+  0.5 x 7.5 um (3.75 um2) gives 2.2 %, over it
 - |Vds| = 0.50 V at ss_cold, full scale (op bench): |Vds| - |Vdsat| = 0.23 V,
   over the 0.1 V of the budget
 - body = S (the unit well is tied to VDD with the source)

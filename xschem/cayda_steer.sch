@@ -7,9 +7,9 @@ E {}
 T {cayda_steer -- one steering cell of N units (N = 16 unary; 8, 4, 2, 1 binary): lvt switch pair under lvt output cascodes} -420 -330 0 0 0.3 0.3 {}
 T {Parameter N (default 16): every width scales with N, every length is fixed, so the current density and
 the node voltages are those of the N = 16 cell at every N. GP low steers to OUTP, GN low to OUTN.
-Four transistors and nothing else: the cell is drawn (layout/cayda_array.tcl), so it holds no ideal
-element and no wire estimate (the design review, N6 and D4); the estimates of its wires stand beside
-each undrawn use of it (the replica in cayda_bias, the lone cells of the latch and cell_y22 benches).} -420 -290 0 0 0.2 0.2 {}
+Four transistors and nothing else: the cell is drawn, so it holds no wire estimate; the estimates
+of its wires stand beside each undrawn use of it (the replica in cayda_bias, the lone cells of the
+latch and cell_y22 benches).} -420 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -100 0 0 {name=MSP
 L=0.35
 W='N*0.42'
@@ -96,9 +96,9 @@ ss_cold, 0.32 V ff_hot (op bench), moderate inversion, so VBO stays >= 0.15 V at
 |Vds| - |Vdsat| 0.61 V at ss_cold, full scale. L = 0.5 um, not the least, for gm x ro; the width
 sets the drain junction (W x 0.29 um), the largest part of the output capacitance.
 cell_y22 at tt, schematic, N = 16, 500 kHz: Re Y22 = 1.27 nS, Im Y22 / w = 5.79 fF, of which
-Cgd = 0.24 fF, Cjdb = 2.89 fF (through Rsub, estimate 0.43 kOhm: term 3.5e-5 nS, D = 4e-6),
-the rest 2.65 fF (the 1 fF drain-wire estimate that the cell then carried, and the source node's
-capacitance seen through the cascode; first cut, before the estimates left the cell).} 260 40 0 0 0.2 0.2 {}
+Cgd = 0.24 fF, Cjdb = 2.89 fF (through Rsub, estimate 0.32 kOhm: term 2.6e-5 nS, D = 2.9e-6),
+the rest 2.65 fF (the 1 fF drain-wire estimate and the source node's capacitance seen through
+the cascode).} 260 40 0 0 0.2 0.2 {}
 C {iopin.sym} -620 -200 0 0 {name=p1 lab=S}
 C {ipin.sym} -620 -180 0 0 {name=p2 lab=GP}
 C {ipin.sym} -620 -160 0 0 {name=p3 lab=GN}
