@@ -1,7 +1,7 @@
 # gen_stimulus.tcl -- writes the clock, reset and code stimulus of CAYDA's transient benches.
 #
 #   tclsh tcl/gen_stimulus.tcl OUTDIR       writes OUTDIR/stim_MODE.inc and OUTDIR/MODE.frame
-#                                           for MODE in ramp step tone
+#                                           for MODE in ramp step tone sfdr
 #
 # The frame is the architecture's (review R3): CLK falls at t_f(n) = lead + n*period; code j is
 # put on CODE at t_f(j) (plus a small bench delay), the decoder register takes it at the next
@@ -54,6 +54,19 @@ proc stim::tone_codes {{n 64} {cycles 3} {dbfs -1.0}} {
     }
     return $codes
 }
+
+# The continuous-time spectrum's record: one period of a coherent -1 dBFS tone (1024 samples, 51
+# cycles: 99.6 kHz) after a pre-roll of its own last codes and with its first code once more at
+# the end, so that the record's periods see the same code before and after as a tone played
+# forever. The pre-roll's 8 us also lets VBP (tau about 1 us) settle from the lead-in.
+# Returns a dict: codes (the whole list), first (the record's first code in it), samples, cycles.
+proc stim::sfdr_record {{n 1024} {cycles 51} {preroll 16}} {
+    set tone [tone_codes $n $cycles -1.0]
+    set codes [concat [lrange $tone end-[expr {$preroll - 1}] end] $tone [lindex $tone 0]]
+    return [dict create codes $codes first $preroll samples $n cycles $cycles]
+}
+
+proc stim::sfdr_codes {} { return [dict get [sfdr_record] codes] }
 
 proc stim::fmt {t} { return [format %.6e $t] }
 
@@ -118,6 +131,20 @@ proc stim::frame_text {mode codes} {
     return "[join $out \n]\n"
 }
 
+# The sfdr frame adds the record: codes first .. first+samples-1 reach the switches from the CLK
+# fall at lead + (first+1)*period for samples periods, a tone of cycles cycles.
+proc stim::sfdr_frame_text {{rec {}}} {
+    variable period; variable lead
+    if {$rec eq ""} { set rec [sfdr_record] }
+    dict with rec {
+        set t0 [expr {$lead + ($first + 1) * $period}]
+        set out [frame_text sfdr $codes]
+        append out "# record: codes first .. first+samples-1, on the switches from [fmt $t0] s for samples periods\n"
+        append out "first $first\nsamples $samples\ncycles $cycles\n"
+    }
+    return $out
+}
+
 # Initial state of the 20 latch drivers at the reset code 128 (review R7): latches 0..7 hold 1
 # (unary cells 0..7 to OUTP), the others 0; latch 19 is the static one (D tied to VSS). Each latch
 # is set by .ic (transient) and .nodeset (operating point) on its master (m, mb), on its slave's
@@ -150,9 +177,10 @@ proc stim::write {dir} {
     set f [open [file join $dir latch_ic.inc] w]
     puts -nonewline $f [latch_ic_text]
     close $f
-    foreach mode {ramp step tone} {
+    foreach mode {ramp step tone sfdr} {
         set codes [${mode}_codes]
-        foreach {name text} [list stim_${mode}.inc [include_text $mode $codes] ${mode}.frame [frame_text $mode $codes]] {
+        set frame [expr {$mode eq "sfdr" ? [sfdr_frame_text] : [frame_text $mode $codes]}]
+        foreach {name text} [list stim_${mode}.inc [include_text $mode $codes] ${mode}.frame $frame] {
             set f [open [file join $dir $name] w]
             puts -nonewline $f $text
             close $f

@@ -11,7 +11,7 @@ test stim-1.1 {committed stimulus and frames equal a fresh generation} -setup {
 } -body {
     stim::write $dir
     set diffs {}
-    foreach name {latch_ic.inc stim_ramp.inc stim_step.inc stim_tone.inc ramp.frame step.frame tone.frame} {
+    foreach name {latch_ic.inc stim_ramp.inc stim_step.inc stim_tone.inc stim_sfdr.inc ramp.frame step.frame tone.frame sfdr.frame} {
         if {[slurp [file join $dir $name]] ne [slurp [file join $root benches $name]]} { lappend diffs $name }
     }
     set diffs
@@ -52,5 +52,38 @@ test stim-1.7 {latch states at the reset code 128: unary 0..7 to OUTP, all else 
     foreach {- i} [regexp -all -inline {\.ic v\(xdut\.xl(\d+)\.m\)=\{vdd\}} $text] { lappend ons $i }
     set ons
 } -result {0 1 2 3 4 5 6 7}
+
+test stim-1.8 {the sfdr record: 16 codes of pre-roll (the tone's last), 1024 codes of 51 cycles at -1 dBFS, its first again} -body {
+    set r [stim::sfdr_record]
+    set c [dict get $r codes]
+    set tone [lrange $c 16 1039]
+    list [llength $c] [dict get $r first] [dict get $r samples] [dict get $r cycles] \
+        [expr {$tone eq [stim::tone_codes 1024 51 -1.0]}] [expr {[lrange $c 0 15] eq [lrange $tone end-15 end]}] \
+        [expr {[lindex $c end] == [lindex $tone 0]}] [tcl::mathfunc::max {*}$tone] [tcl::mathfunc::min {*}$tone]
+} -result {1041 16 1024 51 1 1 1 242 14}
+
+test stim-1.9 {the sfdr tone is coherent: 51 whole cycles in the record, bin 51 of a plain DFT holds it} -body {
+    set pi [expr {acos(-1)}]
+    set tone [stim::tone_codes 1024 51 -1.0]
+    foreach k {50 51 52} {
+        set re 0.0; set im 0.0; set j 0
+        foreach x $tone {
+            set re [expr {$re + ($x - 128) * cos(2 * $pi * $k * $j / 1024)}]
+            set im [expr {$im - ($x - 128) * sin(2 * $pi * $k * $j / 1024)}]
+            incr j
+        }
+        lappend a [expr {2 * hypot($re, $im) / 1024}]
+    }
+    list [expr {abs([lindex $a 1] - 128 * pow(10, -1 / 20.0)) < 0.1}] [expr {[lindex $a 0] < 0.1 && [lindex $a 2] < 0.1}]
+} -result {1 1}
+
+test stim-1.10 {the sfdr frame names the record: first 16, samples 1024, cycles 51, beside the standard keys} -body {
+    set fr {}
+    foreach line [split [stim::sfdr_frame_text] \n] {
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        dict set fr {*}$line
+    }
+    list [dict get $fr period] [dict get $fr lead] [dict get $fr first] [dict get $fr samples] [dict get $fr cycles] [llength [dict get $fr codes]]
+} -result {500e-9 2e-6 16 1024 51 1041}
 
 cleanupTests
