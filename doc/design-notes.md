@@ -548,9 +548,11 @@ at 500 kHz (5.79 fF at tt): the S node seen through the cascode and the 1 fF wir
 sweeps within 2.97 % at tt, 3.00 % at ss_cold and 3.42 % at ff_hot (fit_err_pct, the largest over each
 corner's unseeded and five seeded model runs below).
 The test cases (tests/cases/fit_y22/, written by tcl/gen_fit_cases.tcl from known values) are listed
-with their results by tests/fit_y22.test (fit-0.1): the four recovery cases within 5 % on every
-value (they are written from a linear circuit, so within 1e-8 %), the three swapped cases reported as
-swapped, the seven bad sweeps and three unconstrained ones each with its error. No case misses.
+with their results by tests/fit_y22.test (fit-0.1). Since issue 11 every figure the fitter prints is
+checked against its known value within 5 %, among cases with a known S-node branch and well
+current, one laid out at ngspice's printed precision and two on either side of the 5 % limit; each
+mutation of the fitter that the review named is caught (the CAYDA tests notes, sections The
+fitter's cases and Mutations). No case misses.
 
 Failures met:
 F5. The bare formula (Gds + w^2 Rsub Cjdb^2/(1+D^2) + jw (Cgd + Cjdb/(1+D^2))) left half of Im Y22
