@@ -98,6 +98,19 @@ test model-1.3 {a step that does not settle in its window is an error, not a tim
     mb::fit_step $t $v 50e-9 545e-9
 } -returnCodes error -match glob -result {step: the load voltage did not settle*}
 
+# params_known.txt by hand: code 255's OUTP has 19 cells on (1 nS, 3 fF) and cell 19 off (0.5 nS,
+# 2 fF); code 0's OUTN has all 20 on.
+test model-1.4 {the pole of one side with every switchable cell on one side} -body {
+    set p {}
+    set f [open [file join $::mt::cases params_known.txt] r]
+    foreach line [split [read $f] \n] {
+        if {[llength $line] == 2 && [string index $line 0] ne "#"} { dict set p {*}$line }
+    }
+    close $f
+    list [format %.4f [expr {[mb::pole $p p p] * 1e9}]] [format %.4f [expr {[mb::pole $p n n] * 1e9}]] \
+        [format %.4f [expr {[mb::pole $p p n] * 1e9}]]
+} -result {13.7342 13.7466 13.4983}
+
 # ---- the drawn cells and buses from the extraction ----
 
 test model-2.1 {cell 0 as drawn: its own devices and capacitors, array nets mapped, other cells' nets to VSS} -setup {

@@ -71,6 +71,8 @@ namespace eval mutate {
             {for (int p = 0; p < 1; p++) begin} model.test}
         zout_code_127 {file benches/model_tb.sv {dut.zdiff_mohm(500e3, 19'h000FF)}
             {dut.zdiff_mohm(500e3, 19'h0007F)} model.test}
+        pole_on_off_swapped {file tcl/model_bench.tcl {set k [expr {$to eq $side ? "on" : "off"}]}
+            {set k [expr {$to eq $side ? "off" : "on"}]} model.test}
         draw_cell_abs_off {file tcl/draw_check.tcl {if {abs($d) > $cell_lsb}} {if {$d > $cell_lsb}}
             draw_check.test}
         draw_sfdr_abs_off {file tcl/draw_check.tcl {if {abs($d) > $sfdr_db}} {if {$d > $sfdr_db}}

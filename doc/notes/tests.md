@@ -119,6 +119,7 @@ tests/draw_check.test):
 | the pole without the cells' conductance | model/cayda_dac.sv (side_tau) | model-3.5 |
 | the impedance from OUTP alone | model/cayda_dac.sv (zdiff_mohm) | model-3.4 |
 | the impedance at code 127's state | benches/model_tb.sv | model-3.4 |
+| a side's pole with on and off swapped | tcl/model_bench.tcl (mb::pole) | model-1.4 |
 | abs off in the per-cell check | tcl/draw_check.tcl | dc-1.3 |
 | abs off in the SFDR check | tcl/draw_check.tcl | dc-1.5 |
 | unary pair one code up | tcl/draw_check.tcl | dc-1.1 to dc-2.3 |
