@@ -9,7 +9,7 @@
 # CLK runs and RST_N is low (review R7); RST_N rises a quarter period before a CLK rise, and CODE
 # holds mid-scale (128) until lead.
 #
-# Each .inc holds plain PWL/PULSE voltage sources with real edges (edge) behind a real source
+# Each .inc holds plain PWL voltage sources with real edges (edge) behind a real source
 # impedance (rsrc), both bench parameters defined in the .inc. The .frame is read by tcl/post.tcl.
 
 namespace eval stim {
@@ -93,6 +93,23 @@ proc stim::pwl_source {name node levels first} {
     return [join $lines \n]
 }
 
+# CLK as a PWL with a corner at each end of every edge up to tstop. A PULSE sets its next corner
+# only as it reaches one, so after the edge's first corner ngspice could step 0.5 ns straight
+# across the edge (to a code bit's corner 5 ns on) and a latch flipped.
+proc stim::clock_source {tstop} {
+    variable period; variable edge
+    set ramp [expr {$edge / 0.8}]
+    set lines [list "VCLK CLK_src 0 PWL(" "+ 0 {vdd}"]
+    for {set n 1} {$n * $period - $edge / 1.6 < $tstop} {incr n} {
+        set tf [expr {$n * $period - $edge / 1.6}]
+        set tr [expr {$tf + $period / 2}]
+        lappend lines "+ [fmt $tf] {vdd}" "+ [fmt [expr {$tf + $ramp}]] 0" \
+            "+ [fmt $tr] 0" "+ [fmt [expr {$tr + $ramp}]] {vdd}"
+    }
+    lappend lines "+ )"
+    return [join $lines \n]
+}
+
 proc stim::include_text {mode codes} {
     variable period; variable lead; variable edge; variable rsrc
     set tstop [expr {$lead + ([llength $codes] + 2) * $period}]
@@ -101,11 +118,8 @@ proc stim::include_text {mode codes} {
     lappend out "* $mode: [llength $codes] codes at 2 MS/s after a [expr {$lead * 1e6}] us lead-in; frame in ${mode}.frame."
     lappend out ".param rsrc=$rsrc tper=$period tlead=$lead tstop=[fmt $tstop]"
     lappend out ".csparam tper=$period tlead=$lead tstop=[fmt $tstop]"
-    # CLK: falls at lead + n*period; so it rises at lead + (n+1/2)*period. A PULSE from a high
-    # level whose first fall lands on a multiple of the period before lead.
-    set nlead [expr {int(round($lead / $period))}]
     lappend out "* CLK high at t = 0, first fall at one period, then every period: falls at lead + n*period"
-    lappend out "VCLK CLK_src 0 PULSE({vdd} 0 [fmt [expr {$period - $edge / 1.6}]] [fmt [expr {$edge / 0.8}]] [fmt [expr {$edge / 0.8}]] [fmt [expr {$period / 2 - $edge / 0.8}]] [fmt $period])"
+    lappend out [clock_source $tstop]
     lappend out "RCLK CLK_src CLK {rsrc}"
     # RST_N: low through the lead-in, up a quarter period before the rise that precedes lead.
     set trst [expr {$lead - 0.75 * $period}]

@@ -37,14 +37,25 @@ test stim-1.5 {a code bit's PWL moves only after a CLK fall (review R3 frame)} -
     format %.4e [expr {$t - $stim::lead}]
 } -result 5.0500e-07
 
-test stim-1.6 {the clock's falls land on lead + n*period} -body {
+test stim-1.6 {the clock's falls land on lead + n*period, every edge with both corners} -body {
     set text [stim::include_text ramp {0}]
-    regexp {PULSE\(\{vdd\} 0 (\S+) (\S+) (\S+) (\S+) (\S+)\)} $text -> td tr tf pw per
-    # mid-point of the n-th fall: td + tr/2 + (n-1)*per; the lead-in is a whole number of periods,
-    # so the fall numbered lead / period lands on the lead
-    set n [expr {int(round($stim::lead / $stim::period))}]
-    expr {abs($td + $tr / 2 + ($n - 1) * $per - $stim::lead) < 1e-15}
-} -result 1
+    set tstop [expr {$stim::lead + 3 * $stim::period}]
+    regexp {VCLK CLK_src 0 PWL\(\n(.*?)\n\+ \)} $text -> body
+    set pts [regsub -all {\+ } $body {}]
+    set pts [string map [list "{vdd}" 1 \n " "] $pts]
+    # after the start, four corners a period: fall start, fall end, rise start, rise end
+    set corners [lrange $pts 2 end]
+    set ok 1
+    set n 0
+    foreach {t0 v0 t1 v1 t2 v2 t3 v3} $corners {
+        incr n
+        set mid [expr {($t0 + $t1) / 2}]
+        if {abs($mid - $n * $stim::period) > 1e-15 || $v0 != 1 || $v1 != 0 || $v2 != 0 || $v3 != 1
+            || abs($t1 - $t0 - $stim::edge / 0.8) > 1e-15 || abs($t3 - $t2 - $stim::edge / 0.8) > 1e-15
+            || abs($t2 - $t0 - $stim::period / 2) > 1e-15} { set ok 0 }
+    }
+    list $ok [lrange $pts 0 1] [expr {$n * $stim::period >= $tstop}] [expr {($n - 1) * $stim::period < $tstop}]
+} -result {1 {0 1} 1 1}
 
 test stim-1.7 {latch states at the reset code 128: unary 0..7 to OUTP, all else to OUTN} -body {
     set text [stim::latch_ic_text]

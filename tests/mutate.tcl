@@ -73,6 +73,10 @@ namespace eval mutate {
             {dut.zdiff_mohm(500e3, 19'h0007F)} model.test}
         pole_on_off_swapped {file tcl/model_bench.tcl {set k [expr {$to eq $side ? "on" : "off"}]}
             {set k [expr {$to eq $side ? "off" : "on"}]} model.test}
+        clock_rise_end_off {file tcl/gen_stimulus.tcl {"+ [fmt $tr] 0" "+ [fmt [expr {$tr + $ramp}]] {vdd}"}
+            {"+ [fmt $tr] 0"} gen_stimulus.test}
+        clock_edge_x2 {file tcl/gen_stimulus.tcl {set ramp [expr {$edge / 0.8}]}
+            {set ramp [expr {2 * $edge / 0.8}]} gen_stimulus.test}
         draw_cell_abs_off {file tcl/draw_check.tcl {if {abs($d) > $cell_lsb}} {if {$d > $cell_lsb}}
             draw_check.test}
         draw_sfdr_abs_off {file tcl/draw_check.tcl {if {abs($d) > $sfdr_db}} {if {$d > $sfdr_db}}
@@ -92,9 +96,9 @@ namespace eval mutate {
             "cleanupTests\nreturn\n# ---- tone and the small file cases" post.test}
     }
     variable copied {tcl tests/all.tcl tests/fit_y22.test tests/post.test tests/cases/fit_y22
-                     tests/cases/post benches/cell_y22.sp signoff/cayda.toml
+                     tests/cases/post signoff/cayda.toml
                      tests/model.test tests/cases/model model rtl/cayda_decoder.sv
-                     benches/model_tb.sv benches/ramp.frame tests/draw_check.test}
+                     benches tests/draw_check.test tests/gen_stimulus.test}
 }
 
 # A fresh copy for a mutation: build/mutate/NAME.

@@ -40,6 +40,8 @@ set ::mutate_expect {
     zout_one_side model-3.4
     zout_code_127 model-3.4
     pole_on_off_swapped model-1.4
+    clock_rise_end_off stim-1.6
+    clock_edge_x2 stim-1.6
     draw_cell_abs_off dc-1.3
     draw_sfdr_abs_off dc-1.5
     draw_pair_off {dc-1.1 dc-1.2}

@@ -122,8 +122,9 @@ test levels-3.1 {the stimulus is remade with another lead-in and edge between th
     set deck [list {* deck} {.option seed=1 reltol=1e-4} {.param rsrc=1000 tper=500e-9 tlead=10e-6 tstop=1.390000e-04} \
         {VCLK CLK_src 0 PULSE(...)} {.ic v(xdut.xl0.m)={vdd}} {.end}]
     set lines [levels::restimulate $deck 2e-6 1e-9]
-    set clk [lsearch -inline -glob $lines {VCLK *}]
-    list [lindex $lines 1] [lindex $lines 2] [lindex $lines end-1] [regexp {PULSE\(\{vdd\} 0 \S+ 1.250000e-09 } $clk] \
+    set k [lsearch -glob $lines {VCLK *}]
+    set edge [expr {[lindex [lindex $lines $k+3] 1] - [lindex [lindex $lines $k+2] 1]}]
+    list [lindex $lines 1] [lindex $lines 2] [lindex $lines end-1] [expr {abs($edge - 1.25e-9) < 1e-15}] \
         $stim::lead $stim::edge
 } -result [list {.option seed=1 reltol=1e-4} {.param rsrc=1000 tper=500e-9 tlead=2e-6 tstop=1.310000e-04} {.ic v(xdut.xl0.m)={vdd}} 1 $stim::lead $stim::edge]
 

@@ -120,6 +120,8 @@ tests/draw_check.test):
 | the impedance from OUTP alone | model/cayda_dac.sv (zdiff_mohm) | model-3.4 |
 | the impedance at code 127's state | benches/model_tb.sv | model-3.4 |
 | a side's pole with on and off swapped | tcl/model_bench.tcl (mb::pole) | model-1.4 |
+| the clock's rise without its end corner | tcl/gen_stimulus.tcl | stim-1.6 |
+| the clock's edges twice as long | tcl/gen_stimulus.tcl | stim-1.6 |
 | abs off in the per-cell check | tcl/draw_check.tcl | dc-1.3 |
 | abs off in the SFDR check | tcl/draw_check.tcl | dc-1.5 |
 | unary pair one code up | tcl/draw_check.tcl | dc-1.1 to dc-2.3 |
