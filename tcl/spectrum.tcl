@@ -37,6 +37,7 @@
 # On any defect of the data: no figure, one line "error: ..." on stderr, exit 1.
 
 package require math::fourier
+source [file join [file dirname [file normalize [info script]]] post.tcl]
 
 namespace eval spectrum {
     variable bins 32768           ;# 2^15: 32 bins a period of 500 ns
@@ -45,27 +46,10 @@ namespace eval spectrum {
 # ---- reading ----------------------------------------------------------------------------------
 
 proc spectrum::read_frame {path} {
-    if {![file readable $path]} { error "cannot read the frame file '$path'" }
-    set f [open $path r]
-    set text [read $f]
-    close $f
-    set frame {}
-    foreach line [split $text \n] {
-        set t [string trim $line]
-        if {$t eq "" || [string index $t 0] eq "#"} continue
-        if {[catch {llength $t} n] || $n != 2} { error "$path: not a 'key value' line: $t" }
-        dict set frame {*}$t
-    }
-    foreach key {period lead guard codes first samples cycles} {
+    set frame [post::read_frame $path]
+    foreach key {first samples cycles} {
         if {![dict exists $frame $key]} { error "$path: no '$key' in the frame (not a record's frame)" }
     }
-    foreach key {period lead guard} {
-        set v [dict get $frame $key]
-        if {![string is double -strict $v] || [string match -nocase *n* $v] || $v < 0} {
-            error "$path: $key '$v' is not a number >= 0"
-        }
-    }
-    if {[dict get $frame period] <= 0} { error "$path: period must be > 0" }
     foreach key {first samples cycles} {
         if {![string is digit -strict [dict get $frame $key]]} { error "$path: $key '[dict get $frame $key]' is not a count" }
     }
@@ -127,32 +111,6 @@ proc spectrum::read_wave {path} {
     }
     if {[llength $t] < 2} { error "$path: fewer than two rows of data" }
     return [list $t $y]
-}
-
-# ngspice's rusage counts from a run log: tran_iterations tran_accepted tran_rejected analysis_cpu_s.
-proc spectrum::cost {path} {
-    if {![file readable $path]} { error "cannot read the run's log '$path' (the deck's rusage all)" }
-    set f [open $path r]
-    set text [read $f]
-    close $f
-    set res {}
-    foreach {name label integer} {
-        tran_iterations {Transient iterations}          1
-        tran_accepted   {Accepted timepoints}           1
-        tran_rejected   {Rejected timepoints}           1
-        analysis_cpu_s  {Total analysis time (seconds)} 0
-    } {
-        set value {}
-        foreach line [split $text \n] {
-            if {[regexp {^\s*([^=]*?)\s*=\s*(.*?)\s*$} $line -> k v] && $k eq $label} { set value $v }
-        }
-        if {$value eq ""} { error "$path: no '$label = ...' line: the deck's rusage all did not run" }
-        set ok [expr {$integer ? [string is digit -strict $value] : ([string is double -strict $value] && ![string match -nocase *n* $value])}]
-        if {!$ok} { error "$path: '$label = $value' is not a count" }
-        lappend res $name $value
-    }
-    if {[dict get $res tran_iterations] == 0} { error "$path: no transient iteration" }
-    return $res
 }
 
 # ---- the spectrum -----------------------------------------------------------------------------
@@ -293,22 +251,6 @@ proc spectrum::harmonic {k m b} {
     return 0
 }
 
-# Linear value of (t, y) at x; x inside the wave.
-proc spectrum::at {t y x} {
-    set lo 0
-    set hi [expr {[llength $t] - 1}]
-    if {$x < [lindex $t 0] || $x > [lindex $t end]} { error [format "instant %.9g s lies outside the wave" $x] }
-    while {$hi - $lo > 1} {
-        set mid [expr {($lo + $hi) / 2}]
-        if {[lindex $t $mid] <= $x} { set lo $mid } else { set hi $mid }
-    }
-    set ta [lindex $t $lo]
-    set tb [lindex $t $hi]
-    set ya [lindex $y $lo]
-    if {$tb == $ta} { return $ya }
-    return [expr {$ya + ([lindex $y $hi] - $ya) * ($x - $ta) / ($tb - $ta)}]
-}
-
 # The judged instants of the record's codes: lead + (j+2)*period - guard, j = first .. first+samples-1.
 proc spectrum::instants {frame} {
     dict with frame {}
@@ -345,7 +287,7 @@ proc spectrum::analyse {wavepath frame nbins {csv ""} {against ""}} {
     }
     lappend res wrap_mv [expr {$wrap * 1e3}]
     # the settled-sample view of the same wave
-    set xs [lmap x [instants $frame] { at $t $y $x }]
+    set xs [lmap x [instants $frame] { post::at $t $y $x }]
     lassign [sfdr [sample_amplitudes $xs $half] $cycles] sdbc ssbin sfund
     lappend res sfdr_sampled_dbc $sdbc sampled_spur_bin $ssbin fund_sampled_mv [expr {$sfund * 1e3}]
     if {$csv ne ""} {
@@ -396,7 +338,7 @@ proc spectrum::main {argv} {
     }
     if {$csv eq ""} { set csv [file join $dir spectrum.csv] }
     set frame [read_frame [lindex $argv 0]]
-    set counts [expr {$withcost ? [cost [file join $dir run.log]] : {}}]
+    set counts [expr {$withcost ? [post::rusage [file join $dir run.log]] : {}}]
     return [concat [analyse [file join $dir $wave] $frame $nbins $csv $against] $counts]
 }
 

@@ -288,7 +288,7 @@ test spectrum-5.2 {the nominal model switches at the CLK fall that the frame nam
     set codes [dict get $m rec codes]
     # the record's first code (index 2) reaches the switches at 3.5 us; the pre-roll's last before it
     set lsb 3.125e-3
-    set code {{x} { upvar t t y y lsb lsb; format %.1f [expr {[spectrum::at $t $y $x] / $lsb + 128}] }}
+    set code {{x} { upvar t t y y lsb lsb; format %.1f [expr {[post::at $t $y $x] / $lsb + 128}] }}
     list [lindex $codes 1] [apply $code 3.4995e-6] [lindex $codes 2] [apply $code 3.6e-6] [apply $code 3.9995e-6]
 } -result {23 23.0 128 128.0 128.0}
 
