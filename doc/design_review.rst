@@ -1,0 +1,261 @@
+CAYDA design review table
+=========================
+
+One row a finding of the CAYDA design review: the review of the plan (R1 to R12), of the first
+cut (N1 to N6), of the plan for drawing and modelling (D1 to D5), of the plan beyond the
+specification (M1 to M4) and of the built IP (V1 to V11). Severity: *high*, a row of the
+specification fails or cannot be judged; *medium*, a figure says more than its check shows, or a
+budget is missed; *low*, a harness or document defect that leaves every figure right.
+
+"CI" is ``.ci/run`` on a clean clone of commit 19e0d7f with an empty HOME, 2026-12-25;
+its sign-off folders are build/signoff/cayda and build/signoff/cayda_array of that clone.
+Whole-IP figures are extracted (the array drawn and extracted, the other blocks schematic);
+the model's are marked model. Details are in the CAYDA design notes, under the section named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 7 28 25 8
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Status
+   * - R1
+     - four-high PMOS stack: no bias at ss_cold
+     - high
+     - three-high stack, lvt switches and cascodes, cascode bodies on WOC
+     - ``make headroom``: least margin 0.234 V (unit source, ss_cold, schematic); design notes,
+       Headroom
+     - handled
+   * - R2
+     - a crossing near VDD/2 leaves both switches off
+     - high
+     - latch second cut: outputs pull down fast, up slow
+     - latch bench at each corner: crossing 0.090 / 0.055 / 0.138 V against bounds 0.809 / 0.501 /
+       1.149 V (schematic); design notes, Latch driver
+     - handled
+   * - R3
+     - CODE edge races the register
+     - high
+     - CODE at CLK fall, register at rise, latches at the next fall, judged before the one after
+     - tests/gen_stimulus.test, tests/post.test; function_tt and function rows in CI
+     - handled
+   * - R4
+     - the model's SFDR could not fail
+     - high
+     - per-cell currents of the transistors' own draw at the seed (V1); sfdr over 5 seeds a corner
+     - CI: sfdr 67.22 to 67.39 dBc over 15 seeds (margin 17.2 dB, stretch 9.2 dB), each within
+       0.07 dB of the ramp's own levels; 30 seeds at tt: 60.0 to 67.4 dBc, stretch margin 2.0 dB
+       (model); design notes, The model on the transistors' own draw
+     - handled
+   * - R5
+     - voltage over a nominal resistance misreads the load corner
+     - high
+     - 0 V ammeters in series with the loads; figures from currents
+     - benches/ramp.sp, step.sp, tone.sp
+     - handled
+   * - R6
+     - Cgd, Cjdb and Rsub not separable from Y22 alone
+     - high
+     - the sweep records the VBO-source and Rsub currents; each branch fitted on its own voltages
+     - tests/fit_y22.test; cell_y22 at three corners; design notes, The Y22 fitter
+     - handled
+   * - R7
+     - VBP settles slowly; latches start undefined
+     - medium
+     - start from the operating point with every latch's .ic; 2 us lead-in; VBP drift printed
+     - vbp_drift_mv in every transient bench of CI
+     - handled
+   * - R8
+     - the model fault (cascodes dropped) could not move the model
+     - high
+     - superseded by D1
+     - see D1
+     - handled
+   * - R9
+     - the latch-skew fault could not fail settle
+     - medium
+     - fault: bias reference from 7 of 8 units, fails spec:ifs
+     - CI: the fault caught at every corner
+     - handled
+   * - R10
+     - CI time rests on an unmeasured ramp
+     - medium
+     - every deck prints rusage; ``make ci-cost`` per bench
+     - CI: 226.6 core-minutes against 200, 36.7 minutes wall (design notes, Simulation time)
+     - open: ci_budget on signoff/pending
+   * - R11
+     - delay cells behind the register do nothing
+     - low
+     - none used; the decoder budget in cells and transistors
+     - ``make netlists`` (43 cells, 614 transistors)
+     - handled
+   * - R12
+     - swing ignored +8 % and the high resistor; LSB ambiguous
+     - medium
+     - 0.50 V headroom budget; one LSB is one code step
+     - op at ss_cold: vout_v 0.446 V; tests/post.test
+     - handled
+   * - N1
+     - the ramp's cost would stop CI once extracted
+     - medium
+     - tolerance study: reltol 1e-3, trtol 20, chgtol 1e-15, gear, KLU, 0.2 ns edges
+     - ``make ramp-study``; CI's ramp: 118,984 to 124,189 iterations a run at tt against 60,000
+     - open: ci_budget
+   * - N2
+     - one ramp run turned a unary cell on for one period
+     - high
+     - found numerical: ngspice stepped across a clock edge; chgtol 1e-15, 0.2 ns edges, and the
+       clock a PWL with every corner (design notes, I12, I14)
+     - CI's 15 ramp runs: no flipped bit (dnl at most 0.155 LSB)
+     - handled
+   * - N3
+     - settle judged the load current, not the load
+     - high
+     - settle_ns from V(OUTP) - V(OUTN); step TMAX 1 ns
+     - tests/post.test (step6 cases); settle row in CI
+     - handled
+   * - N4
+     - a goal on a bench figure could never pass
+     - low
+     - goal removed; step prints s_dip_mv; the latch bench prints R2's bound
+     - step and latch benches
+     - handled
+   * - N5
+     - the table called R10 handled at 84 minutes
+     - low
+     - R10, N1 and D2 kept open until the budget is met
+     - this table
+     - handled
+   * - N6
+     - ideal wire loads in a drawn cell
+     - high
+     - the array's schematic holds no ideal element
+     - ``signoff run signoff/cayda_array.toml``: LVS match; tests/gen_array.test
+     - handled
+   * - D1
+     - the model fault (N = 8 as N = 4) moved nothing
+     - high
+     - fault: gate lines of cells 17 and 18 crossed at Xarr, fails spec:model_match
+     - CI: caught at every corner
+     - handled
+   * - D2
+     - a ramp budget of 100,000 iterations breaks CI's
+     - medium
+     - ramp budget 60,000 a run; seeded model runs simulate no whole-IP transient
+     - CI's cost table
+     - open: ci_budget
+   * - D3
+     - the bare formula cannot fit the real cell
+     - high
+     - branches on their own voltages, Cother as a fifth term, the S-node term, branch-sum check
+     - tests/fit_y22.test; cell_y22 at three corners
+     - handled
+   * - D4
+     - cayda_steer both drawn leaf and replica, with ideal capacitors
+     - high
+     - cayda_steer is four transistors; estimates beside the replica
+     - LVS match in CI; tests/gen_array.test
+     - handled
+   * - D5
+     - the model's array figures unreadable from the flat extraction
+     - high
+     - per-cell currents at the pins in one run; both sides' admittance from all 20 drawn cells
+     - model bench: zout_check_pct within 10 % in CI
+     - handled
+   * - M1
+     - the wake from a kept-alive sleep takes 7.5 us
+     - high
+     - power-down pulls VBP to VDD; wake budget 25 us
+     - not built
+     - open: the modes are a later issue
+   * - M2
+     - at ff_hot, switches forced off pass 4.3 uA a side
+     - high
+     - stop the current at the unit sources' gates
+     - not built
+     - open: the modes are a later issue
+   * - M3
+     - the sleep budget counted the VBO branch as 1 uA
+     - medium
+     - the bias off in power-down; budget 0.5 uA of leakage
+     - not built
+     - open: the modes are a later issue
+   * - M4
+     - with the reference at 0 A the array copies its leakage
+     - medium
+     - the PD pull-up holds VBP at VDD whatever the reference does
+     - not built
+     - open: the modes are a later issue
+   * - V1
+     - the model's SFDR is not the transistors' (another draw, 30 % narrower)
+     - high
+     - bias and array first in cayda_top, as in the model's block deck; the ramp prints
+       sfdr_static_dbc by the model bench's procedure
+     - ``make draw-check`` in CI: every cell within 0.0041 LSB of its step in the ramp's levels (sample 1, each corner); the model's SFDR within 0.07 dB of the ramp's sfdr_static_dbc at all 15 seeds
+     - handled
+   * - V2
+     - the model's cell capacitances are read and never used
+     - medium
+     - each side moves with its own pole; tdel only the switches' delay; the model reports its
+       impedance
+     - tests/model.test (model-3.4, model-3.5); model.zout_mohm beside zout in CI
+     - handled
+   * - V3
+     - the fitter's and the posts' tests miss a factor of 2 and a lost abs
+     - medium
+     - every printed figure checked; cases with an S-node branch, well current, printed precision;
+       negative worst-of cases
+     - tests/fit_y22.test, tests/post.test; mutation table in the tests notes
+     - handled: every listed mutation caught
+   * - V4
+     - the suite passes when a test file cannot load
+     - medium
+     - a file that errors or stops early fails the suite by name
+     - tests/all.tcl; the tests notes, The suite's checks
+     - handled
+   * - V5
+     - the off-side cascode source floats after every switch event
+     - medium
+     - keep-alive in the steering cell's second cut
+     - not built
+     - open: the steering cell's second cut
+   * - V6
+     - the steering row's taps hang on local interconnect
+     - medium
+     - strap every tap stripe in metal 1
+     - not built
+     - open: the array redrawn with the second cut
+   * - V7
+     - the cascode characterised by Y22, not sized by it
+     - medium
+     - a recorded sweep of cascode W and L on the code-dependent Y22
+     - not built
+     - open: the steering cell's second cut
+   * - V8
+     - the reference pin sits at 0.36 V at ss_cold
+     - medium
+     - the benches' reference through a kit NMOS mirror
+     - not built
+     - open: the steering cell's second cut
+   * - V9
+     - the corner crossings were never run
+     - medium
+     - ``make crossings``: each block's shortest bench at six crossings
+     - the crossings notes (``make crossings``, 2026-12-25)
+     - handled: no row or budget missed; the code-255 output, 0.476 V hot with the high resistor, open in the design notes
+   * - V10
+     - no review table where and as the specification asks
+     - low
+     - this file; one documentation folder, doc/
+     - this table
+     - handled
+   * - V11
+     - ``make test`` stops on an empty pending list; machine paths in the datasheet; the INL cause
+     - low
+     - ``|| echo (none)``; runs named from the clone's build/; the design notes corrected
+     - tests/datasheet.test (datasheet-3.1), tests/plots.test (plots-9.1); design notes, The
+       whole IP with the array extracted
+     - handled

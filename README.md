@@ -72,22 +72,22 @@ frame and latency, and the main plots (DNL and INL, the step, the model's spectr
 It is generated (`make datasheet RUN_NAME=...`, tcl/datasheet.tcl and tcl/plots.tcl) from the
 outputs of a sign-off run.
 
-Run "CI" is `.ci/run` on a clean clone of commit f09cdd6 with an empty HOME, 2026-12-25: `signoff
-run signoff/cayda.toml` SIGNOFF PASS (20 of 20 rows, 3 of 3 planted faults), `signoff run
-signoff/cayda_array.toml` SIGNOFF PASS (DRC, LVS, extraction, array_zout, the layout fault). The
-worst figure of each row and its margin (tt / ss_cold / ff_hot; worst of 5 samples where the row
-has samples):
+Run "CI" is `.ci/run` on a clean clone of commit 19e0d7f with an empty HOME, 2026-12-25: `signoff
+run signoff/cayda.toml` SIGNOFF PASS (20 of 20 rows, 3 of 3 planted faults, the lock compared),
+`signoff run signoff/cayda_array.toml` SIGNOFF PASS (DRC, LVS, extraction, array_zout, the layout
+fault), and the draw check after it (`make draw-check`). The worst figure of each row and its
+margin (tt / ss_cold / ff_hot; worst of 5 samples where the row has samples):
 
 | row | figure | limit | worst (where) | least margin | source |
 |---|---|---|---|---|---|
-| dnl | ramp.dnl_lsb | <= 0.5 LSB | 0.184 (tt sample 5); 0.109 to 0.184 over 15 | 0.316 LSB | extracted |
-| inl | ramp.inl_lsb | <= 1.0 LSB | 0.366 (tt sample 4); 0.122 to 0.366 | 0.634 LSB | extracted |
-| zout, zout_stretch | zout.zdiff_mohm | >= 1.0 MOhm (stretch 3.0) | 5.870 (ss_cold); 6.121 at tt | 4.87 MOhm | extracted |
+| dnl | ramp.dnl_lsb | <= 0.5 LSB | 0.155 (tt sample 3); 0.090 to 0.155 over 15 | 0.345 LSB | extracted |
+| inl | ramp.inl_lsb | <= 1.0 LSB | 0.332 (tt sample 3); 0.101 to 0.332 | 0.668 LSB | extracted |
+| zout, zout_stretch | zout.zdiff_mohm | >= 1.0 MOhm (stretch 3.0) | 5.870 (ss_cold); 6.121 at tt | 4.87 MOhm (stretch 2.87) | extracted |
 | settle | step.settle_ns | <= 250 ns | 122.0 (ss_cold); 101.1 at tt | 128 ns | extracted |
 | ifs | step.ifs_ua | 29.44 to 34.56 uA | 32.132 to 32.299 | 2.26 uA | extracted |
-| power | tone.power_uw | <= 150 uW, tt | 66.18 | 83.8 uW | extracted |
+| power | tone.power_uw | <= 150 uW, tt | 66.27 | 83.7 uW | extracted |
 | function_tt, function | tone.error_lsb | <= 1.0 LSB | 0.054 (ss_cold); 0.044 at tt | 0.946 LSB | extracted |
-| sfdr, sfdr_stretch | model.sfdr_dbc | >= 50 dBc (stretch 58) | 67.22 (tt sample 3); 67.22 to 67.39 over 15 | 17.2 dB | model |
+| sfdr, sfdr_stretch | model.sfdr_dbc | >= 50 dBc (stretch 58) | 67.22 (tt sample 3); 67.22 to 67.39 over 15 | 17.2 dB (stretch 9.2) | model |
 | model_match | model.error_lsb | <= 0.25 LSB | 0.101 (ss_cold); 0.085 at tt, 0.073 at ff_hot | 0.149 LSB | model against extracted |
 | logic_bench, logic_reset | logic.failures, logic.reset_unknowns | 0 | 0, 0 | | RTL |
 | flow_drc, flow_antenna | flow.drc_violations, flow.antenna_violations | 0 | 0, 0 | | flow (routed) |
@@ -95,12 +95,28 @@ has samples):
 | flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | flow.*_slack_*_ns | >= 0 ns | 247.01, 249.34, 248.36, 249.47 | 247.01 ns | flow (routed) |
 | array_zout | array_zout.zdiff_mohm | >= 1.0 MOhm | 5.870 (ss_cold) | 4.87 MOhm | extracted array, schematic bias and load |
 
+The model takes each cell's current from the transistors' own mismatch draw at the seed: in CI,
+every cell's current in the model is within 0.0041 LSB of its step in the ramp's settled levels
+(sample 1 at each corner), and at every one of the 15 seeds the model's SFDR is within 0.07 dB of
+the ramp's own levels played the same tone (sfdr_static_dbc); the design notes, section The model
+on the transistors' own draw, hold both tables. The five seeds all sit at the tone's own
+quantisation (67.2 to 67.4 dBc); over 30 seeds at tt the model gives 60.0 to 67.4 dBc (median
+65.3), so the stretch's real margin there is 2.0 dB, not 9.2 (model, `signoff sim
+signoff/cayda.toml model --corner tt --samples 30`, 2026-12-25). The model reports its own
+impedance at 500 kHz, code 128: 5.709 / 5.423 / 5.961 MOhm against the array's 6.123 / 5.871 /
+6.335 MOhm (CI).
+
 Planted faults, each on a patched copy in the same CI run: the bias reference from 7 of its 8
 units, caught by ifs at every corner (36.71 to 36.90 uA); the gate lines of binary cells 17 and 18
-crossed at Xarr (the design review, D1), caught by model_match at every corner (4.069 to 4.073 LSB);
-the thermometer decoder off by one, caught by logic_bench (8,053 failures); in the drawn array, a
-unit wired to its neighbour's track, caught by LVS. The fitter's figures at each corner and the
-model's parameters are in the design notes, sections The Y22 fitter and The real-number model.
+crossed at Xarr, caught by model_match at every corner (4.069 to 4.073 LSB); the thermometer
+decoder off by one, caught by logic_bench (8,053 failures); in the drawn array, a unit wired to its
+neighbour's track, caught by LVS. The fitter's figures at each corner and the model's parameters
+are in the design notes, sections The Y22 fitter and The model's admittances.
+
+Recorded runs outside CI, in the datasheet with their commands: the continuous-time spectrum of the
+whole IP over a 1024-sample tone at tt (@SFDRTR@), and the six corner crossings, where every row
+and budget holds (worst: settle 129.1 ns and the code-255 output 0.476 V at ff, 85 C, 1.98 V with
+res and cap high).
 
 R2 at every corner (the latch bench, `signoff sim signoff/cayda.toml latch --corner C --schematic`,
 2026-12-25, schematic, the bench's 1 ns clock edges): the crossing of each latch's GP and GN against
@@ -114,8 +130,8 @@ switch at the crossing. Both switches conduct at every crossing.
 | ff_hot | 0.138 | 1.149 | 1.011 |
 
 Simulation cost (the design notes, section Simulation time; `make ci-cost` after `make test`): CI
-took 44.0 minutes wall on 8 cores (budget 45), its ngspice runs 283.4 CPU core-minutes (budget
-200, missed) and the ramp 117,175 to 122,558 transient iterations a run at tt (budget 60,000,
+took 36.7 minutes wall on 8 cores (budget 45), its ngspice runs 226.6 CPU core-minutes (budget
+200, missed) and the ramp 118,984 to 124,189 transient iterations a run at tt (budget 60,000,
 missed by about 2x); both misses are on signoff/pending (ci_budget).
 
 ## Use
@@ -131,11 +147,20 @@ ngspice, Icarus, Magic, netgen, KLayout, OpenROAD with the stock flow at $FLOW_H
                   # `signoff run` on signoff/cayda.toml and on signoff/cayda_array.toml, whole
 
 `.ci/run` installs what the project uses and calls `make test`; it works with an empty HOME and
-takes about 45 minutes on 8 cores (44.0 in CI). Other targets: `make headroom` (the node-voltage
-budget at the three corners), `make layout` and `make layout-png` (the drawn array and its picture), `make
-ramp-study` (the ramp's tolerance study against the first cut's settings), `make ci-cost` (every
-ngspice run's iterations and minutes after `make test`), `make datasheet RUN_NAME=...` (the
-plots and doc/datasheet.md from the sign-off run in build/signoff).
+takes about 45 minutes on 8 cores (36.7 in CI). Other targets:
+
+- `make headroom`: the node-voltage budget at the three corners;
+- `make layout`, `make layout-png`: the drawn array and its picture;
+- `make ramp-study`: the ramp's tolerance study;
+- `make ci-cost`: every ngspice run's iterations and minutes, after `make test`;
+- `make draw-check`: the model's per-cell currents and SFDR against the ramp's at each seed, after
+  `make test` (which runs it too);
+- `make crossings`: each block's shortest bench at six corner crossings (about 8 minutes);
+- `make sfdr-transistor`: the continuous-time spectrum of the whole IP over a 1024-sample tone at
+  tt, with the model over the same record (about an hour on one core); `make sfdr-model` redoes
+  the model's side;
+- `make datasheet RUN_NAME=...`: the plots and doc/datasheet.md from the sign-off run in
+  build/signoff.
 
 `signoff` is a required tool: the machine's tested sign-off command, which judges every row of the
 specification from the project's benches and checks the drawn array (DRC, LVS, extraction). Its

@@ -119,6 +119,71 @@ What each row measures (the specification's locked rows):
 
 @ROWS@
 
+## Recorded runs beyond the sign-off
+
+Runs outside CI, each with its command and date; none is judged by the sign-off. Folders are
+relative to the project.
+
+### Continuous-time spectrum, transistors against the model
+
+The model's SFDR is read at settled samples, so it cannot see the charge each switching edge puts
+into the loads. `make sfdr-transistor` (2026-12-25, commit 5e15c2e's deck and post; tt, no
+mismatch, one thread) simulates the whole IP over a coherent -1 dBFS tone of 1024 samples, 51
+cycles (99.6 kHz), and takes the spectrum of the continuous V(OUTP) - V(OUTN) to 1 MHz
+(tcl/spectrum.tcl: exact means over 2^15 bins, droop corrected); the model runs over the same
+record. Record: build/sfdr_transistor/sfdr_record.txt.
+
+| | extracted (whole IP, array extracted) | model |
+|---|---|---|
+| run | `signoff sim signoff/cayda.toml sfdr_tr --corner tt --samples 0 -j 1 --out build/sfdr_transistor/tr` | parameters of `signoff sim signoff/cayda.toml model --corner tt --samples 0 --out build/sfdr_transistor/model`, then benches/model_cont_tb.sv |
+| SFDR, continuous, to 1 MHz | 65.20 dBc | 65.21 dBc |
+| largest spur | bin 85 (166 kHz) | bin 85 |
+| the same wave at the judged instants | 64.23 dBc (bin 399) | 64.23 dBc (bin 399) |
+| cost | 545,652 transient iterations, 48.7 CPU minutes | about 3 minutes |
+
+Both are set by the tone's own 8-bit quantisation. The transistors' spectrum less the model's
+(gain and delay matched) is largest at the 5th harmonic, -81.7 dBc: the edges' charge, about 16 dB
+under the largest spur. One run, tt, no mismatch; no other corner or seed was run.
+
+![continuous spectrum, transistors](cayda_sfdr_transistor.png)
+
+![continuous spectrum, model](cayda_sfdr_model.png)
+
+### Static SFDR over 30 mismatch samples (model)
+
+The sfdr row runs five seeds a corner. `signoff sim signoff/cayda.toml model --corner tt --samples
+30` (2026-12-25; model, parameters from the extracted array at each seed; each seed's model SFDR
+equals the transistors' static SFDR at that seed within 1 dB, section Model against transistors):
+60.00 to 67.40 dBc, median 65.31; 3 of 30 below 62 dBc, 9 below 64, none below the stretch's 58.
+Seeds 1 to 5, the sign-off's, all fall at 67.2 to 67.4 dBc, the tone's own quantisation: the
+five-seed figure in the table above is the better end of this spread.
+
+### Corner crossings
+
+`make crossings` (2026-12-25): each block's shortest bench once at six crossings (ss 0 C 1.98 V
+and ff 85 C 1.62 V, res and cap at their corner's end; ss 0 C 1.62 V with res and cap low; ff 85 C
+1.98 V with res and cap high; sf and fs at 1.8 V, 27 C), no mismatch. Every row and budget holds.
+Worse than at any sign-off corner: settle 129.1 ns (ff, 85 C, 1.98 V, res and cap high; extracted),
+the output at code 255 0.476 V (the same crossing; schematic; 0.514 V if I_FS were also 8 % high,
+over the 0.50 V budget) and the output cascode's margin 0.582 V (ff, 85 C, 1.62 V; schematic).
+zout at least 5.93 MOhm, I_FS 32.14 to 32.30 uA.
+
+### Model against transistors
+
+From CI (the run named R1 above: its build/signoff/cayda/spec/model and spec/ramp folders; `make
+draw-check`). The model's per-cell currents are the transistors' own mismatch draw at each seed:
+every cell within 0.0041 LSB of its step in the ramp's settled levels (sample 1 at each corner),
+and the model's SFDR within 0.07 dB of the ramp's levels played the same tone at all 15 seeds
+(67.15 to 67.39 dBc on transistors, static; extracted). Each side of the model moves with its own
+pole from the cells' conductance and capacitance; the model's own impedance at 500 kHz and code 128
+against the array's (model against extracted):
+
+| corner | model.zout_mohm | the array's (extracted) | model.error_lsb (64 codes) |
+|---|---|---|---|
+| tt | 5.709 | 6.123 | 0.0845 |
+| ss_cold | 5.423 | 5.871 | 0.1014 |
+| ff_hot | 5.961 | 6.335 | 0.0728 |
+
 ## Plots
 
 ### The drawn array

@@ -2,14 +2,15 @@
 
 Each design failure met while building CAYDA, with its cause and its fix; the headroom budget; the
 whole IP's figures; the drawn array; simulation time. Every figure names its run and says whether
-it is schematic (xschem netlists, the kit's models, junction areas and estimated wire loads) or
+it is schematic (xschem netlists, the kit's models, junction areas and estimated wire loads),
 extracted (the current-source and switch array drawn by layout/cayda_array.tcl and extracted by
-the sign-off command, capacitance only, inside a whole IP whose other blocks are schematic). Runs
+the sign-off command, capacitance only, inside a whole IP whose other blocks are schematic) or
+model (model/cayda_dac.sv with parameters from block simulations). Runs
 are `signoff sim signoff/cayda.toml BENCH --corner C` on this machine unless they say otherwise.
 Since issue 5 every whole-IP bench simulates the extracted array; the figures of the first cut
-(issue 2) were schematic throughout and are kept below as such. No figure here comes from a model.
-Block details are in the block notes (doc/notes/): the analog core, the array, the logic, the
-benches, the ramp's cost and the layout.
+(issue 2) were schematic throughout and are kept below as such. Block details are in the block
+notes (doc/notes/): the analog core, the array, the logic, the benches, the ramp's cost, the
+layout, the tests, the corner crossings and the continuous-time spectrum.
 
 ## Headroom (the review's R1)
 
@@ -143,6 +144,14 @@ zout is 5.87 to 6.33 MOhm against the schematic's 4.98 to 5.49: the extracted ou
 (46 to 50 fF a side) is below the first cut's estimates plus the steering cells' old ideal
 capacitors (the hand check is in the section The drawn array).
 
+Issue 11's CI (a clean clone of 19e0d7f, 2026-12-25; extracted): the ramp draws another sample
+at each seed, since the bias and array now come first in cayda_top (section The model on the
+transistors' own draw), and its clock is a PWL (I14). Worst of 5 (span): dnl_lsb 0.155 (0.096 to
+0.155) / 0.150 (0.093 to 0.150) / 0.146 (0.090 to 0.146), inl_lsb 0.332 (0.111 to 0.332) / 0.329
+(0.120 to 0.329) / 0.313 (0.101 to 0.313) at tt / ss_cold / ff_hot, sample 3 the worst at every
+corner. zout, settle, ifs, error_lsb and s_dip_mv, run without mismatch, are those of the table
+above to its digits; power at tt 66.27 uW (the clock's PWL moves the supply's average by 0.09 uW).
+
 Settling on the load (N3), extracted, TMAX 1 ns in the step deck (I11): 101.1 / 122.0 / 85.3 ns.
 The load-set floor, ln 510 x R (1 pF + C_out) with C_out about 0.10 pF a side (the hand check in
 the section The drawn array), is about 86 ns at tt (12.51 kOhm, tau 13.8 ns) and 96 ns at ss_cold
@@ -190,47 +199,46 @@ machine; CI <= 45 minutes wall on 8 cores. Counts are ngspice's `rusage all`, wh
 prints; the ramp's, step's and tone's post-processing print tran_iterations, tran_accepted,
 tran_rejected and analysis_cpu_s as bench figures (not rows).
 
-CI with every part built: `.ci/run` on a clean clone of commit f09cdd6 with an empty HOME,
-2026-12-25, on this machine's 8 cores, nothing else running: 2643 s wall (44.0 minutes), exit 0;
-`signoff run signoff/cayda.toml` 2158 s for the rows and 466 s for the three planted faults (the
-step at three corners, the model bench unseeded at three corners, the logic bench), `signoff run
-signoff/cayda_array.toml` about 16 s (DRC, LVS, extraction, array_zout, the layout fault). The
-table is `make ci-cost` (tcl/ci_cost.tcl over build/signoff/cayda and build/signoff/cayda_array
-after that run): one row a bench folder, CPU minutes being ngspice's analysis time summed over its
-runs (each run one thread, so one core), wall minutes the same runs' elapsed time. The model
-bench's rows count every deck of every run (the cells, the 20 drawn cells, the step and, unseeded,
-the 64-code transistor ramp); the logic bench and the flow run no ngspice.
+CI of issue 11: `.ci/run` on a clean clone of commit 19e0d7f with an empty HOME, 2026-12-25, on
+this machine's 8 cores, nothing else running: 2203 s wall (36.7 minutes), exit 0; `signoff run
+signoff/cayda.toml` 1737 s for the rows and 397 s for the three planted faults, `signoff run
+signoff/cayda_array.toml` about 15 s. The table is `make ci-cost` (tcl/ci_cost.tcl over that
+clone's build/signoff/cayda and build/signoff/cayda_array): one row a bench folder, CPU minutes
+being ngspice's analysis time summed over its runs (each run one thread, so one core), wall
+minutes the same runs' elapsed time. The model bench's rows count every deck of every run (the
+cells, the 20 drawn cells, the step and, unseeded, the 64-code transistor ramp); the logic bench
+and the flow run no ngspice.
 
 | bench folder | runs | transient iterations a run | CPU core-minutes | wall minutes |
 |---|---|---|---|---|
-| cayda/spec/ramp | 15 | 116,659 to 125,305 (tt: 117,175 to 122,558) | 229.9 | 231.3 |
-| cayda/spec/model | 399 decks (18 runs) | 0 to 30,439 (the unseeded ramp64; the step about 4,400) | 12.0 | 14.8 |
-| cayda/spec/tone | 3 | 32,584 to 33,610 | 11.9 | 12.2 |
-| cayda/spec/step | 3 | 22,364 to 22,618 | 9.9 | 10.1 |
-| cayda/faults/cells_17_18_crossed/run/spec/model (the planted fault) | 69 decks (3 runs) | 0 to 30,509 | 10.8 | 11.6 |
-| cayda/faults/bias_7_of_8/run/spec/step (the planted fault) | 3 | 22,370 to 22,614 | 8.6 | 8.9 |
-| cayda/spec/zout | 3 | 0 (.ac) | 0.3 | 0.6 |
+| cayda/spec/ramp | 15 | 118,077 to 129,874 (tt: 118,984 to 124,189) | 182.8 | 183.9 |
+| cayda/spec/model | 399 decks (18 runs) | 0 to 32,133 (the unseeded ramp64; the step about 4,400) | 10.6 | 13.0 |
+| cayda/spec/tone | 3 | 34,423 to 35,213 | 10.2 | 10.4 |
+| cayda/spec/step | 3 | 22,350 to 22,600 | 7.1 | 7.3 |
+| cayda/faults/cells_17_18_crossed/run/spec/model (the planted fault) | 69 decks (3 runs) | 0 to 32,228 | 9.1 | 9.6 |
+| cayda/faults/bias_7_of_8/run/spec/step (the planted fault) | 3 | 22,356 to 22,596 | 6.6 | 6.8 |
+| cayda/spec/zout | 3 | 0 (.ac) | 0.3 | 0.5 |
 | cayda_array/spec/array_zout | 3 | 0 (.ac) | 0.0 | 0.1 |
-| all | 498 | | 283.4 | 289.5 |
+| all | 498 | | 226.6 | 231.5 |
 
-A second CI on a clean clone of 3a09fc3 (the same circuits and benches; the model bench's decks
-differ by one comment line), 2026-12-25: exit 0, SIGNOFF PASS on both configurations, every figure
-and iteration count the same, 2431 s wall (40.5 minutes) and 258.1 core-minutes (the ramp 208.4).
+A seeded model run costs about 6 s of ngspice analysis (4,407 transient iterations at tt), an
+unseeded one about 3 minutes (its 64-code transistor ramp, 32,133 iterations at tt). The clock as
+a PWL (I14) costs the ramp about 3 % more iterations than the PULSE did (tt sample 1: 118,984
+against 115,267; the levels within 0.00006 LSB of each other). The issue's first CI, on 75771ca
+with the PULSE clock, took 216.7 core-minutes and failed on I14.
 
-The CI before the model was built (a clean clone of 387220d, 2026-12-25, the same circuits and
-ramp settings) took 35.1 minutes wall and 243.0 core-minutes (the ramp 214.3), and a run before it
-296.5 (the ramp 262.8), with the same iteration counts: ngspice's CPU time for the same iterations
-varies by about a fifth between runs here, so the iterations, which do not vary, are the budget's
-firm measure.
+The CI of issue 6 (a clean clone of f09cdd6, the old draw, the PULSE clock) took 44.0 minutes wall
+and 283.4 core-minutes (the ramp 229.9, 116,659 to 125,305 iterations), a second on 3a09fc3 40.5
+minutes and 258.1, and the one before the model (387220d) 35.1 minutes and 243.0: ngspice's CPU
+time for the same iterations varies by about a fifth between runs here, so the iterations, which
+do not vary, are the budget's firm measure.
 
 Against the budget:
-- CI wall time: 44.0 minutes, within 45 (met, by one minute). The ramps ran 8 at once, then 7
-  beside the other benches; the model bench and its fault add about 9 minutes at the end (their
-  unseeded runs, 3.3 to 3.9 minutes each alone).
-- Core-minutes: 283.4 against 200, missed by 83.4 (42 %); the ramp alone is 229.9, so the budget
-  is missed by the ramp before any other bench. On a 2-core machine the same CI would take about
-  283 / 2 = 142 minutes of ngspice.
-- The ramp at tt: 117,175 to 122,558 transient iterations a run (all 15: 116,659 to 125,305)
+- CI wall time: 36.7 minutes, within 45 (met). The ramps ran 8 at once, then 7 beside the other
+  benches; the model bench and its fault add some minutes at the end.
+- Core-minutes: 226.6 against 200, missed by 26.6 (13 %); the ramp alone is 182.8. On a 2-core
+  machine the same CI would take about 226 / 2 = 113 minutes of ngspice.
+- The ramp at tt: 118,984 to 124,189 transient iterations a run (all 15: 118,077 to 129,874)
   against 60,000, missed by about 2x. Three recorded attempts and more (the ramp notes, sections
   The tolerance study and Settings that failed; I13): every setting under 90,000 iterations gave a
   wrong bit in at least one run; chgtol 3e-15 (94,655, right in the two runs tried) would save
@@ -371,6 +379,19 @@ I13. The ramp's budget of 60,000 transient iterations at tt (the design review, 
     at every edge. Not fixed: it needs fewer clocked cells or cells with better-conditioned inner
     nodes; the review table's rows R10, N1 and D2 stay open with the figure.
 
+I14. CI on a clean clone of 75771ca (2026-12-25, the new draws): ramp dnl_lsb 1.97 and inl_lsb 1.86
+    at tt, sample 3, every other run right. Code 40 read as 42 for one period: at the CLK fall at
+    22.5 us latch 16's slave flipped and came back, so bit 1 stayed on one period more. The deck
+    rerun alone repeats it; ngspice stepped from the fall's first corner (22.499875 us) straight to
+    22.500388 us, across the whole edge: a PULSE source sets its next corner only as it reaches
+    one, so after the first corner the step was bounded by the next breakpoint it knew, a code
+    bit's corner 5 ns on (a tenth of that). 6 of the 42 falls before 23 us were crossed so in that
+    run. The same deck with forced 5 ps steps at that edge, or with the clock as a PWL carrying
+    every corner, gives code 40 right and crosses no fall in one step (+2.7 % iterations over the
+    first 23 us). I12's flip was the same mechanism (a master node jumping in one 0.29 ns step inside
+    the edge); chgtol 1e-15 had hidden it in the 15 runs then. Fix: tcl/gen_stimulus.tcl writes the
+    clock as a PWL with a corner at each end of every edge (tests/gen_stimulus.test, stim-1.6).
+
 ### The drawn array (layout/cayda_array.tcl; the layout notes)
 
 L1. First Magic DRC of the drawn array: 3,824 errors, metal 2 not far enough past via1 and via2 on
@@ -501,11 +522,49 @@ B7. The first latch (all L = 0.15 um) drew 0.379 uW at ff_hot against 0.4 uW, 0.
    at 85 C. Fix: L = 0.18 um throughout: 0.301 uW, 0.006 uW leakage; delay at ss_cold 0.61 -> 0.78 ns,
    crossing 0.073 -> 0.092 V, clock power +7 %.
 
+### The model's draw and admittances (issue 11)
+
+G1. The model's per-cell currents were another mismatch sample than the ramp's at the same seed
+   (unary spread 0.26 to 0.40 % rms against 0.42 to 0.47 %; SFDR 67.2 to 67.4 dBc against 59.3 to
+   67.8 dBc from the ramp's levels). Cause: draws follow the order in which the flattened deck
+   instantiates devices; cayda_top put the decoder, clock buffer and latches before the bias and
+   array, the model's decks put the bias and array first. Fix: bias and array first in cayda_top.
+G2. A hand-made check deck (the ramp's deck with 20 codes, run by plain `ngspice -b`) disagreed
+   with the model by up to 0.19 LSB a cell even in the same order; the first reference unit matched
+   and every later device differed. Cause: the sign-off command runs ngspice in HSPICE
+   compatibility (ngbehavior=hsa, as the model bench's .spiceinit sets it), and without it the kit's
+   AGAUSS expressions consume the random stream differently. Fix: the check deck under the same
+   .spiceinit: within 0.003 LSB for the cells away from code 0. Every deck that must share a sample
+   runs under the same compatibility mode.
+G3. Measured from code 0, the binary cells disagreed by 0.03 to 0.07 LSB on that deck. Cause: the
+   first codes after the lead-in's 128 -> 0 step carry the tail of the cascodes just turned off.
+   Fix: the draw check's pairs avoid code 0 (binary cells from code 128, unary cell i from
+   16 i + 15 to 16 i + 31).
+G4. model_tb's clock fell at (n + 1/2) periods, not at n periods as the benches' does, so the model
+   switched 250 ns later in the frame and was judged 245 ns after its switches moved instead of
+   495 ns. Found by the new step test (model-3.5). Fix: the first fall at one period. error_lsb and
+   sfdr_dbc did not move in the digits printed (tt, probe runs before and after).
+G5. tcl/draw_check.tcl found the project's root from [info script] inside a proc: right when run,
+   wrong when sourced by another script. Fix: taken once when the file is read.
+
 ## Open
 
-- The simulation budget (section Simulation time): the ramp's 117,175 to 122,558 iterations a
-  run at tt against 60,000, and CI's 283.4 core-minutes against 200 (CI on a clean clone of
-  f09cdd6); CI's wall time (44.0 minutes) is within 45, by one minute. It needs fewer clocked cells or better-conditioned kit cells.
+- The simulation budget (section Simulation time): the ramp's 118,984 to 124,189 iterations a
+  run at tt against 60,000, and CI's 226.6 core-minutes against 200 (CI on a clean clone of
+  19e0d7f); CI's wall time (36.7 minutes) is within 45. It needs fewer clocked cells or
+  better-conditioned kit cells.
+- The output at code 255 reaches 0.476 V at ff, 85 C, 1.98 V with res and cap high (schematic;
+  section Corner crossings), 0.514 V if I_FS were also 8 % high, over the 0.50 V headroom budget;
+  no sign-off corner pairs the high resistor with 85 C. The cascode keeps 0.81 V of margin there;
+  whether the mixer input takes 0.51 V is the system's to say.
+- The latch bench keeps its own PULSE clock (1 ns edges); the stepping hazard of I14 has not been
+  checked there.
+- Seeds 1 to 5 of the sfdr rows all give the tone's own quantisation (67.2 to 67.4 dBc); over 30
+  seeds the model gives 60.0 to 67.4 dBc (section The model on the transistors' own draw): the
+  five-seed rows see the good end of the spread.
+- The cascodes just turned off leave a tail in the output (the review's V5), which the draw
+  check's pairs avoid and which sets model.error_lsb at code 0; it is the steering cell's second
+  cut's to stop.
 - The kit's sky130_fd_sc_hd cell SPICE, which the decoder's gate netlist and the clock buffer use as
   the kit has it, gives its transistors no junction areas (ad, as, pd, ps): their drain capacitance
   is missing from every bench, so the decoder's and clock buffer's power and edges read somewhat
@@ -522,8 +581,6 @@ B7. The first latch (all L = 0.15 um) drew 0.379 uW at ff_hot against 0.4 uW, 0.
 - The model's impedance reads 5.2 to 7.7 % below the extracted array's at 500 kHz (section The
   real-number model); the share of each drawn cell's and the buses' capacitance in it is not
   separated.
-- The transistor ramp settles a slow tail of about 20 nA after the lead-in's 128 -> 0 step, which
-  the model does not carry; it sets model.error_lsb at code 0 (section The real-number model).
 
 ## The Y22 fitter (issue 6; the design review, R6 and D3)
 
@@ -570,6 +627,10 @@ F7. In the N = 1 cells of the drawn array the source node moves from about 1 MHz
 
 ## The real-number model (issue 6; the design review, R4, D1, D2, D5)
 
+This section is issue 6's model and its figures. Since issue 11 its per-cell currents are the
+transistors' own draw and each side moves with its own pole (sections The model on the
+transistors' own draw and The model's admittances); the table below is of the old draw.
+
 model/cayda_dac.sv: the decoder RTL (rtl/cayda_decoder.sv) registers CODE at CLK rise; the model
 latches its 20 steering lines at CLK fall, as the latches do. Each side is its sources and its
 admittance: I_x = sum of the per-cell currents steered to x, G_x and C_x the sum of each cell's
@@ -611,6 +672,146 @@ M2. Code 0 sets error_lsb: after the lead-in's step from 128 to 0, the transisto
    single exponential does not carry. The difference falls along the ramp as the tail dies: at tt
    0.085 LSB at code 0, 0.049 at 4, 0.029 at 8, at most 0.017 from code 12 on (model_ramp64.csv).
 M3. Icarus passes no typed string parameter between modules: the model's PARAMS is untyped.
+
+## The model on the transistors' own draw (issue 11)
+
+Until issue 11 the model's per-cell currents were another mismatch sample than the transistors' at
+the same seed: cayda_top instantiated the decoder, the clock buffer and the 20 latches (about
+1,550 kit devices, each drawing its own numbers) before the bias and the array, while the model's
+block decks instantiate the bias and the array first. Now cayda_top instantiates the bias and the
+array first as well, so every whole-IP bench and the model's cells deck give each device of the
+bias and the array the same draw at a seed. The whole-IP samples are therefore new samples: the
+ramp's 15 runs and the figures of the review that found this (59.3 dBc at tt sample 5 among them)
+belong to the old order and compare with nothing here. Putting the analog blocks first also keeps
+their sample when the logic changes (a clock gate in place of the clock buffer moves no draw of
+the array).
+
+Per-cell check (tcl/draw_check.tcl, `make draw-check`, which `make test` runs after the sign-off):
+at sample 1 of each corner, each cell's current in the model's parameter file (dip + din, LSB =
+250 nA) against its step in the ramp's settled levels, between two codes that differ by that cell
+alone; limit 0.05 LSB. The pairs avoid code 0: the first codes after the lead-in's 128 -> 0 step
+carry the tail of the cascodes just turned off (the review's V5). On a 20-code check deck at tt,
+sample 1 (the ramp's deck with codes 0, 1, 2, 4, 8, 16, ..., 240; 2026-12-25), the binary cells
+measured from code 0 differed by +0.030 to +0.072 LSB and unary cell 0 (0 -> 16) by +0.071 LSB,
+falling with the time since the step; the unary cells 1 to 12 agreed within 0.005 LSB.
+
+| cell | codes | tt ramp / model / diff | ss_cold ramp / model / diff | ff_hot ramp / model / diff |
+|---|---|---|---|---|
+| 0 | 15 -> 31 | 16.0502 / 16.0524 / +0.0021 | 16.0134 / 16.0162 / +0.0028 | 16.0968 / 16.0988 / +0.0020 |
+| 1 | 31 -> 47 | 16.0409 / 16.0420 / +0.0011 | 16.0045 / 16.0066 / +0.0021 | 16.0880 / 16.0889 / +0.0009 |
+| 2 | 47 -> 63 | 16.0275 / 16.0288 / +0.0012 | 15.9909 / 15.9927 / +0.0017 | 16.0758 / 16.0767 / +0.0010 |
+| 3 | 63 -> 79 | 16.0892 / 16.0903 / +0.0012 | 16.0515 / 16.0532 / +0.0017 | 16.1339 / 16.1347 / +0.0008 |
+| 4 | 79 -> 95 | 16.0083 / 16.0094 / +0.0011 | 15.9726 / 15.9745 / +0.0019 | 16.0572 / 16.0582 / +0.0009 |
+| 5 | 95 -> 111 | 16.0470 / 16.0484 / +0.0014 | 16.0104 / 16.0125 / +0.0021 | 16.0939 / 16.0947 / +0.0008 |
+| 6 | 111 -> 127 | 15.9691 / 15.9704 / +0.0013 | 15.9349 / 15.9368 / +0.0019 | 16.0196 / 16.0207 / +0.0011 |
+| 7 | 127 -> 143 | 16.0723 / 16.0737 / +0.0014 | 16.0349 / 16.0369 / +0.0020 | 16.1180 / 16.1191 / +0.0010 |
+| 8 | 143 -> 159 | 16.0609 / 16.0626 / +0.0017 | 16.0238 / 16.0262 / +0.0024 | 16.1072 / 16.1084 / +0.0012 |
+| 9 | 159 -> 175 | 16.0594 / 16.0612 / +0.0018 | 16.0219 / 16.0245 / +0.0026 | 16.1061 / 16.1075 / +0.0014 |
+| 10 | 175 -> 191 | 16.0933 / 16.0950 / +0.0017 | 16.0548 / 16.0574 / +0.0026 | 16.1383 / 16.1399 / +0.0016 |
+| 11 | 191 -> 207 | 15.9911 / 15.9931 / +0.0020 | 15.9559 / 15.9589 / +0.0030 | 16.0408 / 16.0424 / +0.0016 |
+| 12 | 207 -> 223 | 15.9778 / 15.9798 / +0.0020 | 15.9428 / 15.9461 / +0.0033 | 16.0281 / 16.0297 / +0.0016 |
+| 13 | 223 -> 239 | 15.8971 / 15.8994 / +0.0024 | 15.8649 / 15.8684 / +0.0035 | 15.9509 / 15.9528 / +0.0018 |
+| 14 | 239 -> 255 | 16.1443 / 16.1468 / +0.0026 | 16.1035 / 16.1077 / +0.0041 | 16.1872 / 16.1893 / +0.0021 |
+| 15 | 128 -> 129 | 0.9891 / 0.9899 / +0.0008 | 0.9870 / 0.9881 / +0.0011 | 0.9925 / 0.9937 / +0.0011 |
+| 16 | 128 -> 130 | 1.9824 / 1.9833 / +0.0009 | 1.9783 / 1.9792 / +0.0010 | 1.9892 / 1.9908 / +0.0016 |
+| 17 | 128 -> 132 | 4.0333 / 4.0346 / +0.0013 | 4.0235 / 4.0249 / +0.0014 | 4.0437 / 4.0451 / +0.0014 |
+| 18 | 128 -> 136 | 7.9855 / 7.9866 / +0.0011 | 7.9688 / 7.9700 / +0.0013 | 8.0102 / 8.0112 / +0.0010 |
+
+Run: CI (`.ci/run` on a clean clone of 19e0d7f with an empty HOME, 2026-12-25), `make draw-check` as
+`make test` runs it on build/signoff/cayda; extracted array, schematic bias, latches and loads;
+model. Largest difference 0.0041 LSB (cell 14, ss_cold); every cell of every corner within the 0.05
+LSB limit. The model reads 0.001 to 0.004 LSB high throughout, more on the high unary cells: likely
+because it takes each cell at vmid and the ramp at the load voltage of its code.
+
+SFDR at every seed and corner: the model's sfdr_dbc against the ramp's sfdr_static_dbc, the same
+tone (205 cycles in 4096 samples, -1 dBFS) played through the ramp's own 256 settled levels by the
+same procedure (post::sfdr, tested with known answers in tests/model.test); limit 1 dB.
+
+| corner | sample | model sfdr_dbc | ramp sfdr_static_dbc | difference |
+|---|---|---|---|---|
+| tt | 1 | 67.346 | 67.351 | -0.004 |
+| tt | 2 | 67.324 | 67.324 | +0.000 |
+| tt | 3 | 67.216 | 67.148 | +0.068 |
+| tt | 4 | 67.388 | 67.387 | +0.001 |
+| tt | 5 | 67.368 | 67.367 | +0.002 |
+| ss_cold | 1 | 67.347 | 67.351 | -0.005 |
+| ss_cold | 2 | 67.325 | 67.325 | +0.000 |
+| ss_cold | 3 | 67.350 | 67.354 | -0.004 |
+| ss_cold | 4 | 67.388 | 67.386 | +0.001 |
+| ss_cold | 5 | 67.369 | 67.367 | +0.002 |
+| ff_hot | 1 | 67.347 | 67.351 | -0.004 |
+| ff_hot | 2 | 67.326 | 67.325 | +0.001 |
+| ff_hot | 3 | 67.350 | 67.353 | -0.003 |
+| ff_hot | 4 | 67.386 | 67.385 | +0.001 |
+| ff_hot | 5 | 67.369 | 67.368 | +0.001 |
+
+Run: CI (`.ci/run` on a clean clone of 19e0d7f with an empty HOME, 2026-12-25), `make draw-check` as
+`make test` runs it on build/signoff/cayda; extracted array, schematic bias, latches and loads;
+model. Largest difference 0.068 dB (tt sample 3); within 0.005 dB elsewhere. All 15 are the tone's
+own quantisation (67.15 to 67.39 dBc): at these five seeds no mismatch pattern rises above it.
+
+Five seeds say little about the distribution: at tt the model bench over seeds 1 to 30
+(`signoff sim signoff/cayda.toml model --corner tt --samples 30 --out build/lead/seeds30`,
+2026-12-25, model, parameters from the extracted array at each seed) gives:
+
+| seeds | least | median | most | below 58 | below 60 | below 62 | below 64 |
+|---|---|---|---|---|---|---|---|
+| 1 to 30 | 60.00 (seed 9) | 65.31 | 67.40 | 0 | 0 | 3 | 9 |
+
+Seeds 1 to 5, the sign-off's, all fall at 67.2 to 67.4 dBc; the other 25 spread from 60.0 to 67.4.
+So the sfdr rows' five seeds sit at the good end of the spread: the stretch's 58 dBc holds at all
+30 seeds, by 2.0 dB at the worst (seed 9), not by the 9 dB that the five seeds show. Each seeded
+run cost about 6 s of ngspice analysis (the cells deck, 20 drawn cells and the step; 4,407
+transient iterations at tt).
+
+## The model's admittances (issue 11)
+
+Each side of the model is a Norton source with its conductance G_x and capacitance C_x (the 20
+drawn cells' on-state fit where steered there and off-state point elsewhere, plus the extracted
+bus) into the load R_x || C_load, so its voltage moves with its own pole,
+tau_x = (C_load + C_x) / (1 / R_x + G_x), which changes with the switch state. The settling
+constant is gone; tdel, the delay from CLK fall to the switches' move, carries what the pole does
+not: the model bench fits each side's step (the array, bias and loads, gates driven 0 -> 255 -> 0)
+by its 1/e time and subtracts that side's pole. The model itself reports |Zdiff| at 500 kHz and
+code 128 (model.zout_mohm), which the bench checks against the array's own (within 10 %).
+tests/model.test holds the impedance and a step 17 ns after the switches move against values
+worked by hand from a parameter file of round numbers; doubling or zeroing the cells' capacitance,
+the pole without the cells' conductance and the impedance from one side are each caught
+(the CAYDA tests notes, section Mutations).
+
+| corner | zout_mohm, model / array | check | pole_tau_ns (OUTP, code 255) | step_tau_ns (measured) | tdel_ns | error_lsb |
+|---|---|---|---|---|---|---|
+| tt | 5.709 / 6.123 | -6.75 % | 14.36 | 14.33 | 3.88 | 0.0845 |
+| ss_cold | 5.423 / 5.871 | -7.63 % | 17.88 | 17.75 | 2.98 | 0.1014 |
+| ff_hot | 5.961 / 6.335 | -5.92 % | 11.36 | 11.54 | 4.71 | 0.0728 |
+
+Run: CI (above), build/signoff/cayda/spec/model/C of that clone; model, parameters from the extracted
+array, schematic bias and loads; error_lsb against the whole IP on transistors (extracted). The
+pole alone carries the step's time constant within 1.6 % at every corner; what the step shows
+beyond it is now in tdel (3 to 4.7 ns, from about 2.5 to 4.2 ns with the old settling constant).
+model_match holds at every corner with the same figures as before: the settled samples do not see
+the capacitance. The model's impedance stays 5.9 to 7.6 % under the array's, as with the old
+Tcl check, since it is the same sum, now taken by the model.
+
+## Corner crossings (issue 11)
+
+`make crossings` (2026-12-25, 7 min 58 s wall, three runs at once; the CAYDA crossings notes hold
+the command, the whole table and its checks): each block's shortest bench (op, latch, zout, step,
+cell_y22) once at six crossings that the sign-off's three corners leave out, no mismatch. Every
+run ended and every figure met its row or budget. Worse than at any sign-off corner:
+
+| figure | worst crossing | there | worst sign-off corner | limit or budget |
+|---|---|---|---|---|
+| step.settle_ns (extracted) | ff, 85 C, 1.98 V, res and cap high | 129.07 ns | 122.0 ns (ss_cold) | <= 250 ns |
+| op vout_v, code 255 (schematic) | the same | 0.476 V | 0.446 V (ss_cold) | <= 0.50 V |
+| op margin_casc_v (schematic) | ff, 85 C, 1.62 V, res and cap low | 0.582 V | 0.609 V (ss_cold) | > 0 |
+
+The first two come from the load resistor, highest when high and hot (14.82 kOhm against 13.95 at
+ss_cold): no sign-off corner pairs the high resistor with 85 C. Scaled as the headroom budget is
+written (I_FS + 8 %), the output at code 255 there would be 0.514 V, over the 0.50 V budget; the
+cascode still has 0.81 V of margin there, so nothing stops working, but the mixer input's range
+is the system's to confirm. Left open (section Open). The cascode's margin is smallest hot at the
+low supply: the same |Vds| as at ss_cold with a larger |Vdsat| (0.091 against 0.065 V).
 
 ## Logic bench and flow (issue 6)
 

@@ -1,4 +1,4 @@
-# The continuous-time spectrum on transistors (helper SFDR)
+# The continuous-time spectrum on transistors
 
 The CAYDA architecture, section Fitter and model: the model's SFDR is taken from settled samples, so it
 cannot see the code-dependent charge that each switching edge puts into the loads. This is the
