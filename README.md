@@ -51,9 +51,11 @@ tcl/ci_cost.tcl (the simulation cost of a sign-off run), tcl/fit_y22.tcl (the Y2
 cell_y22 bench's post script), model/cayda_dac.sv (the real-number model) with tcl/model_bench.tcl
 (its bench), benches/logic_tb.sv with tcl/logic_bench.tcl (the logic bench), flow/ (the decoder
 through the stock OpenROAD flow), tcl/plots.tcl and tcl/datasheet.tcl (the datasheet and its plots),
+tcl/draw_check.tcl (the model's draw against the ramp's), tcl/crossings.tcl (the corner
+crossings), tcl/spectrum.tcl with tcl/sfdr_transistor.tcl (the continuous-time spectrum),
 signoff/ (the two sign-off configurations, their locked limits and the pending list), tests/
-(tcltest). Design notes: doc/design-notes.md
-(failures, headroom, the whole IP's figures, the drawn array, simulation time),
+(tcltest). Design notes: doc/design-notes.md (failures, headroom, the whole IP's figures, the
+drawn array, the model, the corner crossings, simulation time),
 doc/design_review.rst (one row for each finding of the design review, with its severity, fix and
 the test or run that covers it), doc/notes/ (block notes).
 
@@ -114,7 +116,7 @@ neighbour's track, caught by LVS. The fitter's figures at each corner and the mo
 are in the design notes, sections The Y22 fitter and The model's admittances.
 
 Recorded runs outside CI, in the datasheet with their commands: the continuous-time spectrum of the
-whole IP over a 1024-sample tone at tt (@SFDRTR@), and the six corner crossings, where every row
+whole IP over a 1024-sample tone at tt (65.19 dBc on transistors with the array extracted, 65.21 from the model, both in bin 85), and the six corner crossings, where every row
 and budget holds (worst: settle 129.1 ns and the code-255 output 0.476 V at ff, 85 C, 1.98 V with
 res and cap high).
 

@@ -185,23 +185,24 @@ relative to the project.
 ### Continuous-time spectrum, transistors against the model
 
 The model's SFDR is read at settled samples, so it cannot see the charge each switching edge puts
-into the loads. `make sfdr-transistor` (2026-12-25, commit 5e15c2e's deck and post; tt, no
-mismatch, one thread) simulates the whole IP over a coherent -1 dBFS tone of 1024 samples, 51
-cycles (99.6 kHz), and takes the spectrum of the continuous V(OUTP) - V(OUTN) to 1 MHz
+into the loads. `make sfdr-transistor` (2026-12-25, 23:08 to 00:03, at commit 8b7d65f: the clock
+a PWL; tt, no mismatch, one thread) simulates the whole IP over a coherent -1 dBFS tone of 1024
+samples, 51 cycles (99.6 kHz), and takes the spectrum of the continuous V(OUTP) - V(OUTN) to 1 MHz
 (tcl/spectrum.tcl: exact means over 2^15 bins, droop corrected); the model runs over the same
 record. Record: build/sfdr_transistor/sfdr_record.txt.
 
 | | extracted (whole IP, array extracted) | model |
 |---|---|---|
 | run | `signoff sim signoff/cayda.toml sfdr_tr --corner tt --samples 0 -j 1 --out build/sfdr_transistor/tr` | parameters of `signoff sim signoff/cayda.toml model --corner tt --samples 0 --out build/sfdr_transistor/model`, then benches/model_cont_tb.sv |
-| SFDR, continuous, to 1 MHz | 65.20 dBc | 65.21 dBc |
+| SFDR, continuous, to 1 MHz | 65.19 dBc | 65.21 dBc |
 | largest spur | bin 85 (166 kHz) | bin 85 |
 | the same wave at the judged instants | 64.23 dBc (bin 399) | 64.23 dBc (bin 399) |
-| cost | 545,652 transient iterations, 48.7 CPU minutes | about 3 minutes |
+| cost | 553,373 transient iterations, 51.6 CPU minutes | about 3 minutes |
 
 Both are set by the tone's own 8-bit quantisation. The transistors' spectrum less the model's
-(gain and delay matched) is largest at the 5th harmonic, -81.7 dBc: the edges' charge, about 16 dB
-under the largest spur. One run, tt, no mismatch; no other corner or seed was run.
+(gain and delay matched) is largest at the 5th harmonic, -81.9 dBc: the edges' charge, about 16 dB
+under the largest spur. One run, tt, no mismatch; no other corner or seed was run. (An earlier run
+with the PULSE clock, before I14 of the design notes, gave 65.20 dBc, the same spur.)
 
 ![continuous spectrum, transistors](cayda_sfdr_transistor.png)
 
@@ -228,7 +229,7 @@ zout at least 5.93 MOhm, I_FS 32.14 to 32.30 uA.
 
 ### Model against transistors
 
-From CI (the run named R1 below: its build/signoff/cayda/spec/model and spec/ramp folders; `make
+From CI (the run named R1 above: its build/signoff/cayda/spec/model and spec/ramp folders; `make
 draw-check`). The model's per-cell currents are the transistors' own mismatch draw at each seed:
 every cell within 0.0041 LSB of its step in the ramp's settled levels (sample 1 at each corner),
 and the model's SFDR within 0.07 dB of the ramp's levels played the same tone at all 15 seeds

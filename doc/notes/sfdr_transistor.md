@@ -13,35 +13,35 @@ and doc/cayda_sfdr_model.png.
 
 ## Results
 
-Run 2026-12-25, tt, no mismatch, one ngspice on one core. `make sfdr-transistor` is `make netlists`,
-then the driver's transistor step, then `make sfdr-model`; it ran here as `tclsh
-tcl/sfdr_transistor.tcl transistor` (20:00 to 20:49) and `make -o netlists sfdr-model` (21:06 to
-21:09: the model bench, the model, the record), leaving out only the rebuild of build/, which was
-built and which other workers were simulating from. The record is build/sfdr_transistor/sfdr_record.txt;
-every folder below is relative to the project.
+Run 2026-12-25 at commit 8b7d65f, tt, no mismatch, one ngspice on one core: `make sfdr-transistor`
+(the transistor run 23:08 to 00:00, the model bench and the record to 00:03), then `make
+sfdr-plots`. The record is build/sfdr_transistor/sfdr_record.txt; every folder below is relative
+to the project.
 
 | | transistors | model |
 |---|---|---|
 | mark | transistors: the array extracted (Magic); bias, latches and loads schematic; decoder and clock buffer the kit's cell SPICE | model: model/cayda_dac.sv with the model bench's parameters at tt |
 | run | `signoff sim signoff/cayda.toml sfdr_tr --corner tt --samples 0 -j 1 --out build/sfdr_transistor/tr`; run folder build/sfdr_transistor/tr/spec/sfdr_tr/tt | `signoff sim signoff/cayda.toml model --corner tt --samples 0 -j 1 --out build/sfdr_transistor/model`, then benches/model_cont_tb.sv into build/sfdr_transistor/model_cont |
-| SFDR of V(OUTP) - V(OUTN), continuous, to 1 MHz | 65.20 dBc | 65.21 dBc |
-| largest spur | bin 85 (166.0 kHz), -65.20 dBc | bin 85, -65.21 dBc |
+| SFDR of V(OUTP) - V(OUTN), continuous, to 1 MHz | 65.19 dBc | 65.21 dBc |
+| largest spur | bin 85 (166.0 kHz), -65.19 dBc | bin 85, -65.21 dBc |
 | fundamental | 357.53 mV peak | 357.65 mV peak |
-| the same wave at the judged instants | 64.23 dBc, bin 399 (779.3 kHz); 359.07 mV | 64.23 dBc, bin 399; 359.12 mV |
-| wrap_mv | 0.91 | 0.0000 |
-| transient iterations | 545,652 (105,618 accepted and 21,513 rejected time points) | none (3 s of Icarus; the model bench about 3 minutes) |
-| CPU | 48.7 minutes of analysis (2922.5 s; 2926 s wall) | |
+| the same wave at the judged instants | 64.23 dBc, bin 399 (779.3 kHz) | 64.23 dBc, bin 399 |
+| wrap_mv | 0.27 | 0.0000 |
+| transient iterations | 553,373 (107,805 accepted and 22,253 rejected time points) | none (3 s of Icarus; the model bench about 3 minutes) |
+| CPU | 51.6 minutes of analysis | |
+
+The first run (20:00 to 20:49, the same deck with the bench clock still a PULSE, before I14 of the
+design notes) gave 65.20 dBc in bin 85, wrap_mv 0.91 and 545,652 iterations; with the PULSE,
+ngspice stepped across some clock edges in one step, which the PWL clock stops.
 
 The transistors' spectrum less the model's (`-against`, the model aligned to the transistors'
-fundamental in gain, 0.9997, and in delay): largest in bin 255 (the 5th harmonic), -81.68 dBc.
+fundamental in gain, 0.9997, and in delay): largest in bin 255 (the 5th harmonic), -81.94 dBc (-81.68 in the first run).
 
 Both sides simulated the same blocks: every analog subcircuit in the two runs' cells.spice is the
-same text. The transistor run read the working tree of 20:00, whose spice/cayda_top.spice already
-had the lead's change putting the bias and the array first (the order matters only for mismatch
-draws, and there are none here).
+same text.
 
-Checks on the run itself: the same wave with 2^14, 2^16 and 2^17 bins gives 65.2007, 65.2005 and
-65.2005 dBc against 65.2006 (aliasing through the box is below 0.001 dB). wrap_mv, 0.91 mV, lies
+Checks on the first run's wave: the same wave with 2^14, 2^16 and 2^17 bins gives 65.2007,
+65.2005 and 65.2005 dBc against 65.2006 (aliasing through the box is below 0.001 dB). wrap_mv, 0.91 mV, lies
 in the first four bins of the period, on the 93 -> 128 edge (as if that edge landed about 0.1 ns
 apart at the two ends, likely the simulator's own time steps), and 0.02 to 0.07 mV after; as a
 one-off error inside one period it moves no bin by more than 2 x its area / T_rec, -122 dBc of

@@ -144,7 +144,8 @@ it again (a scalar `m` against model.test's array) before this.
 
 `tclsh tests/all.tcl`, 2026-12-25, 19:40 UTC: exit 0, 324 passed, 0 failed, 17 of 17 files ran to
 their end (fit_y22.test 41, post.test 47, mutate.test 32, the other 14 files 204), 43 s wall. At
-527ee26 the suite ran 224 tests in 14 files.
+527ee26 the suite ran 224 tests in 14 files. In CI on a clean clone of 19e0d7f (2026-12-25): 377
+passed, 0 failed, 18 of 18 files ran to their end.
 
 ## Open
 
