@@ -232,26 +232,44 @@ proc post::sfdr_tone {} {
     return [list [stim::tone_codes 4096 205 -1.0] 205]
 }
 
-# SFDR of samples x holding a coherent tone in bin k: the fundamental over the largest other bin
-# from 1 to maxbin (default n/2), mean removed. Returns {dbc spur_bin}.
+# Peak amplitudes of bins 0 .. kmax of the samples x, mean removed.
+proc post::amplitudes {x kmax} {
+    set n [llength $x]
+    set mean [expr {[tcl::mathop::+ {*}$x] / double($n)}]
+    set spec [math::fourier::dft [lmap v $x {list [expr {$v - $mean}] 0.0}]]
+    set amp {}
+    for {set b 0} {$b <= $kmax} {incr b} {
+        lassign [lindex $spec $b] re im
+        lappend amp [expr {($b == 0 ? 1.0 : 2.0) * hypot($re, $im) / $n}]
+    }
+    return $amp
+}
+
+# SFDR of amplitudes amp (bins 0 ..) with the fundamental in bin k: the fundamental over the
+# largest other bin from 1 on. Returns {dbc spur_bin fund spur}.
+proc post::sfdr_of {amp k} {
+    set fund [lindex $amp $k]
+    set spur 0.0
+    set sbin 0
+    for {set b 1} {$b < [llength $amp]} {incr b} {
+        if {$b == $k} continue
+        set m [lindex $amp $b]
+        if {$m > $spur} { set spur $m; set sbin $b }
+    }
+    if {$fund <= 0 || $spur <= 0} { error "no fundamental or no spur in the spectrum" }
+    return [list [expr {20.0 * log10($fund / $spur)}] $sbin $fund $spur]
+}
+
+# SFDR of samples x holding a coherent tone in bin k, spurs from bin 1 to maxbin (default n/2).
+# Returns {dbc spur_bin}.
 proc post::sfdr {x k {maxbin {}}} {
     set n [llength $x]
     if {$maxbin eq ""} { set maxbin [expr {$n / 2}] }
     if {$n < 4 || $k < 1 || $k > $maxbin || $maxbin > $n / 2} {
         error "sfdr: bin $k and maxbin $maxbin do not fit $n samples"
     }
-    set mean [expr {[tcl::mathop::+ {*}$x] / double($n)}]
-    set spec [math::fourier::dft [lmap v $x {list [expr {$v - $mean}] 0.0}]]
-    set fund 0.0
-    set spur 0.0
-    set sbin 0
-    for {set b 1} {$b <= $maxbin} {incr b} {
-        lassign [lindex $spec $b] re im
-        set m [expr {hypot($re, $im)}]
-        if {$b == $k} { set fund $m } elseif {$m > $spur} { set spur $m; set sbin $b }
-    }
-    if {$fund <= 0 || $spur <= 0} { error "sfdr: no fundamental or no spur in the spectrum" }
-    return [list [expr {20.0 * log10($fund / $spur)}] $sbin]
+    if {[catch {sfdr_of [amplitudes $x $maxbin] $k} r]} { error "sfdr: $r" }
+    return [lrange $r 0 1]
 }
 
 # Time after the edge te of the last moment, up to tend, at which |y - final| exceeds band (the

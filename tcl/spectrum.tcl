@@ -213,34 +213,6 @@ proc spectrum::difference {a b k} {
     return [list [expr {20.0 * log10($worst / $ma)}] $wbin]
 }
 
-# SFDR of amplitudes amp (bins 0 ..) with the fundamental in bin k: {dbc spur_bin fund spur}.
-proc spectrum::sfdr {amp k} {
-    set fund [lindex $amp $k]
-    set spur 0.0
-    set sbin 0
-    for {set b 1} {$b < [llength $amp]} {incr b} {
-        if {$b == $k} continue
-        set m [lindex $amp $b]
-        if {$m > $spur} { set spur $m; set sbin $b }
-    }
-    if {$fund <= 0 || $spur <= 0} { error "no fundamental or no spur in the spectrum" }
-    return [list [expr {20.0 * log10($fund / $spur)}] $sbin $fund $spur]
-}
-
-# Amplitudes of bins 0 .. kmax of plain samples x (one a code period): the settled-sample view.
-proc spectrum::sample_amplitudes {x kmax} {
-    set n [llength $x]
-    set data {}
-    foreach v $x { lappend data [list $v 0.0] }
-    set spec [math::fourier::dft $data]
-    set amp {}
-    for {set k 0} {$k <= $kmax} {incr k} {
-        lassign [lindex $spec $k] re im
-        lappend amp [expr {($k == 0 ? 1.0 : 2.0) * hypot($re, $im) / $n}]
-    }
-    return $amp
-}
-
 # The lowest harmonic h >= 2 of a tone in bin k of an m-sample record that folds into bin b.
 proc spectrum::harmonic {k m b} {
     for {set h 2} {$h < $m} {incr h} {
@@ -274,7 +246,7 @@ proc spectrum::analyse {wavepath frame nbins {csv ""} {against ""}} {
     set half [expr {$samples / 2}]
     set coef [coefficients [bin_means $t $y $t0 $t1 $nbins] $half]
     set amp [amplitudes $coef]
-    lassign [sfdr $amp $cycles] dbc sbin fund spur
+    lassign [post::sfdr_of $amp $cycles] dbc sbin fund spur
     set res [list sfdr_dbc $dbc spur_bin $sbin spur_dbc [expr {-$dbc}] \
         spur_harmonic [harmonic $cycles $samples $sbin] fund_mv [expr {$fund * 1e3}]]
     # one period at each end of the record
@@ -288,7 +260,7 @@ proc spectrum::analyse {wavepath frame nbins {csv ""} {against ""}} {
     lappend res wrap_mv [expr {$wrap * 1e3}]
     # the settled-sample view of the same wave
     set xs [lmap x [instants $frame] { post::at $t $y $x }]
-    lassign [sfdr [sample_amplitudes $xs $half] $cycles] sdbc ssbin sfund
+    lassign [post::sfdr_of [post::amplitudes $xs $half] $cycles] sdbc ssbin sfund
     lappend res sfdr_sampled_dbc $sdbc sampled_spur_bin $ssbin fund_sampled_mv [expr {$sfund * 1e3}]
     if {$csv ne ""} {
         set rows [list "bin,freq_hz,dbc"]

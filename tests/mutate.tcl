@@ -57,8 +57,12 @@ namespace eval mutate {
             post.test}
         settle_worst_first {file tcl/post.tcl {if {$v > $settle} { set settle $v }}
             {if {$settle == 0.0} { set settle $v }} post.test}
-        sfdr_fund_bin {file tcl/post.tcl {if {$b == $k} { set fund $m }}
-            {if {$b == $k + 1} { set fund $m }} model.test}
+        sfdr_fund_bin {file tcl/post.tcl {set fund [lindex $amp $k]}
+            {set fund [lindex $amp [expr {$k + 1}]]} model.test}
+        spur_search_from_2 {file tcl/post.tcl {for {set b 1} {$b < [llength $amp]} {incr b}}
+            {for {set b 2} {$b < [llength $amp]} {incr b}} spectrum.test}
+        spur_search_short {file tcl/post.tcl {for {set b 1} {$b < [llength $amp]} {incr b}}
+            {for {set b 1} {$b < [llength $amp] - 1} {incr b}} spectrum.test}
         sfdr_static_code {file tcl/post.tcl {[lmap c [lindex [sfdr_tone] 0] {lindex $d $c}]}
             {[lmap c [lindex [sfdr_tone] 0] {lindex $d [expr {$c + 1}]}]} model.test}
         cell_c_x2 {file model/cayda_dac.sv {for (int i = 0; i < 19; i++) c += (s[i] == p) ? con[i] : coff[i];}
@@ -98,7 +102,8 @@ namespace eval mutate {
     variable copied {tcl tests/all.tcl tests/fit_y22.test tests/post.test tests/cases/fit_y22
                      tests/cases/post signoff/cayda.toml
                      tests/model.test tests/cases/model model rtl/cayda_decoder.sv
-                     benches tests/draw_check.test tests/gen_stimulus.test}
+                     benches tests/draw_check.test tests/gen_stimulus.test
+                     tests/spectrum.test tests/cases/spectrum}
 }
 
 # A fresh copy for a mutation: build/mutate/NAME.

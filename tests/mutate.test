@@ -33,6 +33,8 @@ set ::mutate_expect {
     settle_worst_last post-step-glitch
     settle_worst_first post-sign-step
     sfdr_fund_bin model-1.1
+    spur_search_from_2 {spectrum-2.4 spectrum-2.7}
+    spur_search_short {spectrum-2.2 spectrum-2.3}
     sfdr_static_code model-1.1c
     cell_c_x2 {model-3.4 model-3.5}
     cell_c_zero {model-3.4 model-3.5}

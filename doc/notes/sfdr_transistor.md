@@ -179,8 +179,8 @@ not a project file; the copy without a mutation passes every test):
 | droop correction off | 2.3 |
 | droop taken at bin k+1 | 2.3 |
 | fundamental read from bin cycles+1 | 2.1 to 2.6, 2.8, 2.10, 2.11, 5.3 |
-| spur search stops one bin short (misses 1 MHz) | 2.2, 2.3 |
-| spur search starts at bin 2 | 2.4, 2.7 |
+| spur search stops one bin short (misses 1 MHz) | 2.2, 2.3 (now post::sfdr_of, in tests/mutate.tcl) |
+| spur search starts at bin 2 | 2.4, 2.7 (now post::sfdr_of, in tests/mutate.tcl) |
 | record one period short | 2.1 to 2.14 (most), 3.7, 3.14, 5.3 |
 | record starts one period early | 3.7, 3.14 (only by the error's text: a periodic wave's magnitudes do not see where the window starts) |
 | bin mean from the left end of each piece | 2.3, 2.6, 2.12, 4.1 |

@@ -112,7 +112,9 @@ tests/draw_check.test):
 
 | mutation | file | caught by |
 |---|---|---|
-| the fundamental's bin off by one | tcl/post.tcl (post::sfdr) | model-1.1, 1.1a, 1.1c |
+| the fundamental's bin off by one | tcl/post.tcl (post::sfdr_of) | model-1.1, 1.1a, 1.1c |
+| the spur search from bin 2 | tcl/post.tcl (post::sfdr_of) | spectrum-2.4, 2.7 |
+| the spur search one bin short | tcl/post.tcl (post::sfdr_of) | spectrum-2.2, 2.3 |
 | the static SFDR's tone read one code up | tcl/post.tcl (post::ramp) | model-1.1c |
 | the cells' capacitance x 2 | model/cayda_dac.sv (side_c) | model-3.4, 3.5 |
 | the cells' capacitance zero | model/cayda_dac.sv (side_c) | model-3.4, 3.5 |
