@@ -1,29 +1,16 @@
-# gen_stimulus.tcl -- writes the clock, reset and code stimulus of CAYDA's transient benches.
-#
-#   tclsh tcl/gen_stimulus.tcl OUTDIR       writes OUTDIR/stim_MODE.inc and OUTDIR/MODE.frame
-#                                           for MODE in ramp step tone sfdr
-#
-# The frame is the architecture's (review R3): CLK falls at t_f(n) = lead + n*period; code j is
-# put on CODE at t_f(j) (plus a small bench delay), the decoder register takes it at the next
-# CLK rise, the latches switch at t_f(j+1), and it is judged just before t_f(j+2). Before lead,
-# CLK runs and RST_N is low (review R7); RST_N rises a quarter period before a CLK rise, and CODE
-# holds mid-scale (128) until lead.
-#
-# Each .inc holds plain PWL voltage sources with real edges (edge) behind a real source
-# impedance (rsrc), both bench parameters defined in the .inc. The .frame is read by tcl/post.tcl.
+# gen_stimulus.tcl -- the clock, reset and code stimulus of the transient benches.
+#   tclsh tcl/gen_stimulus.tcl OUTDIR     OUTDIR/stim_MODE.inc and MODE.frame, MODE ramp step tone sfdr
+# CLK falls at t_f(n) = lead + n*period; code j goes on CODE at t_f(j) plus a bench delay, the
+# register takes it at the next rise, the latches at t_f(j+1), judged just before t_f(j+2). Before
+# lead CLK runs, RST_N is low and CODE holds 128. Plain PWL sources behind rsrc, edges of edge.
 
 namespace eval stim {
     variable period 500e-9   ;# 2 MS/s
-    # lead-in (review R7): every transient starts from the operating point with the latches'
-    # .ic, so VBP starts at its DC value; the first cut's 10 us moved VBP by < 0.1 uV and a
-    # 2 us lead-in moved no ramp level by more than 0.0002 LSB (doc/notes/ramp.md, Lead-in).
-    # 2 us keeps four clock periods with RST_N low before the first code.
+    # lead-in: runs start from the operating point with the latches' .ic, so VBP starts settled;
+    # 2 us moved no ramp level by more than 0.0002 LSB against 10 us
     variable lead   2e-6
     variable guard  5e-9     ;# judged this long before the CLK fall
-    # 10-90 edge of every bench source (0-100 in edge/0.8). 0.2 ns: ngspice crosses a linear
-    # edge in three or four steps of up to a third of its length, so with the first cut's 1 ns
-    # the clock buffer switched inside steps of up to 0.5 ns (the N2 flip came in such a step);
-    # 0.2 ns took 30 % fewer iterations under gear (doc/notes/ramp.md).
+    # 10-90 edge: at 1 ns the clock buffer switched inside steps of up to 0.5 ns and a flop flipped
     variable edge   0.2e-9
     variable delay  5e-9     ;# CODE moves this long after the CLK fall (bench driver delay)
     variable rsrc   1000     ;# source impedance of every bench logic driver, ohm
@@ -159,7 +146,7 @@ proc stim::sfdr_frame_text {{rec {}}} {
     return $out
 }
 
-# Initial state of the 20 latch drivers at the reset code 128 (review R7): latches 0..7 hold 1
+# Initial state of the 20 latch drivers at the reset code 128: latches 0..7 hold 1
 # (unary cells 0..7 to OUTP), the others 0; latch 19 is the static one (D tied to VSS). Each latch
 # is set by .ic (transient) and .nodeset (operating point) on its master (m, mb), on its slave's
 # cross-coupled NAND pair (qp, qn), whose state is undefined without it, and on its outputs (GP, GN,
