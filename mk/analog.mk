@@ -1,14 +1,17 @@
 # Analog core netlists, fixtures and benches.
 
-# Workaround: xschem 3.4.7 writes N=16 on cayda_steer's .subckt line when it expands the cell below
-# another (cayda_bias), never on the top cell's own line. Append it here so both definitions match
-# and "X1 ... cayda_steer N=4" works.
+# Workaround: xschem 3.4.7 writes the symbol's parameters (N=16 wc=... lc=... lk=...) on
+# cayda_steer's .subckt line when it expands the cell below another (cayda_bias), never on the top
+# cell's own line. Append them here from the symbol's template so both definitions match and
+# "X1 ... cayda_steer N=4" works.
+STEER_PARAMS = $(shell sed -n 's/^template="name=x1 \(.*\)"$$/\1/p' xschem/cayda_steer.sym)
 $(B)/xschem/cayda_steer.spice: xschem/cayda_steer.sch $(wildcard xschem/*.sym)
 	@mkdir -p $(B)/xschem $(HOME)/.xschem
 	$(XSCHEM) -o $(B)/xschem -N cayda_steer.spice $<
 	@test -s $@ || { echo "error: xschem wrote no netlist for cayda_steer" >&2; exit 1; }
-	sed -i -E '/^\*\*\.subckt cayda_steer /{/ N=/!s/$$/ N=16/}' $@
-	@grep -q '^\*\*\.subckt cayda_steer S GP GN VBO OUTP OUTN W N=16$$' $@ || { echo "error: cayda_steer's .subckt line lacks N=16" >&2; exit 1; }
+	@test -n "$(STEER_PARAMS)" || { echo "error: no template parameters in xschem/cayda_steer.sym" >&2; exit 1; }
+	sed -i -E '/^\*\*\.subckt cayda_steer /{/ N=/!s/$$/ $(STEER_PARAMS)/}' $@
+	@grep -q '^\*\*\.subckt cayda_steer S GP GN VBO OUTP OUTN W VBK VDD $(STEER_PARAMS)$$' $@ || { echo "error: cayda_steer's .subckt line lacks $(STEER_PARAMS)" >&2; exit 1; }
 
 # --schematic keeps the device names that the margins read (@m.<path>[vdsat])
 ANALOG_CORNERS := tt ss_cold ff_hot

@@ -8,9 +8,9 @@
 * bias and array first: mismatch draws follow instance order, and the model bench
 * instantiates them first too, so a seed gives both the same sample
 * bias: wide-swing cascode mirror slaved to IREF (no loop, no start-up)
-Xbias VDD VSS IREF VBP VBO cayda_bias
+Xbias VDD VSS IREF VBP VBO VBK cayda_bias
 * array: 256 separate unit sources, 20 steering cells, common-centroid table spice/cayda_cc_table.txt
-Xarr VDD VSS VBP VBO GP0 GP1 GP2 GP3 GP4 GP5 GP6 GP7 GP8 GP9 GP10 GP11 GP12 GP13 GP14 GP15 GP16 GP17 GP18 GP19 GN0 GN1 GN2 GN3 GN4 GN5 GN6 GN7 GN8 GN9 GN10 GN11 GN12 GN13 GN14 GN15 GN16 GN17 GN18 GN19 OUTP OUTN WOC cayda_array
+Xarr VDD VSS VBP VBO VBK GP0 GP1 GP2 GP3 GP4 GP5 GP6 GP7 GP8 GP9 GP10 GP11 GP12 GP13 GP14 GP15 GP16 GP17 GP18 GP19 GN0 GN1 GN2 GN3 GN4 GN5 GN6 GN7 GN8 GN9 GN10 GN11 GN12 GN13 GN14 GN15 GN16 GN17 GN18 GN19 OUTP OUTN WOC cayda_array
 * decoder: 4 MSBs to 15 thermometer lines, 4 LSBs straight, 19-bit register at CLK rise, RST_N -> 128
 Xdec VDD VSS CLKB RST_N CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 D16 D17 D18 cayda_decoder
 * clock: one kit buffer; clkbuf_4 drives the register's 19 flip-flop clocks and 20 latch clocks

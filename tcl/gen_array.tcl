@@ -201,12 +201,12 @@ proc ccarray::netlist {cells tablename} {
     lappend out "*"
     lappend out "* CAYDA current-source and steering array: 256 unit sources (cayda_src, ports S G D), each a"
     lappend out "* separate instance so that each draws its own mismatch, placed by the common-centroid table;"
-    lappend out "* 20 steering cells (cayda_steer, ports S GP GN VBO OUTP OUTN W, N units). Cells 0..14 unary"
+    lappend out "* 20 steering cells (cayda_steer, ports S GP GN VBO OUTP OUTN W VBK VDD, N units). Cells 0..14 unary"
     lappend out "* (N = 16, on for code\[7:4\] > i), 15..18 binary for code bits 0..3 (N = 1, 2, 4, 8), 19 the"
     lappend out "* always-on unit (N = 1; the top holds GP19 high and GN19 low so it steers to OUTN)."
     lappend out "* s<i> is the common source node of cell i's units (the steering cell's S). VSS is the drawn"
     lappend out "* array's p-substrate taps: no device of this schematic connects to it."
-    set ports [list VDD VSS VBP VBO]
+    set ports [list VDD VSS VBP VBO VBK]
     for {set i 0} {$i < $ncells} {incr i} { lappend ports GP$i }
     for {set i 0} {$i < $ncells} {incr i} { lappend ports GN$i }
     lappend ports OUTP OUTN WOC
@@ -231,7 +231,7 @@ proc ccarray::netlist {cells tablename} {
             19 { set why "always on, held to OUTN by the top" }
             default { set why "unary, on for code\[7:4\] > $i" }
         }
-        lappend out [format "Xc%-2d s%-2d GP%-2d GN%-2d VBO OUTP OUTN WOC cayda_steer N=%-2d ; %s" \
+        lappend out [format "Xc%-2d s%-2d GP%-2d GN%-2d VBO OUTP OUTN WOC VBK VDD cayda_steer N=%-2d ; %s" \
             $i $i $i $i $count($i) $why]
     }
     lappend out ""

@@ -5,7 +5,7 @@
 # step. Figures, "name = number":
 #   ramp: dnl_lsb inl_lsb (endpoint) ifs_ua; sfdr_static_dbc, sfdr_static_spur_bin (the model
 #         bench's tone through the 256 settled levels)
-#   step: settle_ns, settle_up_ns, settle_down_ns, ifs_ua; s_dip_mv for design only
+#   step: settle_ns, settle_up_ns, settle_down_ns, tail_lsb, ifs_ua; s_dip_mv for design only
 #   tone: error_lsb ifs_ua
 #   all:  vbp_drift_mv (when VBP is saved), tran_iterations, tran_accepted, tran_rejected,
 #         analysis_cpu_s
@@ -17,6 +17,7 @@ source [file join [file dirname [file normalize [info script]]] gen_stimulus.tcl
 
 namespace eval post {
     variable settle_lsb 0.5       ;# settle band, in LSBs of the step's own settled swing
+    variable tail_ns 490          ;# tail window start after a full-scale step's edge
     variable ncells 20            ;# steering cells, each with its S node s<i>
 }
 
@@ -310,11 +311,25 @@ proc post::dip {t y y0 ta tb} {
 #   and the worst of each direction. A step still outside the band in the second half of its
 #   interval does not settle: an error, never a figure. A late glitch in the first half counts to
 #   its end.
+# tail_lsb: the largest |Vd - final| in LSB from tail_ns after each full-scale step's edge to the
+#   last judged sample before the next code change: what a floating cascode leaves behind.
 # ifs_ua: the mean of I(OUTP) + I(OUTN) over every judged sample.
 # s_dip_mv, for design only: the largest fall of any cell's S node below its value at t_s(j-1),
 #   from t_f(j+1) to t_s(j), at every code change. The deck must save all 20 S nodes.
+# Largest |y - final| over the rows from ta to tb, ta itself interpolated.
+proc post::tail {t y final ta tb} {
+    set e [expr {abs([at $t $y $ta] - $final)}]
+    set n [llength $t]
+    for {set i [expr {[bracket $t $ta] + 1}]} {$i < $n && [lindex $t $i] <= $tb} {incr i} {
+        set f [expr {abs([lindex $y $i] - $final)}]
+        if {$f > $e} { set e $f }
+    }
+    return $e
+}
+
 proc post::step {frame wave} {
     variable settle_lsb
+    variable tail_ns
     variable ncells
     set codes [dict get $frame codes]
     set nfs 0
@@ -340,6 +355,7 @@ proc post::step {frame wave} {
     set notes {}
     set sdip 0.0
     set sdip_at {}
+    set tailmax 0.0
     for {set j 1} {$j < $n} {incr j} {
         set a [lindex $codes [expr {$j - 1}]]
         set b [lindex $codes $j]
@@ -370,7 +386,13 @@ proc post::step {frame wave} {
             error "$what does not settle: V(OUTP) - V(OUTN) is still outside 0.5 LSB ([format %.4g [expr {$band * 1e3}]] mV) of its final value [format %.4g [expr {$st * 1e9}]] ns after the edge, in the second half of its judged interval of [format %.4g [expr {($tend - $te) * 1e9}]] ns"
         }
         if {[dict get $worst $dir] eq "" || $st > [dict get $worst $dir]} { dict set worst $dir $st }
-        lappend notes "$what: settled [format %.2f [expr {$st * 1e9}]] ns after the edge, swing [format %.6g [expr {$swing * 1e3}]] mV, band +-[format %.4g [expr {$band * 1e3}]] mV"
+        set ta [expr {$te + $tail_ns * 1e-9}]
+        if {$ta >= $tend} {
+            error "$what: the code is held [format %.4g [expr {($tend - $te) * 1e9}]] ns, not beyond the tail window's start at $tail_ns ns"
+        }
+        set tl [expr {[tail $t $vd $final $ta $tend] / (abs($swing) / 255.0)}]
+        if {$tl > $tailmax} { set tailmax $tl }
+        lappend notes "$what: settled [format %.2f [expr {$st * 1e9}]] ns after the edge, swing [format %.6g [expr {$swing * 1e3}]] mV, band +-[format %.4g [expr {$band * 1e3}]] mV, tail [format %.4f $tl] LSB from $tail_ns ns"
     }
     set settle 0.0
     set res {}
@@ -380,7 +402,7 @@ proc post::step {frame wave} {
         if {$v > $settle} { set settle $v }
         lappend res settle_${dir}_ns [expr {$v * 1e9}]
     }
-    set res [list settle_ns [expr {$settle * 1e9}] {*}$res ifs_ua [expr {$ifs * 1e6}] \
+    set res [list settle_ns [expr {$settle * 1e9}] {*}$res tail_lsb $tailmax ifs_ua [expr {$ifs * 1e6}] \
         s_dip_mv [expr {$sdip * 1e3}]]
     lappend res note "settle_ns from the differential load voltage over $nfs full-scale step(s) only; other code changes are not judged for settling"
     foreach x $notes { lappend res note $x }

@@ -57,6 +57,18 @@ namespace eval mutate {
             post.test}
         settle_worst_first {file tcl/post.tcl {if {$v > $settle} { set settle $v }}
             {if {$settle == 0.0} { set settle $v }} post.test}
+        tail_ns_x2 {file tcl/post.tcl {variable tail_ns 490 } {variable tail_ns 980 } post.test}
+        tail_from_edge {file tcl/post.tcl {variable tail_ns 490 } {variable tail_ns 0 } post.test}
+        tail_abs_off {file tcl/post.tcl {set f [expr {abs([lindex $y $i] - $final)}]}
+            {set f [expr {[lindex $y $i] - $final}]} post.test}
+        tail_start_abs_off {file tcl/post.tcl {set e [expr {abs([at $t $y $ta] - $final)}]}
+            {set e [expr {[at $t $y $ta] - $final}]} post.test}
+        tail_lsb_x2 {file tcl/post.tcl {set tl [expr {[tail $t $vd $final $ta $tend] / (abs($swing) / 255.0)}]}
+            {set tl [expr {[tail $t $vd $final $ta $tend] / (abs($swing) / 510.0)}]} post.test}
+        tail_to_next_fall {file tcl/post.tcl {[tail $t $vd $final $ta $tend]}
+            {[tail $t $vd $final $ta [expr {$te + [dict get $frame period]}]]} post.test}
+        tail_worst_last {file tcl/post.tcl {if {$tl > $tailmax} { set tailmax $tl }}
+            {set tailmax $tl} post.test}
         sfdr_fund_bin {file tcl/post.tcl {set fund [lindex $amp $k]}
             {set fund [lindex $amp [expr {$k + 1}]]} model.test}
         spur_search_from_2 {file tcl/post.tcl {for {set b 1} {$b < [llength $amp]} {incr b}}

@@ -32,6 +32,13 @@ set ::mutate_expect {
     settle_sign {post-step-clean post-step-glitch}
     settle_worst_last post-step-glitch
     settle_worst_first post-sign-step
+    tail_ns_x2 {post-step-tail post-step-tail-late}
+    tail_from_edge {post-step-tail-clean post-step-tail-short}
+    tail_abs_off post-step-tail-late
+    tail_start_abs_off post-step-tail
+    tail_lsb_x2 {post-step-tail post-step-tail-late}
+    tail_to_next_fall post-step-tail-late
+    tail_worst_last post-step-tail
     sfdr_fund_bin model-1.1
     spur_search_from_2 {spectrum-2.4 spectrum-2.7}
     spur_search_short {spectrum-2.2 spectrum-2.3}

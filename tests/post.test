@@ -194,6 +194,31 @@ test post-step-sdip {s_dip_mv: the deepest fall of any S node below its value be
         [string match "*deepest S-node fall, cell 11 at the edge 0 -> 255*" $out]
 } -result {0 1 1}
 
+# tail_lsb: from 490 ns after each full-scale edge to the last sample before the next code change
+test post-step-tail {a slow tail after the up step: tail_lsb 0.05 within 0.0005 (its error at 490 ns)} -body {
+    lassign [::post_test::run step $::post_test::step6 [file join $::post_test::cases step6_tail]] code out err
+    list $code [expr {abs([::post_test::fig $out tail_lsb] - 0.05) < 0.0005}] $err
+} -result {0 1 {}}
+
+test post-step-tail-late {a 0.08 LSB dip 700 ns after the down edge, past the next CLK fall, counts: tail_lsb 0.08} -body {
+    lassign [::post_test::run step $::post_test::step6 [file join $::post_test::cases step6_late]] code out err
+    list $code [expr {abs([::post_test::fig $out tail_lsb] - 0.08) < 1e-4}] $err
+} -result {0 1 {}}
+
+test post-step-tail-clean {the clean step and the 300 ns glitch (before the window) leave no tail: tail_lsb under 1e-6} -body {
+    set r {}
+    foreach c {step6_clean step6_glitch} {
+        lassign [::post_test::run step $::post_test::step6 [file join $::post_test::cases $c]] code out err
+        lappend r $code [expr {[::post_test::fig $out tail_lsb] < 1e-6}]
+    }
+    set r
+} -result {0 1 0 1}
+
+test post-step-tail-short {a code held less than 490 ns past its edge: exit 1, no figure, the error says so} -body {
+    lassign [::post_test::run step [file join $::post_test::cases step6_short.frame] [file join $::post_test::cases step6_clean]] code out err
+    list $code [::post_test::nofigure $out] [string match "*not beyond the tail window's start at 490 ns*" $err]
+} -result {1 1 1}
+
 test post-step-nosum {sum_min_pct is gone from the step's figures} -body {
     lassign [::post_test::run step $::post_test::step6 [file join $::post_test::cases step6_clean]] code out err
     list $code [::post_test::fig $out sum_min_pct]

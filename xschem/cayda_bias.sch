@@ -49,6 +49,8 @@ C {lab_pin.sym} -580 -180 0 0 {name=l_XRS_3 lab=VBO}
 C {lab_pin.sym} -540 -140 0 0 {name=l_XRS_4 lab=IREF}
 C {lab_pin.sym} -460 -140 2 0 {name=l_XRS_5 lab=IREF}
 C {lab_pin.sym} -420 -200 2 0 {name=l_XRS_6 lab=VDD}
+C {lab_pin.sym} -420 -180 2 0 {name=l_XRS_7 lab=VBK}
+C {lab_pin.sym} -420 -220 2 0 {name=l_XRS_8 lab=VDD}
 T {XRS: replica of the steering cell, N = 8 (1 uA, the same current density as every array cell): GP at VSS holds its switch on,
 GN at VDD the other off, cascode at VBO, its well W on VDD. The diode is taken at its drain (IREF = VBP), so the reference
 units see the same switch drop and the same cascode source voltage as every array unit: they copy the array's |Vds|.} -900 -110 0 0 0.2 0.2 {}
@@ -189,10 +191,155 @@ C {lab_pin.sym} -100 130 2 0 {name=l_CWIR_2 lab=VSS}
 T {CWSR, CWIR: estimated wire loads of the replica XRS, which is not drawn: its S net runs ~10 um of
 metal per unit to its 8 reference units (N x 1 fF = 8 fF at 0.1 fF/um), and each cascode drain
 ~10 um to the diode strap (1 fF each, 2 fF on IREF).} -360 150 0 0 0.15 0.15 {}
-T {CWP, CWO: estimated wire load, 20 fF each:
+T {CWP, CWO, CWK: estimated wire load, 20 fF each:
 ~200 um of metal2 from the bias to the array at 0.1 fF/um} -760 150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -200 0 0 {name=MN3
+L=20
+W=0.42
+nf=1
+mult=1
+ad=0.122
+pd=1.42
+as=0.122
+ps=1.42
+nrd=0.69
+nrs=0.69
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 820 -230 2 0 {name=l_MN3_D lab=VBK}
+C {lab_pin.sym} 780 -200 0 0 {name=l_MN3_G lab=NB}
+C {lab_pin.sym} 820 -170 2 0 {name=l_MN3_S lab=VSS}
+C {lab_pin.sym} 820 -200 2 0 {name=l_MN3_B lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MK1
+L=2
+W=0.42
+nf=1
+mult=1
+ad=0.122
+pd=1.42
+as=0.122
+ps=1.42
+nrd=0.69
+nrs=0.69
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 820 30 2 0 {name=l_MK1_D lab=VBK}
+C {lab_pin.sym} 780 0 0 0 {name=l_MK1_G lab=VBK}
+C {lab_pin.sym} 820 -30 2 0 {name=l_MK1_S lab=VDD}
+C {lab_pin.sym} 820 0 2 0 {name=l_MK1_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MK2
+L=2
+W=0.42
+nf=1
+mult=1
+ad=0.122
+pd=1.42
+as=0.122
+ps=1.42
+nrd=0.69
+nrs=0.69
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 920 30 2 0 {name=l_MK2_D lab=VBK}
+C {lab_pin.sym} 880 0 0 0 {name=l_MK2_G lab=VBK}
+C {lab_pin.sym} 920 -30 2 0 {name=l_MK2_S lab=VDD}
+C {lab_pin.sym} 920 0 2 0 {name=l_MK2_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=MK3
+L=2
+W=0.42
+nf=1
+mult=1
+ad=0.122
+pd=1.42
+as=0.122
+ps=1.42
+nrd=0.69
+nrs=0.69
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 30 2 0 {name=l_MK3_D lab=VBK}
+C {lab_pin.sym} 980 0 0 0 {name=l_MK3_G lab=VBK}
+C {lab_pin.sym} 1020 -30 2 0 {name=l_MK3_S lab=VDD}
+C {lab_pin.sym} 1020 0 2 0 {name=l_MK3_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 0 0 0 {name=MK4
+L=2
+W=0.42
+nf=1
+mult=1
+ad=0.122
+pd=1.42
+as=0.122
+ps=1.42
+nrd=0.69
+nrs=0.69
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1120 30 2 0 {name=l_MK4_D lab=VBK}
+C {lab_pin.sym} 1080 0 0 0 {name=l_MK4_G lab=VBK}
+C {lab_pin.sym} 1120 -30 2 0 {name=l_MK4_S lab=VDD}
+C {lab_pin.sym} 1120 0 2 0 {name=l_MK4_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MK5
+L=2
+W=0.42
+nf=1
+mult=1
+ad=0.122
+pd=1.42
+as=0.122
+ps=1.42
+nrd=0.69
+nrs=0.69
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 30 2 0 {name=l_MK5_D lab=VBK}
+C {lab_pin.sym} 1180 0 0 0 {name=l_MK5_G lab=VBK}
+C {lab_pin.sym} 1220 -30 2 0 {name=l_MK5_S lab=VDD}
+C {lab_pin.sym} 1220 0 2 0 {name=l_MK5_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=MK6
+L=2
+W=0.42
+nf=1
+mult=1
+ad=0.122
+pd=1.42
+as=0.122
+ps=1.42
+nrd=0.69
+nrs=0.69
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1320 30 2 0 {name=l_MK6_D lab=VBK}
+C {lab_pin.sym} 1280 0 0 0 {name=l_MK6_G lab=VBK}
+C {lab_pin.sym} 1320 -30 2 0 {name=l_MK6_S lab=VDD}
+C {lab_pin.sym} 1320 0 2 0 {name=l_MK6_B lab=VDD}
+T {MN3, MK1..MK6: keep-alive bias VBK. MN3 W = 0.42 L = 20 sinks ~84 nA (MN1's 1 uA by W/L; L = 20 is
+the longest nfet_01v8 bin at W = 0.42). MK1..MK6 are six copies of the steering cell's keep-alive device
+(pfet_01v8 W = 0.42 L = 2, separate: a wide diode would not match, narrow pfets conduct more per um
+in weak inversion), so each keep-alive carries ~14 nA, 40 of them 0.56 uA. Weak inversion; only the
+order of magnitude matters (a common-mode current).} 760 60 0 0 0.2 0.2 {}
+C {capa.sym} 100 100 0 0 {name=CWK
+m=1
+value=20f
+}
+C {lab_pin.sym} 100 70 2 0 {name=l_CWK_1 lab=VBK}
+C {lab_pin.sym} 100 130 2 0 {name=l_CWK_2 lab=VSS}
 C {iopin.sym} -900 250 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -900 270 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -900 290 0 0 {name=p3 lab=IREF}
 C {opin.sym} -900 310 0 0 {name=p4 lab=VBP}
 C {opin.sym} -900 330 0 0 {name=p5 lab=VBO}
+C {opin.sym} -900 350 0 0 {name=p6 lab=VBK}

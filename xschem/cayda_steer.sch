@@ -5,8 +5,9 @@ V {}
 S {}
 E {}
 T {cayda_steer -- one steering cell of N units (N = 16 unary; 8, 4, 2, 1 binary): lvt switch pair under lvt output cascodes} -420 -330 0 0 0.3 0.3 {}
-T {Parameter N (default 16): every width scales with N, every length is fixed, so the current density and
-the node voltages are those of the N = 16 cell at every N. GP low steers to OUTP, GN low to OUTN.
+T {Parameter N (default 16): every width but the keep-alives' scales with N, every length is fixed, so the current
+density and the node voltages are those of the N = 16 cell at every N. wc, lc, lk: cascode width per unit,
+cascode length, keep-alive length (defaults in the symbol; cell_y22 sweeps them). GP low steers to OUTP, GN low to OUTN.
 Four transistors and nothing else: the cell is drawn, so it holds no wire estimate; the estimates
 of its wires stand beside each undrawn use of it (the replica in cayda_bias, the lone cells of the
 latch and cell_y22 benches).} -420 -290 0 0 0.2 0.2 {}
@@ -49,16 +50,16 @@ C {lab_pin.sym} 180 -100 0 0 {name=l_MSN_G lab=GN}
 C {lab_pin.sym} 220 -130 2 0 {name=l_MSN_S lab=S}
 C {lab_pin.sym} 220 -100 2 0 {name=l_MSN_B lab=S}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 100 0 0 {name=MCP
-L=0.5
-W='N*0.5'
+L=lc
+W='N*wc'
 nf=1
 mult=1
-ad='N*0.5*0.29'
-pd='2*(N*0.5+0.29)'
-as='N*0.5*0.29'
-ps='2*(N*0.5+0.29)'
-nrd='0.29/(N*0.5)'
-nrs='0.29/(N*0.5)'
+ad='N*wc*0.29'
+pd='2*(N*wc+0.29)'
+as='N*wc*0.29'
+ps='2*(N*wc+0.29)'
+nrd='0.29/(N*wc)'
+nrs='0.29/(N*wc)'
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -68,16 +69,16 @@ C {lab_pin.sym} -220 100 0 0 {name=l_MCP_G lab=VBO}
 C {lab_pin.sym} -180 70 2 0 {name=l_MCP_S lab=CP}
 C {lab_pin.sym} -180 100 2 0 {name=l_MCP_B lab=W}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 100 0 0 {name=MCN
-L=0.5
-W='N*0.5'
+L=lc
+W='N*wc'
 nf=1
 mult=1
-ad='N*0.5*0.29'
-pd='2*(N*0.5+0.29)'
-as='N*0.5*0.29'
-ps='2*(N*0.5+0.29)'
-nrd='0.29/(N*0.5)'
-nrs='0.29/(N*0.5)'
+ad='N*wc*0.29'
+pd='2*(N*wc+0.29)'
+as='N*wc*0.29'
+ps='2*(N*wc+0.29)'
+nrd='0.29/(N*wc)'
+nrs='0.29/(N*wc)'
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -90,15 +91,57 @@ T {MSP, MSN switches: pfet_01v8_lvt W = N x 0.42 um (the least width per unit), 
 (the least lvt length). Gate at 0 V is |Vgs| ~ 1.1 to 1.4 V, deep triode: drop 2 mV at N = 16
 (2 uA) at tt, far under the 0.05 V of the budget. Body on S (no body effect, no S-to-well diode
 current). Least width keeps the gate charge that the latch moves small.} 260 -170 0 0 0.2 0.2 {}
-T {MCP, MCN output cascodes: pfet_01v8_lvt W = N x 0.5 um, L = 0.5 um, gate VBO, body on W (the WOC
-well, reached through the Rsub estimate in benches). 2 uA at N = 16: |Vgs| 0.52 V tt, 0.67 V
-ss_cold, 0.32 V ff_hot (op bench), moderate inversion, so VBO stays >= 0.15 V at ss_cold (0.45 V);
-|Vds| - |Vdsat| 0.61 V at ss_cold, full scale. L = 0.5 um, not the least, for gm x ro; the width
-sets the drain junction (W x 0.29 um), the largest part of the output capacitance.
-cell_y22 at tt, schematic, N = 16, 500 kHz: Re Y22 = 1.27 nS, Im Y22 / w = 5.79 fF, of which
-Cgd = 0.24 fF, Cjdb = 2.89 fF (through Rsub, estimate 0.32 kOhm: term 2.6e-5 nS, D = 2.9e-6),
-the rest 2.65 fF (the 1 fF drain-wire estimate and the source node's capacitance seen through
-the cascode).} 260 40 0 0 0.2 0.2 {}
+T {MCP, MCN output cascodes: pfet_01v8_lvt W = N x wc, L = lc, gate VBO, body on W (the WOC well,
+reached through the Rsub estimate in benches). wc = 0.8 um, lc = 1.4 um from the cell_y22 sweep
+(N = 16, S node 111 fF as extracted, 500 kHz; design notes, Steering cell second cut):
+code-dependent |Y22_on - Y22_off| 5.4 nS worst corner (first cut 0.5 / 0.5: 15.7 nS), mostly
+Im: 1.6 fF against 4.7 fF, because a longer cascode hides the S node better (gm ro up).
+Longer is headroom: unit |Vds| - |Vdsat| 0.148 V at ss_cold (0.1 V the floor; lc 2 would
+cross it), cascode margin 0.62 V at 0.5 V out. Width buys that margin back with little |dif|.}} 260 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -500 -100 0 0 {name=MKP
+L=lk
+W=0.42
+nf=1
+mult=1
+ad=0.122
+pd=1.42
+as=0.122
+ps=1.42
+nrd=0.69
+nrs=0.69
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -480 -70 2 0 {name=l_MKP_D lab=CP}
+C {lab_pin.sym} -520 -100 0 0 {name=l_MKP_G lab=VBK}
+C {lab_pin.sym} -480 -130 2 0 {name=l_MKP_S lab=VDD}
+C {lab_pin.sym} -480 -100 2 0 {name=l_MKP_B lab=W}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -100 0 0 {name=MKN
+L=lk
+W=0.42
+nf=1
+mult=1
+ad=0.122
+pd=1.42
+as=0.122
+ps=1.42
+nrd=0.69
+nrs=0.69
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 520 -70 2 0 {name=l_MKN_D lab=CN}
+C {lab_pin.sym} 480 -100 0 0 {name=l_MKN_G lab=VBK}
+C {lab_pin.sym} 520 -130 2 0 {name=l_MKN_S lab=VDD}
+C {lab_pin.sym} 520 -100 2 0 {name=l_MKN_B lab=W}
+T {MKP, MKN keep-alives: pfet_01v8 W = 0.42, L = lk = 2 um, gate VBK, from VDD into each cascode's
+source, ~16 nA at tt whatever N. Without them the cascode just switched off floats and its source node
+discharges in subthreshold into the output it left (a 1/t tail, 0.05 LSB 490 ns after a full-scale
+step). Equal on both sides, so only common-mode; their Vds differs between on and off side
+(~0.2 V), a per-cell offset under 0.01 LSB. Same W in every cell: narrow pfets conduct more per um in weak inversion.
+I_k hardly moves Y22 (sweep: 8 to 29 nA change |dif| by 1 %).} -700 -420 0 0 0.2 0.2 {}
 C {iopin.sym} -620 -200 0 0 {name=p1 lab=S}
 C {ipin.sym} -620 -180 0 0 {name=p2 lab=GP}
 C {ipin.sym} -620 -160 0 0 {name=p3 lab=GN}
@@ -106,3 +149,5 @@ C {ipin.sym} -620 -140 0 0 {name=p4 lab=VBO}
 C {iopin.sym} -620 -120 0 0 {name=p5 lab=OUTP}
 C {iopin.sym} -620 -100 0 0 {name=p6 lab=OUTN}
 C {iopin.sym} -620 -80 0 0 {name=p7 lab=W}
+C {ipin.sym} -620 -60 0 0 {name=p8 lab=VBK}
+C {iopin.sym} -620 -40 0 0 {name=p9 lab=VDD}

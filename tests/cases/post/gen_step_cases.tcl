@@ -8,7 +8,7 @@
 # regenerates them into build/ and compares) stand for that note. The hand-written tone4 wave files
 # are not touched, except that the rusage cases copy tone4_ok/wave.dat.
 #
-# The step cases use step6.frame (written here too): codes 0 0 255 255 0 0 at 2 MS/s after a 1 us
+# The step cases use step6.frame (written here too, with step6_short.frame): codes 0 0 255 255 0 0 at 2 MS/s after a 1 us
 # lead-in, so the full-scale steps switch at t_f(3) = 2.5 us (up) and t_f(5) = 3.5 us (down), each
 # judged until t_s(3) = 3.495 us and t_s(5) = 4.495 us. Columns as benches/step.sp's wrdata writes
 # them (wr_singlescale, wr_vecnames, numdgt 10): time, i(vmp), i(vmn), v(outp), v(outn),
@@ -25,6 +25,11 @@
 #                 from 300.5 to 303.5 ns: settle_up_ns = settle_ns = 303.5
 #   step6_never   the up step's voltage pole at 400 ns: still moving at its judged sample, so it
 #                 never settles in its frame (post must fail, naming the step)
+#   step6_tail    step6_clean with a slow tail on V(OUTP) after the up step, -E exp(-x / 300 ns)
+#                 from the current's step on: its error against the judged sample (985 ns) is
+#                 largest at the window's start (480 ns), where it is 0.05 LSB: tail_lsb = 0.05
+#   step6_late    step6_clean with a dip of 0.08 LSB in V(OUTP) from 700 to 704 ns after
+#                 the down edge, 200 ns after the next CLK fall: tail_lsb = 0.08
 #   step6_nan, step6_garbled, step6_nocolumn, step6_nos, step6_truncated: step6_clean's waveforms
 #                 on the frame's rows only, with a NaN in v(outp), a garbled v(outn), no v(outn)
 #                 column, no v(xdut.xarr.s7) column, and rows that stop before the last judged sample
@@ -130,16 +135,31 @@ proc gen::step_rows {} {
         for {set k 140} {$k <= 290} {incr k 10} { lappend ns $k }
         for {set k 291} {$k <= 310} {incr k} { lappend ns $k }
         for {set k 325} {$k <= 975} {incr k 25} { lappend ns $k }
+        for {set k 695} {$k <= 710} {incr k} { lappend ns $k }
         lappend ns 985 990
         foreach k $ns { lappend ts [expr {$te + $k * 1e-9}] }
     }
     return [lsort -real -unique $ts]
 }
 
-# One row of values at t for a case (glitch: add the triangle to v(outp)).
-proc gen::row {t taus glitch} {
+# The tail case's amplitude E (V): 0.05 LSB between x = 480 and 985 ns of -E exp(-x / 300 ns).
+proc gen::tail_amp {} {
+    variable lsb; variable rload
+    return [expr {0.05 * 2 * $lsb * $rload / (exp(-480.0 / 300.0) - exp(-985.0 / 300.0))}]
+}
+
+# One row of values at t for a case (glitch: add the triangle to v(outp); tail, late: below).
+proc gen::row {t taus glitch {extra {}}} {
+    variable delay; variable lsb; variable rload
     lassign [outputs $t $taus] ip in vp vn
     if {$glitch} { set vp [expr {$vp + [tri $t [expr {[tf 3] + 300e-9}] 2e-9 2e-9 6.25e-3]}] }
+    if {$extra eq "tail"} {
+        set x [expr {$t - [tf 3] - $delay}]
+        if {$x > 0} { set vp [expr {$vp - [tail_amp] * exp(-$x / 300e-9)}] }
+    }
+    if {$extra eq "late"} {
+        set vp [expr {$vp - [tri $t [expr {[tf 5] + 700e-9}] 2e-9 2e-9 [expr {0.08 * 2 * $lsb * $rload}]]}]
+    }
     set r [list $t $ip $in $vp $vn 0.58]
     for {set i 0} {$i < 20} {incr i} { lappend r [snode $i $t] }
     return $r
@@ -196,12 +216,17 @@ proc gen::main {out} {
     set fr "# step6.frame -- written by tests/cases/post/gen_step_cases.tcl; a six-code step frame for tests/post.test.\n"
     append fr "period $period\nlead $lead\nguard $guard\ncodes {$codes}\n"
     write [file join $out step6.frame] $fr
+    # one period's hold less a 20 ns guard leaves no room after 490 ns
+    set fr "# step6_short.frame -- written by tests/cases/post/gen_step_cases.tcl; 255 held one period, guard 20 ns.\n"
+    append fr "period $period\nlead $lead\nguard 20e-9\ncodes {0 0 255 0 0 0}\n"
+    write [file join $out step6_short.frame] $fr
 
     set fast [dict create 2 $tau 4 $tau]
     set slow [dict create 2 400e-9 4 $tau]
-    foreach {case taus glitch} [list step6_clean $fast 0 step6_glitch $fast 1 step6_never $slow 0] {
+    foreach {case taus glitch extra} [list step6_clean $fast 0 {} step6_glitch $fast 1 {} \
+            step6_never $slow 0 {} step6_tail $fast 0 tail step6_late $fast 0 late] {
         set rows {}
-        foreach t [step_rows] { lappend rows [fmt [row $t $taus $glitch]] }
+        foreach t [step_rows] { lappend rows [fmt [row $t $taus $glitch $extra]] }
         wave [file join $out $case wave.dat] $names $rows
         runlog [file join $out $case run.log] 17133 3667 1013 134.396
     }

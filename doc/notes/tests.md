@@ -128,6 +128,19 @@ tests/draw_check.test):
 | abs off in the SFDR check | tcl/draw_check.tcl | dc-1.5 |
 | unary pair one code up | tcl/draw_check.tcl | dc-1.1 to dc-2.3 |
 
+The step's tail (tail_lsb), added with the keep-alive (`tclsh tests/mutate.tcl NAME ...` on the
+working tree, 2026-12-26):
+
+| mutation | file | caught by |
+|---|---|---|
+| the window from 980 ns, not 490 | tcl/post.tcl (post::step) | post-step-tail, post-step-tail-late, post-step-tail-short |
+| the window from the edge itself | tcl/post.tcl (post::step) | post-step-tail-clean, post-step-tail, post-step-tail-late, post-step-tail-short |
+| abs off inside the window | tcl/post.tcl (post::tail) | post-step-tail-late (first survived: every case's worst point was the window's start or above the final value; the late case is now a dip) |
+| abs off at the window's start | tcl/post.tcl (post::tail) | post-step-tail |
+| one LSB the swing over 510 | tcl/post.tcl (post::step) | post-step-tail, post-step-tail-late |
+| the window ends at the next CLK fall | tcl/post.tcl (post::step) | post-step-tail-late |
+| the last step's tail, not the worst | tcl/post.tcl (post::step) | post-step-tail |
+
 None survives.
 
 ## The suite's checks
