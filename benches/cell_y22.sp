@@ -15,9 +15,18 @@
 *   rsub_term_ns           w^2 Rsub Cjdb^2 / (1 + D^2): D ~ 3e-6, far too small to read from Re i(vaw)
 *   iw_re_ns               Re i(vaw): impact ionisation and body gm, not Rsub; no fit may read it as Rsub
 *   cother_500k_ff         y22_im_ff - cgd_500k_ff - Cjdb/(1+D^2): drain wire and the source node
+*   ik_na                  the keep-alive current of the off side
+* Then the sizing sweep on a second copy (Xq, its own bias and units), one line a point, no figure:
+*   "sweep | wc W | lc L | lk LK | ik_na I | on RE IM | off RE IM | dif RE IM | unit_m U | casc_m C"
+*   wc, lc: cascode width per unit and length (um); lk: keep-alive length (sets its current)
+*   on, off: Y22 of OUTQP at 500 kHz, steered to it and away, drains at 0.2 V: Re in nS, Im / w in fF
+*   dif: on - off, the code-dependent part; unit_m, casc_m: |Vds| - |Vdsat| (V) of a unit and of the
+*   on cascode, steered on, drains at 0.5 V (the ss_cold output at I_FS + 8 %). Needs --schematic.
 .include rsub_est.spice
 
 .param rsrc=1k vmid=0.2
+* sweep point
+.param swc=0.5 slc=0.5 slk=2 son=1 svd=0.2
 Vsup VDD 0 {vdd}
 Vss VSS 0 0
 * bench reference: 1 uA, 100 MOhm || 1 pF
@@ -25,7 +34,7 @@ Iref IREFB VSS 1u
 Rref IREFB VSS 100meg
 Cref IREFB VSS 1p
 Vai IREF IREFB 0
-Xbias VDD VSS IREF VBP VBO cayda_bias
+Xbias VDD VSS IREF VBP VBO VBK cayda_bias
 * 16 separate units, as in a unary cell
 Xu1 VDD VBP S cayda_src
 Xu2 VDD VBP S cayda_src
@@ -44,9 +53,9 @@ Xu14 VDD VBP S cayda_src
 Xu15 VDD VBP S cayda_src
 Xu16 VDD VBP S cayda_src
 * on to OUTP
-Xc S GP GN VBOC OUTP OUTN WC cayda_steer N=16
-* estimated wire loads of the undrawn lone cell: 16 x 1 fF of S wire, 1 fF on each drain
-CWS S 0 16f
+Xc S GP GN VBOC OUTP OUTN WC VBK VDD cayda_steer N=16
+* S wiring as extracted from the drawn array (s8, the largest unary S node); 1 fF on each drain
+CWS S 0 111f
 CWP OUTP 0 1f
 CWN OUTN 0 1f
 Rgp GP VSS {rsrc}
@@ -64,6 +73,41 @@ Van DN OUTN 0
 * lone copy of the Rsub estimate, to read its value
 Vrs RSP 0 dc 0 ac 1
 Xrs RSP 0 rsub_est NCELL=1
+
+* ---- sizing sweep: a second copy with its own bias, steered by son
+Xbias2 VDD VSS IREF2 VBP2 VBO2 VBK2 cayda_bias
+Iref2 IREF2 VSS 1u
+Rref2 IREF2 VSS 100meg
+Cref2 IREF2 VSS 1p
+Xq1 VDD VBP2 SQ cayda_src
+Xq2 VDD VBP2 SQ cayda_src
+Xq3 VDD VBP2 SQ cayda_src
+Xq4 VDD VBP2 SQ cayda_src
+Xq5 VDD VBP2 SQ cayda_src
+Xq6 VDD VBP2 SQ cayda_src
+Xq7 VDD VBP2 SQ cayda_src
+Xq8 VDD VBP2 SQ cayda_src
+Xq9 VDD VBP2 SQ cayda_src
+Xq10 VDD VBP2 SQ cayda_src
+Xq11 VDD VBP2 SQ cayda_src
+Xq12 VDD VBP2 SQ cayda_src
+Xq13 VDD VBP2 SQ cayda_src
+Xq14 VDD VBP2 SQ cayda_src
+Xq15 VDD VBP2 SQ cayda_src
+Xq16 VDD VBP2 SQ cayda_src
+Xq SQ GQP GQN VBO2 OUTQP OUTQN WQ VBK2 VDD cayda_steer N=16 wc={swc} lc={slc} lk={slk}
+CWSQ SQ 0 111f
+CWQP OUTQP 0 1f
+CWQN OUTQN 0 1f
+Vgqp GQPS 0 {vdd*(1-son)}
+Rgqp GQPS GQP {rsrc}
+Vgqn GQNS 0 {vdd*son}
+Rgqn GQNS GQN {rsrc}
+XsubQ WQ VDD rsub_est NCELL=1
+Vqd DQP 0 dc {svd} ac 1
+Vaqd DQP OUTQP 0
+Vqn DQN 0 dc {svd}
+Vaqn DQN OUTQN 0
 
 .control
 set num_threads=1
@@ -117,6 +161,50 @@ echo "rsub_term_ns = $&rsub_term_ns"
 echo "d_sub = $&d_sub"
 echo "iw_re_ns = $&iw_re_ns"
 echo "cother_500k_ff = $&cother_500k_ff"
+op
+let ik_na = @m.xc.xmkn.msky130_fd_pr__pfet_01v8[id] * 1e9
+echo "ik_na = $&ik_na"
+* ---- sizing sweep
+foreach lkv 1 2 4
+  foreach lcv 0.35 0.5 0.7 1.0 1.4
+    foreach wcv 0.3 0.5 0.8 1.2 2.0
+      alterparam swc = $wcv
+      alterparam slc = $lcv
+      alterparam slk = $lkv
+      alterparam son = 1
+      alterparam svd = 0.2
+      reset
+      op
+      let ikq = @m.xq.xmkn.msky130_fd_pr__pfet_01v8[id] * 1e9
+      set ikqs = $&ikq
+      ac lin 1 500k 500k
+      let wq = 2 * pi * real(frequency)
+      let onr = real(i(vaqd)) * 1e9
+      let oni = imag(i(vaqd)) / wq * 1e15
+      set onrs = $&onr
+      set onis = $&oni
+      alterparam son = 0
+      reset
+      ac lin 1 500k 500k
+      let wq = 2 * pi * real(frequency)
+      let offr = real(i(vaqd)) * 1e9
+      let offi = imag(i(vaqd)) / wq * 1e15
+      let difr = $onrs - offr
+      let difi = $onis - offi
+      set offrs = $&offr
+      set offis = $&offi
+      set difrs = $&difr
+      set difis = $&difi
+      alterparam son = 1
+      alterparam svd = 0.5
+      reset
+      op
+      let um = abs(@m.xq1.xm1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xq1.xm1.msky130_fd_pr__pfet_01v8[vdsat])
+      let cm = abs(@m.xq.xmcp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xq.xmcp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+      echo "sweep | wc $wcv | lc $lcv | lk $lkv | ik_na $ikqs | on $onrs $onis | off $offrs $offis | dif $difrs $difis | unit_m $&um | casc_m $&cm"
+    end
+  end
+end
 * cost: iterations, time points, CPU time
 rusage all
 .endc
