@@ -8,15 +8,16 @@
 * bias and load: schematic bench fixtures, not cells of the array's configuration
 .include ../build/fixtures/cayda_bias.spice
 .include ../build/fixtures/cayda_load.spice
+.include iref_mirror.inc
 
 .param rsrc=1000
 Vsup VDD 0 {vdd}
 Vss VSS 0 0
-* bench reference (1 uA, 100 MOhm || 1 pF) and bias
-Iref IREF VSS 1u
-Rref IREF VSS 100meg
-Cref IREF VSS 1p
-Xbias VDD VSS IREF VBP VBO cayda_bias
+* bench reference, the first instance: the model's block decks put it first too, so its two
+* nfets take the same mismatch draws there
+Xiref IREF VDD VSS iref_mirror
+* bias
+Xbias VDD VSS IREF VBP VBO VBK cayda_bias
 Xsub WOC VDD rsub_est
 
 * gates at code 128: on = 0 V, off = VDD
@@ -66,7 +67,7 @@ RGP19 GHI GP19 {rsrc}
 RGN19 GLO GN19 {rsrc}
 
 * VSS: the drawn array's substrate taps
-Xarr VDD VSS VBP VBO GP0 GP1 GP2 GP3 GP4 GP5 GP6 GP7 GP8 GP9 GP10 GP11 GP12 GP13 GP14 GP15 GP16 GP17 GP18 GP19
+Xarr VDD VSS VBP VBO VBK GP0 GP1 GP2 GP3 GP4 GP5 GP6 GP7 GP8 GP9 GP10 GP11 GP12 GP13 GP14 GP15 GP16 GP17 GP18 GP19
 + GN0 GN1 GN2 GN3 GN4 GN5 GN6 GN7 GN8 GN9 GN10 GN11 GN12 GN13 GN14 GN15 GN16 GN17 GN18 GN19 OUTP OUTN WOC cayda_array
 
 * outputs held, 0 V ammeters into the pins

@@ -23,16 +23,16 @@
 *   dif: on - off, the code-dependent part; unit_m, casc_m: |Vds| - |Vdsat| (V) of a unit and of the
 *   on cascode, steered on, drains at 0.5 V (the ss_cold output at I_FS + 8 %). Needs --schematic.
 .include rsub_est.spice
+.include iref_mirror.inc
 
 .param rsrc=1k vmid=0.2
 * sweep point
 .param swc=0.5 slc=0.5 slk=2 son=1 svd=0.2
 Vsup VDD 0 {vdd}
 Vss VSS 0 0
-* bench reference: 1 uA, 100 MOhm || 1 pF
-Iref IREFB VSS 1u
-Rref IREFB VSS 100meg
-Cref IREFB VSS 1p
+* bench reference, the first instance: the model's block decks put it first too, so its two
+* nfets take the same mismatch draws there
+Xiref IREFB VDD VSS iref_mirror
 Vai IREF IREFB 0
 Xbias VDD VSS IREF VBP VBO VBK cayda_bias
 * 16 separate units, as in a unary cell
@@ -76,9 +76,7 @@ Xrs RSP 0 rsub_est NCELL=1
 
 * ---- sizing sweep: a second copy with its own bias, steered by son
 Xbias2 VDD VSS IREF2 VBP2 VBO2 VBK2 cayda_bias
-Iref2 IREF2 VSS 1u
-Rref2 IREF2 VSS 100meg
-Cref2 IREF2 VSS 1p
+Xiref2 IREF2 VDD VSS iref_mirror
 Xq1 VDD VBP2 SQ cayda_src
 Xq2 VDD VBP2 SQ cayda_src
 Xq3 VDD VBP2 SQ cayda_src

@@ -24,6 +24,7 @@
 *   glitch_v     largest movement of a decoder-fed latch's GP or GN in the 35 ns after a CLK rise,
 *                where its D changes (the race at CLK rise: master opens, slave closes)
 .include ../build/rtl/cayda_decoder.spice
+.include iref_mirror.inc
 
 .param tper=500n
 
@@ -45,34 +46,34 @@ Xb VDD VBP S units4
 Xc VDD VBP S units4
 Xd VDD VBP S units4
 .ends units16
-.subckt cell16 VDD VBP GP GN VBO OP ON
+.subckt cell16 VDD VBP GP GN VBO VBK OP ON
 Xu VDD VBP s units16
 Cw s VDD 112f  $ estimated wire load: the S bus over the unit array
-Xs s GP GN VBO OP ON VDD cayda_steer N=16
+Xs s GP GN VBO OP ON VDD VBK VDD cayda_steer N=16
 Cws s 0 16f  $ estimated wire load of the lone cell: N x 1 fF of S wire to its units
 Cwp OP 0 1f  $ estimated wire load: ~10 um of metal1 from the cascode drain to the output bus
 Cwn ON 0 1f  $ estimated wire load: the same on the other side
 .ends cell16
-.subckt cell4 VDD VBP GP GN VBO OP ON
+.subckt cell4 VDD VBP GP GN VBO VBK OP ON
 Xu VDD VBP s units4
 Cw s VDD 28f  $ estimated wire load: the S bus over the unit array
-Xs s GP GN VBO OP ON VDD cayda_steer N=4
+Xs s GP GN VBO OP ON VDD VBK VDD cayda_steer N=4
 Cws s 0 4f  $ estimated wire load of the lone cell: N x 1 fF of S wire to its units
 Cwp OP 0 1f  $ estimated wire load: ~10 um of metal1 from the cascode drain to the output bus
 Cwn ON 0 1f  $ estimated wire load: the same on the other side
 .ends cell4
-.subckt cell2 VDD VBP GP GN VBO OP ON
+.subckt cell2 VDD VBP GP GN VBO VBK OP ON
 Xu VDD VBP s units2
 Cw s VDD 14f  $ estimated wire load: the S bus over the unit array
-Xs s GP GN VBO OP ON VDD cayda_steer N=2
+Xs s GP GN VBO OP ON VDD VBK VDD cayda_steer N=2
 Cws s 0 2f  $ estimated wire load of the lone cell: N x 1 fF of S wire to its units
 Cwp OP 0 1f  $ estimated wire load: ~10 um of metal1 from the cascode drain to the output bus
 Cwn ON 0 1f  $ estimated wire load: the same on the other side
 .ends cell2
-.subckt cell1 VDD VBP GP GN VBO OP ON
+.subckt cell1 VDD VBP GP GN VBO VBK OP ON
 Xu VDD VBP s units1
 Cw s VDD 7f  $ estimated wire load: the S bus over the unit array
-Xs s GP GN VBO OP ON VDD cayda_steer N=1
+Xs s GP GN VBO OP ON VDD VBK VDD cayda_steer N=1
 Cws s 0 1f  $ estimated wire load of the lone cell: N x 1 fF of S wire to its units
 Cwp OP 0 1f  $ estimated wire load: ~10 um of metal1 from the cascode drain to the output bus
 Cwn ON 0 1f  $ estimated wire load: the same on the other side
@@ -80,6 +81,9 @@ Cwn ON 0 1f  $ estimated wire load: the same on the other side
 
 Vsup VDD 0 {vdd}
 Vss VSS 0 0
+* bench reference, the first instance: the model's block decks put it first too, so its two
+* nfets take the same mismatch draws there
+Xiref IREF VDD VSS iref_mirror
 * latch A's own supply, through a 0 V ammeter
 Vpa VDD VDDA 0
 
@@ -102,11 +106,8 @@ Vpd VDD VDDD 0
 Xdec VDDD VSS CLK RSTN CODE CODE CODE CODE CODE CODE CODE CODE
 + DD0 DD1 DD2 DD3 DD4 DD5 DD6 DD7 DD8 DD9 DD10 DD11 DD12 DD13 DD14 DD15 DD16 DD17 DD18 cayda_decoder
 
-* bias on the bench reference: 1 uA, 100 MOhm || 1 pF
-Iref IREF VSS 1u
-Rref IREF VSS 100meg
-Cref IREF VSS 1p
-Xbias VDD VSS IREF VBP VBO cayda_bias
+* bias
+Xbias VDD VSS IREF VBP VBO VBK cayda_bias
 * every cell's two outputs join at OUT, loaded by both mixer-input loads in parallel (6.25 kOhm,
 * 2 pF): about 33 uA makes 0.21 V, near the outputs' mid-scale voltage
 Xlo1 OUT VSS cayda_load
@@ -114,46 +115,46 @@ Xlo2 OUT VSS cayda_load
 
 * latch A -> N = 16, latch B -> N = 1
 XLA VDDA VSS CLK DIN GPA GNA cayda_latch
-XCA VDD VBP GPA GNA VBO OUT OUT cell16
+XCA VDD VBP GPA GNA VBO VBK OUT OUT cell16
 XLB VDD VSS CLK DIN GPB GNB cayda_latch
-XCB VDD VBP GPB GNB VBO OUT OUT cell1
+XCB VDD VBP GPB GNB VBO VBK OUT OUT cell1
 * the other 18 latches, on the decoder's outputs D0..D17, each with its cell (D18 is left open)
 XL0 VDD VSS CLK DD0 GP0 GN0 cayda_latch
-XC0 VDD VBP GP0 GN0 VBO OUT OUT cell16
+XC0 VDD VBP GP0 GN0 VBO VBK OUT OUT cell16
 XL1 VDD VSS CLK DD1 GP1 GN1 cayda_latch
-XC1 VDD VBP GP1 GN1 VBO OUT OUT cell16
+XC1 VDD VBP GP1 GN1 VBO VBK OUT OUT cell16
 XL2 VDD VSS CLK DD2 GP2 GN2 cayda_latch
-XC2 VDD VBP GP2 GN2 VBO OUT OUT cell16
+XC2 VDD VBP GP2 GN2 VBO VBK OUT OUT cell16
 XL3 VDD VSS CLK DD3 GP3 GN3 cayda_latch
-XC3 VDD VBP GP3 GN3 VBO OUT OUT cell16
+XC3 VDD VBP GP3 GN3 VBO VBK OUT OUT cell16
 XL4 VDD VSS CLK DD4 GP4 GN4 cayda_latch
-XC4 VDD VBP GP4 GN4 VBO OUT OUT cell16
+XC4 VDD VBP GP4 GN4 VBO VBK OUT OUT cell16
 XL5 VDD VSS CLK DD5 GP5 GN5 cayda_latch
-XC5 VDD VBP GP5 GN5 VBO OUT OUT cell16
+XC5 VDD VBP GP5 GN5 VBO VBK OUT OUT cell16
 XL6 VDD VSS CLK DD6 GP6 GN6 cayda_latch
-XC6 VDD VBP GP6 GN6 VBO OUT OUT cell16
+XC6 VDD VBP GP6 GN6 VBO VBK OUT OUT cell16
 XL7 VDD VSS CLK DD7 GP7 GN7 cayda_latch
-XC7 VDD VBP GP7 GN7 VBO OUT OUT cell16
+XC7 VDD VBP GP7 GN7 VBO VBK OUT OUT cell16
 XL8 VDD VSS CLK DD8 GP8 GN8 cayda_latch
-XC8 VDD VBP GP8 GN8 VBO OUT OUT cell16
+XC8 VDD VBP GP8 GN8 VBO VBK OUT OUT cell16
 XL9 VDD VSS CLK DD9 GP9 GN9 cayda_latch
-XC9 VDD VBP GP9 GN9 VBO OUT OUT cell16
+XC9 VDD VBP GP9 GN9 VBO VBK OUT OUT cell16
 XL10 VDD VSS CLK DD10 GP10 GN10 cayda_latch
-XC10 VDD VBP GP10 GN10 VBO OUT OUT cell16
+XC10 VDD VBP GP10 GN10 VBO VBK OUT OUT cell16
 XL11 VDD VSS CLK DD11 GP11 GN11 cayda_latch
-XC11 VDD VBP GP11 GN11 VBO OUT OUT cell16
+XC11 VDD VBP GP11 GN11 VBO VBK OUT OUT cell16
 XL12 VDD VSS CLK DD12 GP12 GN12 cayda_latch
-XC12 VDD VBP GP12 GN12 VBO OUT OUT cell16
+XC12 VDD VBP GP12 GN12 VBO VBK OUT OUT cell16
 XL13 VDD VSS CLK DD13 GP13 GN13 cayda_latch
-XC13 VDD VBP GP13 GN13 VBO OUT OUT cell16
+XC13 VDD VBP GP13 GN13 VBO VBK OUT OUT cell16
 XL14 VDD VSS CLK DD14 GP14 GN14 cayda_latch
-XC14 VDD VBP GP14 GN14 VBO OUT OUT cell16
+XC14 VDD VBP GP14 GN14 VBO VBK OUT OUT cell16
 XL15 VDD VSS CLK DD15 GP15 GN15 cayda_latch
-XC15 VDD VBP GP15 GN15 VBO OUT OUT cell1
+XC15 VDD VBP GP15 GN15 VBO VBK OUT OUT cell1
 XL16 VDD VSS CLK DD16 GP16 GN16 cayda_latch
-XC16 VDD VBP GP16 GN16 VBO OUT OUT cell2
+XC16 VDD VBP GP16 GN16 VBO VBK OUT OUT cell2
 XL17 VDD VSS CLK DD17 GP17 GN17 cayda_latch
-XC17 VDD VBP GP17 GN17 VBO OUT OUT cell4
+XC17 VDD VBP GP17 GN17 VBO VBK OUT OUT cell4
 
 * defined start: every latch holds D = 0 (m low, qp low, GP high, GN low) at t = 0; the decoder is
 * reset for the first 5 ns, so its outputs move in the first period

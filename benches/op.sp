@@ -3,25 +3,27 @@
 * cascode source), vout_v, ifs_ua, margin_unit_v, margin_sw_v, margin_casc_v (a unit of cell 0, its
 * on switch and on cascode), ibias_ua (all the bias draws from VDD, IREF included), ibias_extra_ua
 * (besides IREF), vds_ref_v, margin_ref_v (reference unit XR1: should copy vds_unit_v),
-* margin_vbounit_v (XB1), margin_rcasc_v (replica cascode), margin_sink_v (MN2, VBO's sink).
+* margin_vbounit_v (XB1), margin_rcasc_v (replica cascode), margin_sink_v (MN2, VBO's sink),
+* iref_v (the IREF pin), margin_mirror_v (the bench reference's output nfet: its Vds is iref_v).
 * The switch works in triode: margin_sw_v is negative by design; drop_sw_v is its |Vds|.
 * The margins read @m...[vdsat]: run with --schematic, or signoff renumbers the devices.
 .include ../spice/cayda_array.spice
 .include rsub_est.spice
+.include iref_mirror.inc
 
 .param rsrc=1k
 Vsup VDD 0 {vdd}
 Vss VSS 0 0
-* bench reference: 1 uA, 100 MOhm || 1 pF
-Iref IREFB VSS 1u
-Rref IREFB VSS 100meg
-Cref IREFB VSS 1p
+* bench reference, the first instance: the model's block decks put it first too, so its two
+* nfets take the same mismatch draws there
+Xiref IREFB VDD VSS iref_mirror
+* the bench reference's ammeter
 Vai IREF IREFB 0
 * bias, with its own supply ammeter
 Vab VDD VDDB 0
-Xbias VDDB VSS IREF VBP VBO cayda_bias
+Xbias VDDB VSS IREF VBP VBO VBK cayda_bias
 * array at code 255; WOC through the substrate estimate
-Xarr VDD VSS VBP VBO GP0 GP1 GP2 GP3 GP4 GP5 GP6 GP7 GP8 GP9 GP10 GP11 GP12 GP13 GP14 GP15 GP16 GP17 GP18 GP19
+Xarr VDD VSS VBP VBO VBK GP0 GP1 GP2 GP3 GP4 GP5 GP6 GP7 GP8 GP9 GP10 GP11 GP12 GP13 GP14 GP15 GP16 GP17 GP18 GP19
 + GN0 GN1 GN2 GN3 GN4 GN5 GN6 GN7 GN8 GN9 GN10 GN11 GN12 GN13 GN14 GN15 GN16 GN17 GN18 GN19 OUTP OUTN WOC cayda_array
 Xsub WOC VDD rsub_est
 * switch gates through the source resistance: cells 0..18 to OUTP, 19 to OUTN
@@ -81,6 +83,7 @@ save v(vbp) v(vbo) v(xarr.s0) v(xarr.xc0.cp) v(outp) v(outn) i(vap) i(van) i(vab
 + @m.xbias.xb1.xm1.msky130_fd_pr__pfet_01v8[vds] @m.xbias.xb1.xm1.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xbias.xrs.xmcp.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xbias.xrs.xmcp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 + @m.xbias.xmn2.msky130_fd_pr__nfet_01v8[vds] @m.xbias.xmn2.msky130_fd_pr__nfet_01v8[vdsat]
++ v(iref) @m.xiref.xmo.msky130_fd_pr__nfet_01v8[vds] @m.xiref.xmo.msky130_fd_pr__nfet_01v8[vdsat]
 op
 let vbp_v = v(vbp)
 let vbo_v = v(vbo)
@@ -105,8 +108,12 @@ let vds_ref_v = abs(@m.xbias.xr1.xm1.msky130_fd_pr__pfet_01v8[vds])
 let margin_vbounit_v = abs(@m.xbias.xb1.xm1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xb1.xm1.msky130_fd_pr__pfet_01v8[vdsat])
 let margin_rcasc_v = abs(@m.xbias.xrs.xmcp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xbias.xrs.xmcp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let margin_sink_v = abs(@m.xbias.xmn2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xmn2.msky130_fd_pr__nfet_01v8[vdsat])
-* a failed operating point leaves no 1 uA in the reference: stop rather than print
-if abs(iref_ua - 1) gt 0.02
+* the pin, and the reference's output nfet
+let iref_v = v(iref)
+let margin_mirror_v = @m.xiref.xmo.msky130_fd_pr__nfet_01v8[vds] - @m.xiref.xmo.msky130_fd_pr__nfet_01v8[vdsat]
+* a failed operating point leaves no 1 uA in the reference: stop rather than print. 5 %: the
+* mirror's own output conductance moves it by up to 1.6 % over the corners' pin voltages
+if abs(iref_ua - 1) gt 0.05
   echo "error: op: the bench reference carries $&iref_ua uA, not 1 uA: no operating point"
   quit 1
 end
@@ -130,6 +137,9 @@ echo "margin_rcasc_v = $&margin_rcasc_v"
 echo "margin_sink_v = $&margin_sink_v"
 echo "ibias_ua = $&ibias_ua"
 echo "ibias_extra_ua = $&ibias_extra_ua"
+echo "iref_ua = $&iref_ua"
+echo "iref_v = $&iref_v"
+echo "margin_mirror_v = $&margin_mirror_v"
 * cost: iterations, time points, CPU time
 rusage all
 .endc

@@ -6,13 +6,13 @@
 .include rsub_est.spice
 .include stim_ramp.inc
 .include latch_ic.inc
+.include iref_mirror.inc
 
 Vsup VDD 0 {vdd}
 Vss VSS 0 0
-* bench reference: 1 uA, 100 MOhm || 1 pF (a cascoded mirror's output)
-Iref IREF VSS 1u
-Rref IREF VSS 100meg
-Cref IREF VSS 1p
+* bench reference, the first instance: the model's block decks put it first too, so its two
+* nfets take the same mismatch draws there
+Xiref IREF VDD VSS iref_mirror
 Xsub WOC VDD rsub_est
 Xdut VDD VSS CLK RST_N CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 IREF OUTP OUTN WOC cayda_top
 * 0 V ammeters: i(vmp) is I(OUTP), i(vmn) is I(OUTN)

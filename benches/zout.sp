@@ -7,13 +7,14 @@
 .include ../spice/cayda_top.spice
 .include rsub_est.spice
 .include latch_ic.inc
+.include iref_mirror.inc
 
 .param rsrc=1000
 Vsup VDD 0 {vdd}
 Vss VSS 0 0
-Iref IREF VSS 1u
-Rref IREF VSS 100meg
-Cref IREF VSS 1p
+* bench reference, the first instance: the model's block decks put it first too, so its two
+* nfets take the same mismatch draws there
+Xiref IREF VDD VSS iref_mirror
 Xsub WOC VDD rsub_est
 * CLK high, RST_N low, CODE = 128, through the source resistance
 VCLK CLK_src 0 {vdd}

@@ -27,14 +27,14 @@ namespace eval crossings {
         step {
             flags {}
             deck {}
-            post {settle_ns settle_up_ns settle_down_ns ifs_ua s_dip_mv vbp_drift_mv
+            post {settle_ns settle_up_ns settle_down_ns tail_lsb ifs_ua s_dip_mv vbp_drift_mv
                   tran_iterations tran_accepted tran_rejected analysis_cpu_s}
         }
         op {
             flags --schematic
             deck {vbp_v vbo_v vs_v vc_v vout_v voutn_v ifs_ua ioutp_ua vds_unit_v margin_unit_v
                   drop_sw_v margin_sw_v margin_casc_v vds_ref_v margin_ref_v margin_vbounit_v
-                  margin_rcasc_v margin_sink_v ibias_ua ibias_extra_ua}
+                  margin_rcasc_v margin_sink_v ibias_ua ibias_extra_ua iref_ua iref_v margin_mirror_v}
             post {}
         }
         latch {
@@ -53,7 +53,7 @@ namespace eval crossings {
         cell_y22 {
             flags {}
             deck {idc_ua vbo_v vs_v y22_re_ns y22_im_ff gds_500k_ns cgd_500k_ff cjdb_500k_ff
-                  rsub_est_kohm rsub_term_ns d_sub iw_re_ns cother_500k_ff}
+                  rsub_est_kohm rsub_term_ns d_sub iw_re_ns cother_500k_ff ik_na}
             post {gds_ns gds_ns_lo gds_ns_hi cgd_ff cgd_ff_lo cgd_ff_hi cjdb_ff cjdb_ff_lo cjdb_ff_hi
                   rsub_kohm rsub_kohm_lo rsub_kohm_hi cother_ff cother_ff_lo cother_ff_hi
                   d_500k d_500k_lo d_500k_hi s_gs_ns s_gs_ns_lo s_gs_ns_hi s_cs_ff s_cs_ff_lo
@@ -222,6 +222,14 @@ proc crossings::config {src dir} {
             lappend cfg "" {*}[dict get $b lines]
         } elseif {$t in $config_keep} {
             lappend cfg "" {*}[dict get $b lines]
+        } elseif {$t eq "spec"} {
+            # the project's own rows on the benches run here, judged at each crossing too
+            set bench [lindex [split [key $b figure] .] 0]
+            if {![dict exists $benches $bench]} continue
+            if {[has_key $b corners]} {
+                error "$src: row [key $b name] is held to some corners; the crossings judge it at each"
+            }
+            lappend lim "" {*}[dict get $b lines]
         } elseif {$t ni $config_drop} {
             error "$src: a [header $b] block, which the generator does not know"
         }

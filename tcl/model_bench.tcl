@@ -84,7 +84,8 @@ proc mb::preamble {title} {
     return [join [list "* $title" \
         ".include [env SIGNOFF_HEADER]" \
         ".include [env SIGNOFF_NETLIST]" \
-        ".include [file join $root benches rsub_est.spice]" ""] \n]
+        ".include [file join $root benches rsub_est.spice]" \
+        ".include [file join $root benches iref_mirror.inc]" ""] \n]
 }
 
 # ngspice's settings, as the sign-off command gives its own decks (one thread, HSPICE-compatible
@@ -134,7 +135,7 @@ proc mb::cell_nets {i} {
 proc mb::drawn_cell {arr i} {
     lassign $arr devs caps
     set own [cell_nets $i]
-    set map [dict create VDD VDD VSS VSS VBP VBP VBO VBOC WOC WC OUTP OUTP OUTN OUTN GP$i GP GN$i GN]
+    set map [dict create VDD VDD VSS VSS VBP VBP VBO VBOC VBK VBK WOC WC OUTP OUTP OUTN OUTN GP$i GP GN$i GN]
     foreach n $own { dict set map $n $n }
     set lines {}
     foreach dv $devs {
@@ -185,23 +186,23 @@ proc mb::gate_levels {side vdd} {
     return [expr {$side ? [list 0 $vdd] : [list $vdd 0]}]
 }
 
+# The bench reference on pin NET, as in the transistor benches: the first instance of every deck,
+# so its two nfets take the same mismatch draws here and there.
+proc mb::reference {{net IREF}} {
+    return "* bench reference, the first instance\nXiref $net VDD VSS iref_mirror\n"
+}
+
 # The supply, the bench reference, the substrate estimate on WOC, the bias and the extracted array
 # with its gate lines GP0..19, GN0..19: what the cells and step decks share.
 proc mb::array_bias {} {
-    set d {
-Vsup VDD 0 {vdd}
-Vss VSS 0 0
-* bench reference: 1 uA with 100 MOhm || 1 pF of its own (as in the transistor benches)
-Iref IREF VSS 1u
-Rref IREF VSS 100meg
-Cref IREF VSS 1p
-Xsub WOC VDD rsub_est
-Xbias VDD VSS IREF VBP VBO cayda_bias
+    set d "Vsup VDD 0 {vdd}\nVss VSS 0 0\n[reference]"
+    append d {Xsub WOC VDD rsub_est
+Xbias VDD VSS IREF VBP VBO VBK cayda_bias
 }
     set gp {}
     set gn {}
     for {set i 0} {$i < 20} {incr i} { lappend gp GP$i; lappend gn GN$i }
-    append d "Xarr VDD VSS VBP VBO [join $gp] [join $gn] OUTP OUTN WOC cayda_array\n"
+    append d "Xarr VDD VSS VBP VBO VBK [join $gp] [join $gn] OUTP OUTN WOC cayda_array\n"
     return $d
 }
 
@@ -268,11 +269,8 @@ proc mb::cell_deck {arr i vdd vmid} {
 .param rsrc=1k vmid=$vmid
 Vsup VDD 0 {vdd}
 Vss VSS 0 0
-Iref IREFB VSS 1u
-Rref IREFB VSS 100meg
-Cref IREFB VSS 1p
-Vai IREF IREFB 0
-Xbias VDD VSS IREF VBP VBO cayda_bias
+[reference IREFB]Vai IREF IREFB 0
+Xbias VDD VSS IREF VBP VBO VBK cayda_bias
 * cell $i as drawn: its units, switches and cascodes and their wires, from the extraction
 [drawn_cell $arr $i]
 VGP GPS 0 dc 0
@@ -399,10 +397,9 @@ proc mb::ramp64_deck {codes} {
 .include latch_ic.inc
 Vsup VDD 0 {vdd}
 Vss VSS 0 0
-Iref IREF VSS 1u
-Rref IREF VSS 100meg
-Cref IREF VSS 1p
-Xsub WOC VDD rsub_est
+}
+    append d [reference]
+    append d {Xsub WOC VDD rsub_est
 Xdut VDD VSS CLK RST_N CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 IREF OUTP OUTN WOC cayda_top
 Vmp OUTP LP 0
 Vmn OUTN LN 0

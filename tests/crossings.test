@@ -285,7 +285,7 @@ test crossings-3.7 {a post figure is read from post.log alone: without it, every
     file delete [file join $dir x_ff_lv step spec step x_ff_lv post.log]
     lassign [::xing_test::run table $dir {*}$::xing_test::part] code out
     list $code [regexp -all {x_ff_lv step\.[a-z_]+: missing} $out]
-} -result {1 10}
+} -result {1 11}
 
 test crossings-3.8 {a row missed: settle 250.5 ns against at most 250} -body {
     set dir [::xing_test::copy over_row]

@@ -337,6 +337,13 @@ value=20f
 }
 C {lab_pin.sym} 100 70 2 0 {name=l_CWK_1 lab=VBK}
 C {lab_pin.sym} 100 130 2 0 {name=l_CWK_2 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 0 0 0 {name=CK model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1500 -30 2 0 {name=l_CK_p lab=VBK}
+C {lab_pin.sym} 1500 30 2 0 {name=l_CK_m lab=VDD}
+T {CK: cap_mim_m3_1 10 x 10 um (0.2 pF) from VBK to VDD, the keep-alives' source: holds VBK against
+the kicks of 40 keep-alive gates through their Cgd at every switch event (VBK's own conductance is
+six weak-inversion diodes, ~14 uS). Without it the latch bench stopped at a CLK fall at ss_cold
+("timestep too small, trouble with node vbk").} 1400 60 0 0 0.2 0.2 {}
 C {iopin.sym} -900 250 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -900 270 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -900 290 0 0 {name=p3 lab=IREF}

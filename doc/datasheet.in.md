@@ -20,7 +20,7 @@ The pins of the whole IP, spice/cayda_top.spice (subcircuit cayda_top), in its p
 | CLK | input | 2 MS/s sample clock, 500 ns period, CMOS levels. Its rise takes the code into the decoder's register, its fall switches the array |
 | RST_N | input | active-low asynchronous reset: the decoder's register goes to mid-scale, code 128 (zero differential current) |
 | CODE0 .. CODE7 | input | the sample, offset binary, CODE7 the MSB; it changes at a CLK fall (section Frame and latency) |
-| IREF | input (current) | the 1 uA reference, sunk out of the pin by the user's reference (the benches: 1 uA with 100 MOhm and 1 pF of its own) |
+| IREF | input (current) | the 1 uA reference, sunk out of the pin by the user's reference; the pin sits at 0.37 to 0.86 V (section The reference pin) |
 | OUTP | output (current) | I(OUTP) = k x 125 nA for code k, into the next stage |
 | OUTN | output (current) | I(OUTN) = (256 - k) x 125 nA; I(OUTP) + I(OUTN) = I_FS = 32 uA at every code |
 | WOC | bias | the output cascodes' own n-well; a chip ties it to VDD in metal (the benches tie it to VDD through the substrate estimate) |
@@ -69,6 +69,29 @@ and the decoder a sky130_fd_sc_hd gate netlist synthesised by Yosys.
 The corners at which every figure is simulated (the specification's locked limits):
 
 @CORNERS@
+
+## The reference pin
+
+IREF is the bias's own diode node, VBP: the user's reference sinks 1 uA out of it at whatever
+voltage the bias sets there. Every bench sinks it through a 1:1 mirror of two kit nfet_01v8 (W 8
+L 8 um) fed by an ideal 1 uA, with 50 fF of estimated wire on the pin, so every figure in this
+datasheet carries a real reference's compliance.
+
+| corner | IREF pin voltage | the bench mirror's output margin, Vds - Vdsat | current it sinks there |
+|---|---|---|---|
+| tt | 0.591 V | 0.498 V | 0.999 uA |
+| ss_cold | 0.370 V | 0.284 V | 0.985 uA |
+| ff_hot | 0.859 V | 0.749 V | 1.013 uA |
+
+Run: `signoff sim signoff/cayda.toml op --corner C --schematic --out build/iref/op2_C` for C = tt,
+ss_cold, ff_hot (2026-12-26, commit da3cb34 with the mirror; schematic, no mismatch, code 255).
+
+A user's reference must sink 1 uA with its output anywhere from 0.30 to 0.95 V: the pin's 0.37 to
+0.86 V over the corners, with about 0.07 V to spare below and 0.09 V above. A single NMOS mirror
+output with Vdsat up to about 0.2 V fits; a cascoded sink, with two saturation voltages in series,
+does not fit under 0.37 V. I_FS is 32 times IREF, so whatever the reference's current does over
+that range adds to I_FS's error: the bench mirror's output conductance, about 5 % per volt, gives
+-1.5 % at ss_cold and +1.3 % at ff_hot.
 
 ## Frame and latency
 

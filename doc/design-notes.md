@@ -547,6 +547,41 @@ G4. model_tb's clock fell at (n + 1/2) periods, not at n periods as the benches'
 G5. tcl/draw_check.tcl found the project's root from [info script] inside a proc: right when run,
    wrong when sourced by another script. Fix: taken once when the file is read.
 
+### The steering cell's second cut (issue 12)
+
+K1. The cascode just switched off floated: after a full-scale step the differential load voltage
+   was -0.126 LSB off its final value at 200 ns, -0.0505 at 490 ns and -0.018 at 1 us (tt,
+   extracted first cut, build/i12/step0 of this issue's runs), close to 32 LSB ns / t. Cause: the
+   off cascode's source node discharges in subthreshold through the cascode into the output it
+   left, at a current C n VT / t that never sets a time constant. Fix: a keep-alive into each
+   cascode's source (MKP, MKN in cayda_steer: pfet_01v8 W 0.42 L 2 from VDD, gate VBK), equal on
+   both sides, so the off cascode settles at its keep-alive current in tens of ns. tail_lsb 0.0029
+   tt, 0.0039 ss_cold, 0.0025 ff_hot (schematic array, step2_*); the row step_tail holds it.
+K2. The first keep-alives scaled with N like every other width (W = N x 0.42) and the bias's VBK
+   diode was one wide device (64 x 0.42 um): the N = 1 cell's keep-alive drew 18 nA against the
+   N = 16 cell's 26 nA, and the diode 95 nA, about 1.07 uA in all against the 1 uA budget. Cause:
+   in weak inversion a 0.42 um pfet_01v8 conducts several times more per um than a wide one.
+   Fix: one 0.42 um keep-alive a side in every cell whatever N, and six separate copies of it as
+   the diode in the bias (MK1..MK6): ~16 nA each at tt, 0.72 uA with the sink.
+K3. The keep-alive sink MN3 (nfet_01v8 W 0.42 L 21) stopped ngspice with "could not find a valid
+   modelname". Cause: the kit's binned nfet_01v8 has no bin for that width beyond L = 20 um as the
+   sign-off command loads it. Fix: L = 20 (84 nA).
+K4. The bias's new pin VBK made xschem exit 10 with no message and a .subckt line without VBK.
+   Cause: the pin list comes from xschem/cayda_bias.sym, which did not have it. Fix: VBK on the
+   symbol. The same for cayda_steer (VBK, VDD); its top .subckt line now gets all of the symbol's
+   parameters (N, wc, lc, lk) from mk/analog.mk (A3's workaround, widened).
+K5. The sweep in cell_y22's control block lost its on-state figures ("RHS onr - offr invalid").
+   Cause: each ac makes a new plot, and the vectors of the plot before are out of reach. Fix: the
+   figures carried in `set` variables between analyses.
+K6. The latch bench's lone cells (subcircuits cell16 .. cell1) took the cell's new VBK pin on a
+   local node: no operating point at ss_cold ("singular matrix, check node xcb.s"). Fix: VBK a port
+   of those subcircuits, wired to the bias's VBK.
+K7. With K6 mended, the latch bench at ss_cold stopped at the CLK fall at 0.76 us: "timestep too
+   small, trouble with node vbk" (ngspice with KLU; without KLU, or with the keep-alives off, or
+   with the ideal reference, it ran). Cause: VBK is held only by six weak-inversion diodes and
+   20 fF of wire, and the 40 keep-alive gates kick it through their Cgd whenever CP and CN swing.
+   Fix: CK, 0.2 pF of cap_mim_m3_1 from VBK to VDD in the bias, as any bias line gets.
+
 ## Open
 
 - The simulation budget (section Simulation time): the ramp's 118,984 to 124,189 iterations a

@@ -145,6 +145,99 @@ on the tone at tt (2026-12-25: power_uw 66.13, error_lsb 0.0313, ifs_ua 32.187, 
 here (its deck is another helper's, and a run takes over half an hour); its post path is tested only
 on the synthetic ramps of tests/post.test.
 
+## The bench reference (the design review's V8)
+
+IREF is the bias's diode node VBP, 0.37 V at ss_cold, so a reference must sink 1 uA out of it
+with little voltage across it. Every deck now takes IREF from benches/iref_mirror.inc, subcircuit
+iref_mirror (IREF VDD VSS), in place of the ideal 1 uA with 100 MOhm || 1 pF: an ideal 1 uA from
+VDD into a diode-connected sky130_fd_pr__nfet_01v8, a second one alike whose drain is the pin
+(1:1, W 8 L 8 um each, separate instances, junction areas given), and 50 fF of estimated wire
+(~500 um of metal 2) on the pin. Decks: ramp, step, zout, tone, op, latch, sfdr_tr, array_zout and
+the four decks of tcl/model_bench.tcl (cells, cellI, step, ramp64); cell_y22 is the lead's. tone
+feeds the mirror from its own source, so its 1 uA feed stays out of power_uw (the IP's 1 uA
+through IREF stays in). op prints iref_ua, iref_v and margin_mirror_v (Vds - Vdsat of the output
+nfet, read with --schematic); its guard against a failed operating point is now 5 % of 1 uA, as
+the mirror itself moves 1.5 %.
+
+Sizing, the mirror alone (build/iref/mirror_dc_C.sp and, for the candidates, sweep_C.sp;
+`ngspice -b`, 2026-12-26, the kit's models at the corner, no mismatch; schematic). Every W/L from
+4/4 to 8/16 um stays within 0.96 to 1.03 uA from 0.2 to 1.0 V; a longer L barely lowers the
+output conductance (6.4 %/V at 4/4, 4.0 %/V at 8/16, tt). W/L 1 keeps Vdsat near 0.1 V and gm/Id
+near 17 /V; 64 um2 keeps the 1:1 error about 1 % (sigma of the kit's Vt mismatch, 0.42 mV a device).
+
+| current sunk (uA), pin at | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 0.30 V | 0.984 | 0.981 | 0.987 |
+| 0.37 V | 0.988 | 0.985 | 0.991 |
+| 0.59 V | 0.999 | 0.998 | 1.001 |
+| 0.85 V | 1.012 | 1.011 | 1.012 |
+| 1.00 V | 1.019 | 1.019 | 1.018 |
+| slope, 0.3 to 1.0 V (%/V) | 5.06 | 5.45 | 4.42 |
+| output Vdsat at 0.37 V (V) | 0.094 | 0.086 | 0.110 |
+
+In the benches (2026-12-26; `signoff sim signoff/cayda.toml BENCH --corner C --out
+build/iref/...`, op and latch with --schematic). The live tree was mid-change (the keep-alive's
+VBK port), so these ran on exports of the commits named, with this change's decks; the ideal
+column is the same commit's own decks. op at commit da3cb34 (the keep-alive cut) is in folders
+op2_C; everything else is at 9f9286e, before it.
+
+| figure | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|
+| op iref_v (the pin, VBP), mirror / ideal | 0.5867 / 0.5856 | 0.3656 / 0.3627 | 0.8542 / 0.8548 | op_C, op0_C (schematic) |
+| op iref_ua | 0.9991 | 0.9851 | 1.0124 | op_C |
+| op margin_mirror_v | 0.493 | 0.280 | 0.744 | op_C |
+| op ifs_ua (code 255), mirror / ideal | 31.968 / 32.184 | 31.513 / 32.107 | 32.397 / 32.275 | op_C, op0_C |
+| op at da3cb34: iref_v, iref_ua, margin_mirror_v | 0.5912, 0.9993, 0.498 | 0.3699, 0.9853, 0.284 | 0.8592, 1.0126, 0.749 | op2_C |
+| step ifs_ua, mirror / ideal | 31.993 / 32.210 | | | step_tt, step0_tt (extracted) |
+| step settle_ns, mirror / ideal | 101.22 / 101.13 | | | step_tt, step0_tt (extracted) |
+| zout zdiff_mohm | 6.124 | | | zout_tt (extracted) |
+| tone power_uw, error_lsb, ifs_ua | 65.84, 0.0451, 31.998 | | | tone_tt (extracted) |
+| latch crossing_v, r2_margin_v | 0.0904, 0.7196 | | | latch_tt (schematic) |
+| array_zout zdiff_mohm (signoff/cayda_array.toml) | 6.124 | | | array_zout_tt (extracted) |
+
+The ideal reference was not 1 uA: its 100 MOhm sank another 3.6 to 8.5 nA at the pin, so its I_FS
+read 0.4 to 0.9 % high. The mirror's I_FS follows its current: -0.7 % at tt, -1.8 % at ss_cold,
++0.4 % at ff_hot against the ideal's. Costs are unchanged: step 22,528 transient iterations, tone
+34,923, the ramp 119,060 to 121,690 (tt, two samples).
+
+### Where the mirror stands in a deck: first
+
+Mismatch draws follow the order in which the flattened deck instantiates devices. The model's
+block decks (cells, step) instantiate the bias and the array and no latch or decoder; the whole-IP
+decks have the decoder, clock buffer and latches after them. A mirror placed after the IP takes
+its draws at a different place in the two, so at the same seed the model and the transistors get
+two different mirrors, and every cell current differs by the two mirrors' 1:1 errors. Placed
+first, the mirror takes the same draws in both, and so does everything after it.
+
+Seen on the devices (build/iref/drawx, scratch decks: the whole IP and a block deck as the model's
+cells deck, seeds 1 to 5, the kit's per-device Vt shift delvto): with the mirror after the IP
+(after Xdut / after Xarr, or last of all) every IP device keeps its ideal-reference draw, but the
+mirror's output-less-diode shift differs between the two decks by 0.05 to 1.3 mV, up to about
+2 % of every cell's current; with the mirror first, every device's draw is the same in both decks
+at every seed (and every IP device's draw moves, against the ideal-reference decks).
+
+Seen in the draw check (tcl/draw_check.tcl's cell table and SFDR comparison at tt only, samples 1
+and 2; `signoff sim signoff/cayda.toml ramp model --corner tt --samples 2 -j 1`, 2026-12-26, at
+9f9286e; extracted; folders draw_last and draw_first):
+
+| mirror | sample 1, worst cell (LSB) | sample 2, worst cell (LSB) | SFDR model - ramp (dB) | ifs_ua, ramp / model |
+|---|---|---|---|---|
+| last of all | -0.1403 (every unary cell about -0.14) | +0.0454 | -0.005, +0.000 | 32.317..32.449 / 32.036..32.535 |
+| first (committed) | +0.0023 | +0.0025 | -0.057, -0.015 | 32.104..32.149 / 32.105..32.150 |
+
+The check's limit is 0.05 LSB a cell. model_match (unseeded, no mismatch) is 0.0879 LSB either
+way. Placed right after Xdut and Xarr instead, the device table gives 0.09 % between the two
+mirrors at seed 1 (about 0.015 LSB, which the check at sample 1 would pass) and 1.7 % at seed 3:
+the check reads sample 1 only, so it would not have caught it; not run through the draw check.
+With the mirror first, sample 1 is another sample than before (tt sample 1: sfdr_static_dbc 60.74
+dBc, against 67.35 with the mirror last).
+
+Mutations of the mirror on a copy (build/iref/mut; op at ss_cold, schematic): output W 16 (2:1),
+caught by op's guard (1.986 uA); output gate on its own drain, caught (0.175 uA); output L 0.5 um,
+caught (2.754 uA); the feed 1.04 uA, missed (1.024 uA passes the 5 % guard, and I_FS moves 4 %,
+within the ifs row's 8 %): nothing judges the reference's current to better than the guard and
+that row. The mirror last of all, caught by the draw check at sample 1 (table above).
+
 ## Failures met, with cause and fix
 
 - E1. The first step run at tt (2026-12-25) ended "can't read settle_band". Cause: the sign-off
@@ -164,6 +257,11 @@ on the synthetic ramps of tests/post.test.
 - E6. tests/all.tcl failed post-step-clean though post.test alone passed. Cause: all.tcl runs every
   file in one interpreter and another file leaves a global array `e`; the test set `e`. Fix: the
   test reads the expected value from its namespace variable.
+- E7. The bench reference placed after the IP (as first planned, so that the IP's devices keep
+  their draws) gave the model and the transistors two different mirrors at the same seed: the
+  draw check's cells at tt sample 1 differed by 0.14 LSB. Fix: the mirror is the first instance
+  of every deck, the model's included (section The bench reference).
+- E8. `signoff sim ... --samples 1` is refused ("--samples 0, or 2 or more"). Fix: --samples 2.
 
 ## Open
 
@@ -174,3 +272,6 @@ on the synthetic ramps of tests/post.test.
 - The latch bench's @m...[vth] names hold only with --schematic; its cells instantiate cayda_steer
   and cayda_src, which leave the library list once the array is drawn.
 - The S-node dip of 0.36 to 0.56 V is a design finding for the steering cell (I4), not judged.
+- The bench reference: sfdr_tr and cell_y22 were not run with it, nor any whole-IP bench at
+  ss_cold or ff_hot, nor the draw check at all 15 seeds; the whole-IP figures above are at
+  9f9286e, before the keep-alive.
