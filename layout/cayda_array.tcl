@@ -1,11 +1,12 @@
 # cayda_array.tcl -- draws cayda_array in Magic from the common-centroid table of the schematic
 # assembly, into build/layout/ (.mag and .gds). Every layer is painted here in straight tracks; no
-# router, no generator cells; Magic adds the implants, LVTN among them. Units are um.
+# router, no generator cells; Magic adds the implants, LVTN among them. Units are um. The steering
+# cell's cascode and keep-alive sizes (wc, lc, lk) come from the template of its xschem symbol.
 #   make layout
 # Ports are labelled at the left edge (GP, GN at the bottom), s0..s19 on their metal-3 buses.
 
-# CAYDA_CC_TABLE and CAYDA_LAYOUT_DIR name another table and output folder. Any error, a bad
-# table's included, exits 1 and leaves no GDS.
+# CAYDA_CC_TABLE, CAYDA_STEER_SYM and CAYDA_LAYOUT_DIR name another table, symbol and output folder.
+# Any error, a bad table's or template's included, exits 1 and leaves no GDS.
 if {[catch {
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
@@ -18,6 +19,26 @@ file mkdir $out
 cd $out
 file delete -force cayda_array.mag cayda_array.gds
 set table [ccarray::read_table $tablefile]
+set symfile [file join $root xschem cayda_steer.sym]
+if {[info exists ::env(CAYDA_STEER_SYM)]} { set symfile [file normalize $::env(CAYDA_STEER_SYM)] }
+
+# wc, lc, lk from the symbol's template line, each positive and on the 0.005 um grid
+proc steer_sizes {symfile} {
+    set f [open $symfile]
+    set text [read $f]
+    close $f
+    if {![regexp {(?n)^template="([^"]*)"} $text -> tmpl]} { error "$symfile: no template line" }
+    set res {}
+    foreach key {wc lc lk} {
+        if {![regexp "(?:^|\\s)$key=(\\S+)" $tmpl -> v] || ![string is double -strict $v] || $v <= 0} {
+            error "$symfile: template \"$tmpl\" gives no positive $key"
+        }
+        if {abs($v * 200 - round($v * 200)) > 1e-6} { error "$symfile: $key = $v is off the 0.005 um grid" }
+        dict set res $key $v
+    }
+    return $res
+}
+foreach {key v} [steer_sizes $symfile] { set $key $v }
 
 drc off
 units internal
@@ -63,6 +84,21 @@ set YA1 -1.1                     ;# bottom of the column taps and the bottom VDD
 set YA2 22.0                     ;# top of the column taps and of the top VDD rail
 set YTOPDIFF [expr {[Yr 0] + 0.5}]
 
+# A column's p-tap stripe at x = px (diffusion x1 .. x2): contacted along its length, strapped in
+# metal 1 between the VDD rails, and the strap taken over the top rail in metal 2 to the VSS rail
+proc ptapcol {px x1 x2} {
+    r psd $x1 $::YA1 $x2 22.6
+    r psc [expr {$px - 0.085}] [expr {$::YA1 + 0.12}] [expr {$px + 0.085}] 22.48
+    r li  [expr {$px - 0.165}] [expr {$::YA1 + 0.04}] [expr {$px + 0.165}] 22.56
+    r mcon [expr {$px - 0.085}] -0.4 [expr {$px + 0.085}] 21.3
+    r m1  [expr {$px - 0.2}] -0.46 [expr {$px + 0.2}] 21.36
+    v1 $px 21.2
+    r m2  [expr {$px - 0.13}] 21.04 [expr {$px + 0.13}] 22.6
+    r mcon [expr {$px - 0.085}] 22.36 [expr {$px + 0.085}] 22.53
+    r m1  [expr {$px - 0.2}] 22.3 [expr {$px + 0.2}] 23.1
+    v1 $px 22.85
+}
+
 # cell index of grid (g, gc), or -1 for a dummy
 proc unit_cell {g gc} {
     if {$g < 1 || $g > 16 || $gc < 1 || $gc > 16} { return -1 }
@@ -101,15 +137,8 @@ for {set gc 0} {$gc < $NG} {incr gc} {
     r li  [expr {$x + 0.04}] [expr {$YA1 + 0.04}] [expr {$x + 0.37}] [expr {$YA2 - 0.04}]
     r mcon [expr {$x + 0.12}] [expr {$YA1 + 0.12}] [expr {$x + 0.29}] [expr {$YA2 - 0.12}]
     r m1  $x $YA1 [expr {$x + 0.41}] $YA2
-    # p-tap stripe (VSS) in the 1.38 um gap right of the column's well, 0.13 from both wells;
-    # its top end reaches the VSS rail
-    set px [expr {$x + 14.13}]
-    r psd [expr {$x + 13.57}] $YA1 [expr {$x + 14.69}] 22.6
-    r psc [expr {$px - 0.085}] [expr {$YA1 + 0.12}] [expr {$px + 0.085}] 22.48
-    r li  [expr {$px - 0.165}] [expr {$YA1 + 0.04}] [expr {$px + 0.165}] 22.56
-    r mcon [expr {$px - 0.085}] 22.36 [expr {$px + 0.085}] 22.53
-    r m1  [expr {$px - 0.2}] 22.3 [expr {$px + 0.2}] 23.1
-    v1 $px 22.85
+    # p-tap stripe (VSS) in the 1.38 um gap right of the column's well, 0.13 from both wells
+    ptapcol [expr {$x + 14.13}] [expr {$x + 13.57}] [expr {$x + 14.69}]
     # poly: one band over the active rows (gate VBP), separate pieces for the dummies (gate VDD)
     if {$dummycol} {
         r poly [expr {$x + 0.97}] [expr {[Yr 17] - 0.13}] [expr {$x + 12.97}] [expr {$YTOPDIFF + 0.13}]
@@ -153,8 +182,8 @@ for {set gc 0} {$gc < $NG} {incr gc} {
         r li   [expr {$x + 12.62}] [expr {$y + 0.165}] [expr {$x + 13.28}] [expr {$y + 0.335}]
         r mcon [expr {$x + 12.70}] [expr {$y + 0.165}] [expr {$x + 12.87}] [expr {$y + 0.335}]
         if {$c < 0} {
-            # dummy: drain to the next column's VDD rail
-            r m1 [expr {$x + 12.64}] [expr {$yc - 0.13}] [expr {[X [expr {$gc + 1}]] + 0.35}] [expr {$yc + 0.13}]
+            # dummy: drain back over the band to the column's own VDD rail (the p-tap strap is in the gap)
+            r m1 [expr {$x + 0.2}] [expr {$yc - 0.13}] [expr {$x + 12.93}] [expr {$yc + 0.13}]
         } else {
             # unit of cell c: metal-1 stub left to its cell's track, via up to the track
             set tx $trackx($gc,$c)
@@ -165,16 +194,9 @@ for {set gc 0} {$gc < $NG} {incr gc} {
         }
     }
 }
-# left p-tap stripe (left of grid column 0), and the right edge's VDD rail for column 17's dummies
-set px -0.87
-r psd -1.43 $YA1 -0.31 22.6
-r psc [expr {$px - 0.085}] [expr {$YA1 + 0.12}] [expr {$px + 0.085}] 22.48
-r li  [expr {$px - 0.165}] [expr {$YA1 + 0.04}] [expr {$px + 0.165}] 22.56
-r mcon [expr {$px - 0.085}] 22.36 [expr {$px + 0.085}] 22.53
-r m1  [expr {$px - 0.2}] 22.3 [expr {$px + 0.2}] 23.1
-v1 $px 22.85
+# left p-tap stripe (left of grid column 0)
+ptapcol -0.87 -1.43 -0.31
 set XE [X $NG]
-r m1 $XE $YA1 [expr {$XE + 0.41}] $YA2
 # VDD rails across the top and the bottom of the array, VSS rail (metal 2) above the top one,
 # VBP line (metal 3) through the middle gap
 r m1 $XL 21.5 [expr {$XE + 0.41}] $YA2
@@ -186,7 +208,9 @@ r m3 $XL [expr {$yg - 0.2}] [expr {$XE + 0.5}] [expr {$yg + 0.2}]
 # ---- steering cells: positions ------------------------------------------------------------------
 # Cell i sits below the array near x = 6.75 + 13.5 i (the array's width shared by 20), but its
 # source drop must leave the channel clear of every column's drain tracks (0.65 of margin), and
-# cells stay at least 7.5 apart (cascode pair and its gate contacts, +-3.4, and poly spacing).
+# cells stay CSP apart: the cascode pair and its gate contacts span +-(2.41 + 2 lc), poly spacing
+# 0.21, and 0.56 to spare (7.6 at lc = 0.5).
+set CSP [expr {5.6 + 4 * $lc}]
 set zones {}
 for {set gc 1} {$gc <= 16} {incr gc} {
     set x1 [expr {[X $gc] + 12.3 - 0.4 * ($ntrack($gc) - 1) - 0.65}]
@@ -195,7 +219,7 @@ for {set gc 1} {$gc <= 16} {incr gc} {
 }
 set prev -1e9
 for {set i 0} {$i < 20} {incr i} {
-    set xs [expr {max(6.75 + 13.5 * $i, $prev + 7.5)}]
+    set xs [expr {max(6.75 + 13.5 * $i, $prev + $CSP)}]
     foreach z $zones {
         lassign $z z1 z2
         if {$xs > $z1 && $xs < $z2} { set xs [expr {$z2 + 0.05}] }
@@ -204,7 +228,7 @@ for {set i 0} {$i < 20} {incr i} {
     set cellx($i) $xs
     set prev $xs
 }
-set XR [expr {max($cellx(19) + 3.6, $XE + 0.5)}]
+set XR [expr {max($cellx(19) + 2.65 + 2 * $lc, $XE + 0.5)}]
 
 # ---- source buses and drops ---------------------------------------------------------------------
 # bottom of every switch pair's diffusion: its well (up to 7.58 above) stays 0.62 under the last bus
@@ -237,50 +261,85 @@ for {set i 0} {$i < 20} {incr i} {
 
 # ---- steering cells ------------------------------------------------------------------------------
 # Switch pair MSP/MSN (pfet_01v8_lvt W = N x 0.42, L 0.35) in one strip CP | GP | S | GN | CN, gates
-# vertical, in its own n-well tied to S by the n-tap above it. The output cascodes MCP/MCN
-# (pfet_01v8_lvt W = N x 0.5, L 0.5) sit below in the common WOC well: two fingers of W/2 round a
-# shared drain (half the drain junction of one finger) for N >= 2, one finger for N = 1.
-# bottom of every cascode's diffusion: the switch wells, 1.27 of well spacing and the p-tap between,
-# WOC's n-tap stripe, then an N = 16 cascode (4.0 tall) whose source bar stays 0.23 under its li
-set YC0 [expr {$YSW0 - 7.2}]
+# vertical, in its own n-well tied to S by the n-tap above it. Below it, in the common WOC well: the
+# output cascodes MCP/MCN (pfet_01v8_lvt W = N x wc, L = lc) centred at xs -+ (1.44 + lc), two
+# fingers of W/2 round a shared drain (half the drain junction of one finger) where a finger stays
+# at least 0.42 wide, else one; and between them the keep-alives MKP/MKN (pfet_01v8 W = 0.42,
+# L = lk), two vertical strips under one gate, each drain joined in diffusion to its cascode's
+# inner source, so CP and CN get no wire for them. CP and CN run in li alone, from the switch down
+# to the cascode's inner source, under the tap straps and the VBK and VDD lines.
+# fingers and finger width of an N-unit cascode
+proc nfing {n} { expr {$n * $::wc / 2.0 >= 0.42 ? 2 : 1} }
+proc wfing {n} { expr {$n * $::wc / [nfing $n]} }
+# under the kit's least lvt width (0.42) or length (0.35) a cascode still draws, but fails DRC and
+# has no model: said on the log's summary lines
+set hmax 0
+set narrow {}
+for {set i 0} {$i < 20} {incr i} {
+    set n $ccarray::count($i)
+    set hmax [expr {max($hmax, [wfing $n])}]
+    if {abs([wfing $n] * 200 - round([wfing $n] * 200)) > 1e-6} {
+        error "cascode finger of N = $n, [wfing $n] um, is off the 0.005 um grid (wc = $wc)"
+    }
+    if {[wfing $n] < 0.42 - 1e-9} { lappend narrow $i }
+}
+if {[llength $narrow]} {
+    puts "cayda_array: warning: cascodes of cells $narrow are narrower than 0.42 um (wc = $wc)"
+}
+if {$lc < 0.35 - 1e-9} { puts "cayda_array: warning: cascode length lc = $lc is under 0.35 um" }
+# The row, down from the switch pairs' diffusion (YSW0): p-tap stripe, WOC's n-tap stripe along
+# the top of its well (1.95 under the switch wells), the VBK and VDD lines (m1), then the devices:
+# the tallest cascode with its source bar, or a keep-alive (drain 0.5, gate lk, source 0.29).
+set YP1  [expr {$YSW0 - 1.795}]
+set YNT  [expr {$YSW0 - 2.515}]
+set YVBK [expr {$YSW0 - 2.95}]
+set YVDD [expr {$YSW0 - 3.39}]
+set YC0  [expr {$YSW0 - 3.64 - max($hmax + 0.37, 0.79 + $lk)}]
 # output buses 2.6 apart: 0.4 apart along the row they couple 27 fF
 set YOUTP [expr {$YC0 - 3.1}]
 set YOUTN [expr {$YC0 - 6.1}]
 set YBOT [expr {$YC0 - 6.8}]
 
-# cascode centred at xc, gate contact on the side -m (m = 1: MCP, m = -1: MCN, mirrored);
-# returns nothing; draws diffusion, gates, contacts, the source bar (li) and the drain's drop to yout
+# cascode centred at xc, gate contact on the side -m (m = 1: MCP, m = -1: MCN, mirrored); draws
+# diffusion, gates, contacts, the source bar (li) and the drain's drop to yout. Offsets along x, for
+# m = 1: drain contact +-0.085, inner gate 0.14 .. 0.14 + lc, inner source contact 0.2 + lc ..
+# 0.37 + lc (xs - 1.24 .. xs - 1.07 whatever lc), diffusion to 0.43 + lc (xs - 1.01).
 proc cascode {xc m n yout} {
+    set lc $::lc
     set yc0 $::YC0
-    set nf [expr {$n >= 2 ? 2 : 1}]
-    set wc [expr {$n * 0.5 / $nf}]
-    set yt [expr {$yc0 + $wc}]
-    # x offsets are written for m = 1 and mirrored by m
+    set nf [nfing $n]
+    set yt [expr {$yc0 + [wfing $n]}]
+    set g2 [expr {0.14 + $lc}]
+    set s1 [expr {0.2 + $lc}]
+    set s2 [expr {0.37 + $lc}]
+    set de [expr {0.43 + $lc}]
     set X [list apply {{xc m d} { expr {$xc + $m * $d} }} $xc $m]
     if {$nf == 2} {
-        r pdiff [{*}$X -0.93] $yc0 [{*}$X 0.93] $yt
-        r pfetlvt [{*}$X -0.64] $yc0 [{*}$X -0.14] $yt
-        r poly [{*}$X -0.64] $yt [{*}$X -0.14] [expr {$yt + 0.13}]
-        r poly [{*}$X -0.64] [expr {$yc0 - 0.13}] [{*}$X -0.14] $yc0
-        r pdc [{*}$X -0.87] [expr {$yc0 + 0.06}] [{*}$X -0.70] [expr {$yt - 0.06}]
-        r li  [{*}$X -0.87] [expr {$yc0 - 0.02}] [{*}$X -0.70] [expr {$yt + 0.37}]
-        set barx -0.87
+        r pdiff [{*}$X -$de] $yc0 [{*}$X $de] $yt
+        r pfetlvt [{*}$X -$g2] $yc0 [{*}$X -0.14] $yt
+        r poly [{*}$X -$g2] $yt [{*}$X -0.14] [expr {$yt + 0.13}]
+        r poly [{*}$X -$g2] [expr {$yc0 - 0.13}] [{*}$X -0.14] $yc0
+        r pdc [{*}$X -$s2] [expr {$yc0 + 0.06}] [{*}$X -$s1] [expr {$yt - 0.06}]
+        r li  [{*}$X -$s2] [expr {$yc0 - 0.02}] [{*}$X -$s1] [expr {$yt + 0.37}]
+        # source bar: outer source to inner source, where CP/CN land
+        r li  [{*}$X -$s2] [expr {$yt + 0.2}] [{*}$X $s2] [expr {$yt + 0.37}]
     } else {
-        r pdiff [{*}$X -0.2] $yc0 [{*}$X 0.93] $yt
-        set barx 0.55
+        r pdiff [{*}$X -0.2] $yc0 [{*}$X $de] $yt
     }
-    r pfetlvt [{*}$X 0.14] $yc0 [{*}$X 0.64] $yt
-    r poly [{*}$X 0.14] $yt [{*}$X 0.64] [expr {$yt + 0.13}]
-    r poly [{*}$X 0.14] [expr {$yc0 - 0.13}] [{*}$X 0.64] $yc0
+    r pfetlvt [{*}$X 0.14] $yc0 [{*}$X $g2] $yt
+    r poly [{*}$X 0.14] $yt [{*}$X $g2] [expr {$yt + 0.13}]
+    r poly [{*}$X 0.14] [expr {$yc0 - 0.13}] [{*}$X $g2] $yc0
     # gate bar under the drain and out to the gate contact on the outer side
-    r poly [{*}$X -1.47] [expr {$yc0 - 0.45}] [{*}$X 0.64] [expr {$yc0 - 0.13}]
-    r pc   [{*}$X -1.38] [expr {$yc0 - 0.375}] [{*}$X -1.21] [expr {$yc0 - 0.205}]
-    r li   [{*}$X -1.46] [expr {$yc0 - 0.9}] [{*}$X -1.13] [expr {$yc0 - 0.205}]
-    r mcon [{*}$X -1.38] [expr {$yc0 - 0.85}] [{*}$X -1.21] [expr {$yc0 - 0.68}]
-    # source(s): contact, li up to the bar that takes CP/CN from the switch
-    r pdc [{*}$X 0.70] [expr {$yc0 + 0.06}] [{*}$X 0.87] [expr {$yt - 0.06}]
-    r li  [{*}$X 0.70] [expr {$yc0 - 0.02}] [{*}$X 0.87] [expr {$yt + 0.37}]
-    r li  [{*}$X $barx] [expr {$yt + 0.2}] [{*}$X 0.87] [expr {$yt + 0.37}]
+    set p1 [expr {-0.97 - $lc}]
+    set p2 [expr {-0.88 - $lc}]
+    set p3 [expr {-0.71 - $lc}]
+    r poly [{*}$X $p1] [expr {$yc0 - 0.45}] [{*}$X $g2] [expr {$yc0 - 0.13}]
+    r pc   [{*}$X $p2] [expr {$yc0 - 0.375}] [{*}$X $p3] [expr {$yc0 - 0.205}]
+    r li   [{*}$X [expr {$p1 + 0.01}]] [expr {$yc0 - 0.9}] [{*}$X [expr {$p3 + 0.08}]] [expr {$yc0 - 0.205}]
+    r mcon [{*}$X $p2] [expr {$yc0 - 0.85}] [{*}$X $p3] [expr {$yc0 - 0.68}]
+    # inner source: contact, li column up to the top, where CP/CN come down
+    r pdc [{*}$X $s1] [expr {$yc0 + 0.06}] [{*}$X $s2] [expr {$yt - 0.06}]
+    r li  [{*}$X $s1] [expr {$yc0 - 0.02}] [{*}$X $s2] [expr {$yt + 0.37}]
     # drain: contact, li down across the gate bar to metal 1, via, metal-2 drop to its output bus
     r pdc [expr {$xc - 0.085}] [expr {$yc0 + 0.06}] [expr {$xc + 0.085}] [expr {$yt - 0.06}]
     r li  [expr {$xc - 0.085}] [expr {$yc0 - 1.46}] [expr {$xc + 0.085}] [expr {$yt + 0.02}]
@@ -291,6 +350,35 @@ proc cascode {xc m n yout} {
     r m2  [expr {$xc - 0.07}] [expr {$yout - 0.19}] [expr {$xc + 0.07}] [expr {$yc0 - 1.41}]
     r m2  [expr {$xc - 0.14}] [expr {$yout - 0.19}] [expr {$xc + 0.14}] [expr {$yout + 0.19}]
     v2 $xc $yout
+}
+
+# keep-alive pair of the cell at xs, between its cascodes: strips xs -+ (0.32 .. 0.74), 0.42 wide
+# (the schematic's W whatever N) and 0.27 from the cascodes' inner sources; drain 0.5 long at the
+# bottom, joined to its cascode by a 0.2 bridge of diffusion; one gate across both, contacted
+# between the strips (0.235 from each) to VBK; sources at the top to VDD.
+proc keepalive {xs n} {
+    set yc0 $::YC0
+    set yk1 [expr {$yc0 + 0.5}]
+    set yk2 [expr {$yk1 + $::lk}]
+    set bh [expr {min(0.2, [wfing $n])}]
+    foreach s {-1 1} {
+        set x1 [expr {$xs + $s * 0.32}]
+        set x2 [expr {$xs + $s * 0.74}]
+        set xm [expr {$xs + $s * 0.53}]
+        r pdiff $x1 $yc0 $x2 [expr {$yk2 + 0.29}]
+        r pdiff [expr {$xs + $s * 1.01}] $yc0 $x2 [expr {$yc0 + $bh}]
+        r pfet $x1 $yk1 $x2 $yk2
+        r poly $x2 $yk1 [expr {$xs + $s * 0.87}] $yk2
+        # source contact, li up to the VDD line
+        r pdc [expr {$xm - 0.085}] [expr {$yk2 + 0.06}] [expr {$xm + 0.085}] [expr {$yk2 + 0.23}]
+        r li  [expr {$xm - 0.085}] [expr {$yk2 - 0.02}] [expr {$xm + 0.085}] [expr {$::YVDD + 0.085}]
+        rc mcon $xm $::YVDD 0.17 0.17
+    }
+    r poly [expr {$xs - 0.32}] $yk1 [expr {$xs + 0.32}] $yk2
+    set yg [expr {($yk1 + $yk2) / 2.0}]
+    rc pc $xs $yg 0.17 0.17
+    r li [expr {$xs - 0.085}] [expr {$yg - 0.165}] [expr {$xs + 0.085}] [expr {$::YVBK + 0.085}]
+    rc mcon $xs $::YVBK 0.17 0.17
 }
 
 for {set i 0} {$i < 20} {incr i} {
@@ -307,6 +395,7 @@ for {set i 0} {$i < 20} {incr i} {
     r mcon [expr {$xs - 0.085}] [expr {$yt + 0.39}] [expr {$xs + 0.085}] [expr {$yt + 0.56}]
     # strip CP | GP | S | GN | CN
     r pdiff [expr {$xs - 0.79}] $y0 [expr {$xs + 0.79}] $yt
+    set ytc [expr {$YC0 + [wfing $n]}]
     foreach s {-1 1} {
         # gate (s = -1: GP, 1: GN), extended down to its contact, metal 1, via, metal-2 line to the pin
         set gx1 [expr {$xs + $s * 0.15}]
@@ -322,49 +411,77 @@ for {set i 0} {$i < 20} {incr i} {
         v1 $gc [expr {$y0 - 1.11}]
         r  m2   [expr {$gc - 0.13}] [expr {$y0 - 1.27}] [expr {$gc + 0.13}] [expr {$y0 - 0.95}]
         r  m2   [expr {$gc - 0.07}] $YBOT [expr {$gc + 0.07}] [expr {$y0 - 0.95}]
-        # drain contact (CP, CN), li out to a metal-1 line down to the cascode's source bar
+        # drain contact (CP, CN), li out along the strip's foot and down to the cascode's inner source
         set dx1 [expr {$xs + $s * 0.56}]
         set dx2 [expr {$xs + $s * 0.73}]
         r pdc $dx1 [expr {$y0 + 0.06}] $dx2 [expr {$yt - 0.06}]
         r li  $dx1 [expr {$y0 - 0.02}] $dx2 [expr {$yt + 0.02}]
-        r li  [expr {$xs + $s * 1.37}] [expr {$y0 + 0.06}] $dx1 [expr {$y0 + 0.23}]
-        r mcon [expr {$xs + $s * 1.29}] [expr {$y0 + 0.06}] [expr {$xs + $s * 1.12}] [expr {$y0 + 0.23}]
-        set nf [expr {$n >= 2 ? 2 : 1}]
-        set ybar [expr {$YC0 + $n * 0.5 / $nf + 0.2}]
-        r mcon [expr {$xs + $s * 1.29}] $ybar [expr {$xs + $s * 1.12}] [expr {$ybar + 0.17}]
-        r m1  [expr {$xs + $s * 1.38}] [expr {$ybar - 0.06}] [expr {$xs + $s * 1.03}] [expr {$y0 + 0.29}]
+        r li  [expr {$xs + $s * 1.24}] [expr {$y0 + 0.06}] $dx1 [expr {$y0 + 0.23}]
+        r li  [expr {$xs + $s * 1.24}] [expr {$ytc + 0.2}] [expr {$xs + $s * 1.07}] [expr {$y0 + 0.23}]
     }
     # source contact, li up to the n-tap
     r pdc [expr {$xs - 0.085}] [expr {$y0 + 0.06}] [expr {$xs + 0.085}] [expr {$yt - 0.06}]
     r li  [expr {$xs - 0.085}] [expr {$y0 - 0.02}] [expr {$xs + 0.085}] [expr {$yt + 0.39}]
-    # output cascodes
-    cascode [expr {$xs - 1.9}] 1 $n $YOUTP
-    cascode [expr {$xs + 1.9}] -1 $n $YOUTN
+    # output cascodes and keep-alives
+    cascode [expr {$xs - 1.44 - $lc}] 1 $n $YOUTP
+    cascode [expr {$xs + 1.44 + $lc}] -1 $n $YOUTN
+    keepalive $xs $n
     # pins of the gate lines at the bottom edge
-    lab GP$i m2 [expr {$xs - 0.395}] $YBOT [expr {$xs - 0.255}] [expr {$YBOT + 0.3}] [expr {5 + $i}]
-    lab GN$i m2 [expr {$xs + 0.255}] $YBOT [expr {$xs + 0.395}] [expr {$YBOT + 0.3}] [expr {25 + $i}]
+    lab GP$i m2 [expr {$xs - 0.395}] $YBOT [expr {$xs - 0.255}] [expr {$YBOT + 0.3}] [expr {6 + $i}]
+    lab GN$i m2 [expr {$xs + 0.255}] $YBOT [expr {$xs + 0.395}] [expr {$YBOT + 0.3}] [expr {26 + $i}]
 }
 
-# ---- the steering row's wells, taps and buses ---------------------------------------------------
-set xw1 [expr {$cellx(0) - 3.2}]
-set xw2 [expr {$cellx(19) + 3.2}]
-# WOC: the cascodes' own well (1.95 below the switch wells), its n-tap stripe along the top
+# ---- the steering row's taps, lines and buses ---------------------------------------------------
+# A tap stripe along the row, centred at yc, diffusion x1 .. x2: contacts (licon, mcon) along its
+# whole length at the rules' pitch, broken only where CP and CN cross in li (0.17 each side) if
+# crossed, and a metal-1 strap from xm to x2, unbroken, 0.29 wide unless sy1 .. sy2 is given.
+proc rowtap {kind yc x1 x2 xm crossed {sy1 {}} {sy2 {}}} {
+    set sd [dict get {p psd n nsd} $kind]
+    set sc [dict get {p psc n nsc} $kind]
+    r $sd $x1 [expr {$yc - 0.205}] $x2 [expr {$yc + 0.205}]
+    set gaps {}
+    foreach i [expr {$crossed ? [lsort -integer [array names ::cellx]] : {}}] {
+        foreach s {-1 1} {
+            set a [expr {$::cellx($i) + $s * 1.24}]
+            set b [expr {$::cellx($i) + $s * 1.07}]
+            lappend gaps [list [expr {min($a, $b) - 0.17}] [expr {max($a, $b) + 0.17}]]
+        }
+    }
+    set a [expr {$x1 + 0.04}]
+    foreach gap [concat $gaps [list [list [expr {$x2 - 0.04}] {}]]] {
+        set b [lindex $gap 0]
+        if {$b - $a >= 0.5} {
+            r li $a [expr {$yc - 0.085}] $b [expr {$yc + 0.085}]
+            r $sc [expr {$a + 0.08}] [expr {$yc - 0.085}] [expr {$b - 0.08}] [expr {$yc + 0.085}]
+            r mcon [expr {$a + 0.08}] [expr {$yc - 0.085}] [expr {$b - 0.08}] [expr {$yc + 0.085}]
+        }
+        set a [lindex $gap 1]
+    }
+    if {$sy1 eq ""} { lassign [list [expr {$yc - 0.145}] [expr {$yc + 0.145}]] sy1 sy2 }
+    r m1 $xm $sy1 $x2 $sy2
+}
+set xw1 [expr {$cellx(0) - 2.25 - 2 * $lc}]
+set xw2 [expr {$cellx(19) + 2.25 + 2 * $lc}]
+# WOC: the cascodes' and keep-alives' own well, its n-tap stripe along the top, strapped to its pin;
+# the strap 0.58 wide, up to 0.14 under the p-tap's, as its resistance is in the substrate estimate
 r nwell $xw1 [expr {$YC0 - 0.18}] $xw2 [expr {$YSW0 - 2.13}]
-r nsd [expr {$xw1 + 0.2}] [expr {$YSW0 - 2.72}] [expr {$xw2 - 0.2}] [expr {$YSW0 - 2.31}]
-r nsc [expr {$xw1 + 0.3}] [expr {$YSW0 - 2.6}] [expr {$xw2 - 0.3}] [expr {$YSW0 - 2.43}]
-r li  [expr {$XL + 0.8}] [expr {$YSW0 - 2.6}] [expr {$xw2 - 0.22}] [expr {$YSW0 - 2.43}]
-r mcon [expr {$XL + 0.9}] [expr {$YSW0 - 2.6}] [expr {$XL + 1.07}] [expr {$YSW0 - 2.43}]
-r m1  $XL [expr {$YSW0 - 2.66}] [expr {$XL + 1.13}] [expr {$YSW0 - 2.37}]
+set YWS1 [expr {$YNT - 0.145}]
+set YWS2 [expr {$YP1 - 0.285}]
+rowtap n $YNT [expr {$xw1 + 0.2}] [expr {$xw2 - 0.2}] $XL 1 $YWS1 $YWS2
 # p-tap stripes (VSS) under the switch pairs and under the cascodes, each tied to the VSS spine
-foreach yp [list [expr {$YSW0 - 1.795}] [expr {$YC0 - 2.295}]] {
-    r psd [expr {$XL + 0.1}] [expr {$yp - 0.205}] $XR [expr {$yp + 0.205}]
-    r psc [expr {$XL + 0.315}] [expr {$yp - 0.085}] [expr {$XR - 0.12}] [expr {$yp + 0.085}]
-    r li  [expr {$XL + 0.235}] [expr {$yp - 0.085}] [expr {$XR - 0.04}] [expr {$yp + 0.085}]
-    r mcon [expr {$XL + 0.315}] [expr {$yp - 0.085}] [expr {$XL + 0.485}] [expr {$yp + 0.085}]
-    r m1  [expr {$XL + 0.2}] [expr {$yp - 0.2}] [expr {$XL + 0.6}] [expr {$yp + 0.5}]
+foreach yp [list $YP1 [expr {$YC0 - 2.295}]] crossed {1 0} {
+    rowtap p $yp [expr {$XL + 0.1}] $XR [expr {$XL + 0.1}] $crossed
+    r m1  [expr {$XL + 0.2}] [expr {$yp - 0.145}] [expr {$XL + 0.6}] [expr {$yp + 0.5}]
     v1 [expr {$XL + 0.4}] [expr {$yp + 0.28}]
 }
 r m2 [expr {$XL + 0.2}] [expr {$YC0 - 2.5}] [expr {$XL + 0.6}] 23.1
+# VBK and VDD (m1) over the devices; VDD goes up in metal 2 at the left edge to the bottom VDD rail
+r m1 $XL [expr {$YVBK - 0.15}] $XR [expr {$YVBK + 0.15}]
+r m1 0.1 [expr {$YVDD - 0.15}] $XR [expr {$YVDD + 0.15}]
+r m1 0.1 [expr {$YVDD - 0.55}] 0.5 [expr {$YVDD + 0.15}]
+v1 0.3 [expr {$YVDD - 0.3}]
+r m2 0.17 [expr {$YVDD - 0.46}] 0.43 -0.69
+v1 0.3 -0.85
 # VBO (metal 1) under the cascodes' gate contacts; OUTP and OUTN (metal 3) under all
 r m1 $XL [expr {$YC0 - 0.95}] $XR [expr {$YC0 - 0.6}]
 r m3 $XL [expr {$YOUTP - 0.2}] $XR [expr {$YOUTP + 0.2}]
@@ -375,12 +492,14 @@ lab VDD  m1 $XL 21.5 [expr {$XL + 0.4}] $YA2 1
 lab VSS  m2 [expr {$XL + 0.2}] 22.6 [expr {$XL + 0.6}] 23.1 2
 lab VBP  m3 $XL [expr {$yg - 0.2}] [expr {$XL + 0.4}] [expr {$yg + 0.2}] 3
 lab VBO  m1 $XL [expr {$YC0 - 0.95}] [expr {$XL + 0.4}] [expr {$YC0 - 0.6}] 4
-lab OUTP m3 $XL [expr {$YOUTP - 0.2}] [expr {$XL + 0.4}] [expr {$YOUTP + 0.2}] 45
-lab OUTN m3 $XL [expr {$YOUTN - 0.2}] [expr {$XL + 0.4}] [expr {$YOUTN + 0.2}] 46
-lab WOC  m1 $XL [expr {$YSW0 - 2.66}] [expr {$XL + 0.3}] [expr {$YSW0 - 2.37}] 47
+lab VBK  m1 $XL [expr {$YVBK - 0.15}] [expr {$XL + 0.4}] [expr {$YVBK + 0.15}] 5
+lab OUTP m3 $XL [expr {$YOUTP - 0.2}] [expr {$XL + 0.4}] [expr {$YOUTP + 0.2}] 46
+lab OUTN m3 $XL [expr {$YOUTN - 0.2}] [expr {$XL + 0.4}] [expr {$YOUTN + 0.2}] 47
+lab WOC  m1 $XL $YWS1 [expr {$XL + 0.3}] $YWS2 48
 
 select top cell
 puts "cayda_array: [join [lmap v [box values] {format %.2f [expr {$v / 200.0}]}] { }] um;\
+ wc $wc lc $lc lk $lk from [file tail $symfile];\
  steering cells at x = [join [lmap i [lsort -integer [array names cellx]] {set cellx($i)}] { }]"
 save cayda_array.mag
 gds write cayda_array.gds

@@ -16,6 +16,9 @@ view.load_layout(gds, True)
 view.load_layer_props(lyp)
 view.max_hier()
 view.zoom_fit()
-# 2000 x 560 pixels hold the block (273.5 x 70.3 um, 3.9 : 1) with a margin
-view.save_image_with_options(png, 2000, 560, 0, 0, 0, pya.DBox(), False)
+# 2000 pixels wide, as tall as the block's aspect (about 3.8 : 1, its size follows the cascodes'
+# wc and lc) with 5 % of margin
+box = view.active_cellview().cell.dbbox()
+height = int(round(2000 * box.height() / box.width() * 1.05))
+view.save_image_with_options(png, 2000, height, 0, 0, 0, pya.DBox(), False)
 print("wrote %s" % png)

@@ -7,7 +7,7 @@ LAYOUT_GDS    := $(B)/layout/cayda_array.gds
 MAGICRC       := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # the script writes the GDS last: a Tcl error leaves none
-$(LAYOUT_GDS): $(LAYOUT_SCRIPT) spice/cayda_cc_table.txt tcl/gen_array.tcl
+$(LAYOUT_GDS): $(LAYOUT_SCRIPT) spice/cayda_cc_table.txt tcl/gen_array.tcl xschem/cayda_steer.sym
 	@mkdir -p $(B)/layout
 	cd $(B)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$(LAYOUT_SCRIPT) </dev/null >magic.log 2>&1 \
 	  || { cat $(B)/layout/magic.log >&2; exit 1; }

@@ -152,7 +152,7 @@ test net-ports {the subcircuit's ports are the interface's, in order} -body {
         if {$in && [string match "+*" $line]} { lappend ports {*}[lrange $line 1 end]; continue }
         set in 0
     }
-    set want {VDD VSS VBP VBO}
+    set want {VDD VSS VBP VBO VBK}
     for {set i 0} {$i < 20} {incr i} { lappend want GP$i }
     for {set i 0} {$i < 20} {incr i} { lappend want GN$i }
     lappend want OUTP OUTN WOC
@@ -170,10 +170,10 @@ test net-units {256 separate unit instances Xu<k> on VDD VBP s<cell of the table
     list [llength $seen] [llength [lsort -unique $seen]] $bad
 } -result {256 256 {}}
 
-test net-steer {20 steering cells with N equal to their unit count} -body {
+test net-steer {20 steering cells on their own S, GP, GN, the shared VBO OUTP OUTN WOC VBK VDD, with N equal to their unit count} -body {
     set res {}
     foreach line [::gen_array_test::netlines] {
-        if {[regexp {^Xc(\d+)\s+s(\d+)\s+GP(\d+)\s+GN(\d+)\s+VBO OUTP OUTN WOC cayda_steer N=(\d+)} $line -> i s p n nn]} {
+        if {[regexp {^Xc(\d+)\s+s(\d+)\s+GP(\d+)\s+GN(\d+)\s+VBO OUTP OUTN WOC VBK VDD cayda_steer N=(\d+)} $line -> i s p n nn]} {
             if {$s != $i || $p != $i || $n != $i} { lappend res wrong$i }
             lappend res $nn
         }
