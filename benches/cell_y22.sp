@@ -54,7 +54,7 @@ Xu15 VDD VBP S cayda_src
 Xu16 VDD VBP S cayda_src
 * on to OUTP
 Xc S GP GN VBOC OUTP OUTN WC VBK VDD cayda_steer N=16
-* S wiring as extracted from the drawn array (s8, the largest unary S node); 1 fF on each drain
+* S wiring as extracted from the drawn array (s8, the largest unary S node: 111.4 fF); 1 fF on each drain
 CWS S 0 111f
 CWP OUTP 0 1f
 CWN OUTN 0 1f

@@ -94,10 +94,10 @@ current). Least width keeps the gate charge that the latch moves small.} 260 -17
 T {MCP, MCN output cascodes: pfet_01v8_lvt W = N x wc, L = lc, gate VBO, body on W (the WOC well,
 reached through the Rsub estimate in benches). wc = 0.8 um, lc = 1.4 um from the cell_y22 sweep
 (N = 16, S node 111 fF as extracted, 500 kHz; design notes, Steering cell second cut):
-code-dependent |Y22_on - Y22_off| 5.4 nS worst corner (first cut 0.5 / 0.5: 15.7 nS), mostly
-Im: 1.6 fF against 4.7 fF, because a longer cascode hides the S node better (gm ro up).
-Longer is headroom: unit |Vds| - |Vdsat| 0.148 V at ss_cold (0.1 V the floor; lc 2 would
-cross it), cascode margin 0.62 V at 0.5 V out. Width buys that margin back with little |dif|.}} 260 40 0 0 0.2 0.2 {}
+code-dependent |Y22_on - Y22_off| 5.6 nS worst corner (first cut 0.5 / 0.5: 15.9 nS), mostly
+Im: 1.7 fF against 4.8 fF, because a longer cascode hides the S node better (gm ro up).
+Longer is headroom: unit |Vds| - |Vdsat| 0.147 V at ss_cold (0.1 V the floor; it falls 0.022 V
+per 0.4 um of lc), cascode margin 0.63 V at 0.5 V out. Width buys that margin back with little |dif|.} 260 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -500 -100 0 0 {name=MKP
 L=lk
 W=0.42
