@@ -69,6 +69,13 @@ namespace eval mutate {
             {[tail $t $vd $final $ta [expr {$te + [dict get $frame period]}]]} post.test}
         tail_worst_last {file tcl/post.tcl {if {$tl > $tailmax} { set tailmax $tl }}
             {set tailmax $tl} post.test}
+        sweep_mag_no_w {file tcl/y22_sweep.tcl {hypot($re_ns, $w * $im_ff * 1e-6)}
+            {hypot($re_ns, $im_ff * 1e-6)} y22_sweep.test}
+        sweep_worst_tt {file tcl/y22_sweep.tcl {foreach d [list $p $s [dict get $ff $key]]}
+            {foreach d [list $p]} y22_sweep.test}
+        sweep_margin_tt {file tcl/y22_sweep.tcl {$worst [dict get $s unit_m] [dict get $s casc_m]]}
+            {$worst [dict get $p unit_m] [dict get $s casc_m]]} y22_sweep.test}
+        sweep_lk_ignored {file tcl/y22_sweep.tcl {if {$k != $lk} continue} {} y22_sweep.test}
         sfdr_fund_bin {file tcl/post.tcl {set fund [lindex $amp $k]}
             {set fund [lindex $amp [expr {$k + 1}]]} model.test}
         spur_search_from_2 {file tcl/post.tcl {for {set b 1} {$b < [llength $amp]} {incr b}}
@@ -115,7 +122,8 @@ namespace eval mutate {
                      tests/cases/post signoff/cayda.toml
                      tests/model.test tests/cases/model model rtl/cayda_decoder.sv
                      benches tests/draw_check.test tests/gen_stimulus.test
-                     tests/spectrum.test tests/cases/spectrum}
+                     tests/spectrum.test tests/cases/spectrum
+                     tests/y22_sweep.test tests/cases/y22_sweep}
 }
 
 # A fresh copy for a mutation: build/mutate/NAME.

@@ -39,6 +39,10 @@ set ::mutate_expect {
     tail_lsb_x2 {post-step-tail post-step-tail-late}
     tail_to_next_fall post-step-tail-late
     tail_worst_last post-step-tail
+    sweep_mag_no_w ysw-1.1
+    sweep_worst_tt ysw-1.1
+    sweep_margin_tt ysw-1.1
+    sweep_lk_ignored {ysw-1.1 ysw-1.2}
     sfdr_fund_bin model-1.1
     spur_search_from_2 {spectrum-2.4 spectrum-2.7}
     spur_search_short {spectrum-2.2 spectrum-2.3}

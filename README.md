@@ -34,9 +34,10 @@ CLK --+--> sky130_fd_sc_hd__clkbuf_4 --CLKB--+------------|-----------------+
       |                      20 x cayda_latch (D19 tied low): master-slave, switch at CLK fall,
       |                      GP/GN cross low, so both switches conduct at the crossing
       |                                      | GP[19:0], GN[19:0]
-IREF --> cayda_bias --VBP, VBO-->  cayda_array: 256 x cayda_src (pfet_01v8, W 0.5 L 12 um)
-         (8-unit reference under   -> 20 x cayda_steer (lvt switch pair, lvt output cascode,
-          a replica cell)              cascode n-well on WOC) -> OUTP, OUTN
+IREF --> cayda_bias --VBP, VBO,  cayda_array: 256 x cayda_src (pfet_01v8, W 0.5 L 12 um)
+         (8-unit reference under  VBK--> -> 20 x cayda_steer (lvt switch pair, lvt output cascodes
+          a replica cell; VBK for      N x 0.8 / 1.4 um on WOC, a 16 nA keep-alive into each
+          the keep-alives)             cascode's source) -> OUTP, OUTN
                                              |
                                     OUTP, OUTN --> mixer input (benches: cayda_load,
                                                   res_high_po 12.5 kOhm || cap_mim_m3_1 1 pF)
@@ -53,7 +54,7 @@ cell_y22 bench's post script), model/cayda_dac.sv (the real-number model) with t
 (its bench), benches/logic_tb.sv with tcl/logic_bench.tcl (the logic bench), flow/ (the decoder
 through the stock OpenROAD flow), tcl/plots.tcl and tcl/datasheet.tcl (the datasheet and its plots),
 tcl/draw_check.tcl (the model's draw against the ramp's), tcl/crossings.tcl (the corner
-crossings), tcl/spectrum.tcl with tcl/sfdr_transistor.tcl (the continuous-time spectrum),
+crossings), tcl/y22_sweep.tcl (the steering cell's sizing table from cell_y22's sweep), tcl/spectrum.tcl with tcl/sfdr_transistor.tcl (the continuous-time spectrum),
 signoff/ (the two sign-off configurations, their locked limits and the pending list), tests/
 (tcltest). Design notes: doc/design-notes.md (failures, headroom, the whole IP's figures, the
 drawn array, the model, the corner crossings, simulation time),
@@ -61,7 +62,7 @@ doc/design_review.rst (one row for each finding of the design review, with its s
 the test or run that covers it), doc/notes/ (block notes).
 
 The drawn array (doc/cayda_array.png, made by layout/cayda_array_png.py from the GDS of the
-committed script; layout): 273.5 x 70.3 um, the 16 x 16 unit sources in a ring of dummies above the
+committed script; layout): 283.85 x 73.51 um, the 16 x 16 unit sources in a ring of dummies above the
 row of 20 steering cells.
 
 ![cayda_array, drawn](doc/cayda_array.png)

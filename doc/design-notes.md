@@ -597,9 +597,8 @@ K7. With K6 mended, the latch bench at ss_cold stopped at the CLK fall at 0.76 u
 - Seeds 1 to 5 of the sfdr rows all give the tone's own quantisation (67.2 to 67.4 dBc); over 30
   seeds the model gives 60.0 to 67.4 dBc (section The model on the transistors' own draw): the
   five-seed rows see the good end of the spread.
-- The cascodes just turned off leave a tail in the output (the review's V5), which the draw
-  check's pairs avoid and which sets model.error_lsb at code 0; it is the steering cell's second
-  cut's to stop.
+- The draw check's pairs still avoid code 0 (G3); with the keep-alives the tail that made them do
+  so is under 0.01 LSB from 490 ns, and no run has checked the pairs from code 0 again.
 - The kit's sky130_fd_sc_hd cell SPICE, which the decoder's gate netlist and the clock buffer use as
   the kit has it, gives its transistors no junction areas (ad, as, pd, ps): their drain capacitance
   is missing from every bench, so the decoder's and clock buffer's power and edges read somewhat
@@ -827,6 +826,89 @@ beyond it is now in tdel (3 to 4.7 ns, from about 2.5 to 4.2 ns with the old set
 model_match holds at every corner with the same figures as before: the settled samples do not see
 the capacitance. The model's impedance stays 5.9 to 7.6 % under the array's, as with the old
 Tcl check, since it is the same sum, now taken by the model.
+
+## Steering cell second cut (issue 12)
+
+What changed in cayda_steer: a keep-alive a side (MKP, MKN: pfet_01v8 W 0.42 L 2 from VDD into
+the cascode's source, gate VBK), and the cascodes at W = N x 0.8, L = 1.4 um (first cut N x 0.5,
+0.5). The bias gives VBK from six copies of the keep-alive device as a diode under MN3 (84 nA),
+decoupled by CK (0.2 pF to VDD). The keep-alives draw about 16 nA each at tt, 0.63 uA over the
+array, 0.72 uA with MN3: 1.3 uW at tt. Both sides' keep-alives flow into the outputs, and the
+replica in the bias has them too, so the units carry 2 % less and I_FS stays about 32 uA.
+
+The floating cascode (V5). First cut, extracted, tt (build/i12/step0 at 9f9286e): the
+differential error after the full-scale step, against the value at the end of the hold, in LSB:
+
+| after the edge | 200 ns | 490 ns | 1 us | 1.5 us |
+|---|---|---|---|---|
+| first cut, 0 -> 255 | -0.126 | -0.0505 | -0.0179 | -0.0063 |
+| second cut, 0 -> 255, tt | -0.0160 | -0.0047 | -0.0012 | -0.0004 |
+| second cut, 0 -> 255, ss_cold | -0.0254 | -0.0069 | -0.0018 | -0.0005 |
+| second cut, 0 -> 255, ff_hot | -0.0128 | -0.0030 | -0.0010 | -0.0003 |
+
+Second cut: `signoff sim signoff/cayda.toml step --corner C --out build/i12/step3_C` at ba0a239
+(array extracted): tail_lsb 0.0048 tt, 0.0069 ss_cold, 0.0036 ff_hot against the budget 0.01;
+settle 96.0 / 116.2 / 81.7 ns. What is left at ss_cold decays with about 300 ns: the off
+cascode's source reaching its keep-alive level through the cascode's own gate capacitance
+(W 12.8 x L 1.4 um at N = 16). A keep-alive twice as strong (lk 1, 29 nA) would cost 1.2 uA in
+all, over the 1 uA budget.
+
+The sizing sweep (V7): benches/cell_y22.sp sweeps a second N = 16 cell over cascode width per unit
+wc, length lc and keep-alive length lk, with the S node's wiring as extracted from the drawn array
+(s8, 111.4 fF). Per point: Y22 of the output at 500 kHz steered to it (on) and away (off), drains
+at 0.2 V; their difference, the code-dependent part; and, drains at 0.5 V (the ss_cold output at
+I_FS + 8 %), the margins |Vds| - |Vdsat| of a unit source and of the on cascode. Runs:
+`signoff sim signoff/cayda.toml cell_y22 --corner C --schematic --out build/i12/y22f_C` at 996b66b for tt, ss_cold, ff_hot (schematic, no mismatch); the table by
+`tclsh tcl/y22_sweep.tcl` from the three run.log files, lk = 2 (I_k 15.8 nA at tt). Re in nS,
+Im / w in fF; worst |dif| = sqrt(Re^2 + (w Im)^2) at the worst of the three corners:
+
+| wc | lc | I_k tt (nA) | on tt (nS, fF) | off tt (nS, fF) | dif tt (nS, fF) | worst \|dif\| (nS) | unit margin ss_cold (V) | cascode margin ss_cold (V) |
+|---|---|---|---|---|---|---|---|---|
+| 0.3 | 0.35 | 15.9 | 1.371, 9.33 | 0.046, 2.94 | 1.325, 6.39 | 21.60 | 0.311 | 0.483 |
+| 0.5 | 0.35 | 15.9 | 1.242, 10.40 | 0.056, 4.12 | 1.186, 6.29 | 21.59 | 0.331 | 0.472 |
+| 0.8 | 0.35 | 15.9 | 1.103, 11.94 | 0.074, 5.89 | 1.029, 6.05 | 20.97 | 0.353 | 0.454 |
+| 1.2 | 0.35 | 15.9 | 0.987, 14.11 | 0.104, 8.25 | 0.883, 5.86 | 20.41 | 0.371 | 0.439 |
+| 2.0 | 0.35 | 15.9 | 0.829, 18.61 | 0.185, 12.97 | 0.644, 5.64 | 19.70 | 0.392 | 0.420 |
+| 0.3 | 0.5 | 15.8 | 1.478, 7.55 | 0.037, 2.89 | 1.441, 4.66 | 15.43 | 0.212 | 0.570 |
+| 0.5 | 0.5 | 15.8 | 1.341, 8.82 | 0.044, 4.06 | 1.297, 4.76 | 15.91 | 0.230 | 0.565 |
+| 0.8 | 0.5 | 15.8 | 1.159, 10.53 | 0.058, 5.82 | 1.101, 4.71 | 15.88 | 0.253 | 0.550 |
+| 1.2 | 0.5 | 15.9 | 1.014, 12.80 | 0.081, 8.15 | 0.933, 4.65 | 15.78 | 0.271 | 0.536 |
+| 2.0 | 0.5 | 15.9 | 0.823, 17.38 | 0.142, 12.83 | 0.681, 4.55 | 15.55 | 0.293 | 0.518 |
+| 0.3 | 0.7 | 15.8 | 1.577, 6.30 | 0.032, 2.87 | 1.545, 3.43 | 11.56 | 0.163 | 0.608 |
+| 0.5 | 0.7 | 15.8 | 1.397, 7.62 | 0.038, 4.03 | 1.359, 3.59 | 12.04 | 0.180 | 0.605 |
+| 0.8 | 0.7 | 15.8 | 1.175, 9.45 | 0.050, 5.77 | 1.125, 3.68 | 12.35 | 0.204 | 0.592 |
+| 1.2 | 0.7 | 15.8 | 1.014, 11.85 | 0.069, 8.10 | 0.945, 3.75 | 12.64 | 0.223 | 0.579 |
+| 2.0 | 0.7 | 15.8 | 0.812, 16.56 | 0.118, 12.75 | 0.694, 3.82 | 12.95 | 0.246 | 0.562 |
+| 0.3 | 1.0 | 15.8 | 1.442, 5.02 | 0.026, 2.84 | 1.416, 2.18 | 7.43 | 0.127 | 0.628 |
+| 0.5 | 1.0 | 15.8 | 1.106, 6.07 | 0.029, 3.99 | 1.077, 2.08 | 6.93 | 0.144 | 0.627 |
+| 0.8 | 1.0 | 15.8 | 0.881, 7.91 | 0.038, 5.72 | 0.844, 2.19 | 7.21 | 0.169 | 0.617 |
+| 1.2 | 1.0 | 15.8 | 0.736, 10.34 | 0.051, 8.03 | 0.685, 2.31 | 7.60 | 0.188 | 0.606 |
+| 2.0 | 1.0 | 15.8 | 0.562, 15.14 | 0.085, 12.64 | 0.477, 2.50 | 8.19 | 0.212 | 0.591 |
+| 0.3 | 1.4 | 15.7 | 1.381, 4.33 | 0.022, 2.82 | 1.360, 1.51 | 5.27 | 0.099 | 0.638 |
+| 0.5 | 1.4 | 15.8 | 1.039, 5.57 | 0.026, 3.98 | 1.013, 1.59 | 5.44 | 0.122 | 0.635 |
+| 0.8 | 1.4 | 15.8 | 0.764, 7.37 | 0.034, 5.70 | 0.730, 1.67 | 5.57 | 0.147 | 0.626 |
+| 1.2 | 1.4 | 15.8 | 0.600, 9.78 | 0.046, 8.01 | 0.554, 1.77 | 5.87 | 0.167 | 0.617 |
+| 2.0 | 1.4 | 15.8 | 0.417, 14.57 | 0.076, 12.61 | 0.341, 1.95 | 6.42 | 0.191 | 0.604 |
+
+Reading it: the code-dependent part is mostly imaginary (w x 1.7 fF = 5.2 nS against 0.73 nS of
+Re at the chosen point), and it falls with the cascode's length, since a longer cascode hides the
+S node behind more gm ro; width barely moves it but raises the code-independent part (off) and
+buys headroom. Length costs the unit sources' margin at ss_cold, 0.022 V per 0.4 um. Chosen: wc
+0.8, lc 1.4: worst |dif| 5.57 nS against 15.91 for the first cut's 0.5 / 0.5 (2.9 times less),
+unit margin 0.147 V at ss_cold (floor 0.1 V), cascode margin 0.63 V. At lc 1.4, wc 0.5 gives
+5.44 nS with 0.122 V, and wc 0.3 crosses the floor (0.099 V; its N = 1 cascodes are also under
+the kit's least lvt width). The keep-alive's current hardly moves Y22: at wc 0.8, lc 1.4, lk 1, 2
+and 4 (28.9, 15.8, 8.0 nA) give 5.56, 5.57 and 5.61 nS; lk is set by the tail and the power.
+
+The cost in the code-independent part: each side carries more cascode junction and gate edge, so
+zout falls by about 10 %: array_zout and zout 5.51 / 5.29 / 5.72 MOhm at tt / ss_cold / ff_hot
+(build/i12/zout_C at 996b66b, extracted; the layout notes give the same from the array alone)
+against the first cut's 6.12 / 5.87 / 6.33 in CI of 19e0d7f.
+
+The bench reference (V8): every bench takes IREF through benches/iref_mirror.inc (the bench notes,
+section The bench reference). IREF sits at 0.370 V at ss_cold, 0.591 tt, 0.859 ff_hot (op,
+schematic); the mirror keeps 0.28 V of margin at ss_cold and sinks 0.985 to 1.013 uA over the
+corners, so I_FS reads 1.5 % low at ss_cold against the ideal source.
 
 ## Corner crossings (issue 11)
 

@@ -128,7 +128,7 @@ tests/draw_check.test):
 | abs off in the SFDR check | tcl/draw_check.tcl | dc-1.5 |
 | unary pair one code up | tcl/draw_check.tcl | dc-1.1 to dc-2.3 |
 
-The step's tail (tail_lsb), added with the keep-alive (`tclsh tests/mutate.tcl NAME ...` on the
+The step's tail (tail_lsb) and the sizing table (tcl/y22_sweep.tcl), added with the keep-alive (`tclsh tests/mutate.tcl NAME ...` on the
 working tree, 2026-12-26):
 
 | mutation | file | caught by |
@@ -140,6 +140,10 @@ working tree, 2026-12-26):
 | one LSB the swing over 510 | tcl/post.tcl (post::step) | post-step-tail, post-step-tail-late |
 | the window ends at the next CLK fall | tcl/post.tcl (post::step) | post-step-tail-late |
 | the last step's tail, not the worst | tcl/post.tcl (post::step) | post-step-tail |
+| \|dif\| without w | tcl/y22_sweep.tcl | ysw-1.1, ysw-1.2 |
+| worst \|dif\| from tt alone | tcl/y22_sweep.tcl | ysw-1.1, ysw-1.2 |
+| unit margin from tt, not ss_cold | tcl/y22_sweep.tcl | ysw-1.1, ysw-1.2 |
+| every keep-alive length in one table | tcl/y22_sweep.tcl | ysw-1.1, ysw-1.2 |
 
 None survives.
 
