@@ -4,7 +4,8 @@
 #                           ?-plots DIR? ?-template FILE? ?-out FILE? ?-draft TEXT? ?-partial?
 #   -run       a `signoff run` or `signoff sim` output folder: its spec/values.csv and run folders
 #   -run-name  each run's name, in -run's order (one for all when given once); default the folder
-#   -limits    default signoff/cayda.limits.toml and signoff/cayda_array.limits.toml
+#   -limits    default signoff/cayda.limits.toml, signoff/cayda_array.limits.toml and the project's
+#              own rows in signoff/cayda.toml
 #   -plots     tcl/plots.tcl's records (default build/plots); their PNGs must be in -out's folder
 #   -template  default doc/datasheet.in.md; -out default doc/datasheet.md
 #   -draft     TEXT as a draft notice
@@ -461,7 +462,8 @@ proc ds::main {argv} {
         error "[llength $names] run names for [llength $runs] runs (give one name, or one for each -run)"
     }
     if {[llength $limits] == 0} {
-        set limits [list [file join $root signoff cayda.limits.toml] [file join $root signoff cayda_array.limits.toml]]
+        set limits [list [file join $root signoff cayda.limits.toml] [file join $root signoff cayda_array.limits.toml] \
+            [file join $root signoff cayda.toml]]
     }
     set specs {}
     set corners {}
