@@ -193,8 +193,8 @@ metal per unit to its 8 reference units (N x 1 fF = 8 fF at 0.1 fF/um), and each
 ~10 um to the diode strap (1 fF each, 2 fF on IREF).} -360 150 0 0 0.15 0.15 {}
 T {CWP, CWO, CWK: estimated wire load, 20 fF each:
 ~200 um of metal2 from the bias to the array at 0.1 fF/um} -760 150 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -200 0 0 {name=MN3
-L=20
+C {sky130_fd_pr/nfet_01v8.sym} 800 -200 0 0 {name=MN3A
+L=4
 W=0.42
 nf=1
 mult=1
@@ -208,10 +208,67 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 820 -230 2 0 {name=l_MN3_D lab=VBK}
-C {lab_pin.sym} 780 -200 0 0 {name=l_MN3_G lab=NB}
-C {lab_pin.sym} 820 -170 2 0 {name=l_MN3_S lab=VSS}
-C {lab_pin.sym} 820 -200 2 0 {name=l_MN3_B lab=VSS}
+C {lab_pin.sym} 820 -230 2 0 {name=l_MN3A_D lab=VBK}
+C {lab_pin.sym} 780 -200 0 0 {name=l_MN3A_G lab=NB}
+C {lab_pin.sym} 820 -170 2 0 {name=l_MN3A_S lab=K1}
+C {lab_pin.sym} 820 -200 2 0 {name=l_MN3A_B lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -200 0 0 {name=MN3B
+L=4
+W=0.42
+nf=1
+mult=1
+ad=0.122
+pd=1.42
+as=0.122
+ps=1.42
+nrd=0.69
+nrs=0.69
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 920 -230 2 0 {name=l_MN3B_D lab=K1}
+C {lab_pin.sym} 880 -200 0 0 {name=l_MN3B_G lab=NB}
+C {lab_pin.sym} 920 -170 2 0 {name=l_MN3B_S lab=K2}
+C {lab_pin.sym} 920 -200 2 0 {name=l_MN3B_B lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -200 0 0 {name=MN3C
+L=4
+W=0.42
+nf=1
+mult=1
+ad=0.122
+pd=1.42
+as=0.122
+ps=1.42
+nrd=0.69
+nrs=0.69
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 -230 2 0 {name=l_MN3C_D lab=K2}
+C {lab_pin.sym} 980 -200 0 0 {name=l_MN3C_G lab=NB}
+C {lab_pin.sym} 1020 -170 2 0 {name=l_MN3C_S lab=K3}
+C {lab_pin.sym} 1020 -200 2 0 {name=l_MN3C_B lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -200 0 0 {name=MN3D
+L=4
+W=0.42
+nf=1
+mult=1
+ad=0.122
+pd=1.42
+as=0.122
+ps=1.42
+nrd=0.69
+nrs=0.69
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1120 -230 2 0 {name=l_MN3D_D lab=K3}
+C {lab_pin.sym} 1080 -200 0 0 {name=l_MN3D_G lab=NB}
+C {lab_pin.sym} 1120 -170 2 0 {name=l_MN3D_S lab=VSS}
+C {lab_pin.sym} 1120 -200 2 0 {name=l_MN3D_B lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MK1
 L=2
 W=0.42
@@ -326,11 +383,278 @@ C {lab_pin.sym} 1320 30 2 0 {name=l_MK6_D lab=VBK}
 C {lab_pin.sym} 1280 0 0 0 {name=l_MK6_G lab=VBK}
 C {lab_pin.sym} 1320 -30 2 0 {name=l_MK6_S lab=VDD}
 C {lab_pin.sym} 1320 0 2 0 {name=l_MK6_B lab=VDD}
-T {MN3, MK1..MK6: keep-alive bias VBK. MN3 W = 0.42 L = 20 sinks ~84 nA (MN1's 1 uA by W/L; L = 20 is
-the longest nfet_01v8 bin at W = 0.42). MK1..MK6 are six copies of the steering cell's keep-alive device
-(pfet_01v8 W = 0.42 L = 2, separate: a wide diode would not match, narrow pfets conduct more per um
-in weak inversion), so each keep-alive carries ~14 nA, 40 of them 0.56 uA. Weak inversion; only the
-order of magnitude matters (a common-mode current).} 760 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MK7
+L=2
+W=0.42
+nf=1
+mult=1
+ad=0.122
+pd=1.42
+as=0.122
+ps=1.42
+nrd=0.69
+nrs=0.69
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1420 30 2 0 {name=l_MK7_D lab=VBK}
+C {lab_pin.sym} 1380 0 0 0 {name=l_MK7_G lab=VBK}
+C {lab_pin.sym} 1420 -30 2 0 {name=l_MK7_S lab=VDD}
+C {lab_pin.sym} 1420 0 2 0 {name=l_MK7_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MK8
+L=2
+W=0.42
+nf=1
+mult=1
+ad=0.122
+pd=1.42
+as=0.122
+ps=1.42
+nrd=0.69
+nrs=0.69
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 30 2 0 {name=l_MK8_D lab=VBK}
+C {lab_pin.sym} 1480 0 0 0 {name=l_MK8_G lab=VBK}
+C {lab_pin.sym} 1520 -30 2 0 {name=l_MK8_S lab=VDD}
+C {lab_pin.sym} 1520 0 2 0 {name=l_MK8_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MK9
+L=2
+W=0.42
+nf=1
+mult=1
+ad=0.122
+pd=1.42
+as=0.122
+ps=1.42
+nrd=0.69
+nrs=0.69
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 30 2 0 {name=l_MK9_D lab=VBK}
+C {lab_pin.sym} 1580 0 0 0 {name=l_MK9_G lab=VBK}
+C {lab_pin.sym} 1620 -30 2 0 {name=l_MK9_S lab=VDD}
+C {lab_pin.sym} 1620 0 2 0 {name=l_MK9_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 0 0 0 {name=MK10
+L=2
+W=0.42
+nf=1
+mult=1
+ad=0.122
+pd=1.42
+as=0.122
+ps=1.42
+nrd=0.69
+nrs=0.69
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1720 30 2 0 {name=l_MK10_D lab=VBK}
+C {lab_pin.sym} 1680 0 0 0 {name=l_MK10_G lab=VBK}
+C {lab_pin.sym} 1720 -30 2 0 {name=l_MK10_S lab=VDD}
+C {lab_pin.sym} 1720 0 2 0 {name=l_MK10_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 800 150 0 0 {name=MK11
+L=2
+W=0.42
+nf=1
+mult=1
+ad=0.122
+pd=1.42
+as=0.122
+ps=1.42
+nrd=0.69
+nrs=0.69
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 820 180 2 0 {name=l_MK11_D lab=VBK}
+C {lab_pin.sym} 780 150 0 0 {name=l_MK11_G lab=VBK}
+C {lab_pin.sym} 820 120 2 0 {name=l_MK11_S lab=VDD}
+C {lab_pin.sym} 820 150 2 0 {name=l_MK11_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 900 150 0 0 {name=MK12
+L=2
+W=0.42
+nf=1
+mult=1
+ad=0.122
+pd=1.42
+as=0.122
+ps=1.42
+nrd=0.69
+nrs=0.69
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 920 180 2 0 {name=l_MK12_D lab=VBK}
+C {lab_pin.sym} 880 150 0 0 {name=l_MK12_G lab=VBK}
+C {lab_pin.sym} 920 120 2 0 {name=l_MK12_S lab=VDD}
+C {lab_pin.sym} 920 150 2 0 {name=l_MK12_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 150 0 0 {name=MK13
+L=2
+W=0.42
+nf=1
+mult=1
+ad=0.122
+pd=1.42
+as=0.122
+ps=1.42
+nrd=0.69
+nrs=0.69
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 180 2 0 {name=l_MK13_D lab=VBK}
+C {lab_pin.sym} 980 150 0 0 {name=l_MK13_G lab=VBK}
+C {lab_pin.sym} 1020 120 2 0 {name=l_MK13_S lab=VDD}
+C {lab_pin.sym} 1020 150 2 0 {name=l_MK13_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 150 0 0 {name=MK14
+L=2
+W=0.42
+nf=1
+mult=1
+ad=0.122
+pd=1.42
+as=0.122
+ps=1.42
+nrd=0.69
+nrs=0.69
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1120 180 2 0 {name=l_MK14_D lab=VBK}
+C {lab_pin.sym} 1080 150 0 0 {name=l_MK14_G lab=VBK}
+C {lab_pin.sym} 1120 120 2 0 {name=l_MK14_S lab=VDD}
+C {lab_pin.sym} 1120 150 2 0 {name=l_MK14_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 150 0 0 {name=MK15
+L=2
+W=0.42
+nf=1
+mult=1
+ad=0.122
+pd=1.42
+as=0.122
+ps=1.42
+nrd=0.69
+nrs=0.69
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 180 2 0 {name=l_MK15_D lab=VBK}
+C {lab_pin.sym} 1180 150 0 0 {name=l_MK15_G lab=VBK}
+C {lab_pin.sym} 1220 120 2 0 {name=l_MK15_S lab=VDD}
+C {lab_pin.sym} 1220 150 2 0 {name=l_MK15_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 150 0 0 {name=MK16
+L=2
+W=0.42
+nf=1
+mult=1
+ad=0.122
+pd=1.42
+as=0.122
+ps=1.42
+nrd=0.69
+nrs=0.69
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1320 180 2 0 {name=l_MK16_D lab=VBK}
+C {lab_pin.sym} 1280 150 0 0 {name=l_MK16_G lab=VBK}
+C {lab_pin.sym} 1320 120 2 0 {name=l_MK16_S lab=VDD}
+C {lab_pin.sym} 1320 150 2 0 {name=l_MK16_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 150 0 0 {name=MK17
+L=2
+W=0.42
+nf=1
+mult=1
+ad=0.122
+pd=1.42
+as=0.122
+ps=1.42
+nrd=0.69
+nrs=0.69
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1420 180 2 0 {name=l_MK17_D lab=VBK}
+C {lab_pin.sym} 1380 150 0 0 {name=l_MK17_G lab=VBK}
+C {lab_pin.sym} 1420 120 2 0 {name=l_MK17_S lab=VDD}
+C {lab_pin.sym} 1420 150 2 0 {name=l_MK17_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 150 0 0 {name=MK18
+L=2
+W=0.42
+nf=1
+mult=1
+ad=0.122
+pd=1.42
+as=0.122
+ps=1.42
+nrd=0.69
+nrs=0.69
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 180 2 0 {name=l_MK18_D lab=VBK}
+C {lab_pin.sym} 1480 150 0 0 {name=l_MK18_G lab=VBK}
+C {lab_pin.sym} 1520 120 2 0 {name=l_MK18_S lab=VDD}
+C {lab_pin.sym} 1520 150 2 0 {name=l_MK18_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 150 0 0 {name=MK19
+L=2
+W=0.42
+nf=1
+mult=1
+ad=0.122
+pd=1.42
+as=0.122
+ps=1.42
+nrd=0.69
+nrs=0.69
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 180 2 0 {name=l_MK19_D lab=VBK}
+C {lab_pin.sym} 1580 150 0 0 {name=l_MK19_G lab=VBK}
+C {lab_pin.sym} 1620 120 2 0 {name=l_MK19_S lab=VDD}
+C {lab_pin.sym} 1620 150 2 0 {name=l_MK19_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 150 0 0 {name=MK20
+L=2
+W=0.42
+nf=1
+mult=1
+ad=0.122
+pd=1.42
+as=0.122
+ps=1.42
+nrd=0.69
+nrs=0.69
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1720 180 2 0 {name=l_MK20_D lab=VBK}
+C {lab_pin.sym} 1680 150 0 0 {name=l_MK20_G lab=VBK}
+C {lab_pin.sym} 1720 120 2 0 {name=l_MK20_S lab=VDD}
+C {lab_pin.sym} 1720 150 2 0 {name=l_MK20_B lab=VDD}
+T {MN3A..MN3D, MK1..MK20: keep-alive bias VBK. MN3A..D, four nfet_01v8 W = 0.42 L = 4 in series, sink
+~100 nA (MN1's 1 uA by W/L). A single W 0.42 L 20 device gave a false operating point at ss_cold (VBK at
+0.07 V, 15 uA through it): the kit's long narrow bin. MK1..MK20 are twenty copies of the steering cell's
+keep-alive device (pfet_01v8 W = 0.42 L = 2, separate: a wide diode would not match, narrow pfets conduct
+more per um in weak inversion), so each keep-alive carries ~5 nA, 40 of them ~0.2 uA: what the outputs
+can take before the keep-alives' common-mode current costs the tone's error a full LSB.} 760 60 0 0 0.2 0.2 {}
 C {capa.sym} 100 100 0 0 {name=CWK
 m=1
 value=20f
@@ -342,7 +666,7 @@ C {lab_pin.sym} 1500 -30 2 0 {name=l_CK_p lab=VBK}
 C {lab_pin.sym} 1500 30 2 0 {name=l_CK_m lab=VDD}
 T {CK: cap_mim_m3_1 10 x 10 um (0.2 pF) from VBK to VDD, the keep-alives' source: holds VBK against
 the kicks of 40 keep-alive gates through their Cgd at every switch event (VBK's own conductance is
-six weak-inversion diodes, ~14 uS). Without it the latch bench stopped at a CLK fall at ss_cold
+twenty weak-inversion diodes, ~6 uS). Without it the latch bench stopped at a CLK fall at ss_cold
 ("timestep too small, trouble with node vbk").} 1400 60 0 0 0.2 0.2 {}
 C {iopin.sym} -900 250 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -900 270 0 0 {name=p2 lab=VSS}
