@@ -94,10 +94,10 @@ current). Least width keeps the gate charge that the latch moves small.} 260 -17
 T {MCP, MCN output cascodes: pfet_01v8_lvt W = N x wc, L = lc, gate VBO, body on W (the WOC well,
 reached through the Rsub estimate in benches). wc = 0.8 um, lc = 1.4 um from the cell_y22 sweep
 (N = 16, S node 111 fF as extracted, 500 kHz; design notes, Steering cell second cut):
-code-dependent |Y22_on - Y22_off| 5.6 nS worst corner (first cut 0.5 / 0.5: 15.9 nS), mostly
+code-dependent |Y22_on - Y22_off| 5.6 nS worst corner (first cut 0.5 / 0.5: 16.0 nS), mostly
 Im: 1.7 fF against 4.8 fF, because a longer cascode hides the S node better (gm ro up).
-Longer is headroom: unit |Vds| - |Vdsat| 0.147 V at ss_cold (0.1 V the floor; it falls 0.022 V
-per 0.4 um of lc), cascode margin 0.63 V at 0.5 V out. Width buys that margin back with little |dif|.} 260 40 0 0 0.2 0.2 {}
+Longer is headroom: unit |Vds| - |Vdsat| 0.148 V at ss_cold (0.1 V the floor; it falls 0.022 V
+per 0.4 um of lc), cascode margin 0.62 V at 0.5 V out. Width buys that margin back with little |dif|.} 260 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -500 -100 0 0 {name=MKP
 L=lk
 W=0.42
@@ -137,11 +137,13 @@ C {lab_pin.sym} 480 -100 0 0 {name=l_MKN_G lab=VBK}
 C {lab_pin.sym} 520 -130 2 0 {name=l_MKN_S lab=VDD}
 C {lab_pin.sym} 520 -100 2 0 {name=l_MKN_B lab=W}
 T {MKP, MKN keep-alives: pfet_01v8 W = 0.42, L = lk = 2 um, gate VBK, from VDD into each cascode's
-source, ~16 nA at tt whatever N. Without them the cascode just switched off floats and its source node
+source, ~4.5 nA whatever N. Without them the cascode just switched off floats and its source node
 discharges in subthreshold into the output it left (a 1/t tail, 0.05 LSB 490 ns after a full-scale
 step). Equal on both sides, so only common-mode; their Vds differs between on and off side
 (~0.2 V), a per-cell offset under 0.01 LSB. Same W in every cell: narrow pfets conduct more per um in weak inversion.
-I_k hardly moves Y22 (sweep: 8 to 29 nA change |dif| by 1 %).} -700 -420 0 0 0.2 0.2 {}
+I_k hardly moves Y22 (sweep: 2.4 to 8.9 nA change |dif| by 1 %). More I_k
+shortens the tail but is common-mode current in the outputs, which the tone's error counts
+against I_FS: 40 x 16 nA cost 2.3 LSB there; 40 x 4.5 nA cost 0.65.} -700 -420 0 0 0.2 0.2 {}
 C {iopin.sym} -620 -200 0 0 {name=p1 lab=S}
 C {ipin.sym} -620 -180 0 0 {name=p2 lab=GP}
 C {ipin.sym} -620 -160 0 0 {name=p3 lab=GN}
