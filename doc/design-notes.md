@@ -555,17 +555,18 @@ K1. The cascode just switched off floated: after a full-scale step the different
    off cascode's source node discharges in subthreshold through the cascode into the output it
    left, at a current C n VT / t that never sets a time constant. Fix: a keep-alive into each
    cascode's source (MKP, MKN in cayda_steer: pfet_01v8 W 0.42 L 2 from VDD, gate VBK), equal on
-   both sides, so the off cascode settles at its keep-alive current in tens of ns. tail_lsb 0.0029
-   tt, 0.0039 ss_cold, 0.0025 ff_hot (schematic array, step2_*); the row step_tail holds it.
+   both sides, so the off cascode settles at its keep-alive current. tail_lsb 0.0029 tt, 0.0039
+   ss_cold, 0.0025 ff_hot with 16 nA keep-alives (schematic array, build/i12/step2_C); 0.0066,
+   0.0094, 0.0053 with the final 4.5 nA (K8; extracted). The row step_tail holds it.
 K2. The first keep-alives scaled with N like every other width (W = N x 0.42) and the bias's VBK
    diode was one wide device (64 x 0.42 um): the N = 1 cell's keep-alive drew 18 nA against the
    N = 16 cell's 26 nA, and the diode 95 nA, about 1.07 uA in all against the 1 uA budget. Cause:
    in weak inversion a 0.42 um pfet_01v8 conducts several times more per um than a wide one.
-   Fix: one 0.42 um keep-alive a side in every cell whatever N, and six separate copies of it as
-   the diode in the bias (MK1..MK6): ~16 nA each at tt, 0.72 uA with the sink.
+   Fix: one 0.42 um keep-alive a side in every cell whatever N, and separate copies of it as
+   the diode in the bias (six then, twenty now, K8).
 K3. The keep-alive sink MN3 (nfet_01v8 W 0.42 L 21) stopped ngspice with "could not find a valid
    modelname". Cause: the kit's binned nfet_01v8 has no bin for that width beyond L = 20 um as the
-   sign-off command loads it. Fix: L = 20 (84 nA).
+   sign-off command loads it. Fix then: L = 20 (84 nA); see K9.
 K4. The bias's new pin VBK made xschem exit 10 with no message and a .subckt line without VBK.
    Cause: the pin list comes from xschem/cayda_bias.sym, which did not have it. Fix: VBK on the
    symbol. The same for cayda_steer (VBK, VDD); its top .subckt line now gets all of the symbol's
@@ -581,6 +582,24 @@ K7. With K6 mended, the latch bench at ss_cold stopped at the CLK fall at 0.76 u
    with the ideal reference, it ran). Cause: VBK is held only by six weak-inversion diodes and
    20 fF of wire, and the 40 keep-alive gates kick it through their Cgd whenever CP and CN swing.
    Fix: CK, 0.2 pF of cap_mim_m3_1 from VBK to VDD in the bias, as any bias line gets.
+
+K8. The first full sign-off run of the second cut (working tree at a9c8a3a, `signoff run -j 6`,
+   build/i12/full) failed the function rows: the tone's error 2.29 LSB at tt (limit 1). Cause: 40
+   keep-alives of 16 nA put 0.63 uA of common-mode current into the outputs; the row judges
+   I(OUTP) - I(OUTN) against (2k - 256) I_FS / 256 with I_FS = I(OUTP) + I(OUTN), so that current
+   reads as a 2 % gain error, 128 K / I_FS LSB at the ends. Fix: keep-alives of about 4.5 nA
+   (twenty diode copies in the bias): 0.71 LSB at tt, the tail 0.0094 LSB at ss_cold (section
+   Steering cell second cut). The issue's budget (1 uA of keep-alive) was set before this was seen.
+K9. The same run failed sfdr at ss_cold sample 3 (16.1 dBc) and model_match at ss_cold (105 LSB).
+   Cause: in the model bench's per-cell deck one operating point (cell 14 alone to OUTP) converged
+   to a false state: VBK at 0.07 V, VBO 0.94 V, 15 uA through MN3 (nfet_01v8 W 0.42 L 20) at
+   Vgs 0.58 V while MN1 on the same gate carried 32 nA; no warning. The kit's long narrow bin gives
+   current that the device cannot carry. Fix: MN3 as four W 0.42 L 4 in series (MN3A..D); the
+   model bench at ss_cold then gives model_match 0.038 LSB (build/i12/model4_ss). K7's "trouble
+   with node vbk" may have had the same cause; CK stays, as a bias line wants it.
+K10. The same run could not apply the fault cells_17_18_crossed: its patch held the old Xarr line
+   (no VBK). Fix: the patch remade against the new line; nothing in the project checks that the
+   patches apply beyond the sign-off command itself.
 
 ## Open
 
@@ -831,79 +850,90 @@ Tcl check, since it is the same sum, now taken by the model.
 
 What changed in cayda_steer: a keep-alive a side (MKP, MKN: pfet_01v8 W 0.42 L 2 from VDD into
 the cascode's source, gate VBK), and the cascodes at W = N x 0.8, L = 1.4 um (first cut N x 0.5,
-0.5). The bias gives VBK from six copies of the keep-alive device as a diode under MN3 (84 nA),
-decoupled by CK (0.2 pF to VDD). The keep-alives draw about 16 nA each at tt, 0.63 uA over the
-array, 0.72 uA with MN3: 1.3 uW at tt. Both sides' keep-alives flow into the outputs, and the
-replica in the bias has them too, so the units carry 2 % less and I_FS stays about 32 uA.
+0.5). The bias gives VBK from twenty copies of the keep-alive device as a diode under a four-high
+stack of nfet_01v8 0.42 / 4 (about 90 nA), decoupled by CK (0.2 pF to VDD). Each keep-alive
+carries about 4.3 nA at ss_cold (op, schematic), 0.17 uA over the array's 40, 0.26 uA with the
+diode. Both sides' keep-alives flow into the outputs, and the replica in the bias has them too.
 
-The floating cascode (V5). First cut, extracted, tt (build/i12/step0 at 9f9286e): the
-differential error after the full-scale step, against the value at the end of the hold, in LSB:
+How much keep-alive: enough to end the tail, little enough for the tone's error. The keep-alives
+are common-mode current in I(OUTP) + I(OUTN), which the row function takes as I_FS, while only
+the units' part is steered: the tone's error at a code k grows as (2k - 256) K / (2 I_FS) for a
+keep-alive total K, 128 K / I_FS LSB at the ends (K8). At 16 nA each (K = 0.63 uA) the tone's
+error was 2.29 LSB at tt; at about 4.5 nA it is 0.71 / 0.64 / 0.76 LSB at tt / ss_cold / ff_hot
+(build/i12/tone4_C, the design of 9130034, extracted), and the tail below meets its budget with 6 %
+to spare at ss_cold. Neither has much room: a smaller K lengthens the tail, a larger one the error.
+
+The floating cascode (V5). The differential error after the full-scale step 0 -> 255, against the
+value at the end of the hold, in LSB; the first cut extracted at tt (build/i12/step0 at 9f9286e),
+the second cut extracted at each corner (`signoff sim signoff/cayda.toml step --corner C --out
+build/i12/step4_C`, 2026-12-26, the design of cabdf93):
 
 | after the edge | 200 ns | 490 ns | 1 us | 1.5 us |
 |---|---|---|---|---|
-| first cut, 0 -> 255 | -0.126 | -0.0505 | -0.0179 | -0.0063 |
-| second cut, 0 -> 255, tt | -0.0160 | -0.0047 | -0.0012 | -0.0004 |
-| second cut, 0 -> 255, ss_cold | -0.0254 | -0.0069 | -0.0018 | -0.0005 |
-| second cut, 0 -> 255, ff_hot | -0.0128 | -0.0030 | -0.0010 | -0.0003 |
+| first cut, tt | -0.126 | -0.0505 | -0.0179 | -0.0063 |
+| second cut, tt | -0.0759 | -0.0066 | -0.0018 | -0.0007 |
+| second cut, ss_cold | -0.0929 | -0.0094 | -0.0024 | -0.0009 |
+| second cut, ff_hot | -0.0781 | -0.0052 | -0.0014 | -0.0006 |
 
-Second cut: `signoff sim signoff/cayda.toml step --corner C --out build/i12/step3_C` at ba0a239
-(array extracted): tail_lsb 0.0048 tt, 0.0069 ss_cold, 0.0036 ff_hot against the budget 0.01;
-settle 96.0 / 116.2 / 81.7 ns. What is left at ss_cold decays with about 300 ns: the off
-cascode's source reaching its keep-alive level through the cascode's own gate capacitance
-(W 12.8 x L 1.4 um at N = 16). A keep-alive twice as strong (lk 1, 29 nA) would cost 1.2 uA in
-all, over the 1 uA budget.
+tail_lsb (the worst of both steps from 490 ns on) 0.0066 tt, 0.0094 ss_cold, 0.0053 ff_hot
+against 0.01; settle 104.3 / 124.1 / 91.9 ns. With 16 nA keep-alives the tails were 0.0048 /
+0.0069 / 0.0036 (step3_C): what is left decays with a few hundred ns, the off cascode's source
+settling at its keep-alive current through the cascode's own capacitance (W 12.8 x L 1.4 um at
+N = 16).
 
 The sizing sweep (V7): benches/cell_y22.sp sweeps a second N = 16 cell over cascode width per unit
 wc, length lc and keep-alive length lk, with the S node's wiring as extracted from the drawn array
 (s8, 111.4 fF). Per point: Y22 of the output at 500 kHz steered to it (on) and away (off), drains
 at 0.2 V; their difference, the code-dependent part; and, drains at 0.5 V (the ss_cold output at
 I_FS + 8 %), the margins |Vds| - |Vdsat| of a unit source and of the on cascode. Runs:
-`signoff sim signoff/cayda.toml cell_y22 --corner C --schematic --out build/i12/y22f_C` at 996b66b for tt, ss_cold, ff_hot (schematic, no mismatch); the table by
-`tclsh tcl/y22_sweep.tcl` from the three run.log files, lk = 2 (I_k 15.8 nA at tt). Re in nS,
+`signoff sim signoff/cayda.toml cell_y22 --corner C --schematic --out build/i12/y22g_C` for tt,
+ss_cold, ff_hot, 2026-12-26, the design of cabdf93 (schematic, no mismatch); the table by
+`tclsh tcl/y22_sweep.tcl` from the three run.log files, lk = 2 (I_k 4.8 nA at tt). Re in nS,
 Im / w in fF; worst |dif| = sqrt(Re^2 + (w Im)^2) at the worst of the three corners:
 
 | wc | lc | I_k tt (nA) | on tt (nS, fF) | off tt (nS, fF) | dif tt (nS, fF) | worst \|dif\| (nS) | unit margin ss_cold (V) | cascode margin ss_cold (V) |
 |---|---|---|---|---|---|---|---|---|
-| 0.3 | 0.35 | 15.9 | 1.371, 9.33 | 0.046, 2.94 | 1.325, 6.39 | 21.60 | 0.311 | 0.483 |
-| 0.5 | 0.35 | 15.9 | 1.242, 10.40 | 0.056, 4.12 | 1.186, 6.29 | 21.59 | 0.331 | 0.472 |
-| 0.8 | 0.35 | 15.9 | 1.103, 11.94 | 0.074, 5.89 | 1.029, 6.05 | 20.97 | 0.353 | 0.454 |
-| 1.2 | 0.35 | 15.9 | 0.987, 14.11 | 0.104, 8.25 | 0.883, 5.86 | 20.41 | 0.371 | 0.439 |
-| 2.0 | 0.35 | 15.9 | 0.829, 18.61 | 0.185, 12.97 | 0.644, 5.64 | 19.70 | 0.392 | 0.420 |
-| 0.3 | 0.5 | 15.8 | 1.478, 7.55 | 0.037, 2.89 | 1.441, 4.66 | 15.43 | 0.212 | 0.570 |
-| 0.5 | 0.5 | 15.8 | 1.341, 8.82 | 0.044, 4.06 | 1.297, 4.76 | 15.91 | 0.230 | 0.565 |
-| 0.8 | 0.5 | 15.8 | 1.159, 10.53 | 0.058, 5.82 | 1.101, 4.71 | 15.88 | 0.253 | 0.550 |
-| 1.2 | 0.5 | 15.9 | 1.014, 12.80 | 0.081, 8.15 | 0.933, 4.65 | 15.78 | 0.271 | 0.536 |
-| 2.0 | 0.5 | 15.9 | 0.823, 17.38 | 0.142, 12.83 | 0.681, 4.55 | 15.55 | 0.293 | 0.518 |
-| 0.3 | 0.7 | 15.8 | 1.577, 6.30 | 0.032, 2.87 | 1.545, 3.43 | 11.56 | 0.163 | 0.608 |
-| 0.5 | 0.7 | 15.8 | 1.397, 7.62 | 0.038, 4.03 | 1.359, 3.59 | 12.04 | 0.180 | 0.605 |
-| 0.8 | 0.7 | 15.8 | 1.175, 9.45 | 0.050, 5.77 | 1.125, 3.68 | 12.35 | 0.204 | 0.592 |
-| 1.2 | 0.7 | 15.8 | 1.014, 11.85 | 0.069, 8.10 | 0.945, 3.75 | 12.64 | 0.223 | 0.579 |
-| 2.0 | 0.7 | 15.8 | 0.812, 16.56 | 0.118, 12.75 | 0.694, 3.82 | 12.95 | 0.246 | 0.562 |
-| 0.3 | 1.0 | 15.8 | 1.442, 5.02 | 0.026, 2.84 | 1.416, 2.18 | 7.43 | 0.127 | 0.628 |
-| 0.5 | 1.0 | 15.8 | 1.106, 6.07 | 0.029, 3.99 | 1.077, 2.08 | 6.93 | 0.144 | 0.627 |
-| 0.8 | 1.0 | 15.8 | 0.881, 7.91 | 0.038, 5.72 | 0.844, 2.19 | 7.21 | 0.169 | 0.617 |
-| 1.2 | 1.0 | 15.8 | 0.736, 10.34 | 0.051, 8.03 | 0.685, 2.31 | 7.60 | 0.188 | 0.606 |
-| 2.0 | 1.0 | 15.8 | 0.562, 15.14 | 0.085, 12.64 | 0.477, 2.50 | 8.19 | 0.212 | 0.591 |
-| 0.3 | 1.4 | 15.7 | 1.381, 4.33 | 0.022, 2.82 | 1.360, 1.51 | 5.27 | 0.099 | 0.638 |
-| 0.5 | 1.4 | 15.8 | 1.039, 5.57 | 0.026, 3.98 | 1.013, 1.59 | 5.44 | 0.122 | 0.635 |
-| 0.8 | 1.4 | 15.8 | 0.764, 7.37 | 0.034, 5.70 | 0.730, 1.67 | 5.57 | 0.147 | 0.626 |
-| 1.2 | 1.4 | 15.8 | 0.600, 9.78 | 0.046, 8.01 | 0.554, 1.77 | 5.87 | 0.167 | 0.617 |
-| 2.0 | 1.4 | 15.8 | 0.417, 14.57 | 0.076, 12.61 | 0.341, 1.95 | 6.42 | 0.191 | 0.604 |
+| 0.3 | 0.35 | 4.8 | 1.388, 9.36 | 0.075, 2.93 | 1.313, 6.43 | 21.72 | 0.312 | 0.479 |
+| 0.5 | 0.35 | 4.8 | 1.260, 10.44 | 0.108, 4.11 | 1.152, 6.33 | 21.73 | 0.332 | 0.468 |
+| 0.8 | 0.35 | 4.8 | 1.120, 11.98 | 0.167, 5.88 | 0.953, 6.10 | 21.12 | 0.354 | 0.451 |
+| 1.2 | 0.35 | 4.8 | 1.003, 14.14 | 0.264, 8.23 | 0.738, 5.91 | 20.59 | 0.372 | 0.435 |
+| 2.0 | 0.35 | 4.8 | 0.843, 18.64 | 0.514, 12.93 | 0.329, 5.72 | 19.98 | 0.393 | 0.416 |
+| 0.3 | 0.5 | 4.8 | 1.492, 7.56 | 0.059, 2.88 | 1.433, 4.67 | 15.48 | 0.213 | 0.566 |
+| 0.5 | 0.5 | 4.8 | 1.355, 8.83 | 0.083, 4.05 | 1.272, 4.78 | 15.97 | 0.231 | 0.560 |
+| 0.8 | 0.5 | 4.8 | 1.173, 10.54 | 0.127, 5.80 | 1.045, 4.74 | 15.97 | 0.254 | 0.546 |
+| 1.2 | 0.5 | 4.8 | 1.027, 12.82 | 0.201, 8.13 | 0.826, 4.69 | 15.90 | 0.272 | 0.532 |
+| 2.0 | 0.5 | 4.8 | 0.835, 17.40 | 0.386, 12.78 | 0.449, 4.62 | 15.77 | 0.294 | 0.514 |
+| 0.3 | 0.7 | 4.8 | 1.587, 6.30 | 0.050, 2.86 | 1.537, 3.44 | 11.59 | 0.163 | 0.604 |
+| 0.5 | 0.7 | 4.8 | 1.406, 7.62 | 0.069, 4.02 | 1.337, 3.60 | 12.08 | 0.181 | 0.601 |
+| 0.8 | 0.7 | 4.8 | 1.184, 9.46 | 0.105, 5.76 | 1.079, 3.70 | 12.41 | 0.205 | 0.588 |
+| 1.2 | 0.7 | 4.8 | 1.023, 11.86 | 0.164, 8.07 | 0.859, 3.78 | 12.73 | 0.224 | 0.575 |
+| 2.0 | 0.7 | 4.8 | 0.822, 16.57 | 0.312, 12.70 | 0.509, 3.87 | 13.13 | 0.247 | 0.558 |
+| 0.3 | 1.0 | 4.8 | 1.448, 5.02 | 0.039, 2.83 | 1.409, 2.19 | 7.46 | 0.128 | 0.623 |
+| 0.5 | 1.0 | 4.8 | 1.110, 6.07 | 0.051, 3.98 | 1.059, 2.09 | 6.96 | 0.145 | 0.623 |
+| 0.8 | 1.0 | 4.8 | 0.886, 7.91 | 0.076, 5.70 | 0.809, 2.20 | 7.26 | 0.170 | 0.612 |
+| 1.2 | 1.0 | 4.8 | 0.740, 10.34 | 0.117, 8.01 | 0.623, 2.34 | 7.66 | 0.189 | 0.602 |
+| 2.0 | 1.0 | 4.8 | 0.567, 15.14 | 0.217, 12.60 | 0.349, 2.53 | 8.32 | 0.213 | 0.587 |
+| 0.3 | 1.4 | 4.8 | 1.386, 4.33 | 0.033, 2.81 | 1.353, 1.52 | 5.30 | 0.100 | 0.634 |
+| 0.5 | 1.4 | 4.8 | 1.042, 5.56 | 0.045, 3.96 | 0.997, 1.60 | 5.47 | 0.123 | 0.630 |
+| 0.8 | 1.4 | 4.8 | 0.767, 7.37 | 0.067, 5.68 | 0.700, 1.68 | 5.62 | 0.148 | 0.622 |
+| 1.2 | 1.4 | 4.8 | 0.603, 9.78 | 0.102, 7.98 | 0.500, 1.80 | 5.94 | 0.168 | 0.613 |
+| 2.0 | 1.4 | 4.8 | 0.421, 14.57 | 0.188, 12.57 | 0.232, 2.00 | 6.55 | 0.192 | 0.600 |
 
-Reading it: the code-dependent part is mostly imaginary (w x 1.7 fF = 5.2 nS against 0.73 nS of
+Reading it: the code-dependent part is mostly imaginary (w x 1.7 fF = 5.3 nS against 0.70 nS of
 Re at the chosen point), and it falls with the cascode's length, since a longer cascode hides the
 S node behind more gm ro; width barely moves it but raises the code-independent part (off) and
 buys headroom. Length costs the unit sources' margin at ss_cold, 0.022 V per 0.4 um. Chosen: wc
-0.8, lc 1.4: worst |dif| 5.57 nS against 15.91 for the first cut's 0.5 / 0.5 (2.9 times less),
-unit margin 0.147 V at ss_cold (floor 0.1 V), cascode margin 0.63 V. At lc 1.4, wc 0.5 gives
-5.44 nS with 0.122 V, and wc 0.3 crosses the floor (0.099 V; its N = 1 cascodes are also under
+0.8, lc 1.4: worst |dif| 5.62 nS against 15.97 for the first cut's 0.5 / 0.5 (2.8 times less),
+unit margin 0.148 V at ss_cold (floor 0.1 V), cascode margin 0.62 V. At lc 1.4, wc 0.5 gives
+5.47 nS with 0.123 V, and wc 0.3 sits on the floor (0.100 V; its N = 1 cascodes are also under
 the kit's least lvt width). The keep-alive's current hardly moves Y22: at wc 0.8, lc 1.4, lk 1, 2
-and 4 (28.9, 15.8, 8.0 nA) give 5.56, 5.57 and 5.61 nS; lk is set by the tail and the power.
+and 4 (8.9, 4.8, 2.4 nA) give 5.61, 5.62 and 5.66 nS; the keep-alive is set by the tail and K8.
+The same sweep with 16 nA keep-alives (y22f_C, at 996b66b) chose the same point (5.57 nS).
 
 The cost in the code-independent part: each side carries more cascode junction and gate edge, so
-zout falls by about 10 %: array_zout and zout 5.51 / 5.29 / 5.72 MOhm at tt / ss_cold / ff_hot
-(build/i12/zout_C at 996b66b, extracted; the layout notes give the same from the array alone)
-against the first cut's 6.12 / 5.87 / 6.33 in CI of 19e0d7f.
+zout falls by about 10 %: zout 5.51 / 5.29 / 5.72 MOhm at tt / ss_cold / ff_hot (build/i12/zout_C
+at 996b66b, extracted; array_zout in the layout notes gives the same) against the first cut's
+6.12 / 5.87 / 6.33 in CI of 19e0d7f. CI's figures are in the README.
 
 The bench reference (V8): every bench takes IREF through benches/iref_mirror.inc (the bench notes,
 section The bench reference). IREF sits at 0.370 V at ss_cold, 0.591 tt, 0.859 ff_hot (op,
