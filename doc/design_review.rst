@@ -7,8 +7,9 @@ specification (M1 to M4) and of the built IP (V1 to V11). Severity: *high*, a ro
 specification fails or cannot be judged; *medium*, a figure says more than its check shows, or a
 budget is missed; *low*, a harness or document defect that leaves every figure right.
 
-"CI" is ``.ci/run`` on a clean clone of commit 19e0d7f with an empty HOME, 2026-12-25;
-its sign-off folders are build/signoff/cayda and build/signoff/cayda_array of that clone.
+"CI" is ``.ci/run`` on a clean clone of commit 19e0d7f with an empty HOME, 2026-12-25, and "CI2"
+the same on a clean clone of commit cabdf93, 2026-12-26 (the steering cell's second cut); their
+sign-off folders are build/signoff/cayda and build/signoff/cayda_array of each clone.
 Whole-IP figures are extracted (the array drawn and extracted, the other blocks schematic);
 the model's are marked model. Details are in the CAYDA design notes, under the section named.
 
@@ -217,29 +218,36 @@ the model's are marked model. Details are in the CAYDA design notes, under the s
      - tests/all.tcl; the tests notes, The suite's checks
      - handled
    * - V5
-     - the off-side cascode source floats after every switch event
+     - the off-side cascode source floats after every switch event (0.0505 LSB at 490 ns, tt)
      - medium
-     - keep-alive in the steering cell's second cut
-     - not built
-     - open: the steering cell's second cut
+     - keep-alives of about 4.5 nA from VDD into each cascode's source (cayda_steer MKP, MKN; VBK
+       from the bias); their common-mode current costs the tone's error 0.66 LSB (design notes K8)
+     - row step_tail (signoff/cayda.toml, <= 0.01 LSB): CI2 0.0066 / 0.0094 / 0.0053 LSB at tt /
+       ss_cold / ff_hot; tests/post.test (post-step-tail*); design notes, Steering cell second cut
+     - handled, 6 % margin at ss_cold
    * - V6
      - the steering row's taps hang on local interconnect
      - medium
-     - strap every tap stripe in metal 1
-     - not built
-     - open: the array redrawn with the second cut
+     - every tap stripe of the steering row and the array's column p-taps strapped in metal 1 with
+       contacts along the length; the substrate estimate takes the strap (48.65 Ohm for the array)
+     - CI2 ``signoff run signoff/cayda_array.toml``: DRC clean, LVS 376 devices and 48 ports;
+       tests/layout.test (strap and contact coverage); layout notes, The steering cell's second cut
+     - handled
    * - V7
      - the cascode characterised by Y22, not sized by it
      - medium
-     - a recorded sweep of cascode W and L on the code-dependent Y22
-     - not built
-     - open: the steering cell's second cut
+     - a sweep of cascode W, L and keep-alive current on cell_y22 at three corners; chosen W = N x 0.8,
+       L = 1.4 um: code-dependent |Y22| at 500 kHz 5.62 nS against 15.97, unit margin 0.148 V at ss_cold
+     - benches/cell_y22.sp, tcl/y22_sweep.tcl (tests/y22_sweep.test); design notes, Steering cell
+       second cut (the table); zout in CI2 5.30 to 5.73 MOhm (first cut 5.87 to 6.33)
+     - handled
    * - V8
      - the reference pin sits at 0.36 V at ss_cold
      - medium
-     - the benches' reference through a kit NMOS mirror
-     - not built
-     - open: the steering cell's second cut
+     - every bench takes IREF through a kit nfet_01v8 mirror (benches/iref_mirror.inc); the
+       datasheet gives the pin's voltage (0.37 to 0.86 V) and the compliance a reference needs
+     - every whole-IP row in CI2; op's iref_v and margin_mirror_v; datasheet, The reference pin
+     - handled
    * - V9
      - the corner crossings were never run
      - medium

@@ -76,51 +76,58 @@ frame and latency, and the main plots (DNL and INL, the step, the model's spectr
 It is generated (`make datasheet RUN_NAME=...`, tcl/datasheet.tcl and tcl/plots.tcl) from the
 outputs of a sign-off run.
 
-Run "CI" is `.ci/run` on a clean clone of commit 19e0d7f with an empty HOME, 2026-12-25: `signoff
-run signoff/cayda.toml` SIGNOFF PASS (20 of 20 rows, 3 of 3 planted faults, the lock compared),
-`signoff run signoff/cayda_array.toml` SIGNOFF PASS (DRC, LVS, extraction, array_zout, the layout
-fault), and the draw check after it (`make draw-check`). The worst figure of each row and its
-margin (tt / ss_cold / ff_hot; worst of 5 samples where the row has samples):
+Run "CI" is `.ci/run` on a clean clone of commit cabdf93 with an empty HOME, 2026-12-26: `signoff
+run signoff/cayda.toml` SIGNOFF PASS (21 of 21 rows, the project's own step_tail among them, 3 of
+3 planted faults, the lock compared), `signoff run signoff/cayda_array.toml` SIGNOFF PASS (DRC,
+LVS, extraction, array_zout, the layout fault), and the draw check after it (`make draw-check`).
+The worst figure of each row and its margin (tt / ss_cold / ff_hot; worst of 5 samples where the
+row has samples):
 
 | row | figure | limit | worst (where) | least margin | source |
 |---|---|---|---|---|---|
-| dnl | ramp.dnl_lsb | <= 0.5 LSB | 0.155 (tt sample 3); 0.090 to 0.155 over 15 | 0.345 LSB | extracted |
-| inl | ramp.inl_lsb | <= 1.0 LSB | 0.332 (tt sample 3); 0.101 to 0.332 | 0.668 LSB | extracted |
-| zout, zout_stretch | zout.zdiff_mohm | >= 1.0 MOhm (stretch 3.0) | 5.870 (ss_cold); 6.121 at tt | 4.87 MOhm (stretch 2.87) | extracted |
-| settle | step.settle_ns | <= 250 ns | 122.0 (ss_cold); 101.1 at tt | 128 ns | extracted |
-| ifs | step.ifs_ua | 29.44 to 34.56 uA | 32.132 to 32.299 | 2.26 uA | extracted |
-| power | tone.power_uw | <= 150 uW, tt | 66.27 | 83.7 uW | extracted |
-| function_tt, function | tone.error_lsb | <= 1.0 LSB | 0.054 (ss_cold); 0.044 at tt | 0.946 LSB | extracted |
-| sfdr, sfdr_stretch | model.sfdr_dbc | >= 50 dBc (stretch 58) | 67.22 (tt sample 3); 67.22 to 67.39 over 15 | 17.2 dB (stretch 9.2) | model |
-| model_match | model.error_lsb | <= 0.25 LSB | 0.101 (ss_cold); 0.085 at tt, 0.073 at ff_hot | 0.149 LSB | model against extracted |
+| dnl | ramp.dnl_lsb | <= 0.5 LSB | 0.160 (tt sample 3); 0.095 to 0.160 over 15 | 0.340 LSB | extracted |
+| inl | ramp.inl_lsb | <= 1.0 LSB | 0.252 (tt sample 2); 0.123 to 0.252 | 0.748 LSB | extracted |
+| zout, zout_stretch | zout.zdiff_mohm | >= 1.0 MOhm (stretch 3.0) | 5.300 (ss_cold); 5.517 at tt, 5.727 at ff_hot (first cut 5.870 to 6.334) | 4.30 MOhm (stretch 2.30) | extracted |
+| settle | step.settle_ns | <= 250 ns | 124.1 (ss_cold); 104.3 at tt | 126 ns | extracted |
+| step_tail (the project's own) | step.tail_lsb | <= 0.01 LSB | 0.0094 (ss_cold); 0.0066 at tt, 0.0053 at ff_hot (first cut 0.0505 at tt) | 0.0006 LSB | extracted |
+| ifs | step.ifs_ua | 29.44 to 34.56 uA | 31.442 to 32.295 | 2.00 uA | extracted |
+| power | tone.power_uw | <= 150 uW, tt | 65.81 | 84.2 uW | extracted |
+| function_tt, function | tone.error_lsb | <= 1.0 LSB | 0.763 (ff_hot); 0.706 at tt | 0.237 LSB | extracted |
+| sfdr, sfdr_stretch | model.sfdr_dbc | >= 50 dBc (stretch 58) | 64.67 (tt sample 2); 64.67 to 67.37 over 15 | 14.7 dB (stretch 6.7) | model |
+| model_match | model.error_lsb | <= 0.25 LSB | 0.038 (ss_cold); 0.030 at tt, 0.022 at ff_hot | 0.212 LSB | model against extracted |
 | logic_bench, logic_reset | logic.failures, logic.reset_unknowns | 0 | 0, 0 | | RTL |
 | flow_drc, flow_antenna | flow.drc_violations, flow.antenna_violations | 0 | 0, 0 | | flow (routed) |
 | flow_period, flow_derate | flow.period_ns, flow.derate_pct | <= 500 ns, >= 5 % | 500, 5 | | flow |
 | flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | flow.*_slack_*_ns | >= 0 ns | 247.01, 249.34, 248.36, 249.47 | 247.01 ns | flow (routed) |
-| array_zout | array_zout.zdiff_mohm | >= 1.0 MOhm | 5.870 (ss_cold) | 4.87 MOhm | extracted array, schematic bias and load |
+| array_zout | array_zout.zdiff_mohm | >= 1.0 MOhm | 5.300 (ss_cold) | 4.30 MOhm | extracted array, schematic bias and load |
+
+The steering cell's second cut (issue 12) moved these against the first cut's CI: the keep-alives
+end the floating cascode's tail (step_tail 0.0505 -> 0.0066 LSB at tt), but their common-mode
+current reads as a gain error in the tone's error (0.044 -> 0.706 LSB at tt, design notes K8); the
+longer, wider cascode cuts the code-dependent Y22 at 500 kHz 2.8 times and costs about 10 % of
+zout. The design notes, section Steering cell second cut, hold the sizing table.
 
 The model takes each cell's current from the transistors' own mismatch draw at the seed: in CI,
-every cell's current in the model is within 0.0041 LSB of its step in the ramp's settled levels
-(sample 1 at each corner), and at every one of the 15 seeds the model's SFDR is within 0.07 dB of
+every cell's current in the model is within 0.0015 LSB of its step in the ramp's settled levels
+(sample 1 at each corner), and at every one of the 15 seeds the model's SFDR is within 0.24 dB of
 the ramp's own levels played the same tone (sfdr_static_dbc); the design notes, section The model
-on the transistors' own draw, hold both tables. The five seeds all sit at the tone's own
-quantisation (67.2 to 67.4 dBc); over 30 seeds at tt the model gives 60.0 to 67.4 dBc (median
-65.3), so the stretch's real margin there is 2.0 dB, not 9.2 (model, `signoff sim
-signoff/cayda.toml model --corner tt --samples 30`, 2026-12-25). The model reports its own
-impedance at 500 kHz, code 128: 5.709 / 5.423 / 5.961 MOhm against the array's 6.123 / 5.871 /
-6.335 MOhm (CI).
+on the transistors' own draw, hold the first cut's tables (CI of 19e0d7f). Over 30 seeds at tt the
+first cut's model gave 60.0 to 67.4 dBc (median 65.3), so the stretch's real margin was 2.0 dB;
+that study has not been rerun on the second cut (model, `signoff sim signoff/cayda.toml model
+--corner tt --samples 30`, 2026-12-25).
 
 Planted faults, each on a patched copy in the same CI run: the bias reference from 7 of its 8
-units, caught by ifs at every corner (36.71 to 36.90 uA); the gate lines of binary cells 17 and 18
-crossed at Xarr, caught by model_match at every corner (4.069 to 4.073 LSB); the thermometer
+units, caught by ifs at every corner (35.83 to 36.82 uA); the gate lines of binary cells 17 and 18
+crossed at Xarr, caught by model_match at every corner (3.931 to 4.023 LSB); the thermometer
 decoder off by one, caught by logic_bench (8,053 failures); in the drawn array, a unit wired to its
 neighbour's track, caught by LVS. The fitter's figures at each corner and the model's parameters
 are in the design notes, sections The Y22 fitter and The model's admittances.
 
 Recorded runs outside CI, in the datasheet with their commands: the continuous-time spectrum of the
-whole IP over a 1024-sample tone at tt (65.19 dBc on transistors with the array extracted, 65.21 from the model, both in bin 85), and the six corner crossings, where every row
-and budget holds (worst: settle 129.1 ns and the code-255 output 0.476 V at ff, 85 C, 1.98 V with
-res and cap high).
+whole IP over a 1024-sample tone at tt (section Recorded runs beyond the sign-off of the datasheet,
+first and second cut), and the six corner crossings of the first cut, where every row and budget
+held (worst: settle 129.1 ns and the code-255 output 0.476 V at ff, 85 C, 1.98 V with res and cap
+high); the crossings have not been rerun on the second cut.
 
 R2 at every corner (the latch bench, `signoff sim signoff/cayda.toml latch --corner C --schematic`,
 2026-12-25, schematic, the bench's 1 ns clock edges): the crossing of each latch's GP and GN against

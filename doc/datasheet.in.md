@@ -79,12 +79,12 @@ datasheet carries a real reference's compliance.
 
 | corner | IREF pin voltage | the bench mirror's output margin, Vds - Vdsat | current it sinks there |
 |---|---|---|---|
-| tt | 0.591 V | 0.498 V | 0.999 uA |
-| ss_cold | 0.370 V | 0.284 V | 0.985 uA |
-| ff_hot | 0.859 V | 0.749 V | 1.013 uA |
+| tt | 0.588 V | 0.494 V | 0.999 uA |
+| ss_cold | 0.367 V | 0.281 V | 0.985 uA |
+| ff_hot | 0.856 V | 0.745 V | 1.012 uA |
 
-Run: `signoff sim signoff/cayda.toml op --corner C --schematic --out build/iref/op2_C` for C = tt,
-ss_cold, ff_hot (2026-12-26, commit da3cb34 with the mirror; schematic, no mismatch, code 255).
+Run: `signoff sim signoff/cayda.toml op --corner C --schematic --out build/i12/op5_C` for C = tt,
+ss_cold, ff_hot (2026-12-26, the design of commit cabdf93; schematic, no mismatch, code 255).
 
 A user's reference must sink 1 uA with its output anywhere from 0.30 to 0.95 V: the pin's 0.37 to
 0.86 V over the corners, with about 0.07 V to spare below and 0.09 V above. A single NMOS mirror
