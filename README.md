@@ -129,16 +129,17 @@ first and second cut), and the six corner crossings of the first cut, where ever
 held (worst: settle 129.1 ns and the code-255 output 0.476 V at ff, 85 C, 1.98 V with res and cap
 high); the crossings have not been rerun on the second cut.
 
-R2 at every corner (the latch bench, `signoff sim signoff/cayda.toml latch --corner C --schematic`,
-2026-12-25, schematic, the bench's 1 ns clock edges): the crossing of each latch's GP and GN against
-V(S) - |Vt,sw| - 0.1 V, V(S) the cell's steady source and Vt,sw the threshold of the harder-to-turn-on
-switch at the crossing. Both switches conduct at every crossing.
+R2 at every corner (the latch bench, `signoff sim signoff/cayda.toml latch --corner C --schematic
+--out build/i12/latch5_C`, 2026-12-26, the design of cabdf93, schematic, the bench's 1 ns clock
+edges): the crossing of each latch's GP and GN against V(S) - |Vt,sw| - 0.1 V, V(S) the cell's
+steady source and Vt,sw the threshold of the harder-to-turn-on switch at the crossing. Both
+switches conduct at every crossing.
 
 | corner | crossing_v (worst of 4) | bound V(S) - Vt,sw - 0.1 V (least) | margin (least) |
 |---|---|---|---|
-| tt | 0.090 | 0.809 | 0.719 |
-| ss_cold | 0.055 | 0.501 | 0.446 |
-| ff_hot | 0.138 | 1.149 | 1.011 |
+| tt | 0.093 | 0.919 | 0.827 |
+| ss_cold | 0.058 | 0.595 | 0.537 |
+| ff_hot | 0.143 | 1.279 | 1.137 |
 
 Simulation cost (the design notes, section Simulation time; `make ci-cost` after `make test`): CI
 took 36.7 minutes wall on 8 cores (budget 45), its ngspice runs 226.6 CPU core-minutes (budget
