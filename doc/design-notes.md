@@ -603,6 +603,14 @@ K10. The same run could not apply the fault cells_17_18_crossed: its patch held 
 
 ## Open
 
+- The keep-alives trade two figures with little room on either side: step_tail 0.0094 LSB at
+  ss_cold against 0.01, and the tone's error 0.76 LSB at ff_hot against 1, most of it the
+  keep-alives' common-mode current read against I_FS (K8). A keep-alive current that scaled with
+  each cell's capacitance, or none in the small binary cells, would give both more room; neither
+  was tried.
+- The corner crossings (section Corner crossings) and the 30-seed SFDR study were run on the first
+  cut only.
+
 - The simulation budget (section Simulation time): the ramp's 118,984 to 124,189 iterations a
   run at tt against 60,000, and CI's 226.6 core-minutes against 200 (CI on a clean clone of
   19e0d7f); CI's wall time (36.7 minutes) is within 45. It needs fewer clocked cells or
