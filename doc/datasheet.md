@@ -86,12 +86,12 @@ datasheet carries a real reference's compliance.
 
 | corner | IREF pin voltage | the bench mirror's output margin, Vds - Vdsat | current it sinks there |
 |---|---|---|---|
-| tt | 0.591 V | 0.498 V | 0.999 uA |
-| ss_cold | 0.370 V | 0.284 V | 0.985 uA |
-| ff_hot | 0.859 V | 0.749 V | 1.013 uA |
+| tt | 0.588 V | 0.494 V | 0.999 uA |
+| ss_cold | 0.367 V | 0.281 V | 0.985 uA |
+| ff_hot | 0.856 V | 0.745 V | 1.012 uA |
 
-Run: `signoff sim signoff/cayda.toml op --corner C --schematic --out build/iref/op2_C` for C = tt,
-ss_cold, ff_hot (2026-12-26, commit da3cb34 with the mirror; schematic, no mismatch, code 255).
+Run: `signoff sim signoff/cayda.toml op --corner C --schematic --out build/i12/op5_C` for C = tt,
+ss_cold, ff_hot (2026-12-26, the design of commit cabdf93; schematic, no mismatch, code 255).
 
 A user's reference must sink 1 uA with its output anywhere from 0.30 to 0.95 V: the pin's 0.37 to
 0.86 V over the corners, with about 0.07 V to spare below and 0.09 V above. A single NMOS mirror
@@ -210,24 +210,30 @@ relative to the project.
 ### Continuous-time spectrum, transistors against the model
 
 The model's SFDR is read at settled samples, so it cannot see the charge each switching edge puts
-into the loads. `make sfdr-transistor` (2026-12-25, 23:08 to 00:03, at commit 8b7d65f: the clock
-a PWL; tt, no mismatch, one thread) simulates the whole IP over a coherent -1 dBFS tone of 1024
-samples, 51 cycles (99.6 kHz), and takes the spectrum of the continuous V(OUTP) - V(OUTN) to 1 MHz
-(tcl/spectrum.tcl: exact means over 2^15 bins, droop corrected); the model runs over the same
-record. Record: build/sfdr_transistor/sfdr_record.txt.
+into the loads. `make sfdr-transistor` simulates the whole IP over a coherent -1 dBFS tone of 1024
+samples, 51 cycles (99.6 kHz), at tt with no mismatch on one thread, and takes the spectrum of the
+continuous V(OUTP) - V(OUTN) to 1 MHz (tcl/spectrum.tcl: exact means over 2^15 bins, droop
+corrected); the model runs over the same record. The transistor run is `signoff sim
+signoff/cayda.toml sfdr_tr --corner tt --samples 0 -j 1 --out build/sfdr_transistor/tr`, the
+model's parameters `signoff sim signoff/cayda.toml model --corner tt --samples 0 --out
+build/sfdr_transistor/model`, then benches/model_cont_tb.sv; record
+build/sfdr_transistor/sfdr_record.txt. Both cuts, the array extracted (first cut: the run of
+2026-12-25, 23:08 to 00:03, at commit 8b7d65f, clock a PWL; second cut: 2026-12-26, 03:26 to
+04:32, the design of commit cabdf93, beside another sign-off run for most of its time):
 
-| | extracted (whole IP, array extracted) | model |
-|---|---|---|
-| run | `signoff sim signoff/cayda.toml sfdr_tr --corner tt --samples 0 -j 1 --out build/sfdr_transistor/tr` | parameters of `signoff sim signoff/cayda.toml model --corner tt --samples 0 --out build/sfdr_transistor/model`, then benches/model_cont_tb.sv |
-| SFDR, continuous, to 1 MHz | 65.19 dBc | 65.21 dBc |
-| largest spur | bin 85 (166 kHz) | bin 85 |
-| the same wave at the judged instants | 64.23 dBc (bin 399) | 64.23 dBc (bin 399) |
-| cost | 553,373 transient iterations, 51.6 CPU minutes | about 3 minutes |
+| | first cut, transistors | first cut, model | second cut, transistors | second cut, model |
+|---|---|---|---|---|
+| SFDR, continuous, to 1 MHz | 65.19 dBc | 65.21 dBc | 65.20 dBc | 65.21 dBc |
+| largest spur | bin 85 (166 kHz) | bin 85 | bin 85 (166 kHz) | bin 85 |
+| the same wave at the judged instants | 64.23 dBc (bin 399) | 64.23 dBc (bin 399) | 64.23 dBc (bin 399) | 64.23 dBc (bin 399) |
+| transistors less model, largest | -81.9 dBc (H5) | | -83.7 dBc (H5) | |
+| cost | 553,373 transient iterations, 51.6 CPU minutes | about 3 minutes | 555,849 transient iterations, 65.9 CPU minutes (shared machine) | about 3 minutes |
 
-Both are set by the tone's own 8-bit quantisation. The transistors' spectrum less the model's
-(gain and delay matched) is largest at the 5th harmonic, -81.9 dBc: the edges' charge, about 16 dB
-under the largest spur. One run, tt, no mismatch; no other corner or seed was run. (An earlier run
-with the PULSE clock, before I14 of the design notes, gave 65.20 dBc, the same spur.)
+Both cuts are set by the tone's own 8-bit quantisation. The transistors' spectrum less the model's
+(gain and delay matched) is largest at the 5th harmonic: the edges' charge, -81.9 dBc in the first
+cut and -83.7 dBc in the second, about 18 dB under the largest spur. One run a cut, tt, no
+mismatch; no other corner or seed was run. (An earlier first-cut run with the PULSE clock, before
+I14 of the design notes, gave 65.20 dBc, the same spur.) The plots are the second cut's.
 
 ![continuous spectrum, transistors](cayda_sfdr_transistor.png)
 

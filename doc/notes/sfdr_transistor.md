@@ -47,6 +47,27 @@ apart at the two ends, likely the simulator's own time steps), and 0.02 to 0.07 
 one-off error inside one period it moves no bin by more than 2 x its area / T_rec, -122 dBc of
 the fundamental.
 
+## The second cut
+
+`make sfdr-transistor`, 2026-12-26, 03:26 to 04:36, on the steering cell's second cut (the design
+of commit cabdf93: keep-alives, cascodes N x 0.8 / 1.4, the bench reference mirror), the array
+extracted, tt, no mismatch, one thread, beside a full sign-off run for most of its time:
+
+| | transistors | model |
+|---|---|---|
+| SFDR of V(OUTP) - V(OUTN), continuous, to 1 MHz | 65.20 dBc | 65.21 dBc |
+| largest spur | bin 85 (harmonic 343), -65.20 dBc | bin 85, -65.21 dBc |
+| settled-sample SFDR of the same wave | 64.23 dBc (bin 399) | 64.23 dBc (bin 399) |
+| fundamental | 351.84 mV | 351.86 mV |
+| transistors less model, largest | bin 255 (H5), -83.68 dBc | |
+| cost | 555,849 transient iterations, 108,029 accepted and 22,995 rejected time points, 65.9 CPU minutes | |
+
+Against the first cut (section Results): the same spur and the same SFDR within 0.01 dB; the
+edges' charge (the difference spectrum's largest line) 1.8 dB lower. The fundamental is 2.3 %
+larger: the bench reference's mirror and the keep-alives' replica move I_FS. The CPU minutes are
+not comparable with the first cut's 51.6: the machine was shared. The first cut's folders were
+kept aside as build/sfdr_transistor_cut1 on this machine (not committed).
+
 ## The record
 
 One period of a coherent -1 dBFS tone: 1024 samples, 51 cycles, 99.6 kHz at 2 MS/s
