@@ -63,8 +63,9 @@ extracted, tt, no mismatch, one thread, beside a full sign-off run for most of i
 | cost | 555,849 transient iterations, 108,029 accepted and 22,995 rejected time points, 65.9 CPU minutes | |
 
 Against the first cut (section Results): the same spur and the same SFDR within 0.01 dB; the
-edges' charge (the difference spectrum's largest line) 1.8 dB lower. The fundamental is 2.3 %
-larger: the bench reference's mirror and the keep-alives' replica move I_FS. The CPU minutes are
+edges' charge (the difference spectrum's largest line) 1.8 dB lower. The fundamental is 1.6 %
+smaller (351.84 against 357.53 mV): the first cut's ideal reference also sank its 100 MOhm's few
+nA, and the replica's keep-alives take about 1 % of the reference units' current. The CPU minutes are
 not comparable with the first cut's 51.6: the machine was shared. The first cut's folders were
 kept aside as build/sfdr_transistor_cut1 on this machine (not committed).
 
