@@ -22,6 +22,9 @@ v(xdut.xarr.s0) .. s19. tcl/post.tcl's step mode judges the locked row:
 - final value: Vd at the frame's judged sample just before the next switching edge, t_s(jl);
   settled swing: that value less Vd at the judged sample before the step; one LSB is the swing
   over 255, each step in LSBs of its own swing;
+- tail_lsb (the project's own row step_tail, <= 0.01 LSB): the largest |Vd - final| in LSB from
+  490 ns after each full-scale step's edge to that judged sample, the worst step's; what a cascode
+  left floating after the edge leaves in the output;
 - a step that never settles is an error, not a figure: if Vd is still outside the band in the
   second half of its judged interval there is no settled final value to judge against, so post
   exits 1 naming the step ("does not settle"); it can never read as met. A late glitch in the first
@@ -56,7 +59,9 @@ about 10 ns of latch and switch delay, is about 105 ns; the step gives 112.4 ns.
 These step figures are schematic and were taken with the deck's TMAX of 50 ns, which reads the
 settling crossing early (the CAYDA design notes, I11). The step deck now has TMAX 1 ns; with the
 array extracted CI gives settle_ns 101.1 / 122.0 / 85.3 ns and s_dip_mv 326 / 260 / 393 mV (tt /
-ss_cold / ff_hot; the design notes, section The whole IP with the array extracted).
+ss_cold / ff_hot; the design notes, section The whole IP with the array extracted). The second cut
+of the steering cell (CI on a clean clone of cabdf93) gives settle_ns 104.3 / 124.1 / 91.9 ns and
+tail_lsb 0.0066 / 0.0094 / 0.0053 LSB, against 0.0505 LSB at tt for the first cut.
 
 ## The S-node dip (N4; R2 seen from the cell)
 
