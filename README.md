@@ -142,9 +142,10 @@ switches conduct at every crossing.
 | ff_hot | 0.143 | 1.279 | 1.137 |
 
 Simulation cost (the design notes, section Simulation time; `make ci-cost` after `make test`): CI
-took 36.7 minutes wall on 8 cores (budget 45), its ngspice runs 226.6 CPU core-minutes (budget
-200, missed) and the ramp 118,984 to 124,189 transient iterations a run at tt (budget 60,000,
-missed by about 2x); both misses are on signoff/pending (ci_budget).
+on a clean clone of 40d2935 (the same design and figures as cabdf93, both SIGNOFF PASS) took 49.4
+minutes wall on 8 cores (budget 45, missed), its ngspice runs 289.7 CPU core-minutes (budget 200,
+missed) and the ramp 119,900 to 123,328 transient iterations a run at tt (budget 60,000, missed by
+about 2x); all three misses are on signoff/pending (ci_budget).
 
 ## Use
 

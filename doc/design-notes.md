@@ -199,6 +199,30 @@ machine; CI <= 45 minutes wall on 8 cores. Counts are ngspice's `rusage all`, wh
 prints; the ramp's, step's and tone's post-processing print tran_iterations, tran_accepted,
 tran_rejected and analysis_cpu_s as bench figures (not rows).
 
+CI of issue 12 (the steering cell's second cut): `.ci/run` on a clean clone of commit 40d2935
+with an empty HOME, 2026-12-26, on this machine's 8 cores, idle but for the last four minutes of
+a model run in its first minutes: 2962 s wall (49.4 minutes), exit 0, both configurations SIGNOFF
+PASS. `make ci-cost` on that clone:
+
+| bench folder | runs | transient iterations a run | CPU core-minutes | wall minutes |
+|---|---|---|---|---|
+| cayda/spec/ramp | 15 | 119,900 to 128,479 (tt: 119,900 to 123,328) | 230.6 | 231.8 |
+| cayda/spec/model | 399 decks (18 runs) | 0 to 32,188 | 13.5 | 16.7 |
+| cayda/spec/tone | 3 | 34,555 to 35,184 | 13.6 | 13.8 |
+| cayda/spec/step | 3 | 22,342 to 22,602 | 10.0 | 10.3 |
+| cayda/faults/cells_17_18_crossed/run/spec/model (the planted fault) | 69 decks (3 runs) | 0 to 32,386 | 12.7 | 13.5 |
+| cayda/faults/bias_7_of_8/run/spec/step (the planted fault) | 3 | 22,336 to 22,600 | 9.0 | 9.2 |
+| cayda/spec/zout | 3 | 0 (.ac) | 0.3 | 0.5 |
+| cayda_array/spec/array_zout | 3 | 0 (.ac) | 0.0 | 0.1 |
+| all | 498 | | 289.7 | 296.0 |
+
+Against the budget: the iterations are those of issue 11 within 1 %, but a ramp run took 840 to
+890 s of CPU against about 740 (the extracted array and the bias carry 64 more devices and the
+strapped taps' capacitance), so the 15 runs, two waves on 8 cores, take about 30 minutes, and CI
+49.4 minutes against 45: missed, on signoff/pending with the core-minutes (289.7 against 200) and
+the iterations. A first CI of the same design (a clean clone of cabdf93) took 49.7 minutes with
+the transistor spectrum running beside it; its figures are the same to the last digit.
+
 CI of issue 11: `.ci/run` on a clean clone of commit 19e0d7f with an empty HOME, 2026-12-25, on
 this machine's 8 cores, nothing else running: 2203 s wall (36.7 minutes), exit 0; `signoff run
 signoff/cayda.toml` 1737 s for the rows and 397 s for the three planted faults, `signoff run
