@@ -304,6 +304,17 @@ proc post::dip {t y y0 ta tb} {
     return $d
 }
 
+# Largest |y - final| over the rows from ta to tb, ta itself interpolated.
+proc post::tail {t y final ta tb} {
+    set e [expr {abs([at $t $y $ta] - $final)}]
+    set n [llength $t]
+    for {set i [expr {[bracket $t $ta] + 1}]} {$i < $n && [lindex $t $i] <= $tb} {incr i} {
+        set f [expr {abs([lindex $y $i] - $final)}]
+        if {$f > $e} { set e $f }
+    }
+    return $e
+}
+
 # settle_ns: for each full-scale step (0 -> 255 or 255 -> 0 between consecutive codes), from the
 #   edge that moves the switches, t_f(j+1), until Vd = V(OUTP) - V(OUTN) stays within 0.5 LSB of its
 #   final value, Vd at t_s(jl) of the last entry holding the new code; one LSB is the step's own
@@ -316,17 +327,6 @@ proc post::dip {t y y0 ta tb} {
 # ifs_ua: the mean of I(OUTP) + I(OUTN) over every judged sample.
 # s_dip_mv, for design only: the largest fall of any cell's S node below its value at t_s(j-1),
 #   from t_f(j+1) to t_s(j), at every code change. The deck must save all 20 S nodes.
-# Largest |y - final| over the rows from ta to tb, ta itself interpolated.
-proc post::tail {t y final ta tb} {
-    set e [expr {abs([at $t $y $ta] - $final)}]
-    set n [llength $t]
-    for {set i [expr {[bracket $t $ta] + 1}]} {$i < $n && [lindex $t $i] <= $tb} {incr i} {
-        set f [expr {abs([lindex $y $i] - $final)}]
-        if {$f > $e} { set e $f }
-    }
-    return $e
-}
-
 proc post::step {frame wave} {
     variable settle_lsb
     variable tail_ns

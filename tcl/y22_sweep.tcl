@@ -12,10 +12,10 @@ proc y22sweep::read_log {path} {
     close $f
     set pts [dict create]
     set n 0
+    set num {([-+0-9.eE]+)}
+    set re "^sweep \\| wc $num \\| lc $num \\| lk $num \\| ik_na $num \\| on $num $num \\| off $num $num \\| dif $num $num \\| unit_m $num \\| casc_m $num\\s*$"
     foreach line [split $text \n] {
         if {![string match "sweep |*" $line]} continue
-        set num {([-+0-9.eE]+)}
-        set re "^sweep \\| wc $num \\| lc $num \\| lk $num \\| ik_na $num \\| on $num $num \\| off $num $num \\| dif $num $num \\| unit_m $num \\| casc_m $num\\s*$"
         if {![regexp $re $line -> wc lc lk ik onr oni offr offi difr difi um cm]} {
             error "$path: sweep line not understood: $line"
         }
