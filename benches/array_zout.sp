@@ -17,7 +17,8 @@ Vss VSS 0 0
 * nfets take the same mismatch draws there
 Xiref IREF VDD VSS iref_mirror
 * bias
-Xbias VDD VSS IREF VBP VBO VBK cayda_bias
+Xbias VDD VSS IREF PD VBP VBO VBK cayda_bias
+Rpd PD VSS 1k  $ active
 Xsub WOC VDD rsub_est
 
 * gates at code 128: on = 0 V, off = VDD

@@ -34,7 +34,8 @@ Vss VSS 0 0
 * nfets take the same mismatch draws there
 Xiref IREFB VDD VSS iref_mirror
 Vai IREF IREFB 0
-Xbias VDD VSS IREF VBP VBO VBK cayda_bias
+Xbias VDD VSS IREF PD VBP VBO VBK cayda_bias
+Rpd PD VSS 1k  $ active
 * 16 separate units, as in a unary cell
 Xu1 VDD VBP S cayda_src
 Xu2 VDD VBP S cayda_src
@@ -75,7 +76,8 @@ Vrs RSP 0 dc 0 ac 1
 Xrs RSP 0 rsub_est NCELL=1
 
 * ---- sizing sweep: a second copy with its own bias, steered by son
-Xbias2 VDD VSS IREF2 VBP2 VBO2 VBK2 cayda_bias
+Xbias2 VDD VSS IREF2 PD2 VBP2 VBO2 VBK2 cayda_bias
+Rpd2 PD2 VSS 1k  $ active
 Xiref2 IREF2 VDD VSS iref_mirror
 Xq1 VDD VBP2 SQ cayda_src
 Xq2 VDD VBP2 SQ cayda_src

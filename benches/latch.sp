@@ -1,8 +1,9 @@
 * latch -- cayda_latch driving one steering cell's switch pair: crossing_v, delay_ns, power_uw, skew_ns
-* The clock buffer drives all it drives in the top: 20 latches, the decoder's 19 flops and the wire
-* estimate. Latch A drives an N = 16 cell, latch B an N = 1 cell, both from a D that toggles 5 ns
-* after every CLK rise, as the register's output does; the other 18 latches take the decoder's
-* outputs with CODE toggling 0 <-> 255. Figures at the 3rd and 4th CLK falls:
+* The top's clock path (the kit clock gate, GATE = not PD) drives all it drives in the top: 20
+* latches, the decoder's 19 flops and the wire estimate. Latch A drives an N = 16 cell, latch B an
+* N = 1 cell, both from a D that toggles 5 ns after every CLK rise, as the register's output does;
+* the other 18 latches take the decoder's outputs with CODE toggling 0 <-> 255. Figures at the 3rd
+* and 4th CLK falls:
 *   crossing_v   the larger voltage at which GP and GN cross, both directions, both latches
 *   delay_ns     CLK fall (50 %, at the latch pin) to the GP/GN crossing, larger of A's two
 *   skew_ns      |crossing time A - crossing time B| at the same edge, the larger of the two edges
@@ -17,12 +18,19 @@
 *                conduct at every crossing with 0.1 V to spare
 *   r2_margin_<edge>_<latch>_v   the same for each crossing (fall: D = 1, GP falls; rise: D = 0)
 *   rise_ns, fall_ns   10-90 % rise of the slow (rising) output and fall of the fast one, latch A
-*   clkfall_ns   10-90 % fall time of the buffered clock at the latches
-*   clk_uw       the clock buffer's supply power: 20 latch clocks, 19 flip-flop clocks and the wire
+*   clkfall_ns   10-90 % fall time of the gated clock at the latches
+*   clkrise_ns   10-90 % rise time of the gated clock, the 4th CLK rise
+*   gate_delay_ns  CLK pin 50 % fall to gated clock 50 % fall, the 3rd fall
+*   clk_uw       the clock gate's and PD inverter's supply power: 20 latch clocks, 19 flip-flop
+*                clocks and the wire
 *   dec_uw       the decoder's supply power, CODE toggling 0 <-> 255 every period (its worst case)
 *   leak_uw      latch A's supply power between edges (leakage), part of power_uw
 *   glitch_v     largest movement of a decoder-fed latch's GP or GN in the 35 ns after a CLK rise,
 *                where its D changes (the race at CLK rise: master opens, slave closes)
+* Then PD goes high 5 ns after the 5th CLK rise, for two periods, with CLK running:
+*   pd_clk_uw    the clock gate's and PD inverter's supply power over the two periods (the gated
+*                clock's last fall, at the 5th CLK fall, included)
+*   pd_gclk_v    the largest gated-clock voltage over the second period: ~0 when no pulse passes
 .include ../build/rtl/cayda_decoder.spice
 .include iref_mirror.inc
 
@@ -87,27 +95,36 @@ Xiref IREF VDD VSS iref_mirror
 * latch A's own supply, through a 0 V ammeter
 Vpa VDD VDDA 0
 
-* clock: 2 MHz, rises at 10 ns, falls at 260 ns; 1 ns edges through 1 kOhm into the kit buffer
+* clock: 2 MHz, rises at 10 ns, falls at 260 ns; 1 ns edges through 1 kOhm into the clock gate's
+* CLK pin (CLKI); CLK is the gated clock
 Vclk CLKS 0 PULSE(0 {vdd} 10n 1n 1n {tper/2-1n} {tper})
 Rclk CLKS CLKI 1k
+* PD: low through the measured window, high from 2015 ns, 5 ns after the 5th CLK rise
+Vpwd PDS 0 PWL(0 0 2015n 0 2016n {vdd})
+Rpd PDS PD 1k
+* the top's clock path, GATE = not PD, on its own supply ammeter
 Vpc VDD VDDC 0
-Xckb CLKI VSS VSS VDDC VDDC CLK sky130_fd_sc_hd__clkbuf_4
+Xpdi PD VSS VSS VDDC VDDC PDB sky130_fd_sc_hd__inv_1
+Xckb CLKI PDB VSS VSS VDDC VDDC CLK sky130_fd_sc_hd__dlclkp_4
+Cw_pdb PDB VSS 2f  $ estimated wire load: ~20 um of metal1
 Cw_clk CLK VSS 40f  $ estimated wire load: clock spine across 20 latches and the decoder, ~400 um at 0.1 fF/um
 
 * D: toggles 5 ns after every CLK rise (high from 15 ns for one period, then low, ...)
 Vd DS 0 PULSE(0 {vdd} 15n 1n 1n {tper-1n} {2*tper})
 Rd DS DIN 1k
 
-* the decoder, a load on the clock; reset to code 128 for the first 5 ns, then CODE toggles with D
+* the decoder, a load on the clock; reset to code 128 for the first 5 ns, then CODE toggles with D;
+* offset binary
 Vrst RSTS 0 PWL(0 0 5n 0 6n {vdd})
 Rrst RSTS RSTN 1k
 Rcode DS CODE 1k
+Rtw TWOS VSS 1k
 Vpd VDD VDDD 0
-Xdec VDDD VSS CLK RSTN CODE CODE CODE CODE CODE CODE CODE CODE
+Xdec VDDD VSS CLK RSTN TWOS CODE CODE CODE CODE CODE CODE CODE CODE
 + DD0 DD1 DD2 DD3 DD4 DD5 DD6 DD7 DD8 DD9 DD10 DD11 DD12 DD13 DD14 DD15 DD16 DD17 DD18 cayda_decoder
 
-* bias
-Xbias VDD VSS IREF VBP VBO VBK cayda_bias
+* bias, powered down with the clock
+Xbias VDD VSS IREF PD VBP VBO VBK cayda_bias
 * every cell's two outputs join at OUT, loaded by both mixer-input loads in parallel (6.25 kOhm,
 * 2 pF): about 33 uA makes 0.21 V, near the outputs' mid-scale voltage
 Xlo1 OUT VSS cayda_load
@@ -170,11 +187,12 @@ XC17 VDD VBP GP17 GN17 VBO VBK OUT OUT cell4
 .ic v(xl14.m)=0 v(xl14.mb)={vdd} v(xl14.qp)=0 v(xl14.qn)={vdd} v(gp14)={vdd} v(gn14)=0 v(xl15.m)=0 v(xl15.mb)={vdd} v(xl15.qp)=0 v(xl15.qn)={vdd} v(gp15)={vdd} v(gn15)=0
 .ic v(xl16.m)=0 v(xl16.mb)={vdd} v(xl16.qp)=0 v(xl16.qn)={vdd} v(gp16)={vdd} v(gn16)=0 v(xl17.m)=0 v(xl17.mb)={vdd} v(xl17.qp)=0 v(xl17.qn)={vdd} v(gp17)={vdd} v(gn17)=0
 
-.tran 0.02n 2010n 0 0.5n
+* the measured window to 2010 ns, then the power-down stretch
+.tran 0.02n 3015n 0 0.5n
 .control
 set num_threads=1
 * the switches' thresholds: device names of the schematic netlist, so run with --schematic
-save v(vdd) v(clk) v(gpa) v(gna) v(gpb) v(gnb) v(gp0) v(gn0) v(xca.s) v(xcb.s) i(vpa) i(vpc) i(vpd)
+save v(vdd) v(clki) v(clk) v(pd) v(gpa) v(gna) v(gpb) v(gnb) v(gp0) v(gn0) v(xca.s) v(xcb.s) i(vpa) i(vpc) i(vpd)
 + @m.xca.xs.xmsp.msky130_fd_pr__pfet_01v8_lvt[vth] @m.xca.xs.xmsn.msky130_fd_pr__pfet_01v8_lvt[vth]
 + @m.xcb.xs.xmsp.msky130_fd_pr__pfet_01v8_lvt[vth] @m.xcb.xs.xmsn.msky130_fd_pr__pfet_01v8_lvt[vth]
 run
@@ -228,9 +246,27 @@ meas tran f90a when v(gpa)=$&v90 fall=1 td=1200n
 meas tran f10a when v(gpa)=$&v10 fall=1 td=1200n
 meas tran tf90 when v(clk)=$&v90 fall=1 td=1200n
 meas tran tf10 when v(clk)=$&v10 fall=1 td=1200n
+* the clock gate: its CLK pin at the 3rd fall, the gated clock's rise at the 4th CLK rise (1510 ns)
+meas tran tp1 when v(clki)=$&half fall=1 td=1200n
+meas tran tr10 when v(clk)=$&v10 rise=1 td=1300n
+meas tran tr90 when v(clk)=$&v90 rise=1 td=1300n
+* power-down with CLK running: PD high from 2015 ns; the second period starts at 2515 ns
+meas tran ipd avg i(vpc) from=2015n to=3015n
+meas tran gpd max v(clk) from=2515n to=3015n
+meas tran pdmin min v(pd) from=2020n to=3015n
+meas tran ckmax max v(clki) from=2515n to=3015n
 * a measure that fails leaves its old value: refuse to print then
 if ( tc1 < 1250n | tc1 > 1290n | tc2 < 1750n | tc2 > 1790n | ta1 < tc1 | ta2 < tc2 | tb1 < tc1 | tb2 < tc2 | ta1 > 1300n | ta2 > 1800n | tb1 > 1300n | tb2 > 1800n )
   echo "error: a crossing or clock edge was not found where expected"
+  quit 1
+end
+if ( tp1 < 1250n | tp1 > tc1 | tr10 < 1510n | tr10 > 1530n | tr90 < tr10 | tr90 > 1530n )
+  echo "error: a clock gate edge was not found where expected"
+  quit 1
+end
+* no pulse proves nothing unless PD was high and CLK ran
+if ( pdmin < v90 | ckmax < v90 )
+  echo "error: PD not high or CLK not running in the power-down stretch"
   quit 1
 end
 let crossing_v = max(max(xa1, xa2), max(xb1, xb2))
@@ -260,6 +296,10 @@ let r2_margin_v = min(min(r2_margin_fall_a_v, r2_margin_rise_a_v), min(r2_margin
 let rise_ns = max(r90a - r10a, r90b - r10b) * 1e9
 let fall_ns = (f10a - f90a) * 1e9
 let clkfall_ns = (tf10 - tf90) * 1e9
+let clkrise_ns = (tr90 - tr10) * 1e9
+let gate_delay_ns = (tc1 - tp1) * 1e9
+let pd_clk_uw = v(vdd)[0] * ipd * 1e6
+let pd_gclk_v = gpd
 echo "crossing_v = $&crossing_v"
 echo "crossing_fall_a_v = $&xa1"
 echo "crossing_rise_a_v = $&xa2"
@@ -279,10 +319,14 @@ echo "r2_margin_rise_b_v = $&r2_margin_rise_b_v"
 echo "rise_ns = $&rise_ns"
 echo "fall_ns = $&fall_ns"
 echo "clkfall_ns = $&clkfall_ns"
+echo "clkrise_ns = $&clkrise_ns"
+echo "gate_delay_ns = $&gate_delay_ns"
 echo "clk_uw = $&clk_uw"
 echo "dec_uw = $&dec_uw"
 echo "leak_uw = $&leak_uw"
 echo "glitch_v = $&glitch_v"
+echo "pd_clk_uw = $&pd_clk_uw"
+echo "pd_gclk_v = $&pd_gclk_v"
 * cost: iterations, time points, CPU time
 rusage all
 .endc

@@ -23,8 +23,9 @@ module model_cont_tb #(
   logic [7:0] code = 8'd128;
   real        i_outp, i_outn, v_outp, v_outn;
 
+  // active, offset binary
   cayda_dac #(.PARAMS(PARAMS)) dut (
-    .clk(clk), .rst_n(rst_n), .code(code),
+    .clk(clk), .rst_n(rst_n), .pd(1'b0), .twos(1'b0), .code(code),
     .i_outp(i_outp), .i_outn(i_outn), .v_outp(v_outp), .v_outn(v_outn));
 
   // CLK high at t = 0, falls at every multiple of the period from the first

@@ -4,7 +4,9 @@
 * on switch and on cascode), ibias_ua (all the bias draws from VDD, IREF included), ibias_extra_ua
 * (besides IREF), vds_ref_v, margin_ref_v (reference unit XR1: should copy vds_unit_v),
 * margin_vbounit_v (XB1), margin_rcasc_v (replica cascode), margin_sink_v (MN2, VBO's sink),
-* iref_v (the IREF pin), margin_mirror_v (the bench reference's output nfet: its Vds is iref_v).
+* iref_v (the IREF pin), margin_mirror_v (the bench reference's output nfet: its Vds is iref_v),
+* pu_leak_pa (the power-down pull-up MPU, off: its drain current into VBP), pu_leak_lsb (what that
+* leakage moves the level at code 255: the reference units lose it from IREF, 127 LSB x I / IREF).
 * The switch works in triode: margin_sw_v is negative by design; drop_sw_v is its |Vds|.
 * The margins read @m...[vdsat]: run with --schematic, or signoff renumbers the devices.
 .include ../spice/cayda_array.spice
@@ -21,7 +23,8 @@ Xiref IREFB VDD VSS iref_mirror
 Vai IREF IREFB 0
 * bias, with its own supply ammeter
 Vab VDD VDDB 0
-Xbias VDDB VSS IREF VBP VBO VBK cayda_bias
+Xbias VDDB VSS IREF PD VBP VBO VBK cayda_bias
+Rpd PD VSS {rsrc}  $ active
 * array at code 255; WOC through the substrate estimate
 Xarr VDD VSS VBP VBO VBK GP0 GP1 GP2 GP3 GP4 GP5 GP6 GP7 GP8 GP9 GP10 GP11 GP12 GP13 GP14 GP15 GP16 GP17 GP18 GP19
 + GN0 GN1 GN2 GN3 GN4 GN5 GN6 GN7 GN8 GN9 GN10 GN11 GN12 GN13 GN14 GN15 GN16 GN17 GN18 GN19 OUTP OUTN WOC cayda_array
@@ -84,6 +87,7 @@ save v(vbp) v(vbo) v(xarr.s0) v(xarr.xc0.cp) v(outp) v(outn) i(vap) i(van) i(vab
 + @m.xbias.xrs.xmcp.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xbias.xrs.xmcp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 + @m.xbias.xmn2.msky130_fd_pr__nfet_01v8[vds] @m.xbias.xmn2.msky130_fd_pr__nfet_01v8[vdsat]
 + v(iref) @m.xiref.xmo.msky130_fd_pr__nfet_01v8[vds] @m.xiref.xmo.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xbias.xmpu.msky130_fd_pr__pfet_01v8[id]
 op
 let vbp_v = v(vbp)
 let vbo_v = v(vbo)
@@ -111,6 +115,9 @@ let margin_sink_v = abs(@m.xbias.xmn2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xb
 * the pin, and the reference's output nfet
 let iref_v = v(iref)
 let margin_mirror_v = @m.xiref.xmo.msky130_fd_pr__nfet_01v8[vds] - @m.xiref.xmo.msky130_fd_pr__nfet_01v8[vdsat]
+* the power-down pull-up, off
+let pu_leak_pa = abs(@m.xbias.xmpu.msky130_fd_pr__pfet_01v8[id]) * 1e12
+let pu_leak_lsb = 127 * pu_leak_pa * 1e-12 / (iref_ua * 1e-6)
 * a failed operating point leaves no 1 uA in the reference: stop rather than print. 5 %: the
 * mirror's own output conductance moves it by up to 1.6 % over the corners' pin voltages
 if abs(iref_ua - 1) gt 0.05
@@ -140,6 +147,8 @@ echo "ibias_extra_ua = $&ibias_extra_ua"
 echo "iref_ua = $&iref_ua"
 echo "iref_v = $&iref_v"
 echo "margin_mirror_v = $&margin_mirror_v"
+echo "pu_leak_pa = $&pu_leak_pa"
+echo "pu_leak_lsb = $&pu_leak_lsb"
 * cost: iterations, time points, CPU time
 rusage all
 .endc

@@ -17,7 +17,10 @@ Vss VSS 0 0
 Vsref VDDR 0 {vdd}
 Xiref IREF VDDR VSS iref_mirror
 Xsub WOC VDD rsub_est
-Xdut VDD VSS CLK RST_N CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 IREF OUTP OUTN WOC cayda_top
+Xdut VDD VSS CLK RST_N PD TWOS CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 IREF OUTP OUTN WOC cayda_top
+* active, offset binary: PD and TWOS low through the source resistance
+Rpd PD VSS 1k
+Rtw TWOS VSS 1k
 * 0 V ammeters: i(vmp) is I(OUTP), i(vmn) is I(OUTN)
 Vmp OUTP LP 0
 Vmn OUTN LN 0

@@ -31,7 +31,10 @@ RC4 C_lo CODE4 {rsrc}
 RC5 C_lo CODE5 {rsrc}
 RC6 C_lo CODE6 {rsrc}
 RC7 CODE7_src CODE7 {rsrc}
-Xdut VDD VSS CLK RST_N CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 IREF OUTP OUTN WOC cayda_top
+Xdut VDD VSS CLK RST_N PD TWOS CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 IREF OUTP OUTN WOC cayda_top
+* active, offset binary: PD and TWOS low through the source resistance
+Rpd PD VSS 1k
+Rtw TWOS VSS 1k
 * outputs held, 0 V ammeters into the pins
 Vp OUTPS 0 dc 0.2 ac 0.5
 Vap OUTPS OUTP 0

@@ -12,14 +12,15 @@ set_timing_derate -late  1.05 -cell_delay
 set_timing_derate -early 0.95 -net_delay
 set_timing_derate -late  1.05 -net_delay
 
-# drivers and loads as at the top: clkbuf_4 on CLK, a small buffer outside the IP on CODE and
-# RST_N, each D into one latch input (~5 fF) with 5 fF of wire
-set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_4 -pin X [get_ports clk]
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {code[*] rst_n}]
+# drivers and loads as at the top: the clock gate's dlclkp_4 on CLK, a small buffer outside the IP
+# on CODE, TWOS and RST_N, each D into one latch input (~5 fF) with 5 fF of wire
+set_driving_cell -lib_cell sky130_fd_sc_hd__dlclkp_4 -pin GCLK [get_ports clk]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {code[*] twos rst_n}]
 set_load 0.010 [get_ports {d[*]}]
 
-# CODE changes at CLK fall, 250 ns after the rise
-set_input_delay 250.0 -clock clk [get_ports {code[*]}]
+# CODE changes at CLK fall, 250 ns after the rise. TWOS is static in use; timed as CODE is, so
+# that its path is checked rather than false
+set_input_delay 250.0 -clock clk [get_ports {code[*] twos}]
 # RST_N is released at a CLK fall too: this delay sets the recovery and removal checks
 set_input_delay 250.0 -clock clk [get_ports rst_n]
 

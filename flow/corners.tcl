@@ -26,3 +26,21 @@ foreach corner {slow fast} {
   report_checks -corner $corner -path_delay max -format full_clock_expanded -fields {slew cap} >> $rpt
   report_checks -corner $corner -path_delay min -format full_clock_expanded -fields {slew cap} >> $rpt
 }
+# each data input on its own: its worst path at each corner, or "none" when nothing times it
+set f [open $rpt a]
+puts $f "== inputs"
+foreach port [lsort [lmap p [all_inputs -no_clocks] {get_full_name $p}]] {
+  foreach corner {slow fast} {
+    foreach {check flag} {setup max hold min} {
+      set worst none
+      foreach pe [find_timing_paths -from [get_ports $port] -corner $corner -path_delay $flag \
+                      -group_path_count 1000 -endpoint_path_count 1] {
+        set s [get_property $pe slack]
+        if {$worst eq "none" || $s < $worst} { set worst $s }
+      }
+      if {$worst ne "none"} { set worst [format %.4f $worst] }
+      puts $f "input $port $check slack $corner $worst"
+    }
+  }
+}
+close $f

@@ -1,5 +1,6 @@
 # flow.tcl -- cayda_decoder through the stock OpenROAD flow at $FLOW_HOME, routed, and its figures.
-#   tclsh flow/flow.tcl                  run the flow afresh in build/flow (2 cores), then read it
+#   tclsh flow/flow.tcl                  run the flow afresh in $SIGNOFF_DIR/flow, else build/flow
+#                                        (2 cores), then read it
 #   tclsh flow/flow.tcl -read DIR        only read the files in DIR
 #   source flow/flow.tcl                 defines flow::figures, runs nothing
 # Figures, as "name = number":
@@ -9,7 +10,9 @@
 #   derate_pct           least early or late derate in 6_final.sdc; a type left underated counts 0
 #   setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns
 #                        worst max (setup, recovery) and min (hold, removal) slack in 6_corners.rpt
-# A missing file or section, a garbled line or an untimed corner is an error: exit 1.
+# Every input of the routed netlist (6_final.v) but clk must be timed at both corners, setup and
+# hold, in 6_corners.rpt's inputs section; its slacks are printed as notes, not figures.
+# A missing file or section, a garbled line, an untimed corner or input is an error: exit 1.
 
 namespace eval flow {}
 
@@ -97,6 +100,43 @@ proc flow::corners {corners_rpt} {
     return $out
 }
 
+# The routed netlist's input ports, bit by bit (code[7:0] -> code[0] .. code[7]), clk left out.
+proc flow::inputs {final_v} {
+    set v [slurp $final_v]
+    set ports {}
+    foreach {- msb lsb name} [regexp -all -line -inline {^\s*input\s+(?:\[(\d+):(\d+)\]\s+)?(\w+)\s*;} $v] {
+        if {$name eq "clk"} continue
+        if {$msb eq ""} { lappend ports $name; continue }
+        for {set i [expr {min($msb, $lsb)}]} {$i <= max($msb, $lsb)} {incr i} { lappend ports "$name\[$i\]" }
+    }
+    if {![llength $ports]} { error "$final_v: no input port but clk" }
+    return $ports
+}
+
+# The inputs section of 6_corners.rpt: "input PORT setup|hold slack slow|fast VALUE"; every port
+# of PORTS needs all four, each a timed figure. Returns a dict PORT -> {check,corner slack ...}.
+proc flow::input_slacks {corners_rpt ports} {
+    set text [section [sections [slurp $corners_rpt]] inputs $corners_rpt]
+    set out {}
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} continue
+        if {![regexp {^input (\S+) (setup|hold) slack (slow|fast) (\S+)$} $line -> port check corner value]} {
+            error "garbled line in $corners_rpt: $line"
+        }
+        if {$value eq "none"} { error "$corners_rpt: input $port has no timed $check path at $corner" }
+        if {[dict exists $out $port $check,$corner]} { error "$corners_rpt: input $port $check at $corner printed twice" }
+        dict set out $port $check,$corner [number $value "$corners_rpt $check slack of input $port at $corner"]
+    }
+    foreach port $ports {
+        foreach key {setup,slow hold,slow setup,fast hold,fast} {
+            if {![dict exists $out $port] || ![dict exists [dict get $out $port] $key]} {
+                error "$corners_rpt: input $port: no [string map {, { slack at }} $key]"
+            }
+        }
+    }
+    return $out
+}
+
 # The derates as write_sdc states them: "set_timing_derate ?-cell_delay? ?-net_delay? ?-data?
 # ?-clock? -early|-late VALUE ?objects?"; later lines override earlier ones.
 proc flow::derate {final_sdc} {
@@ -143,7 +183,9 @@ proc flow::figures {logs reports results} {
     set ant_rpt     [file join $reports drt_antennas.log]
     set corners_rpt [file join $reports 6_corners.rpt]
     set final_sdc   [file join $results 6_final.sdc]
+    set final_v     [file join $results 6_final.v]
     set c [corners $corners_rpt]
+    input_slacks $corners_rpt [inputs $final_v]
     lassign [derate $final_sdc] sdc_period pct
     if {abs($sdc_period - [dict get $c period]) > 1e-6} {
         error "$final_sdc period $sdc_period differs from $corners_rpt's [dict get $c period]"
@@ -158,12 +200,13 @@ proc flow::run {root} {
     foreach var {FLOW_HOME PDK_ROOT} {
         if {![info exists ::env($var)]} { error "\$$var is not set" }
     }
-    set work [file join $root build flow]
+    set work [expr {[info exists ::env(SIGNOFF_DIR)] ? [file join $::env(SIGNOFF_DIR) flow]
+                    : [file join $root build flow]}]
     set sub [file join sky130hd cayda_decoder base]
     foreach dir {logs objects reports results} { file delete -force [file join $work $dir $sub] }
     file mkdir $work
     set log [file join $work make.log]
-    puts "flow: make -C $::env(FLOW_HOME) in build/flow (log build/flow/make.log)"
+    puts "flow: make -C $::env(FLOW_HOME) in $work (log make.log there)"
     set t0 [clock seconds]
     if {[catch {exec make -C $::env(FLOW_HOME) DESIGN_CONFIG=[file join $root flow config.mk] \
                     WORK_HOME=$work NUM_CORES=2 >& $log} message]} {
@@ -186,9 +229,15 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
             default { error "usage: tclsh flow/flow.tcl ?-read DIR?" }
         }
         set figs [flow::figures {*}$dirs]
+        set ins [flow::input_slacks [file join [lindex $dirs 1] 6_corners.rpt] \
+                     [flow::inputs [file join [lindex $dirs 2] 6_final.v]]]
     } message]} {
         puts stderr "error: $message"
         exit 1
+    }
+    dict for {port s} $ins {
+        puts "note: input $port slack (ns): setup slow [dict get $s setup,slow], hold slow [dict get $s hold,slow],\
+              setup fast [dict get $s setup,fast], hold fast [dict get $s hold,fast]"
     }
     dict for {name value} $figs { puts "$name = $value" }
 }

@@ -1,5 +1,5 @@
 # Datasheet and plots from a finished `signoff run` of each configuration; nothing is simulated.
-#   make plots      the DNL/INL, step and spectrum PNGs in doc/
+#   make plots      the DNL/INL, step, spectrum and power-down PNGs in doc/
 #   make datasheet  the plots, then doc/datasheet.md
 #   make datasheet RUN_NAME="CI on a clean clone of 1234abc, 2026-12-25"
 # PLOTS_ARGS and DATASHEET_ARGS pass more options to tcl/plots.tcl and tcl/datasheet.tcl.

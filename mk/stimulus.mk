@@ -3,7 +3,7 @@
 #   make stimulus   regenerate them; tests/gen_stimulus.test (stim-1.1) fails if they differ
 
 STIM_GEN   := tcl/gen_stimulus.tcl
-STIM_FILES := $(addprefix benches/,latch_ic.inc stim_ramp.inc stim_step.inc stim_tone.inc stim_sfdr.inc \
+STIM_FILES := $(addprefix benches/,latch_ic.inc latch_ic_255.inc stim_ramp.inc stim_step.inc stim_tone.inc stim_sfdr.inc \
                 ramp.frame step.frame tone.frame sfdr.frame)
 
 $(STIM_FILES) &: $(STIM_GEN)

@@ -1,16 +1,20 @@
-// cayda_dac: real-number model of CAYDA, with the decoder RTL and latch drivers of the IP.
+// cayda_dac: real-number model of CAYDA, with the decoder RTL, the clock gate and the latch drivers.
 // Each side is a Norton source (the cells' currents at vmid, conductance G, capacitance C) into
-// its load R || cload, moving with one pole from tdel after CLK fall. The numbers come from a
-// parameter file that tcl/model_bench.tcl measures on transistors; PARAMS = "" is nominal.
+// its load R || cload, moving with one pole from tdel after CLK fall; PD turns the sources off and
+// the wake brings them back as one exponential. The numbers come from a parameter file that
+// tcl/model_bench.tcl measures on transistors; PARAMS = "" is nominal.
 `timescale 1ns / 1ps
 
 module cayda_dac #(
   parameter        PARAMS = "",   // parameter file from the model bench (a string); "" = nominal
-  parameter real   TSTEP  = 1.0   // ns between output updates (the waveform's resolution only)
+  parameter real   TSTEP  = 1.0,  // ns between output updates (the waveform's resolution only)
+  parameter real   T_WAKE = 13623.0  // ns, PD fall to 0.5 LSB at code 255: the pd bench's wake_us at tt (extracted)
 ) (
   input  logic       clk,         // CLK: register at rise, latch drivers at fall
   input  logic       rst_n,       // asynchronous reset of the register to code 128
-  input  logic [7:0] code,        // CODE, offset binary
+  input  logic       pd,          // PD: high = powered down, asynchronous
+  input  logic       twos,        // TWOS: CODE is two's complement
+  input  logic [7:0] code,        // CODE, offset binary (two's complement with twos)
   output real        i_outp,      // A, the current into the OUTP load
   output real        i_outn,      // A, the current into the OUTN load
   output real        v_outp,      // V, on the OUTP load
@@ -96,14 +100,25 @@ module cayda_dac #(
     end
   endtask
 
-  // ---- logic: the decoder RTL and the latch drivers ----
-  logic [18:0] d;                 // the decoder's register (CLK rise)
-  logic [18:0] sw;                // the latch drivers (CLK fall): what the switches see
-  cayda_decoder u_dec (.clk(clk), .rst_n(rst_n), .code(code), .d(d));
+  // ---- logic: the clock gate, the decoder RTL and the latch drivers ----
+  // the kit clock gate (dlclkp, GATE = not pd): its latch takes not pd while CLK is low and holds
+  // it while CLK is high, so a CLK pulse reaches the register and latch drivers whole or not at all
+  logic gate_en, gclk;            // the gate's latch, the gated clock
+  always_latch if (!clk) gate_en = !pd;
+  assign gclk = clk & gate_en;
 
-  // latch drivers start at code 128, as the benches' .ic
+  logic [18:0] d;                 // the decoder's register (gated CLK rise)
+  logic [18:0] sw;                // the latch drivers (gated CLK fall): what the switches see
+  cayda_decoder u_dec (.clk(gclk), .rst_n(rst_n), .twos(twos), .code(code), .d(d));
+
+  // latch drivers start at code 128, as the benches' .ic, and take d when the gated clock falls
+  // from high (its first value at time 0 is no fall); a fall to unknown leaves them unknown
+  logic gclk_was;
   initial sw = 19'h000FF;
-  always @(negedge clk) sw <= d;
+  always @(gclk) begin
+    if (gclk_was === 1'b1 && gclk !== 1'b1) sw <= (gclk === 1'b0) ? d : 'x;
+    gclk_was = gclk;
+  end
 
   // ---- analog: one state of the switches ----
   // source current of one side at vmid
@@ -158,32 +173,91 @@ module cayda_dac #(
     return $sqrt(zr * zr + zi * zi) / 1e6;
   endfunction
 
-  // ---- each side's pole between switch events ----
-  real vp_start, vn_start, vp_fin, vn_fin, taup, taun, t_sw;
+  // ---- each side's pole and the wake, between events ----
+  // From an event at t_ev (the switches move, PD rises or falls), side p is
+  //   V(t) = vf + a exp(-(t - t_ev) / TAU_WAKE) + b exp(-(t - t_ev) / tau),
+  // vf its end value, a what is still to wake, b the pole's own part. In power-down the sources
+  // are off (vf = 0): the load voltages fall through each side's pole. From PD's fall the sources'
+  // currents come back as 1 - exp(-t / TAU_WAKE), one exponential for the bias' recovery;
+  // TAU_WAKE = T_WAKE / ln(254) puts code 255's differential level, 127 LSB, within 0.5 LSB at T_WAKE.
+  localparam real TAU_WAKE = T_WAKE / $ln(254.0);   // ns
+
+  real vf [2], a [2], b [2], tau [2];   // [1] OUTP, [0] OUTN
+  real t_ev;                      // ns, the last event
+  real t_wake = -1e300;           // ns, the last PD fall: none, awake from the start
+  bit  ready = 0;
+  logic pd_was;
+
+  function automatic real nan();
+    return $bitstoreal(64'h7FF8_0000_0000_0000);
+  endfunction
+
+  function automatic real v_at(input int p, input real t);
+    return vf[p] + a[p] * $exp(-(t - t_ev) / TAU_WAKE) + b[p] * $exp(-(t - t_ev) / tau[p]);
+  endfunction
+
+  task automatic update();
+    real t, ew, ep, en;
+    t  = $realtime - t_ev;
+    ew = $exp(-t / TAU_WAKE);
+    ep = $exp(-t / tau[1]);
+    en = $exp(-t / tau[0]);
+    v_outp = vf[1] + a[1] * ew + b[1] * ep;
+    v_outn = vf[0] + a[0] * ew + b[0] * en;
+    // dV/dt in V/ns: -a e / TAU_WAKE - b e / tau
+    i_outp = v_outp / rload_p - cload * 1e9 * (a[1] * ew / TAU_WAKE + b[1] * ep / tau[1]);
+    i_outn = v_outn / rload_n - cload * 1e9 * (a[0] * ew / TAU_WAKE + b[0] * en / tau[0]);
+  endtask
+
+  // a new segment from now; an unknown switch state or PD gives NaN outputs
+  task automatic restart();
+    real t, v0, k;
+    if (!ready) return;
+    t = $realtime;
+    for (int p = 1; p >= 0; p--) begin
+      v0 = v_at(p, t);
+      tau[p] = side_tau(p, sw);
+      if (!(TAU_WAKE > 2.0 * tau[p])) begin
+        $display("error: cayda_dac: the wake's time constant %g ns is not above twice the pole, %g ns",
+                 TAU_WAKE, tau[p]);
+        $fatal(1);
+      end
+      if ($isunknown(sw) || $isunknown(pd)) begin
+        vf[p] = nan(); k = 0.0;
+      end else if (pd) begin
+        vf[p] = 0.0; k = 0.0;
+      end else begin
+        vf[p] = side_vfin(p, sw);
+        k = vf[p] * $exp(-(t - t_wake) / TAU_WAKE);   // the part not yet back
+      end
+      a[p] = -k * TAU_WAKE / (TAU_WAKE - tau[p]);
+      b[p] = (v0 == v0) ? v0 - vf[p] - a[p] : 0.0;    // an unknown past: no pole's part
+    end
+    t_ev = t;
+    update();
+  endtask
+
   initial begin
     #0;                           // after the parameters are read
-    vp_fin = side_vfin(1, sw); vn_fin = side_vfin(0, sw);
-    taup = side_tau(1, sw); taun = side_tau(0, sw);
-    vp_start = vp_fin; vn_start = vn_fin; t_sw = 0.0;
+    for (int s = 0; s < 2; s++) begin vf[s] = nan(); a[s] = 0.0; b[s] = 0.0; tau[s] = 1.0; end
+    t_ev = 0.0;
+    ready = 1;
+    restart();
   end
 
   always @(sw) begin
     #(tdel);
-    vp_start = v_outp; vn_start = v_outn;
-    vp_fin = side_vfin(1, sw); vn_fin = side_vfin(0, sw);
-    taup = side_tau(1, sw); taun = side_tau(0, sw);
-    t_sw = $realtime;
+    restart();
+  end
+
+  always @(pd) begin
+    if (pd === 1'b0 && pd_was === 1'b1) t_wake = $realtime;
+    pd_was = pd;
+    restart();
   end
 
   always begin : track
-    real ep, en;
     #(TSTEP);
-    ep = $exp(-($realtime - t_sw) / taup);
-    en = $exp(-($realtime - t_sw) / taun);
-    v_outp = vp_fin + (vp_start - vp_fin) * ep;
-    v_outn = vn_fin + (vn_start - vn_fin) * en;
-    // dV/dt = -(V_start - V_fin) e / tau, tau in ns
-    i_outp = v_outp / rload_p - cload * (vp_start - vp_fin) * ep / (taup * 1e-9);
-    i_outn = v_outn / rload_n - cload * (vn_start - vn_fin) * en / (taun * 1e-9);
+    update();
   end
 endmodule

@@ -3,10 +3,12 @@
 // code[3:0] -> d[18:15] straight, one per binary cell (N = 1, 2, 4, 8).
 // CODE changes at CLK fall, this register takes it at CLK rise, and the latch drivers pass it on
 // at the next CLK fall. No delay cells behind the register.
+// twos high takes code as two's complement: code[7] is inverted before the decode.
 // rst_n low resets the register asynchronously to mid-scale, code 128: d[7:0] = 1, the rest 0.
 module cayda_decoder (
   input  logic        clk,
   input  logic        rst_n,
+  input  logic        twos,
   input  logic [7:0]  code,
   output logic [18:0] d
 );
@@ -16,7 +18,7 @@ module cayda_decoder (
   logic [14:0] therm;
   logic [18:0] d_next;
 
-  assign msb = code[7:4];
+  assign msb = {code[7] ^ twos, code[6:4]};   // offset binary either way
   for (genvar i = 0; i < 15; i++) begin : g_therm
     assign therm[i] = (msb > 4'(i));   // unary cell i on iff the MSBs exceed i
   end

@@ -10,7 +10,7 @@ read_slang rtl/cayda_decoder.sv
 hierarchy -check -top cayda_decoder
 synth -top cayda_decoder -flatten
 dfflibmap -liberty $lib                 ;# async reset -> dfrtp, async set -> dfstp
-abc -liberty $lib
+abc -liberty $lib -dont_use sky130_fd_sc_hd__lpflow_*   ;# low-power isolation cells: not for this flow
 opt_clean -purge
 # constants from a kit tie cell, never a bare net
 hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO

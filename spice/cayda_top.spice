@@ -1,21 +1,25 @@
-* cayda_top -- the whole CAYDA IP: decoder, clock buffer, 20 latches, bias and array.
+* cayda_top -- the whole CAYDA IP: decoder, clock gate, 20 latches, bias and array.
 * WOC, the output cascodes' n-well, is a pin so that benches reach it through the substrate
 * estimate; a chip ties it to VDD in metal.
 .include ../build/rtl/cayda_decoder.spice
 .include cayda_array.spice
 
-.subckt cayda_top VDD VSS CLK RST_N CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 IREF OUTP OUTN WOC
+.subckt cayda_top VDD VSS CLK RST_N PD TWOS CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 IREF OUTP OUTN WOC
 * bias and array first: mismatch draws follow instance order, and the model bench
 * instantiates them first too, so a seed gives both the same sample
 * bias: wide-swing cascode mirror slaved to IREF (no loop, no start-up)
-Xbias VDD VSS IREF VBP VBO VBK cayda_bias
+Xbias VDD VSS IREF PD VBP VBO VBK cayda_bias
 * array: 256 separate unit sources, 20 steering cells, common-centroid table spice/cayda_cc_table.txt
 Xarr VDD VSS VBP VBO VBK GP0 GP1 GP2 GP3 GP4 GP5 GP6 GP7 GP8 GP9 GP10 GP11 GP12 GP13 GP14 GP15 GP16 GP17 GP18 GP19 GN0 GN1 GN2 GN3 GN4 GN5 GN6 GN7 GN8 GN9 GN10 GN11 GN12 GN13 GN14 GN15 GN16 GN17 GN18 GN19 OUTP OUTN WOC cayda_array
-* decoder: 4 MSBs to 15 thermometer lines, 4 LSBs straight, 19-bit register at CLK rise, RST_N -> 128
-Xdec VDD VSS CLKB RST_N CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 D16 D17 D18 cayda_decoder
-* clock: one kit buffer; clkbuf_4 drives the register's 19 flip-flop clocks and 20 latch clocks
-* (about 20 x 8 fF + wire) with sub-ns edges, so latch-to-latch skew stays far under 1 ns
-Xckb CLK VSS VSS VDD VDD CLKB sky130_fd_sc_hd__clkbuf_4
+* decoder: 4 MSBs to 15 thermometer lines, 4 LSBs straight, 19-bit register at CLK rise, RST_N -> 128;
+* TWOS inverts CODE7 before the decode
+Xdec VDD VSS CLKB RST_N TWOS CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 D16 D17 D18 cayda_decoder
+* clock: the kit clock gate, GATE = not PD, drives the register's 19 flip-flop clocks and 20 latch
+* clocks (about 20 x 8 fF + wire) with sub-ns edges; its latch opens only while CLK is low, so PD
+* at any time gives a whole clock edge or none
+Xpdi PD VSS VSS VDD VDD PDB sky130_fd_sc_hd__inv_1
+Xckb CLK PDB VSS VSS VDD VDD CLKB sky130_fd_sc_hd__dlclkp_4
+Cw_pdb PDB VSS 2f  $ estimated wire load: ~20 um of metal1
 Cw_clkb CLKB VSS 40f  $ estimated wire load: clock spine across 20 latches and the decoder, ~400 um of metal1/2 at 0.1 fF/um
 * latches: D = 1 steers the cell to OUTP
 Xl0 VDD VSS CLKB D0 GP0 GN0 cayda_latch

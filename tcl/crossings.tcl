@@ -34,7 +34,8 @@ namespace eval crossings {
             flags --schematic
             deck {vbp_v vbo_v vs_v vc_v vout_v voutn_v ifs_ua ioutp_ua vds_unit_v margin_unit_v
                   drop_sw_v margin_sw_v margin_casc_v vds_ref_v margin_ref_v margin_vbounit_v
-                  margin_rcasc_v margin_sink_v ibias_ua ibias_extra_ua iref_ua iref_v margin_mirror_v}
+                  margin_rcasc_v margin_sink_v ibias_ua ibias_extra_ua iref_ua iref_v margin_mirror_v
+                  pu_leak_pa pu_leak_lsb}
             post {}
         }
         latch {
@@ -42,7 +43,7 @@ namespace eval crossings {
             deck {crossing_v crossing_fall_a_v crossing_rise_a_v crossing_fall_b_v crossing_rise_b_v
                   delay_ns skew_ns power_uw vs_v vth_sw_v r2_bound_v r2_margin_v r2_margin_fall_a_v
                   r2_margin_rise_a_v r2_margin_fall_b_v r2_margin_rise_b_v rise_ns fall_ns
-                  clkfall_ns clk_uw dec_uw leak_uw glitch_v}
+                  clkfall_ns clkrise_ns gate_delay_ns clk_uw dec_uw leak_uw glitch_v pd_clk_uw pd_gclk_v}
             post {}
         }
         zout {

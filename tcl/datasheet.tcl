@@ -22,7 +22,7 @@ package require csv
 namespace eval ds {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable marks {model model logic RTL flow {flow (routed)}}
-    variable plots {cayda_dnl_inl cayda_step cayda_spectrum}
+    variable plots {cayda_dnl_inl cayda_step cayda_spectrum cayda_pd}
     variable placeholders {@CORNERS@ @SPECIFICATION@ @ROWS@ @PLOTS@}
 }
 

@@ -197,7 +197,8 @@ proc mb::reference {{net IREF}} {
 proc mb::array_bias {} {
     set d "Vsup VDD 0 {vdd}\nVss VSS 0 0\n[reference]"
     append d {Xsub WOC VDD rsub_est
-Xbias VDD VSS IREF VBP VBO VBK cayda_bias
+Xbias VDD VSS IREF PD VBP VBO VBK cayda_bias
+Rpd PD VSS 1k  $ active
 }
     set gp {}
     set gn {}
@@ -270,7 +271,8 @@ proc mb::cell_deck {arr i vdd vmid} {
 Vsup VDD 0 {vdd}
 Vss VSS 0 0
 [reference IREFB]Vai IREF IREFB 0
-Xbias VDD VSS IREF VBP VBO VBK cayda_bias
+Xbias VDD VSS IREF PD VBP VBO VBK cayda_bias
+Rpd PD VSS 1k  $ active
 * cell $i as drawn: its units, switches and cascodes and their wires, from the extraction
 [drawn_cell $arr $i]
 VGP GPS 0 dc 0
@@ -400,7 +402,10 @@ Vss VSS 0 0
 }
     append d [reference]
     append d {Xsub WOC VDD rsub_est
-Xdut VDD VSS CLK RST_N CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 IREF OUTP OUTN WOC cayda_top
+Xdut VDD VSS CLK RST_N PD TWOS CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 IREF OUTP OUTN WOC cayda_top
+* active, offset binary: PD and TWOS low through the source resistance
+Rpd PD VSS 1k
+Rtw TWOS VSS 1k
 Vmp OUTP LP 0
 Vmn OUTN LN 0
 Xlp LP VSS cayda_load

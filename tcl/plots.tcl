@@ -1,11 +1,12 @@
 # plots.tcl -- the datasheet's plots, from named runs' own outputs.
-#   tclsh tcl/plots.tcl ?-run DIR? ?-run-name TEXT? ?-ramp DIR? ?-step DIR? ?-model DIR?
-#                       ?-ramp-name TEXT? ?-step-name TEXT? ?-model-name TEXT?
+#   tclsh tcl/plots.tcl ?-run DIR? ?-run-name TEXT? ?-ramp DIR? ?-step DIR? ?-model DIR? ?-pd DIR?
+#                       ?-ramp-name TEXT? ?-step-name TEXT? ?-model-name TEXT? ?-pd-name TEXT?
 #                       ?-work DIR? ?-out DIR? PLOT ...
-#   PLOT      dnl_inl, step, spectrum, or all
+#   PLOT      dnl_inl, step, spectrum, pd, or all
 #   -run      a `signoff run` output folder (default build/signoff/cayda)
-#   -ramp, -step, -model   one bench's `signoff sim` output folder, where it is not -run's
-#   -run-name the run's name printed on each plot; -ramp-name, -step-name, -model-name for one bench
+#   -ramp, -step, -model, -pd   one bench's `signoff sim` output folder, where it is not -run's
+#   -run-name the run's name printed on each plot; -ramp-name, -step-name, -model-name, -pd-name
+#             for one bench
 #   -work     data, gnuplot scripts and each plot's record (default build/plots)
 #   -out      the PNGs (default doc)
 # Plots:
@@ -15,9 +16,13 @@
 #             full-scale edge's distance from its final value against the 0.5 LSB band
 #   spectrum  doc/cayda_spectrum.png: the model's I(OUTP) - I(OUTN) over the tone, from the model
 #             run with the lowest sfdr_dbc, in dBc
-# Every figure a plot shows is recomputed with post.tcl's definitions and must equal what the run
-# printed. Each plot's record, WORK/cayda_NAME.txt, is what tcl/datasheet.tcl prints under it. A
-# missing run, file or figure, a failed run or a missing gnuplot is an error: exit 1, no plot.
+#   pd        doc/cayda_pd.png: the pd bench's power-down cycle at tt, V(OUTP) - V(OUTN) and VBP
+#             with PD's edges and the reference's off and on, and the wake's distance from the
+#             level before power-down against the 0.5 LSB band
+# Every figure a plot shows is recomputed with post.tcl's and post_pd.tcl's definitions and must
+# equal what the run printed. Each plot's record, WORK/cayda_NAME.txt, is what tcl/datasheet.tcl
+# prints under it. A missing run, file or figure, a failed run or a missing gnuplot is an error:
+# exit 1, no plot.
 
 package require math::fourier
 
@@ -30,6 +35,7 @@ namespace eval plots {
     variable floor_dbc -200.0      ;# a bin of exactly zero magnitude is drawn here
 }
 source [file join $plots::root tcl post.tcl]
+source [file join $plots::root tcl post_pd.tcl]
 
 # ---- reading the runs ------------------------------------------------------------------------
 
@@ -278,6 +284,39 @@ proc plots::spectrum {x k} {
     return [dict create bins $bins sfdr_dbc [expr {20.0 * log10($fund / $spur)}] spur_bin $sbin]
 }
 
+# The pd bench's curves and marks, by post_pd.tcl's procedures and definitions: t, vd = V(OUTP) -
+# V(OUTN), vbp; tup and tdn, PD's 50 % crossings; troff and tron, where the reference's supply
+# current crosses half its value before power-down, down and back up; level and lsb; texit, the
+# wake's last exit from the 0.5 LSB band; and figures, pd::figures' on the same wave. level_v,
+# wake_us and pd_iref_on_ua are recomputed from these marks and must equal pd::figures', so each
+# mark stands where the figures were taken.
+proc plots::pd_curves {wave} {
+    set fig [pd::figures $wave]
+    set path [dict get $wave path]
+    set t [post::times $wave]
+    set vd [lmap a [post::column $wave {v(outp)}] b [post::column $wave {v(outn)}] {expr {$a - $b}}]
+    set vbp [post::column $wave {v(xdut.vbp)}]
+    set vpd [post::column $wave {v(pd)}]
+    set idd [post::column $wave {i(vip)}]
+    set iref [lmap v [post::column $wave {i(vsref)}] {expr {abs($v)}}]
+    set half [expr {0.5 * [tcl::mathfunc::max {*}$vpd]}]
+    set tup [pd::crossing $t $vpd $half rise [lindex $t 0]]
+    set tdn [pd::crossing $t $vpd $half fall $tup]
+    set ion [pd::mean $t $iref [expr {$tup - 0.5 * $pd::win}] $tup]
+    set troff [pd::crossing $t $iref [expr {0.5 * $ion}] fall $tup]
+    set tron [pd::crossing $t $iref [expr {0.5 * $ion}] rise $troff]
+    if {$tron eq ""} { error "$path: the reference does not come back on after power-down" }
+    set level [pd::mean $t $vd [expr {$tup - 0.35e-6}] [expr {$tup - 0.05e-6}]]
+    set lsb [expr {$level / $pd::level_code}]
+    set texit [pd::last_exit $t $vd $level [expr {$pd::band_lsb * $lsb}] $tdn]
+    agree "level_v against pd::figures" $level [dict get $fig level_v]
+    agree "wake_us against pd::figures" [expr {($texit - $tdn) * 1e6}] [dict get $fig wake_us]
+    agree "pd_iref_on_ua against pd::figures" [expr {[pd::mean $t $idd [expr {$troff - $pd::win}] $troff] * 1e6}] \
+        [dict get $fig pd_iref_on_ua]
+    return [dict create t $t vd $vd vbp $vbp tup $tup tdn $tdn troff $troff tron $tron \
+        level $level lsb $lsb texit $texit figures $fig]
+}
+
 # ---- writing ---------------------------------------------------------------------------------
 
 # Writes a data file for gnuplot: a first line saying what made it, then ROWS (lists) one a line.
@@ -503,13 +542,110 @@ proc plots::plot_spectrum {opts} {
     return "$png: $where, sfdr_dbc [format %.6g $sfdr], fundamental [format %.1f $ftone] kHz"
 }
 
+proc plots::plot_pd {opts} {
+    set d [file join [bench_dir [dict get $opts pd] pd] tt]
+    lassign [run_info $d] corner mark net
+    set c [pd_curves [post::read_wave [file join $d wave.dat]]]
+    set log [file join $d post.log]
+    set fig [dict get $c figures]
+    foreach k {pd_ua pd_drift_pct pd_iref_on_ua wake_us level_v} {
+        agree "$d: $k against its post.log" [dict get $fig $k] [figure $log $k]
+    }
+    dict with c {}
+    set wake [dict get $fig wake_us]
+    set pdua [dict get $fig pd_ua]
+    set onua [dict get $fig pd_iref_on_ua]
+    set work [dict get $opts work]
+    set cycle [file join $work pd_cycle.dat]
+    write_data $cycle "time (us), V(OUTP) - V(OUTN) (mV), VBP (V), from $d/wave.dat" \
+        [lmap a $t b $vd v $vbp {list [expr {$a * 1e6}] [expr {$b * 1e3}] $v}]
+    set rows {}
+    foreach a $t b $vd {
+        if {$a >= $tdn} { lappend rows [list [expr {($a - $tdn) * 1e6}] [expr {max(abs($b - $level) / $lsb, 1e-3)}]] }
+    }
+    set errdat [file join $work pd_wake.dat]
+    write_data $errdat "time after PD falls at [format %.6g [expr {$tdn * 1e6}]] us (us), |Vd - level| (LSB of [format %.6g [expr {$lsb * 1e3}]] mV), from $d/wave.dat" $rows
+    # marks: PD's edges, the reference's, the wake's end; each label in the panel's free middle,
+    # beside its line or led to it by an arrow from the reference's line (VBP crosses PD's edge):
+    # {time text y side label_time}
+    set marks [list [list $tup "PD rises" 0.74 left $troff] [list $troff "reference off" 0.6 left $troff]]
+    if {abs($tron - $tdn) < 0.05e-6} {
+        lappend marks [list $tdn "PD falls, reference on" 0.46 right $tdn]
+    } else {
+        # the later of the two labelled on its right
+        set late [expr {$tron > $tdn}]
+        lappend marks [list $tron "reference on" 0.6 [expr {$late ? "left" : "right"}] $tron] \
+            [list $tdn "PD falls" 0.46 [expr {$late ? "right" : "left"}] $tdn]
+    }
+    lappend marks [list $texit "in band" 0.55 left $texit]
+    set arrows {}
+    set i 0
+    foreach m $marks {
+        lassign $m tm text y side tl
+        incr i
+        set x [format %.4f [expr {$tm * 1e6}]]
+        set xl [format %.4f [expr {$tl * 1e6}]]
+        set lc [expr {$i == [llength $marks] ? "'#a01f1f'" : "'#555555'"}]
+        set off [expr {$side eq "left" ? "1,0" : "-1,0"}]
+        lappend arrows "set arrow $i from first $x, graph 0 to first $x, graph 1 nohead dt 2 lc rgb $lc" \
+            "set label $i [q "$text, [format %.2f [expr {$tm * 1e6}]] us"] at first $xl, graph $y $side offset $off font 'sans,8' tc rgb $lc"
+        if {$tl != $tm} {
+            lappend arrows "set arrow [expr {$i + 10}] from first $xl, graph $y to first $x, graph $y head size screen 0.008,20 lw 1 lc rgb $lc"
+        }
+    }
+    # the whole swing, PD's kick included
+    set vmax [expr {max(1.15 * $level, 1.08 * [tcl::mathfunc::max {*}$vd]) * 1e3}]
+    set vmin [expr {min(-0.05 * $vmax, 1.08e3 * [tcl::mathfunc::min {*}$vd])}]
+    set png [file join [dict get $opts out] cayda_pd.png]
+    set name [dict get $opts pd-name]
+    set wx [format %.4f $wake]
+    set text [join [list [head $png $name "$mark: $net"] \
+        "set multiplot layout 2,1 title [q "CAYDA power-down cycle at code 255 into the load at tt, $mark"] margins 0.1,0.9,0.2,0.9 spacing 0.1,0.13" \
+        "set title [q "I(VDD) [format %.4g [expr {$pdua * 1e3}]] nA powered down ([format %.4g $onua] uA with the reference still on)"] offset 0,-0.6" \
+        "set xlabel 'time (us)'" "set ylabel 'V(OUTP) - V(OUTN) (mV)'" "set y2label 'VBP (V)'" \
+        "set xrange \[0:[format %.3f [expr {[lindex $t end] * 1e6}]]\]" \
+        "set yrange \[[format %.1f $vmin]:[format %.1f $vmax]\]" "set y2range \[0:2\]" \
+        "set ytics nomirror" "set y2tics 0.5" \
+        "set key at graph 0.44, graph 0.36 right top opaque box lc rgb '#bbbbbb'" \
+        {*}$arrows \
+        "plot [q $cycle] using 1:2 with lines lw 1.5 lc rgb '#1f4e9a' title 'V(OUTP) - V(OUTN)', [q $cycle] using 1:3 axes x1y2 with lines lw 1.5 lc rgb '#c07000' title 'VBP'" \
+        "unset arrow" "unset label" "unset y2label" "unset y2tics" "set ytics mirror" \
+        "set title [q "the wake: |Vd - level before PD| (level [format %.2f [expr {$level * 1e3}]] mV = 127 LSB)"] offset 0,-0.6" \
+        "set xlabel 'time after PD falls (us)'" "set ylabel '|Vd - level| (LSB)'" \
+        "set logscale y" "set format y '%g'" "set yrange \[0.01:1000\]" \
+        "set xrange \[0:[format %.3f [expr {([lindex $t end] - $tdn) * 1e6}]]\]" \
+        "set key default" "set key inside top right opaque box lc rgb '#bbbbbb'" \
+        "set arrow 1 from first $wx, graph 0 to first $wx, graph 1 nohead dt 2 lc rgb '#a01f1f'" \
+        "set label 1 [q "wake_us [format %.2f $wake]"] at first $wx, graph 0.88 left offset 0.6,0 font 'sans,8' tc rgb '#a01f1f'" \
+        "plot [q $errdat] using 1:2 with lines lw 1.5 lc rgb '#1f4e9a' title '|Vd - level|', 0.5 with lines dt 3 lw 1.5 lc rgb '#000000' title '0.5 LSB band'" \
+        "unset multiplot"] \n]
+    gnuplot [file join $work pd.gp] $text $png
+    set rec [dict create \
+        title "Power-down cycle at code 255 on the load at tt ($net)" \
+        run $name \
+        source "pd bench, wave.dat and post.log of [rel $d] (tt, no mismatch)" \
+        mark $mark netlist $net \
+        figures "wake_us [format %.6g $wake], level_v [format %.6g $level], pd_ua [format %.6g $pdua], pd_iref_on_ua [format %.6g $onua] (PD high from [format %.4g [expr {$tup * 1e6}]] to [format %.4g [expr {$tdn * 1e6}]] us, the reference off from [format %.4g [expr {$troff * 1e6}]] to [format %.4g [expr {$tron * 1e6}]] us)"]
+    write_record $work $png $rec
+    return "$png: pd at tt, wake_us [format %.6g $wake], pd_ua [format %.6g $pdua], $mark"
+}
+
 # ---- the command -----------------------------------------------------------------------------
+
+# The plots that PLOT names: itself, or every plot for all; an error for another name.
+proc plots::expand {p} {
+    set names {dnl_inl step spectrum pd}
+    if {$p eq "all"} { return $names }
+    if {$p ni $names} { error "unknown plot '$p' ([join $names {, }] or all)" }
+    return [list $p]
+}
 
 proc plots::main {argv} {
     variable root
     set opts [dict create run [file join $root build signoff cayda] \
         work [file join $root build plots] out [file join $root doc] run-name {}]
-    set keys {run run-name ramp ramp-name step step-name model model-name work out}
+    set benches {ramp step model pd}
+    set keys [list run run-name {*}[concat {*}[lmap b $benches {list $b $b-name}]] work out]
     set which {}
     for {set i 0} {$i < [llength $argv]} {incr i} {
         set a [lindex $argv $i]
@@ -520,13 +656,11 @@ proc plots::main {argv} {
             if {$i >= [llength $argv]} { error "$a needs a value" }
             dict set opts $k [lindex $argv $i]
         } else {
-            if {$a eq "all"} { lappend which dnl_inl step spectrum; continue }
-            if {$a ni {dnl_inl step spectrum}} { error "unknown plot '$a' (dnl_inl, step, spectrum or all)" }
-            lappend which $a
+            lappend which {*}[expand $a]
         }
     }
-    if {[llength $which] == 0} { error "usage: tclsh tcl/plots.tcl ?-run DIR? ?-run-name TEXT? ?-ramp|-step|-model DIR? ?-ramp-name|-step-name|-model-name TEXT? ?-work DIR? ?-out DIR? dnl_inl|step|spectrum|all ..." }
-    foreach b {ramp step model} {
+    if {[llength $which] == 0} { error "usage: tclsh tcl/plots.tcl ?-run DIR? ?-run-name TEXT? ?-ramp|-step|-model|-pd DIR? ?-ramp-name|-step-name|-model-name|-pd-name TEXT? ?-work DIR? ?-out DIR? dnl_inl|step|spectrum|pd|all ..." }
+    foreach b $benches {
         if {![dict exists $opts $b]} {
             dict set opts $b [dict get $opts run]
             if {![dict exists $opts $b-name]} { dict set opts $b-name [dict get $opts run-name] }

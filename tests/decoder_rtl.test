@@ -1,5 +1,5 @@
-# decoder_rtl.test -- rtl/cayda_decoder.sv alone in Icarus: every code decodes, and the register
-# resets asynchronously, with no unknown bit, to code 128.
+# decoder_rtl.test -- rtl/cayda_decoder.sv alone in Icarus: every code decodes in both formats,
+# and the register resets asynchronously, with no unknown bit, to code 128.
 package require tcltest 2
 namespace import ::tcltest::*
 
@@ -8,11 +8,11 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 # The bench: an independent statement of the decode (shift and compare, not the RTL's form).
 set tb {
 module tb_decoder;
-  logic clk, rst_n;
+  logic clk, rst_n, twos;
   logic [7:0] code;
   logic [18:0] d, want;
   int failures = 0, unknowns = 0;
-  cayda_decoder dut (.clk(clk), .rst_n(rst_n), .code(code), .d(d));
+  cayda_decoder dut (.clk(clk), .rst_n(rst_n), .twos(twos), .code(code), .d(d));
 
   function automatic logic [18:0] expect_of(input logic [7:0] c);
     logic [18:0] e = '0;
@@ -22,7 +22,7 @@ module tb_decoder;
   endfunction
 
   initial begin
-    clk = 0; code = 8'd37;
+    clk = 0; code = 8'd37; twos = 0;
     rst_n = 0;                                   // reset from time zero, no clock yet
     #5;
     if ($isunknown(d)) unknowns++;
@@ -34,6 +34,14 @@ module tb_decoder;
       want = expect_of(c[7:0]);
       if (d !== want) begin failures++; $display("code %0d: d = %b, want %b", c, d, want); end
     end
+    twos = 1;                                    // two's complement: value v in -128..127 is offset code v + 128
+    for (int v = -128; v < 128; v++) begin
+      code = 8'(v);
+      #5 clk = 1; #5 clk = 0;
+      want = expect_of(8'(v + 128));
+      if (d !== want) begin failures++; $display("twos %0d: d = %b, want %b", v, d, want); end
+    end
+    twos = 0;
     #2 rst_n = 0;                                // asynchronous: no clock edge
     #1;
     if ($isunknown(d)) unknowns++;
@@ -60,7 +68,7 @@ proc run_iverilog {root tb} {
     }
 }
 
-test decoder_rtl-1.1 {every code decodes and the register resets to code 128} -body {
+test decoder_rtl-1.1 {every code decodes in both formats and the register resets to code 128} -body {
     set out [run_iverilog $root $tb]
     list [regexp -line {^failures = 0$} $out] [regexp -line {^reset_unknowns = 0$} $out]
 } -result {1 1}

@@ -38,11 +38,11 @@ proc ::flow_test::script {case {drop {}}} {
 
 test flow-1.1 {good: every figure} -body {
     ::flow_test::figures good
-} -result {drc_violations 0 antenna_violations 0 period_ns 500.00 derate_pct 5.00 setup_slack_slow_ns 247.0095 hold_slack_slow_ns 249.3397 setup_slack_fast_ns 248.3602 hold_slack_fast_ns 249.4653}
+} -result {drc_violations 0 antenna_violations 0 period_ns 500.00 derate_pct 5.00 setup_slack_slow_ns 247.0021 hold_slack_slow_ns 249.1839 setup_slack_fast_ns 248.3597 hold_slack_fast_ns 249.4697}
 
 test flow-1.2 {good: the script prints name = number lines and exits 0} -body {
     lassign [::flow_test::script good] code out
-    list $code [regexp -line {^drc_violations = 0$} $out] [regexp -line {^hold_slack_fast_ns = 249.4653$} $out] \
+    list $code [regexp -line {^drc_violations = 0$} $out] [regexp -line {^hold_slack_fast_ns = 249.4697$} $out] \
         [llength [regexp -all -line -inline {^\w+ = \S+$} $out]]
 } -result {0 1 1 8}
 
@@ -114,5 +114,36 @@ test flow-6.2 {derate: the least of early and late} -body {
 test flow-6.3 {derate: an instance derate is not read silently} -body {
     ::flow_test::figures derate_instance
 } -returnCodes error -match glob -result {garbled or unparsed derate in *: set_timing_derate -cell_delay -early 0.9000 \[get_cells {input9}\]}
+
+# ---- every input timed, TWOS among them
+
+test flow-7.1 {inputs: the routed netlist's inputs bit by bit, clk left out} -body {
+    flow::inputs [file join [::flow_test::lay good] 6_final.v]
+} -result {rst_n twos {code[0]} {code[1]} {code[2]} {code[3]} {code[4]} {code[5]} {code[6]} {code[7]}}
+
+test flow-7.2 {inputs: TWOS's slacks at both corners, setup and hold} -body {
+    set dir [::flow_test::lay good]
+    set s [flow::input_slacks [file join $dir 6_corners.rpt] [flow::inputs [file join $dir 6_final.v]]]
+    list [dict size $s] [dict get $s twos]
+} -result {10 {setup,slow 248.4957 hold,slow 250.2951 setup,fast 249.5520 hold,fast 250.0625}}
+
+test flow-7.3 {inputs: an input with no timed path is an error} -body {
+    ::flow_test::figures input_untimed
+} -returnCodes error -match glob -result {*6_corners.rpt: input twos has no timed setup path at slow}
+
+test flow-7.4 {inputs: a netlist input the report leaves out is an error} -body {
+    ::flow_test::figures input_missing
+} -returnCodes error -match glob -result {*6_corners.rpt: input twos: no setup slack at slow}
+
+test flow-7.5 {inputs: a missing routed netlist is an error} -body {
+    ::flow_test::figures good 6_final.v
+} -returnCodes error -match glob -result {missing report: *6_final.v}
+
+test flow-7.6 {inputs: the script prints TWOS's slacks as a note and exits 1 on an untimed input} -body {
+    lassign [::flow_test::script good] code out
+    lassign [::flow_test::script input_untimed] code2 out2
+    list $code [regexp -line {^note: input twos slack \(ns\): setup slow 248.4957, hold slow 250.2951, setup fast 249.5520, hold fast 250.0625$} $out] \
+        $code2 [string match "error: *input twos has no timed setup path at slow*" $out2]
+} -result {0 1 1 1}
 
 cleanupTests

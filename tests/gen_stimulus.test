@@ -11,7 +11,7 @@ test stim-1.1 {committed stimulus and frames equal a fresh generation} -setup {
 } -body {
     stim::write $dir
     set diffs {}
-    foreach name {latch_ic.inc stim_ramp.inc stim_step.inc stim_tone.inc stim_sfdr.inc ramp.frame step.frame tone.frame sfdr.frame} {
+    foreach name {latch_ic.inc latch_ic_255.inc stim_ramp.inc stim_step.inc stim_tone.inc stim_sfdr.inc ramp.frame step.frame tone.frame sfdr.frame} {
         if {[slurp [file join $dir $name]] ne [slurp [file join $root benches $name]]} { lappend diffs $name }
     }
     set diffs
@@ -63,6 +63,13 @@ test stim-1.7 {latch states at the reset code 128: unary 0..7 to OUTP, all else 
     foreach {- i} [regexp -all -inline {\.ic v\(xdut\.xl(\d+)\.m\)=\{vdd\}} $text] { lappend ons $i }
     set ons
 } -result {0 1 2 3 4 5 6 7}
+
+test stim-1.7b {latch states at code 255: every unary and binary latch to OUTP, latch 19 to OUTN} -body {
+    set text [stim::latch_ic_text 255]
+    set ons {}
+    foreach {- i} [regexp -all -inline {\.ic v\(xdut\.xl(\d+)\.m\)=\{vdd\}} $text] { lappend ons $i }
+    list $ons [string match "* latch_ic_255.inc -- generated*" $text]
+} -result {{0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18} 1}
 
 test stim-1.8 {the sfdr record: 16 codes of pre-roll (the tone's last), 1024 codes of 51 cycles at -1 dBFS, its first again} -body {
     set r [stim::sfdr_record]

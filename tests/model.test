@@ -215,4 +215,55 @@ test model-3.5 {each side moves with its own pole: R || (1 pF + its cells and bu
     file delete -force $mb::dir
 } -result {1 1 1 1}
 
+# ---- power-down and wake ----
+
+# tests/cases/model/pd_wake_tb.sv with PARAMS and T_WAKE (ns); returns its three figures.
+proc ::mt::pd_run {params twake} {
+    variable root; variable cases
+    set d [tmpdir]
+    set sim [file join $d pd_wake.vvp]
+    try {
+        exec iverilog -g2012 -o $sim -Ppd_wake_tb.PARAMS="$params" -Ppd_wake_tb.T_WAKE=$twake \
+            [file join $root rtl cayda_decoder.sv] [file join $root model cayda_dac.sv] \
+            [file join $cases pd_wake_tb.sv] 2>@1
+        set out [exec vvp -n $sim 2>@1]
+    } finally {
+        file delete -force $d
+    }
+    set r {}
+    foreach name {fall_p fall_n wake_us} {
+        if {![regexp -line "^$name = (\\S+)\$" $out -> v] || ![string is double -strict $v]} {
+            error "pd_wake_tb printed no $name: $out"
+        }
+        dict set r $name $v
+    }
+    return $r
+}
+
+# Nominal: 12.5 kOhm || 1 pF alone, 12.5 ns. The wake to 0.5 LSB is T_WAKE and the load's lag, about
+# one pole (the 1 ns grid besides).
+test model-4.1 {nominal: the sources off at PD's rise, each load through its 12.5 ns pole; the wake at 0.5 LSB is T_WAKE} -body {
+    set r [::mt::pd_run "" 14500.0]
+    set f [expr {exp(-20.0 / 12.5)}]
+    list [expr {abs([dict get $r fall_p] / $f - 1) < 1e-6}] [expr {abs([dict get $r fall_n] / $f - 1) < 1e-6}] \
+        [expr {abs([dict get $r wake_us] - 14.5) < 0.03}]
+} -result {1 1 1}
+
+# params_known.txt: code 255 puts 19 cells on OUTP and cell 19 on OUTN; each side falls through its
+# own pole, worked by mb::pole from the same file.
+test model-4.2 {with admittances: each side falls through its own pole, and the wake follows T_WAKE} -body {
+    set p {}
+    set f [open [file join $::mt::cases params_known.txt] r]
+    foreach line [split [read $f] \n] {
+        if {[llength $line] == 2 && [string index $line 0] ne "#"} { dict set p {*}$line }
+    }
+    close $f
+    set tp [expr {[mb::pole $p p p] * 1e9}]
+    set tn [expr {[mb::pole $p n p] * 1e9}]
+    set r [::mt::pd_run [file join $::mt::cases params_known.txt] 5000.0]
+    list [expr {abs([dict get $r fall_p] / exp(-20.0 / $tp) - 1) < 1e-6}] \
+        [expr {abs([dict get $r fall_n] / exp(-20.0 / $tn) - 1) < 1e-6}] \
+        [expr {abs($tp - $tn) > 0.1}] [expr {abs([dict get $r wake_us] - 5.0) < 0.03}]
+} -result {1 1 1 1}
+
 cleanupTests

@@ -69,6 +69,18 @@ namespace eval mutate {
             {[tail $t $vd $final $ta [expr {$te + [dict get $frame period]}]]} post.test}
         tail_worst_last {file tcl/post.tcl {if {$tl > $tailmax} { set tailmax $tl }}
             {set tailmax $tl} post.test}
+        pd_band_x2 {file tcl/post_pd.tcl {variable band_lsb 0.5 } {variable band_lsb 1.0 } post_pd.test}
+        pd_lsb_255 {file tcl/post_pd.tcl {variable level_code 127 } {variable level_code 255 } post_pd.test}
+        pd_drift_x10 {file tcl/post_pd.tcl {variable drift_max 0.01 } {variable drift_max 0.1 } post_pd.test}
+        pd_stop_at_first {file tcl/post_pd.tcl {set last $t1
+            continue} {set last $t1
+            break} post_pd.test}
+        pd_window_to_half {file tcl/post_pd.tcl {set tend [crossing $t $vpd [expr {1.9 * $half}] fall $tup]}
+            {set tend $tdn} post_pd.test}
+        pd_slope_per_2us {file tcl/post_pd.tcl {set drift [expr {abs($m1 - $m0) / 2.0 / $pd}]}
+            {set drift [expr {abs($m1 - $m0) / 1.0 / $pd}]} post_pd.test}
+        pd_mean_end_off {file tcl/post_pd.tcl {set sum [expr {$sum + 0.5 * ($yb + $yp) * ($tb - $tp)}]}
+            {set sum $sum} post_pd.test}
         sweep_mag_no_w {file tcl/y22_sweep.tcl {hypot($re_ns, $w * $im_ff * 1e-6)}
             {hypot($re_ns, $im_ff * 1e-6)} y22_sweep.test}
         sweep_worst_tt {file tcl/y22_sweep.tcl {foreach d [list $p $s [dict get $ff $key]]}
@@ -106,6 +118,47 @@ namespace eval mutate {
             draw_check.test}
         draw_pair_off {file tcl/draw_check.tcl {[expr {16 * $i + 31}]} {[expr {16 * $i + 32}]}
             draw_check.test}
+        twos_wrong_bit {file rtl/cayda_decoder.sv {assign msb = {code[7] ^ twos, code[6:4]};}
+            {assign msb = {code[7], code[6] ^ twos, code[5:4]};} logic_bench.test}
+        twos_not_passed {file model/cayda_dac.sv {.rst_n(rst_n), .twos(twos), .code(code), .d(d));}
+            {.rst_n(rst_n), .twos(1'b0), .code(code), .d(d));} logic_bench.test}
+        gate_latch_clk_high {file model/cayda_dac.sv {always_latch if (!clk) gate_en = !pd;}
+            {always_latch if (clk) gate_en = !pd;} logic_bench.test}
+        gate_not_latched {file model/cayda_dac.sv {always_latch if (!clk) gate_en = !pd;}
+            {always_comb gate_en = !pd;} logic_bench.test}
+        register_ungated {file model/cayda_dac.sv {cayda_decoder u_dec (.clk(gclk),}
+            {cayda_decoder u_dec (.clk(clk),} logic_bench.test}
+        drivers_ungated {file model/cayda_dac.sv {  always @(gclk) begin
+    if (gclk_was === 1'b1 && gclk !== 1'b1) sw <= (gclk === 1'b0) ? d : 'x;
+    gclk_was = gclk;}
+            {  always @(clk) begin
+    if (gclk_was === 1'b1 && clk !== 1'b1) sw <= (clk === 1'b0) ? d : 'x;
+    gclk_was = clk;} logic_bench.test}
+        drivers_reset {file model/cayda_dac.sv {  initial sw = 19'h000FF;}
+            {  initial sw = 19'h000FF;
+  always @(negedge rst_n) sw <= 19'h000FF;} logic_bench.test}
+        drivers_start_unknown {file model/cayda_dac.sv {  initial sw = 19'h000FF;} {  initial sw = 'x;}
+            logic_bench.test}
+        pd_sources_on {file model/cayda_dac.sv {        vf[p] = 0.0; k = 0.0;}
+            {        vf[p] = side_vfin(p, sw); k = 0.0;} logic_bench.test}
+        pd_voltage_at_once {file model/cayda_dac.sv {        vf[p] = 0.0; k = 0.0;}
+            {        vf[p] = 0.0; k = 0.0; v0 = 0.0;} logic_bench.test}
+        wake_tau_x2 {file model/cayda_dac.sv {localparam real TAU_WAKE = T_WAKE / $ln(254.0);}
+            {localparam real TAU_WAKE = 2.0 * T_WAKE / $ln(254.0);} logic_bench.test}
+        wake_from_pd_rise {file model/cayda_dac.sv {if (pd === 1'b0 && pd_was === 1'b1) t_wake = $realtime;}
+            {if (pd === 1'b1 && pd_was === 1'b0) t_wake = $realtime;} logic_bench.test}
+        wake_tau_x2_model {file model/cayda_dac.sv {localparam real TAU_WAKE = T_WAKE / $ln(254.0);}
+            {localparam real TAU_WAKE = 2.0 * T_WAKE / $ln(254.0);} model.test}
+        wake_fixed {file model/cayda_dac.sv {localparam real TAU_WAKE = T_WAKE / $ln(254.0);}
+            {localparam real TAU_WAKE = 14500.0 / $ln(254.0);} model.test}
+        pd_one_pole_model {file model/cayda_dac.sv {      tau[p] = side_tau(p, sw);}
+            {      tau[p] = side_tau(1, sw);} model.test}
+        flow_untimed_input {file flow/flow.tcl
+            {if {$value eq "none"} { error "$corners_rpt: input $port has no timed $check path at $corner" }}
+            {if {$value eq "none"} continue} flow.test}
+        flow_inputs_unlisted {file flow/flow.tcl
+            {if {![dict exists $out $port] || ![dict exists [dict get $out $port] $key]}} {if {0}} flow.test}
+        flow_bus_short {file flow/flow.tcl {{$i <= max($msb, $lsb)}} {{$i < max($msb, $lsb)}} flow.test}
         suite_first_line {suite tcl/fit_y22.tcl {} "error {mutation: an error on the first line}\n"
             fit_y22.test}
         suite_error_mid {suite tests/post.test {# ---- tone and the small file cases}
@@ -118,12 +171,13 @@ namespace eval mutate {
         suite_cleanup_early {suite tests/post.test {# ---- tone and the small file cases}
             "cleanupTests\nreturn\n# ---- tone and the small file cases" post.test}
     }
-    variable copied {tcl tests/all.tcl tests/fit_y22.test tests/post.test tests/cases/fit_y22
+    variable copied {tcl tests/all.tcl tests/fit_y22.test tests/post.test tests/post_pd.test tests/cases/fit_y22
                      tests/cases/post signoff/cayda.toml
                      tests/model.test tests/cases/model model rtl/cayda_decoder.sv
                      benches tests/draw_check.test tests/gen_stimulus.test
                      tests/spectrum.test tests/cases/spectrum
-                     tests/y22_sweep.test tests/cases/y22_sweep}
+                     tests/y22_sweep.test tests/cases/y22_sweep
+                     tests/logic_bench.test tests/cases/logic flow tests/flow.test tests/cases/flow}
 }
 
 # A fresh copy for a mutation: build/mutate/NAME.

@@ -1,5 +1,5 @@
 # mutate.test -- every mutation of tests/mutate.tcl is caught in its copy, and the unchanged copy
-# passes. About 30 s.
+# passes. About 4.5 minutes.
 
 package require tcltest 2
 namespace import -force ::tcltest::*
@@ -39,6 +39,13 @@ set ::mutate_expect {
     tail_lsb_x2 {post-step-tail post-step-tail-late}
     tail_to_next_fall post-step-tail-late
     tail_worst_last post-step-tail
+    pd_band_x2 post-pd-wake
+    pd_lsb_255 post-pd-wake
+    pd_drift_x10 post-pd-drift-3
+    pd_stop_at_first post-pd-wake
+    pd_window_to_half post-pd-edge
+    pd_slope_per_2us post-pd-drift-ok
+    pd_mean_end_off post-pd-current
     sweep_mag_no_w ysw-1.1
     sweep_worst_tt ysw-1.1
     sweep_margin_tt ysw-1.1
@@ -58,6 +65,24 @@ set ::mutate_expect {
     draw_cell_abs_off dc-1.3
     draw_sfdr_abs_off dc-1.5
     draw_pair_off {dc-1.1 dc-1.2}
+    twos_wrong_bit logic-3.1
+    twos_not_passed logic-3.1
+    gate_latch_clk_high logic-3.1
+    gate_not_latched logic-3.1
+    register_ungated logic-3.1
+    drivers_ungated logic-3.1
+    drivers_reset logic-3.1
+    drivers_start_unknown logic-3.1
+    pd_sources_on logic-3.1
+    pd_voltage_at_once logic-3.1
+    wake_tau_x2 logic-3.1
+    wake_from_pd_rise logic-3.1
+    wake_tau_x2_model {model-4.1 model-4.2}
+    wake_fixed model-4.2
+    pd_one_pole_model model-4.2
+    flow_untimed_input {flow-7.3 flow-7.6}
+    flow_inputs_unlisted flow-7.4
+    flow_bus_short flow-7.1
     suite_first_line fit_y22.test
     suite_error_mid post.test
     suite_return post.test
@@ -69,7 +94,7 @@ test mutate-table {every mutation of tests/mutate.tcl has its test here} -body {
     expr {[lsort [mutate::names]] eq [lsort [dict keys $::mutate_expect]]}
 } -result 1
 
-test mutate-none {the copy unchanged: its suite (fit_y22, post, model and draw_check tests) passes} -body {
+test mutate-none {the copy unchanged: its suite (the copied tests, logic_bench and flow among them) passes} -body {
     dict get [mutate::run none] status
 } -result passed
 

@@ -1,6 +1,7 @@
 # plots.test -- tests of tcl/plots.tcl. The curves are checked in-process on data made here from
-# formulas; whole plots run the script on run folders written into build/tests/plots/ and need
-# gnuplot, whose absence fails them. tests/cases/plots/README lists the committed inputs.
+# formulas; whole plots run the script on run folders written into build/tests/plots/ (the pd plot
+# on tests/cases/plots/pd_run and edited copies of it) and need gnuplot, whose absence fails them.
+# tests/cases/plots/README lists the committed inputs.
 
 package require tcltest 2
 namespace import -force ::tcltest::*
@@ -247,7 +248,223 @@ test plots-4.7 {without gnuplot on the PATH the plot is an error, and no PNG is 
 
 test plots-4.8 {an unknown plot name is an error} -body {apply {{} {
     ::pt::run -work [file join $::pt::work out_x] -out [file join $::pt::work out_x] bode
-}}} -result {1 {} {error: unknown plot 'bode' (dnl_inl, step, spectrum or all)}}
+}}} -result {1 {} {error: unknown plot 'bode' (dnl_inl, step, spectrum, pd or all)}}
+
+# ---- the power-down cycle --------------------------------------------------------------------
+
+# A copy of the pd case's run folder (tests/cases/plots/pd_run) as build/tests/plots/NAME; returns
+# the copy and leaves its bench folder in ::pt::pdd.
+proc ::pt::pd_copy {name} {
+    variable cases; variable work
+    set run [file join $work $name]
+    file delete -force $run [file join $work out_$name]
+    file mkdir $work
+    file copy [file join $cases pd_run] $run
+    set ::pt::pdd [file join $run spec pd tt]
+    return $run
+}
+
+# Runs the pd plot on the run folder RUN into build/tests/plots/out_NAME.
+proc ::pt::pd_plot {run args} {
+    variable work
+    set out [file join $work out_[file tail $run]]
+    return [::pt::run -pd $run {*}$args -work $out -out $out pd]
+}
+
+# Rewrites the file PATH through the command prefix CMD, called with each line; returns nothing.
+proc ::pt::edit {path cmd} {
+    set f [open $path]; set lines [split [read $f] \n]; close $f
+    set out {}
+    foreach l $lines { lappend out [{*}$cmd $l] }
+    put $path [join $out \n]
+}
+
+test plots-5.1 {the pd case's marks where it was made: PD 0.6 to 6.6 us, the reference off 1.8 to 6.6 us, the wake 1 + 0.5 ln 254 us} -body {apply {{} {
+    set w [post::read_wave [file join $::pt::cases pd_run spec pd tt wave.dat]]
+    set c [plots::pd_curves $w]
+    set near {{a b tol} {expr {abs($a - $b) <= $tol}}}
+    list [apply $near [dict get $c tup] 0.6e-6 1e-12] [apply $near [dict get $c troff] 1.8e-6 1e-12] \
+        [apply $near [dict get $c tron] 6.6e-6 1e-12] [apply $near [dict get $c tdn] 6.6e-6 1e-12] \
+        [apply $near [expr {[dict get $c texit] - [dict get $c tdn]}] [expr {1e-6 + 0.5e-6 * log(254.0)}] 5e-9] \
+        [apply $near [dict get $c level] 0.4 1e-12] [apply $near [dict get $c lsb] [expr {0.4 / 127}] 1e-12] \
+        [llength [dict get $c t]] [llength [dict get $c vbp]]
+}}} -result {1 1 1 1 1 1 1 253 253}
+
+test plots-5.2 {pd: the case plots, its PNG and record name the run, the folder, extracted and the figures} -body {apply {{} {
+    set out [file join $::pt::work out_pd_case]
+    file delete -force $out
+    lassign [::pt::run -pd [file join $::pt::cases pd_run] -pd-name "test pd" -work $out -out $out pd] code stdout err
+    set r [::pt::record [file join $out cayda_pd.txt]]
+    list $code $err $stdout [expr {[file size [file join $out cayda_pd.png]] > 0}] \
+        [dict get $r png] [dict get $r run] [dict get $r source] [dict get $r mark] [dict get $r netlist] \
+        [dict get $r figures]
+}}} -match glob -result {0 {} {*cayda_pd.png: pd at tt, wake_us 3.76925, pd_ua 0.016, extracted} 1 cayda_pd.png {test pd} {pd bench, wave.dat and post.log of tests/cases/plots/pd_run/spec/pd/tt (tt, no mismatch)} extracted {whole IP, cayda_array extracted (C only), other blocks schematic} {wake_us 3.76925, level_v 0.4, pd_ua 0.016, pd_iref_on_ua 1.1 (PD high from 0.6 to 6.6 us, the reference off from 1.8 to 6.6 us)}}
+
+test plots-5.3 {pd: without -pd the run's folder and name are taken} -body {apply {{} {
+    set run [::pt::pd_copy pd_byrun]
+    set out [file join $::pt::work out_pd_byrun]
+    lassign [::pt::run -run $run -run-name "test run" -work $out -out $out pd] code stdout err
+    list $code $err [dict get [::pt::record [file join $out cayda_pd.txt]] run]
+}}} -result {0 {} {test run}}
+
+test plots-5.4 {pd: each of the five figures printed other than the wave gives is an error naming it} -body {apply {{} {
+    set res {}
+    foreach k {pd_ua pd_drift_pct pd_iref_on_ua wake_us level_v} {
+        set run [::pt::pd_copy pd_wrong_$k]
+        ::pt::edit [file join $::pt::pdd post.log] [list apply {{k line} {
+            if {[regexp "^$k = (\\S+)\$" $line -> v]} { return "$k = [expr {$v * 1.001 + 1e-6}]" }
+            return $line
+        }} $k]
+        lassign [::pt::pd_plot $run] code stdout err
+        lappend res [list $k $code [string match "error: *post.log: recomputed *, the run printed *: the plot would not show the bench's number" $err] [string match "*: $k against*" $err]]
+    }
+    return $res
+}}} -result {{pd_ua 1 1 1} {pd_drift_pct 1 1 1} {pd_iref_on_ua 1 1 1} {wake_us 1 1 1} {level_v 1 1 1}}
+
+test plots-5.5 {pd: a failed run (an error: line in its post.log) is an error} -body {apply {{} {
+    set run [::pt::pd_copy pd_failed]
+    file copy -force [file join $::pt::cases failed.log] [file join $::pt::pdd post.log]
+    ::pt::pd_plot $run
+}}} -match glob -result {1 {} {error: *pd_failed/spec/pd/tt/post.log: the run failed: error: ngspice failed on cells.sp*}}
+
+test plots-5.6 {pd: a run without post.log is an error} -body {apply {{} {
+    set run [::pt::pd_copy pd_nolog]
+    file delete [file join $::pt::pdd post.log]
+    ::pt::pd_plot $run
+}}} -match glob -result {1 {} {error: cannot read the run's log '*pd_nolog/spec/pd/tt/post.log'}}
+
+test plots-5.7 {pd: a post.log without level_v is an error} -body {apply {{} {
+    set run [::pt::pd_copy pd_nolevel]
+    ::pt::edit [file join $::pt::pdd post.log] {apply {{line} {expr {[string match level_v* $line] ? "" : $line}}}}
+    ::pt::pd_plot $run
+}}} -match glob -result {1 {} {error: *pd_nolevel/spec/pd/tt/post.log: no 'level_v = ...' line}}
+
+test plots-5.8 {pd: a run without wave.dat is an error} -body {apply {{} {
+    set run [::pt::pd_copy pd_nowave]
+    file delete [file join $::pt::pdd wave.dat]
+    ::pt::pd_plot $run
+}}} -match glob -result {1 {} {error: cannot read the wave file '*pd_nowave/spec/pd/tt/wave.dat'}}
+
+test plots-5.9 {pd: a wave without VBP is an error} -body {apply {{} {
+    set run [::pt::pd_copy pd_novbp]
+    ::pt::edit [file join $::pt::pdd wave.dat] {apply {{line} {
+        set v [regexp -all -inline {\S+} $line]
+        expr {[llength $v] ? " [join [lrange $v 0 end-1] {  }]" : $line}
+    }}}
+    ::pt::pd_plot $run
+}}} -match glob -result {1 {} {error: *wave.dat: no column 'v(xdut.vbp)' (columns: time i(vip) v(outp) v(outn) v(pd) i(vsref))}}
+
+test plots-5.10 {pd: a reference that never comes back on is an error, no mark guessed} -body {apply {{} {
+    set run [::pt::pd_copy pd_refoff]
+    ::pt::edit [file join $::pt::pdd wave.dat] {apply {{line} {
+        set v [regexp -all -inline {\S+} $line]
+        if {[llength $v] != 7 || ![string is double -strict [lindex $v 0]] || [lindex $v 0] < 1.8e-6} { return $line }
+        return " [join [lreplace $v 5 5 0.0000000000e+00] {  }]"
+    }}}
+    ::pt::pd_plot $run
+}}} -match glob -result {1 {} {error: *pd_refoff/spec/pd/tt/wave.dat: the reference does not come back on after power-down}}
+
+test plots-5.11 {pd: a folder without the pd bench is an error naming -pd} -body {apply {{} {
+    ::pt::pd_plot [file join $::pt::work nowhere]
+}}} -match glob -result {1 {} {error: no folder '*nowhere/spec/pd': '*nowhere' is not the output of a sign-off run with the pd bench (give -run, or -pd)}}
+
+test plots-5.12 {all is every plot, pd among them} -body {
+    plots::expand all
+} -result {dnl_inl step spectrum pd}
+
+test plots-5.13 {the committed pd case equals a fresh run of gen_pd_case.tcl} -setup {
+    set fresh [file join $::pt::work fresh_pd]
+    file delete -force $fresh
+    file mkdir $fresh
+    exec $::pt::tclsh [file join $::pt::cases gen_pd_case.tcl] $fresh
+} -body {
+    set diff {}
+    set n 0
+    foreach path [lsort [glob -directory [file join $fresh pd_run spec pd tt] -type f *]] {
+        set rel [file join pd_run spec pd tt [file tail $path]]
+        set f [open $path]; set a [read $f]; close $f
+        set cpath [file join $::pt::cases $rel]
+        if {![file exists $cpath]} { lappend diff "missing $rel"; continue }
+        set f [open $cpath]; set b [read $f]; close $f
+        if {$a ne $b} { lappend diff $rel }
+        incr n
+    }
+    list $n $diff
+} -result {4 {}}
+
+test plots-5.14 {pd: the gnuplot script's labels, titles and band carry the case's times and figures} -body {apply {{} {
+    set out [file join $::pt::work out_pd_marks]
+    file delete -force $out
+    lassign [::pt::run -pd [file join $::pt::cases pd_run] -work $out -out $out pd] code stdout err
+    set f [open [file join $out pd.gp]]; set gp [read $f]; close $f
+    set labels [lmap {all l} [regexp -all -inline -line {^set label \d \"([^\"]*)\"} $gp] {set l}]
+    set titles [lmap {all l} [regexp -all -inline -line {^set title \"([^\"]*)\"} $gp] {set l}]
+    set band [regexp -inline -line {, (\S+) with lines dt 3 lw 1.5 lc rgb '#000000' title '0.5 LSB band'$} $gp]
+    list $code $labels $titles [lindex $band 1]
+}}} -result {0 {{PD rises, 0.60 us} {reference off, 1.80 us} {PD falls, reference on, 6.60 us} {in band, 10.37 us} {wake_us 3.77}} {{I(VDD) 16 nA powered down (1.1 uA with the reference still on)} {the wake: |Vd - level before PD| (level 400.00 mV = 127 LSB)}} 0.5}
+
+test plots-5.15 {pd: the marks' times in the script, and the data: Vd in mV and VBP, then |Vd - level| in LSB, 0.5 at wake_us} -body {apply {{} {
+    set out [file join $::pt::work out_pd_data]
+    file delete -force $out
+    ::pt::run -pd [file join $::pt::cases pd_run] -work $out -out $out pd
+    set f [open [file join $out pd.gp]]; set gp [read $f]; close $f
+    set x [lmap {all a} [regexp -all -inline -line {^set arrow \d+ from first ([0-9.]+), graph 0 to} $gp] {set a}]
+    set read {{path} {
+        set f [open $path]; set rows {}
+        foreach line [split [read $f] \n] {
+            if {$line ne "" && [string index $line 0] ne "#"} { lappend rows $line }
+        }
+        close $f; return $rows
+    }}
+    set cyc [apply $read [file join $out pd_cycle.dat]]
+    set wk [apply $read [file join $out pd_wake.dat]]
+    # |Vd - level| at wake_us, between the rows that bracket it
+    set wake 3.76925
+    set at {}
+    for {set i 1} {$i < [llength $wk]} {incr i} {
+        lassign [lindex $wk [expr {$i - 1}]] t0 e0
+        lassign [lindex $wk $i] t1 e1
+        if {$t0 <= $wake && $t1 > $wake} { set at [expr {$e0 + ($e1 - $e0) * ($wake - $t0) / ($t1 - $t0)}]; break }
+    }
+    list $x [lindex $cyc 0] [lindex $cyc 12] [llength $cyc] [lindex $wk 0] [llength $wk] \
+        [expr {abs($at - 0.5) < 1e-3}]
+}}} -result {{0.6000 1.8000 6.6000 10.3693 3.7693} {0 400 0.588} {0.6 400 0.588} 253 {0 127} 121 1}
+
+test plots-5.16 {pd: a reference back 1 us after PD falls gets its own mark} -body {apply {{} {
+    set run [::pt::pd_copy pd_late_ref]
+    ::pt::edit [file join $::pt::pdd wave.dat] {apply {{line} {
+        set v [regexp -all -inline {\S+} $line]
+        if {[llength $v] != 7 || ![string is double -strict [lindex $v 0]]} { return $line }
+        set t [lindex $v 0]
+        if {$t >= 6.6e-6 - 1e-12 && $t < 7.6e-6 - 1e-12} { set i 0.0 } elseif {abs($t - 7.6e-6) < 1e-12} { set i -0.5e-6 } else { return $line }
+        return " [join [lreplace $v 5 5 [format %.10e $i]] {  }]"
+    }}}
+    lassign [::pt::pd_plot $run] code stdout err
+    set f [open [file join $::pt::work out_pd_late_ref pd.gp]]; set gp [read $f]; close $f
+    list $code $err [lmap {all l side} [regexp -all -inline -line {^set label \d \"([^\"]*)\" at [^ ]+ [^ ]+ [^ ]+ [^ ]+ (left|right)} $gp] {list $l $side}] \
+        [lmap {all a} [regexp -all -inline -line {^set arrow \d+ from first ([0-9.]+), graph 0 to} $gp] {set a}] \
+        [dict get [::pt::record [file join $::pt::work out_pd_late_ref cayda_pd.txt]] figures]
+}}} -result {0 {} {{{PD rises, 0.60 us} left} {{reference off, 1.80 us} left} {{reference on, 7.60 us} left} {{PD falls, 6.60 us} right} {{in band, 10.37 us} left} {{wake_us 3.77} left}} {0.6000 1.8000 7.6000 6.6000 10.3693 3.7693} {wake_us 3.76925, level_v 0.4, pd_ua 0.016, pd_iref_on_ua 1.1 (PD high from 0.6 to 6.6 us, the reference off from 1.8 to 7.6 us)}}
+
+test plots-5.17 {pd_curves: a mark whose figure differs from pd::figures' is an error naming the figure} -body {apply {{} {
+    set w [post::read_wave [file join $::pt::cases pd_run spec pd tt wave.dat]]
+    set res {}
+    foreach k {level_v wake_us pd_iref_on_ua} {
+        # kept in pd, where its own calls resolve
+        rename ::pd::figures ::pd::figures_saved
+        set ::pt::bump $k
+        proc ::pd::figures {wave} {
+            set f [::pd::figures_saved $wave]
+            dict set f $::pt::bump [expr {[dict get $f $::pt::bump] * 1.01}]
+            return $f
+        }
+        set code [catch {plots::pd_curves $w} msg]
+        rename ::pd::figures {}
+        rename ::pd::figures_saved ::pd::figures
+        lappend res [list $k $code [string match "$k against pd::figures: recomputed *, the run printed *" $msg]]
+    }
+    return $res
+}}} -result {{level_v 1 1} {wake_us 1 1} {pd_iref_on_ua 1 1}}
 
 test plots-9.1 {a run is named from its clone's build folder, never by a machine's path} -body {
     list [plots::rel /tmp/ci7/build/signoff/cayda/spec/step/tt] [catch {plots::rel /tmp/x/wave.dat}]

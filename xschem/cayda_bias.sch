@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {cayda_bias -- wide-swing cascode bias, slaved to IREF (1 uA sunk by the bench out of pin IREF): VBP for the 256 unit gates, VBO for the output cascodes} -900 -560 0 0 0.3 0.3 {}
+T {cayda_bias -- wide-swing cascode bias, slaved to IREF (1 uA sunk by the bench out of pin IREF): VBP for the 256 unit gates, VBO for the output cascodes, VBK for the keep-alives; PD high turns all off} -900 -560 0 0 0.3 0.3 {}
 T {No feedback amplifier, no self-biased loop: with IREF = 0 every branch is off,
 and with IREF flowing the only state is the one below. Budget: 1 uA (VBO generator) + 1 uA (its sink's diode) besides IREF.} -900 -520 0 0 0.2 0.2 {}
 C {xschem/cayda_src.sym} -800 -380 0 0 {name=XR1 }
@@ -668,9 +668,137 @@ T {CK: cap_mim_m3_1 10 x 10 um (0.2 pF) from VBK to VDD, the keep-alives' source
 the kicks of 40 keep-alive gates through their Cgd at every switch event (VBK's own conductance is
 twenty weak-inversion diodes, ~6 uS). Without it the latch bench stopped at a CLK fall at ss_cold
 ("timestep too small, trouble with node vbk").} 1400 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -700 400 0 0 {name=MPDI
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.69
+nrs=0.69
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -680 430 2 0 {name=l_MPDI_D lab=PDN}
+C {lab_pin.sym} -720 400 0 0 {name=l_MPDI_G lab=PD}
+C {lab_pin.sym} -680 370 2 0 {name=l_MPDI_S lab=VDD}
+C {lab_pin.sym} -680 400 2 0 {name=l_MPDI_B lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -700 480 0 0 {name=MNDI
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.69
+nrs=0.69
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -680 450 2 0 {name=l_MNDI_D lab=PDN}
+C {lab_pin.sym} -720 480 0 0 {name=l_MNDI_G lab=PD}
+C {lab_pin.sym} -680 510 2 0 {name=l_MNDI_S lab=VSS}
+C {lab_pin.sym} -680 480 2 0 {name=l_MNDI_B lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -500 400 0 0 {name=MPU
+L=1
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.69
+nrs=0.69
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -480 430 2 0 {name=l_MPU_D lab=VBP}
+C {lab_pin.sym} -520 400 0 0 {name=l_MPU_G lab=PDN}
+C {lab_pin.sym} -480 370 2 0 {name=l_MPU_S lab=VDD}
+C {lab_pin.sym} -480 400 2 0 {name=l_MPU_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} -400 400 0 0 {name=MPUK
+L=1
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.69
+nrs=0.69
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -380 430 2 0 {name=l_MPUK_D lab=VBK}
+C {lab_pin.sym} -420 400 0 0 {name=l_MPUK_G lab=PDN}
+C {lab_pin.sym} -380 370 2 0 {name=l_MPUK_S lab=VDD}
+C {lab_pin.sym} -380 400 2 0 {name=l_MPUK_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} -200 400 0 0 {name=MPUO
+L=1
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.69
+nrs=0.69
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -180 430 2 0 {name=l_MPUO_D lab=VBO}
+C {lab_pin.sym} -220 400 0 0 {name=l_MPUO_G lab=PDN}
+C {lab_pin.sym} -180 370 2 0 {name=l_MPUO_S lab=VDD}
+C {lab_pin.sym} -180 400 2 0 {name=l_MPUO_B lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -100 480 0 0 {name=MNPD
+L=1
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.69
+nrs=0.69
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -80 450 2 0 {name=l_MNPD_D lab=NB}
+C {lab_pin.sym} -120 480 0 0 {name=l_MNPD_G lab=PD}
+C {lab_pin.sym} -80 510 2 0 {name=l_MNPD_S lab=VSS}
+C {lab_pin.sym} -80 480 2 0 {name=l_MNPD_B lab=VSS}
+C {capa.sym} -300 420 0 0 {name=CWPD
+m=1
+value=2f
+}
+C {lab_pin.sym} -300 390 2 0 {name=l_CWPD_1 lab=PDN}
+C {lab_pin.sym} -300 450 2 0 {name=l_CWPD_2 lab=VSS}
+T {Power-down: MPDI/MNDI invert PD. With PD high MPU holds VBP at VDD, so every unit source is off at its
+gate whatever IREF does; MPUK and MPUO hold VBK and VBO at VDD (keep-alives and cascodes off) and MNPD
+holds NB at VSS (nfet mirror off). Each is a diode node that, left to drift off, discharges in weak
+inversion: a current falling as 1/t that kept I(VDD) moving for tens of us.
+Pull-ups pfet_01v8 W 0.42 L 1: 7 fA off at ff_hot against 78 pA for 0.01 LSB of gain (a W 1 L 0.15
+leaks 10 nA there, 1.3 LSB); on, ~20 uA. Inverter at L 0.5 for low leakage; speed is not needed.
+CWPD: estimated wire load, ~20 um of metal1.} -900 520 0 0 0.2 0.2 {}
 C {iopin.sym} -900 250 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -900 270 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -900 290 0 0 {name=p3 lab=IREF}
+C {ipin.sym} -900 370 0 0 {name=p7 lab=PD}
 C {opin.sym} -900 310 0 0 {name=p4 lab=VBP}
 C {opin.sym} -900 330 0 0 {name=p5 lab=VBO}
 C {opin.sym} -900 350 0 0 {name=p6 lab=VBK}

@@ -9,8 +9,10 @@ cascode above its switch pair and is sized by its full output admittance Y22. It
 
 Status: every part of the specification is built. The whole IP is on transistors; the
 current-source and switch array is drawn (layout/cayda_array.tcl, Magic), clean in DRC and LVS, and
-every whole-IP bench simulates it extracted; bias, latches, clock buffer, decoder gate netlist and
-loads are schematic. The Y22 fitter (tcl/fit_y22.tcl), the real-number model (model/cayda_dac.sv)
+every whole-IP bench simulates it extracted; bias, latches, clock gate, decoder gate netlist and
+loads are schematic. Beyond the specification, a power-down pin PD (the whole IP to leakage, about
+15 nA at tt, and back within 0.5 LSB in 11 to 15 us) and a format pin TWOS (two's complement) run
+through circuit, model, logic, flow and datasheet, held by the project's own rows pd_ua and wake_us. The Y22 fitter (tcl/fit_y22.tcl), the real-number model (model/cayda_dac.sv)
 with its bench (tcl/model_bench.tcl), the logic bench (benches/logic_tb.sv), the decoder's OpenROAD
 flow (flow/) and the datasheet (doc/datasheet.md) are built. Every row of the specification is met
 at tt, ss_cold and ff_hot, with 5 mismatch samples a corner where the row has samples, and the four
@@ -22,27 +24,26 @@ core-minutes), which the sign-off command does not judge.
 ## Block diagram
 
 ```
-                 CODE[7:0] (changes at CLK fall)        RST_N
-                     |                                    |
-CLK --+--> sky130_fd_sc_hd__clkbuf_4 --CLKB--+------------|-----------------+
-      |                                      |            |                 |
-      |                      cayda_decoder (rtl/cayda_decoder.sv, Yosys):   |
-      |                      15 thermometer lines + 4 LSBs, one 19-bit      |
-      |                      register at CLK rise, reset to code 128        |
-      |                                      | D[18:0]                      |
-      |                                      v                              v
+                 CODE[7:0] (changes at CLK fall)   TWOS     RST_N
+                     |                               |        |
+CLK --+--> sky130_fd_sc_hd__dlclkp_4 --CLKB--+-------|--------|-----------------+
+      |     GATE = not PD (kit inv_1)        |       |        |                 |
+      |                      cayda_decoder (rtl/cayda_decoder.sv, Yosys): CODE7 |
+      |                      xor TWOS, 15 thermometer lines + 4 LSBs, one       |
+      |                      19-bit register at CLK rise, reset to code 128     |
+      |                                      | D[18:0]                          |
+      |                                      v                                  v
       |                      20 x cayda_latch (D19 tied low): master-slave, switch at CLK fall,
       |                      GP/GN cross low, so both switches conduct at the crossing
       |                                      | GP[19:0], GN[19:0]
-IREF --> cayda_bias --VBP, VBO,  cayda_array: 256 x cayda_src (pfet_01v8, W 0.5 L 12 um)
-         (8-unit reference under  VBK--> -> 20 x cayda_steer (lvt switch pair, lvt output cascodes
-          a replica cell; VBK for      N x 0.8 / 1.4 um on WOC, a 16 nA keep-alive into each
-          the keep-alives)             cascode's source) -> OUTP, OUTN
+IREF --> cayda_bias --VBP, VBO, VBK--> cayda_array: 256 x cayda_src (pfet_01v8, W 0.5 L 12 um)
+PD ----> (8-unit reference under      -> 20 x cayda_steer (lvt switch pair, lvt output cascodes
+          a replica cell; PD pulls        N x 0.8 / 1.4 um on WOC, a 4.5 nA keep-alive into each
+          VBP, VBO, VBK to VDD)           cascode's source) -> OUTP, OUTN
                                              |
                                     OUTP, OUTN --> mixer input (benches: cayda_load,
                                                   res_high_po 12.5 kOhm || cap_mim_m3_1 1 pF)
 ```
-
 Files: xschem/ (leaf cells cayda_src, cayda_steer, cayda_bias, cayda_latch, cayda_load),
 spice/cayda_array.spice (the array's schematic, generated from the common-centroid table
 spice/cayda_cc_table.txt by tcl/gen_array.tcl), layout/cayda_array.tcl (the array drawn in Magic

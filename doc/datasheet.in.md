@@ -15,11 +15,13 @@ The pins of the whole IP, spice/cayda_top.spice (subcircuit cayda_top), in its p
 
 | pin | direction | function |
 |---|---|---|
-| VDD | supply | 1.62 to 1.98 V: bias, array, latch drivers, decoder, clock buffer |
+| VDD | supply | 1.62 to 1.98 V: bias, array, latch drivers, decoder, clock gate |
 | VSS | ground | 0 V; the p-substrate taps of the array |
 | CLK | input | 2 MS/s sample clock, 500 ns period, CMOS levels. Its rise takes the code into the decoder's register, its fall switches the array |
 | RST_N | input | active-low asynchronous reset: the decoder's register goes to mid-scale, code 128 (zero differential current) |
-| CODE0 .. CODE7 | input | the sample, offset binary, CODE7 the MSB; it changes at a CLK fall (section Frame and latency) |
+| PD | input | power-down, high = down, asynchronous, CMOS in the VDD domain: every unit source off at its gate, the register and latch drivers hold their state with their clock gated off (section Modes) |
+| TWOS | input | static format select: low, CODE is offset binary (0 .. 255, mid-scale 128); high, two's complement (-128 .. 127, 0x7F full scale, 0x80 zero scale), CODE7 inverted before the decode |
+| CODE0 .. CODE7 | input | the sample, CODE7 the MSB, in the format TWOS selects; it changes at a CLK fall (section Frame and latency) |
 | IREF | input (current) | the 1 uA reference, sunk out of the pin by the user's reference; the pin sits at 0.37 to 0.86 V (section The reference pin) |
 | OUTP | output (current) | I(OUTP) = k x 125 nA for code k, into the next stage |
 | OUTN | output (current) | I(OUTN) = (256 - k) x 125 nA; I(OUTP) + I(OUTN) = I_FS = 32 uA at every code |
@@ -28,31 +30,30 @@ The pins of the whole IP, spice/cayda_top.spice (subcircuit cayda_top), in its p
 ## Block diagram
 
 ```
-                 CODE[7:0] (changes at CLK fall)        RST_N
-                     |                                    |
-CLK --+--> sky130_fd_sc_hd__clkbuf_4 --CLKB--+------------|-----------------+
-      |                                      |            |                 |
-      |                      cayda_decoder (rtl/cayda_decoder.sv, Yosys):   |
-      |                      15 thermometer lines + 4 LSBs, one 19-bit      |
-      |                      register at CLK rise, reset to code 128        |
-      |                                      | D[18:0]                      |
-      |                                      v                              v
+                 CODE[7:0] (changes at CLK fall)   TWOS     RST_N
+                     |                               |        |
+CLK --+--> sky130_fd_sc_hd__dlclkp_4 --CLKB--+-------|--------|-----------------+
+      |     GATE = not PD (kit inv_1)        |       |        |                 |
+      |                      cayda_decoder (rtl/cayda_decoder.sv, Yosys): CODE7 |
+      |                      xor TWOS, 15 thermometer lines + 4 LSBs, one       |
+      |                      19-bit register at CLK rise, reset to code 128     |
+      |                                      | D[18:0]                          |
+      |                                      v                                  v
       |                      20 x cayda_latch (D19 tied low): master-slave, switch at CLK fall,
       |                      GP/GN cross low, so both switches conduct at the crossing
       |                                      | GP[19:0], GN[19:0]
-IREF --> cayda_bias --VBP, VBO-->  cayda_array: 256 x cayda_src (pfet_01v8, W 0.5 L 12 um)
-         (8-unit reference under   -> 20 x cayda_steer (lvt switch pair, lvt output cascode,
-          a replica cell)              cascode n-well on WOC) -> OUTP, OUTN
-                                             |
+IREF --> cayda_bias --VBP, VBO, VBK--> cayda_array: 256 x cayda_src (pfet_01v8, W 0.5 L 12 um)
+PD ----> (8-unit reference under      -> 20 x cayda_steer (lvt switch pair, lvt output cascode,
+          a replica cell; PD pulls        keep-alives, cascode n-well on WOC) -> OUTP, OUTN
+          VBP, VBO, VBK to VDD)                  |
                                     OUTP, OUTN --> mixer input (benches: cayda_load,
                                                   res_high_po 12.5 kOhm || cap_mim_m3_1 1 pF)
 ```
-
 The four MSBs steer 15 unary cells of 16 units; the four LSBs steer binary cells of 8, 4, 2 and 1
 units; one more unit always flows to OUTN. The array (cayda_array) is drawn in Magic
 (layout/cayda_array.tcl), common-centroid, with dummies and substrate taps beside every cell; the
-bias, latches and loads are xschem schematics, the clock buffer the kit's sky130_fd_sc_hd__clkbuf_4,
-and the decoder a sky130_fd_sc_hd gate netlist synthesised by Yosys.
+bias, latches and loads are xschem schematics, the clock gate the kit's sky130_fd_sc_hd__dlclkp_4
+behind a kit inverter, and the decoder a sky130_fd_sc_hd gate netlist synthesised by Yosys.
 
 ## Operating conditions
 
@@ -110,7 +111,7 @@ Each figure is marked by what was simulated to make it:
 
 - **extracted**: the whole IP on transistors in ngspice with the drawn array (cayda_array)
   extracted by Magic, capacitance only, and every other block schematic (bias, latch drivers,
-  clock buffer, the decoder's gate netlist on the kit's cell SPICE, loads). For array_zout: the
+  clock gate, the decoder's gate netlist on the kit's cell SPICE, loads). For array_zout: the
   drawn array alone, extracted, with the bias and load schematic. The substrate resistance on WOC
   is an estimate from tap spacing (extraction gives capacitance only).
 - **schematic**: the xschem and SPICE netlists with the kit's models, junction areas and estimated

@@ -625,6 +625,41 @@ K10. The same run could not apply the fault cells_17_18_crossed: its patch held 
    (no VBK). Fix: the patch remade against the new line; nothing in the project checks that the
    patches apply beyond the sign-off command itself.
 
+### Power-down (issue 13)
+
+P1. The pd bench's first run (build/i13/pd_tt) gave no pd_ua: I(VDD) in power-down moved 26.6 % a
+   microsecond 2.5 us after the reference went off. Cause: the bench reference's mirror, its input
+   at 0 A, left its gate to drift off; a diode node discharging in weak inversion gives a current
+   falling as 1/t, copied into IREF and drawn through MPU. Fix: the bench reference has an enable,
+   a kit nfet that holds the mirror's gate at VSS while it is off (benches/iref_mirror.inc).
+P2. Then 12.5 % (build/i13/pd_tt2). Cause: the same in the bias: the VBO diode MV with 3 pF of
+   cascode gates, and NB with the nfet mirror and the keep-alive stack. Fix: MPUO holds VBO at VDD,
+   MNPD holds NB at VSS (MPUK already held VBK).
+P3. Then still 2 to 12 % a microsecond after 2.5 us, at every corner, and about 1 % only 12 to 18
+   us after the reference went off (build/i13/pd3_C, 16-us power-down; build/i13/dbg3). Seen: the
+   units' channel charge kicks the S nodes about 80 mV above VDD at PD's rise, and they relax in
+   weak inversion. Tried: VBO to VSS with a switch opening MV (MNPO, MPSV), so every cascode
+   conducts and S sits near 0.4 V (build/i13/pd4_C): the drift stayed the same, and MPSV's drop cost
+   the latch's R2 margin 0.01 V; taken out again. On the schematic (build/i13/dbg4, an ammeter a
+   block) the moving part is spread: the latch drivers 3.6 to 1.2 nA, the cascodes' n-well 1.4 to
+   0.4 nA, the array 0.8 to 0.5 nA over 13 us, all relaxing as 1/t; the cause in each is not
+   isolated. Fix: the bench holds 20 us of power-down with the reference off; drift 0.04 to 0.35 %.
+P4. Single microseconds of I(VDD) in power-down jumped by 0.3 to 0.5 nA (2 to 3 %) at random
+   windows (build/i13/pd3_C, dbg3), on a leakage whose parts moved smoothly. Cause: most of pd_ua
+   is the clock gate's input stage, a few fC an edge, and the charge integrated from the accepted
+   time points is good to a few %. Fix: the drift judged as the slope over the last four
+   microseconds (tcl/post_pd.tcl).
+P5. The last microsecond's mean read 16 % high (build/i13/pd4_tt). Cause: the window ended at PD's
+   50 % crossing, and the first half of PD's edge already switches the inverters. Fix: power-down
+   ends where PD starts to fall (95 %).
+P6. The first deck cost 18,664 iterations at tt with a 4.5-us power-down (build/i13/pd_tt), about
+   280 a clock period: over 10 core-minutes for six runs once power-down had to be 20 us. Fix: the
+   run starts at code 255 from the latches' .ic (no reset lead-in), and CLK stops 2 us after PD
+   falls (the code held, its edges move no settled level): 9,096 to 10,191 with the 20 us. TMAX
+   250 ns saved 12 % more but moved wake_us by 0.11 us: 100 ns kept.
+P7. Yosys mapped the new TWOS path onto sky130_fd_sc_hd__lpflow_isobufsrc_1, a low-power
+   isolation cell. Fix: abc -dont_use sky130_fd_sc_hd__lpflow_* in rtl/synth.tcl.
+
 ## Open
 
 - The keep-alives trade two figures with little room on either side: step_tail 0.0094 LSB at
@@ -634,6 +669,11 @@ K10. The same run could not apply the fault cells_17_18_crossed: its patch held 
   was tried.
 - The corner crossings (section Corner crossings) and the 30-seed SFDR study were run on the first
   cut only.
+- Power-down (section Power-down and two's complement): the wake misses its goal of 5 us (10.8 to
+  14.8 us); a wake boost (VBP pulled down hard for the first microseconds) was not built. The
+  slow relaxation of I(VDD) in power-down (P3) is not traced to a device; the bench holds 20 us
+  for it. The model's wake is one exponential matched at 0.5 LSB, the transistors' a delay and a
+  rise. The pd bench runs at code 255 only.
 
 - The simulation budget (section Simulation time): the ramp's 118,984 to 124,189 iterations a
   run at tt against 60,000, and CI's 226.6 core-minutes against 200 (CI on a clean clone of
@@ -971,6 +1011,50 @@ The bench reference (V8): every bench takes IREF through benches/iref_mirror.inc
 section The bench reference). IREF sits at 0.370 V at ss_cold, 0.591 tt, 0.859 ff_hot (op,
 schematic); the mirror keeps 0.28 V of margin at ss_cold and sinks 0.985 to 1.013 uA over the
 corners, so I_FS reads 1.5 % low at ss_cold against the ideal source.
+
+## Power-down and two's complement (issue 13)
+
+Two pins on cayda_top (spice/cayda_top.spice, ports VDD VSS CLK RST_N PD TWOS CODE0..7 IREF OUTP
+OUTN WOC):
+
+- PD, high = powered down, asynchronous. In cayda_bias (xschem/cayda_bias.sch, pin PD): an
+  inverter MPDI/MNDI (W 0.42 L 0.5) makes PDN; MPU, MPUK and MPUO (pfet_01v8 W 0.42 L 1, gate PDN)
+  hold VBP, VBK and VBO at VDD, and MNPD (nfet_01v8 W 0.42 L 1, gate PD) holds NB at VSS. Every
+  unit source, keep-alive and cascode is then off at its gate whatever IREF does (the review's M2
+  and M4), and no bias branch draws (M3). In cayda_top the kit clock gate
+  sky130_fd_sc_hd__dlclkp_4 replaces clkbuf_4, GATE = not PD from a kit inv_1, so the register and
+  the 20 latch drivers hold their state and draw no clock power.
+- TWOS, static: CODE7 inverted before the decode (rtl/cayda_decoder.sv, one xnor2 more in the gate
+  netlist); 0x7F full scale, 0x80 zero scale. No analog block changes.
+
+The pull-up's size: off in normal operation it must move no settled level by more than 0.01 LSB,
+78 pA of IREF at 127 LSB. The op bench prints its drain current (pu_leak_pa, pu_leak_lsb): 0.0070
+pA, 8.8e-7 LSB at ff_hot (`signoff sim signoff/cayda.toml op --corner ff_hot --schematic --out
+build/i13/op_ff`). A W 1 L 0.15 pull-up, the review's check, leaks 9.9 nA there (1.3 LSB; a
+one-device deck, build/leak). On, MPU carries the reference if the system leaves it on: VBP 42 mV
+under VDD at tt with 1 uA, the units off.
+
+The pd bench (the bench notes, section The power-down bench) at the three corners, extracted
+array (build/i13/pd8_C): pd_ua 0.015 / 0.013 / 0.097 uA at tt / ss_cold / ff_hot against 0.5
+(goal 0.15 at ff_hot: met), most of it the clock gate's input stage at 2 MS/s (13 nA at tt on the
+schematic) and at ff_hot the cells' leakage; wake_us 13.6 / 14.8 / 10.8 us against 25 (goal 5: not
+met; no wake boost was built). The wake is VBP charged from VDD by the 1 uA reference through
+the unit gates: about 4 us before any unit conducts, then the bias settles. With the reference left
+on in power-down I(VDD) is 1.11 / 1.28 / 1.18 uA (pd_iref_on_ua, printed): the reference's 1 uA
+through MPU. The planted fault (GATE tied high) reads 0.96 / 0.81 / 1.27 uA.
+
+The clock gate against the clock buffer, the latch bench (doc/notes/clock_gate.md; schematic):
+its delay within 0.031 ns of the buffer's, its fall faster (0.24 to 0.34 ns), skew 0.143 to 0.206
+ns, R2 margin 0.827 / 0.537 / 1.135 V, so the crossing and skew budgets hold at every corner; with
+PD high and CLK running no pulse reaches the gated clock (under 1 mV) and the gate draws 0.04 to
+0.13 uW.
+
+The model (doc/notes/modes.md) carries PD and TWOS: the clock gate as a latch and an AND, the
+sources off at once in power-down, the loads through their poles, the wake one exponential matched
+to the pd bench's tt wake_us (13.623 us) at 0.5 LSB; the transistors' wake is a 4 us delay and a
+faster rise, so the two agree at that point only. The logic bench checks both formats at all 256
+codes, PD entered and left at every nanosecond of the frame, 12 resets in power-down and no unknown
+output (47,640 checks). The flow routes twos and times it like CODE (setup slack 248.5 ns slow).
 
 ## Corner crossings (issue 11)
 

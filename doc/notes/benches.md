@@ -1,4 +1,4 @@
-# The step bench on the load voltage, the S-node dip, the latch's R2 bound and the array's bench
+# The step bench on the load voltage, the S-node dip, the latch's R2 bound, the array's bench and the power-down bench
 
 Files: benches/step.sp, tcl/post.tcl (step mode, and the run's counts in every mode),
 tests/post.test with tests/cases/post/ (step6.frame and the step6_* cases, the tone4 run logs,
@@ -108,6 +108,20 @@ Per crossing (margin, V): tt 0.719 / 0.719 / 0.802 / 0.803; ss_cold 0.446 / 0.44
 ff_hot 1.012 / 1.011 / 1.110 / 1.108 (A fall, A rise, B fall, B rise). Counts: 12,593 / 12,638 /
 12,728 transient iterations, 122 / 120 / 124 s of analysis. Both switches conduct at every
 crossing at every corner, with at least 0.45 V to spare beyond R2's 0.1 V.
+
+The clock path (issue 13): the bench now clocks its latches and the decoder's flip-flops as the top
+does, through the kit clock gate sky130_fd_sc_hd__dlclkp_4 with GATE = not PD from a kit inv_1,
+PD through 1 kOhm (low in the measured window, and on the bias too), the top's 40 fF on the gated
+clock and 2 fF on PDB; the decoder's TWOS is tied low through 1 kOhm. clk_uw is the gate's and
+the inverter's power. New figures: gate_delay_ns (CLK pin 50 % fall to gated clock 50 % fall, the
+3rd fall) and clkrise_ns; after the measured window, PD high for two periods with CLK running,
+pd_clk_uw (the gate's and inverter's mean power over them) and pd_gclk_v (the largest gated-clock
+voltage over the second: ~0, no pulse). The deck stops if PD did not rise or CLK stopped there.
+Every earlier figure keeps its window; the stretch costs about 5,300 to 5,900 transient
+iterations (16,290 against 10,607 at tt). At all three corners the gate keeps R2's margin and the
+skew of the clock buffer within 0.001 V and 0.004 ns, and its delay within 0.031 ns; the figures
+against the buffer, and the bench's checks mutated, are in the note The clock gate in the latch
+bench.
 
 ## The array's own bench (Part C 2, the locked array_zout row)
 
@@ -242,6 +256,40 @@ caught by op's guard (1.986 uA); output gate on its own drain, caught (0.175 uA)
 caught (2.754 uA); the feed 1.04 uA, missed (1.024 uA passes the 5 % guard, and I_FS moves 4 %,
 within the ifs row's 8 %): nothing judges the reference's current to better than the guard and
 that row. The mirror last of all, caught by the draw check at sample 1 (table above).
+
+## The power-down bench (pd)
+
+benches/pd.sp, post tcl/post_pd.tcl, tests/post_pd.test; rows pd_ua and wake_us in
+signoff/cayda.toml (the project's own, at every corner, extracted array). One cycle of the whole
+IP at code 255 in two's complement (TWOS high, CODE 0x7F), so the decoder's new path runs once:
+
+| from | to | what |
+|---|---|---|
+| 0 | 0.6 us | the operating point with the latches' .ic at code 255 (benches/latch_ic_255.inc, tcl/gen_stimulus.tcl); CLK low at 0, its first rise at 250 ns loads the register |
+| 0.6 us | 2.6 us | PD high, the reference still on: pd_iref_on_ua, the mean of the last us |
+| 2.6 us | 22.6 us | the reference off (0 A, its mirror's gate held at VSS by its enable): pd_ua, the mean of the last us before PD starts to fall, once it moves under 1 % a us |
+| 22.6 us | 48.6 us | PD low, the reference back: wake_us, to the last exit from 0.5 LSB of the level before power-down |
+
+CLK runs at 2 MS/s from 250 ns to 2 us after PD's fall and is then held low: with the code held
+its edges move no settled level, and each period costs about 280 iterations. TMAX 100 ns (250 ns
+moved wake_us by 0.11 us at tt). The drift is judged as a slope over the last four microseconds:
+the clock gate's edge charge, integrated from the accepted time points, moved single microseconds
+by 2 to 3 % at random. The bench reference (benches/iref_mirror.inc) takes toff and ton; off, a kit
+nfet on its enable holds the mirror's gate at VSS, as a reference with an enable does (a gate left
+to drift off copies a 1/t current into IREF).
+
+Runs (`signoff sim signoff/cayda.toml pd --corner C --out build/i13/pd8_C`, 2026-12-26, extracted
+array, the design committed with issue 13):
+
+| corner | pd_ua (uA) | pd_drift_pct | pd_iref_on_ua | wake_us | level_v (V) | iterations | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.0154 | 0.28 | 1.112 | 13.62 | 0.3933 | 9,096 | 59.4 |
+| ss_cold | 0.0132 | 0.35 | 1.283 | 14.83 | 0.4328 | 9,404 | 58.1 |
+| ff_hot | 0.0968 | 0.04 | 1.185 | 10.84 | 0.3534 | 10,191 | 66.9 |
+
+The fault (tests/faults/clock_gate_tied_high.patch on a copy, /tmp/fc, same command): pd_ua 0.961
+/ 0.811 / 1.271 uA at tt / ss_cold / ff_hot, over the 0.5 limit at each; 13,470 / 13,729 / 15,317
+iterations, 86 to 89 s. Six runs together 7.4 core-minutes, within the 10 allowed.
 
 ## Failures met, with cause and fix
 

@@ -6,6 +6,10 @@ xschem/cayda_latch.sch, xschem/cayda_latch.sym, benches/latch.sp.
 
 ## Decoder
 
+Since issue 13 the decoder has the input twos: CODE7 is inverted before the decode (two's
+complement in, offset binary to the array); tests/decoder_rtl.test checks every code in both
+formats, the logic bench the same through the model (doc/notes/modes.md).
+
 rtl/cayda_decoder.sv: d[i] = (code[7:4] > i) for the 15 unary cells, d[18:15] = code[3:0], one
 19-bit register at clk rise, rst_n low resets it asynchronously to code 128 (d[7:0] = 1). No delay
 cells (the review's R11).
@@ -83,6 +87,10 @@ netlist and 20 latches on the clock. Run on 2026-12-24 on the second cut as comm
 Clock edges at the latches, clkfall_ns: 0.29 (tt), 0.37 (ss_cold), 0.27 (ff_hot).
 
 ## Clock buffer
+
+Since issue 13 the kit clock gate sky130_fd_sc_hd__dlclkp_4 (GATE = not PD) stands where the
+buffer stood, with the same drive; its figures against the buffer's are in doc/notes/clock_gate.md.
+What follows is the buffer's choice, which the gate's drive strength follows.
 
 One sky130_fd_sc_hd__clkbuf_4 drives the decoder's clk and the 20 latches' CLK (as the top
 assembly has it, with 40 fF of estimated wire). With the first-cut latches the load was about 150

@@ -147,6 +147,21 @@ working tree, 2026-12-26):
 
 None survives.
 
+The power-down bench's post (tcl/post_pd.tcl, tests/post_pd.test on synthetic cycles written into
+build/tests/post_pd/), added with the pd bench (`tclsh tests/mutate.tcl NAME ...` on the working
+tree, 2026-12-26):
+
+| mutation | file | caught by |
+|---|---|---|
+| the wake band 1 LSB, not 0.5 | tcl/post_pd.tcl | post-pd-wake, glitch, late, overshoot, small-glitch |
+| one LSB the level over 255, not 127 | tcl/post_pd.tcl | post-pd-wake, overshoot, small-glitch |
+| settled at 10 % a us, not 1 % | tcl/post_pd.tcl | post-pd-drift-3, post-pd-decay |
+| the scan stops at the first sample outside the band | tcl/post_pd.tcl (pd::last_exit) | post-pd-wake, glitch, late, overshoot, small-glitch |
+| power-down ends at PD's 50 % point | tcl/post_pd.tcl | post-pd-edge, post-pd-drift-ok |
+| the slope over one us, not two | tcl/post_pd.tcl | post-pd-drift-ok |
+| the mean's last piece dropped | tcl/post_pd.tcl (pd::mean) | post-pd-current and five more |
+| abs off on the sample after an exit (e1) | tcl/post_pd.tcl (pd::last_exit) | survives: the sample before (e0, still with abs) marks the same exit, so the figure moves by at most one time step; not in the table |
+
 ## The suite's checks
 
 tests/all.tcl keeps -singleproc 1 and the counts from the last cleanupTests. A file runs to its end
