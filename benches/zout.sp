@@ -7,6 +7,9 @@
 .include ../spice/cayda_top.spice
 .include rsub_est.spice
 .include latch_ic.inc
+* the clock gate's latch holds GATE = 1 (its inner nodes, the kit cell's names): with CLK high its
+* state at DC is otherwise undefined, and at tt the operating point gave 65 units to OUTP
+.nodeset v(xdut.xckb.a_477_413#)=0 v(xdut.xckb.a_627_153#)={vdd}
 .include iref_mirror.inc
 
 .param rsrc=1000
