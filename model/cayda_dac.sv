@@ -8,7 +8,7 @@
 module cayda_dac #(
   parameter        PARAMS = "",   // parameter file from the model bench (a string); "" = nominal
   parameter real   TSTEP  = 1.0,  // ns between output updates (the waveform's resolution only)
-  parameter real   T_WAKE = 13623.0  // ns, PD fall to 0.5 LSB at code 255: the pd bench's wake_us at tt (extracted)
+  parameter real   T_WAKE = 12849.0  // ns, PD fall to 0.5 LSB at code 255: the pd bench's wake_us at tt (extracted)
 ) (
   input  logic       clk,         // CLK: register at rise, latch drivers at fall
   input  logic       rst_n,       // asynchronous reset of the register to code 128

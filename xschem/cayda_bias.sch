@@ -155,7 +155,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 520 30 2 0 {name=l_MV_D lab=VBO}
 C {lab_pin.sym} 480 0 0 0 {name=l_MV_G lab=VBO}
-C {lab_pin.sym} 520 -30 2 0 {name=l_MV_S lab=VDD}
+C {lab_pin.sym} 520 -30 2 0 {name=l_MV_S lab=VSV}
 C {lab_pin.sym} 520 0 2 0 {name=l_MV_B lab=VDD}
 T {MV: the VBO diode, pfet_01v8_lvt W = 0.42 um, L = 4 um at 1 uA, from VDD: VBO = VDD - |Vgs(MV)|.
 A long, narrow lvt device runs at a large overdrive, so |Vgs(MV)| - |Vgs(cascode)| = |Vds| of the units + switch drop:
@@ -744,7 +744,7 @@ C {lab_pin.sym} -380 430 2 0 {name=l_MPUK_D lab=VBK}
 C {lab_pin.sym} -420 400 0 0 {name=l_MPUK_G lab=PDN}
 C {lab_pin.sym} -380 370 2 0 {name=l_MPUK_S lab=VDD}
 C {lab_pin.sym} -380 400 2 0 {name=l_MPUK_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} -200 400 0 0 {name=MPUO
+C {sky130_fd_pr/nfet_01v8.sym} -200 480 0 0 {name=MNPO
 L=1
 W=0.42
 nf=1
@@ -756,13 +756,32 @@ ps=1.42
 nrd=0.69
 nrs=0.69
 sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -180 450 2 0 {name=l_MNPO_D lab=VBO}
+C {lab_pin.sym} -220 480 0 0 {name=l_MNPO_G lab=PD}
+C {lab_pin.sym} -180 510 2 0 {name=l_MNPO_S lab=VSS}
+C {lab_pin.sym} -180 480 2 0 {name=l_MNPO_B lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -100 0 0 {name=MPSV
+L=0.5
+W=1
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0.29
+nrs=0.29
+sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} -180 430 2 0 {name=l_MPUO_D lab=VBO}
-C {lab_pin.sym} -220 400 0 0 {name=l_MPUO_G lab=PDN}
-C {lab_pin.sym} -180 370 2 0 {name=l_MPUO_S lab=VDD}
-C {lab_pin.sym} -180 400 2 0 {name=l_MPUO_B lab=VDD}
+C {lab_pin.sym} 520 -70 2 0 {name=l_MPSV_D lab=VSV}
+C {lab_pin.sym} 480 -100 0 0 {name=l_MPSV_G lab=PD}
+C {lab_pin.sym} 520 -130 2 0 {name=l_MPSV_S lab=VDD}
+C {lab_pin.sym} 520 -100 2 0 {name=l_MPSV_B lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} -100 480 0 0 {name=MNPD
 L=1
 W=0.42
@@ -789,9 +808,12 @@ value=2f
 C {lab_pin.sym} -300 390 2 0 {name=l_CWPD_1 lab=PDN}
 C {lab_pin.sym} -300 450 2 0 {name=l_CWPD_2 lab=VSS}
 T {Power-down: MPDI/MNDI invert PD. With PD high MPU holds VBP at VDD, so every unit source is off at its
-gate whatever IREF does; MPUK and MPUO hold VBK and VBO at VDD (keep-alives and cascodes off) and MNPD
-holds NB at VSS (nfet mirror off). Each is a diode node that, left to drift off, discharges in weak
-inversion: a current falling as 1/t that kept I(VDD) moving for tens of us.
+gate whatever IREF does; MPUK holds VBK at VDD (keep-alives off); MNPD holds NB at VSS (nfet mirror off).
+MPSV opens the VBO diode MV and MNPO takes VBO to VSS: every cascode, the replica's too, conducts from the
+first instant of the wake, so the reference's 1 uA reaches IREF through the replica at once. With VBO
+pulled to VDD instead the replica cascode stayed off while VBO came down, VBP fell below its final value
+and the output overshot full scale by 28 % (tt) and 41 % (ss_cold). A diode node left to drift off
+discharges in weak inversion, a current falling as 1/t. MPSV W 1 L 0.5: 6 mV at 1 uA in MV's source.
 Pull-ups pfet_01v8 W 0.42 L 1: 7 fA off at ff_hot against 78 pA for 0.01 LSB of gain (a W 1 L 0.15
 leaks 10 nA there, 1.3 LSB); on, ~20 uA. Inverter at L 0.5 for low leakage; speed is not needed.
 CWPD: estimated wire load, ~20 um of metal1.} -900 520 0 0 0.2 0.2 {}

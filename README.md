@@ -11,7 +11,7 @@ Status: every part of the specification is built. The whole IP is on transistors
 current-source and switch array is drawn (layout/cayda_array.tcl, Magic), clean in DRC and LVS, and
 every whole-IP bench simulates it extracted; bias, latches, clock gate, decoder gate netlist and
 loads are schematic. Beyond the specification, a power-down pin PD (the whole IP to leakage, about
-15 nA at tt, and back within 0.5 LSB in 11 to 15 us) and a format pin TWOS (two's complement) run
+16 nA at tt, and back within 0.5 LSB in 12.4 to 13.0 us) and a format pin TWOS (two's complement) run
 through circuit, model, logic, flow and datasheet, held by the project's own rows pd_ua and wake_us. The Y22 fitter (tcl/fit_y22.tcl), the real-number model (model/cayda_dac.sv)
 with its bench (tcl/model_bench.tcl), the logic bench (benches/logic_tb.sv), the decoder's OpenROAD
 flow (flow/) and the datasheet (doc/datasheet.md) are built. Every row of the specification is met
@@ -38,8 +38,8 @@ CLK --+--> sky130_fd_sc_hd__dlclkp_4 --CLKB--+-------|--------|-----------------
       |                                      | GP[19:0], GN[19:0]
 IREF --> cayda_bias --VBP, VBO, VBK--> cayda_array: 256 x cayda_src (pfet_01v8, W 0.5 L 12 um)
 PD ----> (8-unit reference under      -> 20 x cayda_steer (lvt switch pair, lvt output cascodes
-          a replica cell; PD pulls        N x 0.8 / 1.4 um on WOC, a 4.5 nA keep-alive into each
-          VBP, VBO, VBK to VDD)           cascode's source) -> OUTP, OUTN
+          a replica cell; PD: VBP,        N x 0.8 / 1.4 um on WOC, a 4.5 nA keep-alive into each
+          VBK to VDD, VBO to VSS)         cascode's source) -> OUTP, OUTN
                                              |
                                     OUTP, OUTN --> mixer input (benches: cayda_load,
                                                   res_high_po 12.5 kOhm || cap_mim_m3_1 1 pF)

@@ -633,14 +633,14 @@ P1. The pd bench's first run (build/i13/pd_tt) gave no pd_ua: I(VDD) in power-do
    falling as 1/t, copied into IREF and drawn through MPU. Fix: the bench reference has an enable,
    a kit nfet that holds the mirror's gate at VSS while it is off (benches/iref_mirror.inc).
 P2. Then 12.5 % (build/i13/pd_tt2). Cause: the same in the bias: the VBO diode MV with 3 pF of
-   cascode gates, and NB with the nfet mirror and the keep-alive stack. Fix: MPUO holds VBO at VDD,
-   MNPD holds NB at VSS (MPUK already held VBK).
+   cascode gates, and NB with the nfet mirror and the keep-alive stack. Fix: a pull-up MPUO held VBO
+   at VDD (VBO is now held at VSS instead, P10), MNPD holds NB at VSS (MPUK already held VBK).
 P3. Then still 2 to 12 % a microsecond after 2.5 us, at every corner, and about 1 % only 12 to 18
    us after the reference went off (build/i13/pd3_C, 16-us power-down; build/i13/dbg3). Seen: the
    units' channel charge kicks the S nodes about 80 mV above VDD at PD's rise, and they relax in
    weak inversion. Tried: VBO to VSS with a switch opening MV (MNPO, MPSV), so every cascode
    conducts and S sits near 0.4 V (build/i13/pd4_C): the drift stayed the same, and MPSV's drop cost
-   the latch's R2 margin 0.01 V; taken out again. On the schematic (build/i13/dbg4, an ammeter a
+   the latch's R2 margin 0.01 V; taken out, then put back for P10. On the schematic (build/i13/dbg4, an ammeter a
    block) the moving part is spread: the latch drivers 3.6 to 1.2 nA, the cascodes' n-well 1.4 to
    0.4 nA, the array 0.8 to 0.5 nA over 13 us, all relaxing as 1/t; the cause in each is not
    isolated. Fix: the bench holds 20 us of power-down with the reference off; drift 0.04 to 0.35 %.
@@ -659,6 +659,29 @@ P6. The first deck cost 18,664 iterations at tt with a 4.5-us power-down (build/
    250 ns saved 12 % more but moved wake_us by 0.11 us: 100 ns kept.
 P7. Yosys mapped the new TWOS path onto sky130_fd_sc_hd__lpflow_isobufsrc_1, a low-power
    isolation cell. Fix: abc -dont_use sky130_fd_sc_hd__lpflow_* in rtl/synth.tcl.
+P8. The first CI of issue 13 (a clean clone of 55398d5) failed zout at tt: "I(OUTP) =
+   8.18 uA and I(OUTN) = 23.7 uA: the operating point is not code 128". Cause: zout solves its
+   operating point with CLK high, where the clock gate's latch holds a state that DC leaves
+   undefined; the operating point took it low, so the latch drivers saw no clock and half of them
+   settled wrong. CLK low instead failed ff_hot (code 0; build/i13/zout_C). Fix: a .nodeset on the
+   clock gate's two latch nodes (the kit cell's own names), GATE = 1 held: 5.517 / 5.300 / 5.727
+   MOhm, as before (build/i13/zout2_C). The transient benches start with CLK high too, but their
+   2 us lead-in runs the clock, and the gate's latch opens at the first CLK low.
+P9. The same CI failed the faults therm_off_by_one and cells_17_18_crossed: "must say in its first
+   lines that it is a deliberate test bug". Cause: remaking them for the new ports, their first
+   lines were read from the file that the same shell line was already writing (the redirect
+   emptied it first). Fix: the lines restored from the patches of 9bfaade; each applies
+   (`git apply --check`).
+P10. The plot of the second CI's power-down cycle (a clean clone of a8a1b27, both configurations
+   SIGNOFF PASS; VBO pulled to VDD by a pull-up MPUO in place of MNPO and MPSV) showed the output overshooting its level after the wake: 28 % at tt and 41 % at
+   ss_cold (0.61 V differential), 3 % at ff_hot, VBP 40 to 60 mV under its final value
+   (build/i13/pd8_C, the same figures as that CI's runs). Cause: VBO comes down from VDD only as the VBO
+   branch's units turn on, so the replica cascode stays off while VBP falls; the reference's 1 uA
+   then comes out of VBP's gate charge alone and takes it past its level, and the array follows.
+   Fix: VBO held at VSS in power-down, MV's source opened by MPSV (the P3 attempt), so every
+   cascode conducts from the first instant: no overshoot at any corner, wake_us 12.85 / 12.41 /
+   13.02 us (build/i13/pd9_C). The wake row judged only the last exit from the band and passed
+   with the overshoot; the bench notes now state the largest value after the wake.
 
 ## Open
 
@@ -669,8 +692,9 @@ P7. Yosys mapped the new TWOS path onto sky130_fd_sc_hd__lpflow_isobufsrc_1, a l
   was tried.
 - The corner crossings (section Corner crossings) and the 30-seed SFDR study were run on the first
   cut only.
-- Power-down (section Power-down and two's complement): the wake misses its goal of 5 us (10.8 to
-  14.8 us); a wake boost (VBP pulled down hard for the first microseconds) was not built. The
+- Power-down (section Power-down and two's complement): the wake misses its goal of 5 us (12.4 to
+  13.0 us); a wake boost (VBP pulled down hard for the first microseconds) was not built. No row
+  bounds the wake's overshoot (P10 was seen on the plot, not by a row). The
   slow relaxation of I(VDD) in power-down (P3) is not traced to a device; the bench holds 20 us
   for it. The model's wake is one exponential matched at 0.5 LSB, the transistors' a delay and a
   rise. The pd bench runs at code 255 only.
@@ -1018,10 +1042,12 @@ Two pins on cayda_top (spice/cayda_top.spice, ports VDD VSS CLK RST_N PD TWOS CO
 OUTN WOC):
 
 - PD, high = powered down, asynchronous. In cayda_bias (xschem/cayda_bias.sch, pin PD): an
-  inverter MPDI/MNDI (W 0.42 L 0.5) makes PDN; MPU, MPUK and MPUO (pfet_01v8 W 0.42 L 1, gate PDN)
-  hold VBP, VBK and VBO at VDD, and MNPD (nfet_01v8 W 0.42 L 1, gate PD) holds NB at VSS. Every
-  unit source, keep-alive and cascode is then off at its gate whatever IREF does (the review's M2
-  and M4), and no bias branch draws (M3). In cayda_top the kit clock gate
+  inverter MPDI/MNDI (W 0.42 L 0.5) makes PDN; MPU and MPUK (pfet_01v8 W 0.42 L 1, gate PDN) hold
+  VBP and VBK at VDD, MNPD (nfet_01v8 W 0.42 L 1, gate PD) holds NB at VSS, and MPSV (pfet_01v8
+  W 1 L 0.5 in the VBO diode's source, gate PD) opens the diode while MNPO (nfet_01v8 W 0.42 L 1)
+  takes VBO to VSS. Every unit source and keep-alive is then off at its gate whatever IREF does
+  (the review's M2 and M4), no bias branch draws (M3), and the cascodes conduct, so the replica
+  passes the reference's current from the first instant of the wake (P10). In cayda_top the kit clock gate
   sky130_fd_sc_hd__dlclkp_4 replaces clkbuf_4, GATE = not PD from a kit inv_1, so the register and
   the 20 latch drivers hold their state and draw no clock power.
 - TWOS, static: CODE7 inverted before the decode (rtl/cayda_decoder.sv, one xnor2 more in the gate
@@ -1030,28 +1056,30 @@ OUTN WOC):
 The pull-up's size: off in normal operation it must move no settled level by more than 0.01 LSB,
 78 pA of IREF at 127 LSB. The op bench prints its drain current (pu_leak_pa, pu_leak_lsb): 0.0070
 pA, 8.8e-7 LSB at ff_hot (`signoff sim signoff/cayda.toml op --corner ff_hot --schematic --out
-build/i13/op_ff`). A W 1 L 0.15 pull-up, the review's check, leaks 9.9 nA there (1.3 LSB; a
-one-device deck, build/leak). On, MPU carries the reference if the system leaves it on: VBP 42 mV
+build/i13/op3_ff_hot`, the bias as committed). A W 1 L 0.15 pull-up, the review's check, leaks 9.9 nA there (1.3 LSB; a
+one-device ngspice deck at ff_hot in a scratch folder, not kept). On, MPU carries the reference if the system leaves it on: VBP 42 mV
 under VDD at tt with 1 uA, the units off.
 
 The pd bench (the bench notes, section The power-down bench) at the three corners, extracted
-array (build/i13/pd8_C): pd_ua 0.015 / 0.013 / 0.097 uA at tt / ss_cold / ff_hot against 0.5
-(goal 0.15 at ff_hot: met), most of it the clock gate's input stage at 2 MS/s (13 nA at tt on the
-schematic) and at ff_hot the cells' leakage; wake_us 13.6 / 14.8 / 10.8 us against 25 (goal 5: not
-met; no wake boost was built). The wake is VBP charged from VDD by the 1 uA reference through
-the unit gates: about 4 us before any unit conducts, then the bias settles. With the reference left
-on in power-down I(VDD) is 1.11 / 1.28 / 1.18 uA (pd_iref_on_ua, printed): the reference's 1 uA
-through MPU. The planted fault (GATE tied high) reads 0.96 / 0.81 / 1.27 uA.
+array, in CI (section Simulation time, CI of issue 13): pd_ua 0.016 / 0.014 / 0.098 uA at tt /
+ss_cold / ff_hot against 0.5 (goal 0.15 at ff_hot: met), most of it the clock gate's input stage
+at 2 MS/s (13 nA at tt on the schematic) and at ff_hot the cells' leakage; wake_us 12.85 / 12.41 /
+13.02 us against 25 (goal 5: not met; no wake boost was built). The wake is VBP charged down from
+VDD by the 1 uA reference through the unit gates: about 4 us before any unit conducts, then the
+output rises without overshoot. With the reference left on in power-down I(VDD) is 1.11 / 1.22 /
+1.18 uA (pd_iref_on_ua, printed): the reference's 1 uA through MPU. The planted fault (GATE tied
+high) reads 0.96 / 0.81 / 1.27 uA.
 
 The clock gate against the clock buffer, the latch bench (doc/notes/clock_gate.md; schematic):
 its delay within 0.031 ns of the buffer's, its fall faster (0.24 to 0.34 ns), skew 0.143 to 0.206
-ns, R2 margin 0.827 / 0.537 / 1.135 V, so the crossing and skew budgets hold at every corner; with
+ns, R2 margin 0.817 / 0.525 / 1.127 V (MPSV's 6 mV in the VBO diode costs 0.01 V of it), so
+the crossing and skew budgets hold at every corner; with
 PD high and CLK running no pulse reaches the gated clock (under 1 mV) and the gate draws 0.04 to
 0.13 uW.
 
 The model (doc/notes/modes.md) carries PD and TWOS: the clock gate as a latch and an AND, the
 sources off at once in power-down, the loads through their poles, the wake one exponential matched
-to the pd bench's tt wake_us (13.623 us) at 0.5 LSB; the transistors' wake is a 4 us delay and a
+to the pd bench's tt wake_us (12.849 us) at 0.5 LSB; the transistors' wake is a 4 us delay and a
 faster rise, so the two agree at that point only. The logic bench checks both formats at all 256
 codes, PD entered and left at every nanosecond of the frame, 12 resets in power-down and no unknown
 output (47,640 checks). The flow routes twos and times it like CODE (setup slack 248.5 ns slow).

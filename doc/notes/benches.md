@@ -278,18 +278,20 @@ by 2 to 3 % at random. The bench reference (benches/iref_mirror.inc) takes toff 
 nfet on its enable holds the mirror's gate at VSS, as a reference with an enable does (a gate left
 to drift off copies a 1/t current into IREF).
 
-Runs (`signoff sim signoff/cayda.toml pd --corner C --out build/i13/pd8_C`, 2026-12-26, extracted
-array, the design committed with issue 13):
+Runs (`signoff sim signoff/cayda.toml pd --corner C --out build/i13/pd9_C`, 2026-12-26, extracted
+array, the bias as committed with issue 13; CPU with the machine busy):
 
 | corner | pd_ua (uA) | pd_drift_pct | pd_iref_on_ua | wake_us | level_v (V) | iterations | CPU (s) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.0154 | 0.28 | 1.112 | 13.62 | 0.3933 | 9,096 | 59.4 |
-| ss_cold | 0.0132 | 0.35 | 1.283 | 14.83 | 0.4328 | 9,404 | 58.1 |
-| ff_hot | 0.0968 | 0.04 | 1.185 | 10.84 | 0.3534 | 10,191 | 66.9 |
+| tt | 0.0159 | 0.14 | 1.109 | 12.85 | 0.3933 | 9,066 | 96.0 |
+| ss_cold | 0.0136 | 0.17 | 1.225 | 12.41 | 0.4328 | 9,328 | 87.9 |
+| ff_hot | 0.0975 | 0.02 | 1.183 | 13.02 | 0.3534 | 10,187 | 94.8 |
 
-The fault (tests/faults/clock_gate_tied_high.patch on a copy, /tmp/fc, same command): pd_ua 0.961
-/ 0.811 / 1.271 uA at tt / ss_cold / ff_hot, over the 0.5 limit at each; 13,470 / 13,729 / 15,317
-iterations, 86 to 89 s. Six runs together 7.4 core-minutes, within the 10 allowed.
+The output comes back without overshoot (its largest value after PD falls is the level itself at
+each corner). The fault (tests/faults/clock_gate_tied_high.patch on a scratch copy of the same tree
+outside the project, same command): pd_ua 0.961 / 0.812 / 1.271 uA at tt / ss_cold / ff_hot, over the 0.5
+limit at each; 13,459 / 13,691 / 15,347 iterations. CI's cost of the six runs is in the design
+notes, section Simulation time.
 
 ## Failures met, with cause and fix
 

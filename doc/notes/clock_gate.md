@@ -55,13 +55,10 @@ of the plain copy, on an earlier bias netlist, agrees with it to 1e-6 at each co
 | transient iterations | 10,239 | 16,290 | 10,302 | 15,937 | 11,113 | 16,680 |
 | the same, to 2010 ns | | 10,607 | | 10,656 | | 10,795 |
 
-The switch under VBO's diode in that bias netlist was taken out again (the design notes, section
-Design failures, P3); with the bias as committed the new deck gives, at tt / ss_cold / ff_hot:
-crossing_v 0.0924 / 0.0574 / 0.1439 V, delay_ns 0.741 / 1.063 / 0.568, skew_ns 0.161 / 0.206 /
-0.143, r2_margin_v 0.827 / 0.537 / 1.135 V, gate_delay_ns 0.406 / 0.588 / 0.335, clk_uw 0.796 /
-0.606 / 1.110, pd_clk_uw 0.059 / 0.040 / 0.130, pd_gclk_v 0.6 / 0.2 / 0.7 mV
-(`signoff sim signoff/cayda.toml latch --corner C --schematic --out build/i13/latch_C`,
-2026-12-26, schematic).
+The bias of those runs is the one committed (the switch under VBO's diode kept; the design notes,
+section Design failures, P3 and P10): rerun on the committed tree into build/i13/latch2_C, the
+new column's figures again to the digits shown. Without that switch (build/i13/latch_C, VBO
+pulled to VDD in power-down) R2 margin read 0.827 / 0.537 / 1.135 V.
 
 The budgets: R2, r2_margin_v >= 0 (both switches conduct at every crossing with 0.1 V to spare);
 skew well under 1 ns; the clock path's delay, gate_delay_ns and then delay_ns to the crossing,

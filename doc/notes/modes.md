@@ -8,13 +8,13 @@ tests/mutate.tcl and tests/mutate.test.
 ## The model
 
 Ports, in cayda_top's order: clk, rst_n, pd, twos, code, then i_outp, i_outn, v_outp, v_outn.
-Parameters: PARAMS and TSTEP as before, and T_WAKE (ns, 13,623), the pd bench's wake_us at tt:
-`signoff sim signoff/cayda.toml pd --corner tt --out build/i13/pd8_tt` (2026-12-26, extracted
-array, the design committed with issue 13). The model bench does not measure it, so one figure
-stands for every corner (the same runs: 14.83 us at ss_cold, 10.84 us at ff_hot).
+Parameters: PARAMS and TSTEP as before, and T_WAKE (ns, 12,849), the pd bench's wake_us at tt:
+`signoff sim signoff/cayda.toml pd --corner tt --out build/i13/pd9_tt` (2026-12-26, extracted
+array, the bias as committed with issue 13). The model bench does not measure it, so one figure
+stands for every corner (the same runs: 12.41 us at ss_cold, 13.02 us at ff_hot).
 The transistors' wake is not one exponential: VBP falls from VDD for about 4 us, charged by the
 1 uA reference, before any unit conducts, and the output then rises faster than the model's
-exponential; the two agree at the 0.5 LSB point only.
+exponential, without overshoot; the two agree at the 0.5 LSB point only.
 
 - twos goes to the decoder RTL, which inverts code[7] before the decode.
 - The kit clock gate as it is: a latch that takes not pd while CLK is low and holds it while CLK
@@ -30,7 +30,7 @@ exponential; the two agree at the 0.5 LSB point only.
   TAU_WAKE), one exponential for the bias' recovery from the 1 uA reference.
   TAU_WAKE = T_WAKE / ln(level / 0.5 LSB) with the level of full scale: the pd bench measures at
   code 255, where V(OUTP) - V(OUTN) is 127 LSB, so TAU_WAKE = T_WAKE / ln 254 = T_WAKE / 5.537;
-  2.460 us for 13.623 us.
+  2.320 us for 12.849 us.
 - Each event (the switches move, PD rises or falls) starts a segment
   V(t) = vf + a exp(-t / TAU_WAKE) + b exp(-t / tau) from the voltage it finds, vf the end value,
   a what is still to wake, b the pole's own part; the outputs are updated at the event and every
@@ -140,7 +140,7 @@ triggers on CLK.
 
 ## Open
 
-- T_WAKE is the pd bench's tt figure; one figure for every corner (10.8 to 14.8 us over them).
+- T_WAKE is the pd bench's tt figure; one figure for every corner (12.4 to 13.0 us over them).
 - The wake's shape: one exponential stands for the bias' recovery. Not yet compared with the pd
   bench's wave.
 - The model leaves out the leakage in power-down (17 to 20 nA in the check run): its outputs go to 0.
