@@ -7,9 +7,10 @@ specification (M1 to M4) and of the built IP (V1 to V11). Severity: *high*, a ro
 specification fails or cannot be judged; *medium*, a figure says more than its check shows, or a
 budget is missed; *low*, a harness or document defect that leaves every figure right.
 
-"CI" is ``.ci/run`` on a clean clone of commit 19e0d7f with an empty HOME, 2026-12-25, and "CI2"
-the same on a clean clone of commit cabdf93, 2026-12-26 (the steering cell's second cut); their
-sign-off folders are build/signoff/cayda and build/signoff/cayda_array of each clone.
+"CI" is ``.ci/run`` on a clean clone of commit 19e0d7f with an empty HOME, 2026-12-25, "CI2"
+the same on a clean clone of commit cabdf93, 2026-12-26 (the steering cell's second cut), and
+"CI3" the same on a clean clone of commit e84a4d2, 2026-12-26 (power-down and two's complement);
+their sign-off folders are build/signoff/cayda and build/signoff/cayda_array of each clone.
 Whole-IP figures are extracted (the array drawn and extracted, the other blocks schematic);
 the model's are marked model. Details are in the CAYDA design notes, under the section named.
 
@@ -169,27 +170,37 @@ the model's are marked model. Details are in the CAYDA design notes, under the s
    * - M1
      - the wake from a kept-alive sleep takes 7.5 us
      - high
-     - power-down pulls VBP to VDD; wake budget 25 us
-     - not built
-     - open: the modes are a later issue
+     - power-down pulls VBP and VBK to VDD (MPU, MPUK), NB to VSS (MNPD) and VBO to VSS with its
+       diode opened (MNPO, MPSV), so the cascodes conduct from the first instant of the wake; the
+       wake is the bias's own recovery, held by the project's row wake_us (<= 25 us)
+     - pd bench in CI3: wake_us 12.85 / 12.41 / 13.02 us at tt / ss_cold / ff_hot, no overshoot
+       (extracted); the goal of 5 us is not met (no wake boost); design notes, Power-down and two's
+       complement, and P10 (VBO pulled to VDD overshot 41 %)
+     - handled
    * - M2
      - at ff_hot, switches forced off pass 4.3 uA a side
      - high
-     - stop the current at the unit sources' gates
-     - not built
-     - open: the modes are a later issue
+     - stop the current at the unit sources' gates (VBP at VDD); the switches are not forced
+     - pd bench in CI3: pd_ua 0.098 uA at ff_hot, 0.016 at tt, 0.014 at ss_cold (extracted), the
+       project's row pd_ua (<= 0.5 uA); the planted fault (the clock gate's GATE tied high) reads
+       0.96 / 0.81 / 1.27 uA and is caught at every corner
+     - handled
    * - M3
      - the sleep budget counted the VBO branch as 1 uA
      - medium
-     - the bias off in power-down; budget 0.5 uA of leakage
-     - not built
-     - open: the modes are a later issue
+     - the bias off in power-down (every branch at Vgs = 0) with the reference off; budget
+       0.5 uA of leakage
+     - pd_ua as for M2 (CI3); the op bench's pull-up leakage in normal operation 0.007 pA,
+       9e-7 LSB at ff_hot (schematic, build/i13/op3_ff_hot)
+     - handled
    * - M4
      - with the reference at 0 A the array copies its leakage
      - medium
-     - the PD pull-up holds VBP at VDD whatever the reference does
-     - not built
-     - open: the modes are a later issue
+     - the PD pull-up holds VBP at VDD whatever the reference does; the bench turns its reference
+       off as the mirror at 0 A with its enable holding the mirror's gate
+     - pd bench in CI3: pd_ua with the reference off as for M2; pd_iref_on_ua 1.11 / 1.22 /
+       1.18 uA with it left on (printed: its 1 uA through the pull-up)
+     - handled
    * - V1
      - the model's SFDR is not the transistors' (another draw, 30 % narrower)
      - high

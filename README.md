@@ -15,7 +15,7 @@ loads are schematic. Beyond the specification, a power-down pin PD (the whole IP
 through circuit, model, logic, flow and datasheet, held by the project's own rows pd_ua and wake_us. The Y22 fitter (tcl/fit_y22.tcl), the real-number model (model/cayda_dac.sv)
 with its bench (tcl/model_bench.tcl), the logic bench (benches/logic_tb.sv), the decoder's OpenROAD
 flow (flow/) and the datasheet (doc/datasheet.md) are built. Every row of the specification is met
-at tt, ss_cold and ff_hot, with 5 mismatch samples a corner where the row has samples, and the four
+at tt, ss_cold and ff_hot, with 5 mismatch samples a corner where the row has samples, and the five
 planted faults are caught. `signoff run signoff/cayda.toml` and `signoff run
 signoff/cayda_array.toml` both end SIGNOFF PASS (CI, below). One item of the architecture stays
 open on signoff/pending: the simulation budget (the ramp's transient iterations and CI's
@@ -77,30 +77,32 @@ frame and latency, and the main plots (DNL and INL, the step, the model's spectr
 It is generated (`make datasheet RUN_NAME=...`, tcl/datasheet.tcl and tcl/plots.tcl) from the
 outputs of a sign-off run.
 
-Run "CI" is `.ci/run` on a clean clone of commit cabdf93 with an empty HOME, 2026-12-26: `signoff
-run signoff/cayda.toml` SIGNOFF PASS (21 of 21 rows, the project's own step_tail among them, 3 of
-3 planted faults, the lock compared), `signoff run signoff/cayda_array.toml` SIGNOFF PASS (DRC,
-LVS, extraction, array_zout, the layout fault), and the draw check after it (`make draw-check`).
-The worst figure of each row and its margin (tt / ss_cold / ff_hot; worst of 5 samples where the
-row has samples):
+Run "CI" is `.ci/run` on a clean clone of commit e84a4d2 with an empty HOME, 2026-12-26: `signoff
+run signoff/cayda.toml` SIGNOFF PASS (23 of 23 rows, the project's own step_tail, pd_ua and wake_us
+among them, 4 of 4 planted faults, the lock compared), `signoff run signoff/cayda_array.toml`
+SIGNOFF PASS (DRC, LVS, extraction, array_zout, the layout fault), and the draw check after it
+(`make draw-check`). The worst figure of each row and its margin (tt / ss_cold / ff_hot; worst of 5
+samples where the row has samples):
 
 | row | figure | limit | worst (where) | least margin | source |
 |---|---|---|---|---|---|
-| dnl | ramp.dnl_lsb | <= 0.5 LSB | 0.160 (tt sample 3); 0.095 to 0.160 over 15 | 0.340 LSB | extracted |
-| inl | ramp.inl_lsb | <= 1.0 LSB | 0.252 (tt sample 2); 0.123 to 0.252 | 0.748 LSB | extracted |
-| zout, zout_stretch | zout.zdiff_mohm | >= 1.0 MOhm (stretch 3.0) | 5.300 (ss_cold); 5.517 at tt, 5.727 at ff_hot (first cut 5.870 to 6.334) | 4.30 MOhm (stretch 2.30) | extracted |
-| settle | step.settle_ns | <= 250 ns | 124.1 (ss_cold); 104.3 at tt | 126 ns | extracted |
-| step_tail (the project's own) | step.tail_lsb | <= 0.01 LSB | 0.0094 (ss_cold); 0.0066 at tt, 0.0053 at ff_hot (first cut 0.0505 at tt) | 0.0006 LSB | extracted |
-| ifs | step.ifs_ua | 29.44 to 34.56 uA | 31.442 to 32.295 | 2.00 uA | extracted |
-| power | tone.power_uw | <= 150 uW, tt | 65.81 | 84.2 uW | extracted |
-| function_tt, function | tone.error_lsb | <= 1.0 LSB | 0.763 (ff_hot); 0.706 at tt | 0.237 LSB | extracted |
-| sfdr, sfdr_stretch | model.sfdr_dbc | >= 50 dBc (stretch 58) | 64.67 (tt sample 2); 64.67 to 67.37 over 15 | 14.7 dB (stretch 6.7) | model |
-| model_match | model.error_lsb | <= 0.25 LSB | 0.038 (ss_cold); 0.030 at tt, 0.022 at ff_hot | 0.212 LSB | model against extracted |
-| logic_bench, logic_reset | logic.failures, logic.reset_unknowns | 0 | 0, 0 | | RTL |
+| dnl | ramp.dnl_lsb | <= 0.5 LSB | 0.283 (tt sample 3); 0.130 to 0.283 over 15 | 0.217 LSB | extracted |
+| inl | ramp.inl_lsb | <= 1.0 LSB | 0.372 (tt sample 1); 0.110 to 0.372 | 0.628 LSB | extracted |
+| zout, zout_stretch | zout.zdiff_mohm | >= 1.0 MOhm (stretch 3.0) | 5.303 (ss_cold); 5.518 at tt, 5.728 at ff_hot | 4.30 MOhm (stretch 2.30) | extracted |
+| settle | step.settle_ns | <= 250 ns | 123.8 (ss_cold); 104.1 at tt | 126 ns | extracted |
+| step_tail (the project's own) | step.tail_lsb | <= 0.01 LSB | 0.0092 (ss_cold); 0.0064 at tt, 0.0054 at ff_hot | 0.0008 LSB | extracted |
+| ifs | step.ifs_ua | 29.44 to 34.56 uA | 31.442 to 32.294 | 2.00 uA | extracted |
+| power | tone.power_uw | <= 150 uW, tt | 65.91 | 84.1 uW | extracted |
+| function_tt, function | tone.error_lsb | <= 1.0 LSB | 0.762 (ff_hot); 0.705 at tt | 0.238 LSB | extracted |
+| sfdr, sfdr_stretch | model.sfdr_dbc | >= 50 dBc (stretch 58) | 59.40 (tt sample 1); 59.40 to 67.40 over 15 | 9.4 dB (stretch 1.4) | model |
+| model_match | model.error_lsb | <= 0.25 LSB | 0.035 (ss_cold); 0.028 at tt, 0.021 at ff_hot | 0.215 LSB | model against extracted |
+| logic_bench, logic_reset | logic.failures, logic.reset_unknowns | 0 | 0, 0 (47,640 checks: both formats, PD at every phase) | | RTL |
 | flow_drc, flow_antenna | flow.drc_violations, flow.antenna_violations | 0 | 0, 0 | | flow (routed) |
 | flow_period, flow_derate | flow.period_ns, flow.derate_pct | <= 500 ns, >= 5 % | 500, 5 | | flow |
-| flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | flow.*_slack_*_ns | >= 0 ns | 247.01, 249.34, 248.36, 249.47 | 247.01 ns | flow (routed) |
-| array_zout | array_zout.zdiff_mohm | >= 1.0 MOhm | 5.300 (ss_cold) | 4.30 MOhm | extracted array, schematic bias and load |
+| flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | flow.*_slack_*_ns | >= 0 ns | 247.00, 249.18, 248.36, 249.47 | 247.00 ns | flow (routed) |
+| pd_ua (the project's own) | pd.pd_ua | <= 0.5 uA | 0.098 (ff_hot); 0.016 at tt, 0.014 at ss_cold | 0.40 uA | extracted |
+| wake_us (the project's own) | pd.wake_us | <= 25 us | 13.02 (ff_hot); 12.85 at tt, 12.41 at ss_cold | 12.0 us | extracted |
+| array_zout | array_zout.zdiff_mohm | >= 1.0 MOhm | 5.303 (ss_cold) | 4.30 MOhm | extracted array, schematic bias and load |
 
 The steering cell's second cut (issue 12) moved these against the first cut's CI: the keep-alives
 end the floating cascode's tail (step_tail 0.0505 -> 0.0066 LSB at tt), but their common-mode
@@ -108,9 +110,17 @@ current reads as a gain error in the tone's error (0.044 -> 0.706 LSB at tt, des
 longer, wider cascode cuts the code-dependent Y22 at 500 kHz 2.8 times and costs about 10 % of
 zout. The design notes, section Steering cell second cut, hold the sizing table.
 
+The modes (issue 13) add seven devices to the bias, which take mismatch draws before the array's,
+so each seed is another sample of the same array: against issue 12's CI the worst DNL moved from
+0.160 to 0.283 LSB, INL from 0.252 to 0.372 and the least SFDR from 64.67 to 59.40 dBc (tt sample
+1; the stretch's margin 1.4 dB), none of them a design change. MPSV's 6 mV in the VBO diode moved
+zout, settle and the tone's error by under 0.3 %. The power-down figures, the clock gate against
+the buffer and the model's wake are in the datasheet, section Modes, and the design notes, section
+Power-down and two's complement.
+
 The model takes each cell's current from the transistors' own mismatch draw at the seed: in CI,
-every cell's current in the model is within 0.0015 LSB of its step in the ramp's settled levels
-(sample 1 at each corner), and at every one of the 15 seeds the model's SFDR is within 0.24 dB of
+every cell's current in the model is within 0.0019 LSB of its step in the ramp's settled levels
+(sample 1 at each corner), and at every one of the 15 seeds the model's SFDR is within 0.11 dB of
 the ramp's own levels played the same tone (sfdr_static_dbc); the design notes, section The model
 on the transistors' own draw, hold the first cut's tables (CI of 19e0d7f). Over 30 seeds at tt the
 first cut's model gave 60.0 to 67.4 dBc (median 65.3), so the stretch's real margin was 2.0 dB;
@@ -119,8 +129,9 @@ that study has not been rerun on the second cut (model, `signoff sim signoff/cay
 
 Planted faults, each on a patched copy in the same CI run: the bias reference from 7 of its 8
 units, caught by ifs at every corner (35.83 to 36.82 uA); the gate lines of binary cells 17 and 18
-crossed at Xarr, caught by model_match at every corner (3.931 to 4.023 LSB); the thermometer
-decoder off by one, caught by logic_bench (8,053 failures); in the drawn array, a unit wired to its
+crossed at Xarr, caught by model_match at every corner (3.930 to 4.022 LSB); the thermometer
+decoder off by one, caught by logic_bench (35,822 failures); the clock gate's GATE tied high,
+caught by pd_ua at every corner (0.812 to 1.271 uA); in the drawn array, a unit wired to its
 neighbour's track, caught by LVS. The fitter's figures at each corner and the model's parameters
 are in the design notes, sections The Y22 fitter and The model's admittances.
 
@@ -131,22 +142,22 @@ held (worst: settle 129.1 ns and the code-255 output 0.476 V at ff, 85 C, 1.98 V
 high); the crossings have not been rerun on the second cut.
 
 R2 at every corner (the latch bench, `signoff sim signoff/cayda.toml latch --corner C --schematic
---out build/i12/latch5_C`, 2026-12-26, the design of cabdf93, schematic, the bench's 1 ns clock
-edges): the crossing of each latch's GP and GN against V(S) - |Vt,sw| - 0.1 V, V(S) the cell's
+--out build/i13/latch2_C`, 2026-12-26, the design of e84a4d2, schematic, the bench's 1 ns clock
+edges, the clock through the kit clock gate): the crossing of each latch's GP and GN against V(S) - |Vt,sw| - 0.1 V, V(S) the cell's
 steady source and Vt,sw the threshold of the harder-to-turn-on switch at the crossing. Both
 switches conduct at every crossing.
 
 | corner | crossing_v (worst of 4) | bound V(S) - Vt,sw - 0.1 V (least) | margin (least) |
 |---|---|---|---|
-| tt | 0.093 | 0.919 | 0.827 |
-| ss_cold | 0.058 | 0.595 | 0.537 |
-| ff_hot | 0.143 | 1.279 | 1.137 |
+| tt | 0.093 | 0.910 | 0.817 |
+| ss_cold | 0.057 | 0.583 | 0.525 |
+| ff_hot | 0.144 | 1.271 | 1.127 |
 
 Simulation cost (the design notes, section Simulation time; `make ci-cost` after `make test`): CI
-on a clean clone of 40d2935 (the same design and figures as cabdf93, both SIGNOFF PASS) took 49.4
-minutes wall on 8 cores (budget 45, missed), its ngspice runs 289.7 CPU core-minutes (budget 200,
-missed) and the ramp 119,900 to 123,328 transient iterations a run at tt (budget 60,000, missed by
-about 2x); all three misses are on signoff/pending (ci_budget).
+on a clean clone of e84a4d2 took 48.8 minutes wall on 8 cores (budget 45, missed), its ngspice
+runs 289.0 CPU core-minutes (budget 200, missed; the pd bench and its fault 9.3 of them, within
+their own 10) and the ramp 125,408 to 131,689 transient iterations a run at tt (budget 60,000,
+missed by about 2x); the three misses are on signoff/pending (ci_budget).
 
 ## Use
 
@@ -161,7 +172,7 @@ ngspice, Icarus, Magic, netgen, KLayout, OpenROAD with the stock flow at $FLOW_H
                   # `signoff run` on signoff/cayda.toml and on signoff/cayda_array.toml, whole
 
 `.ci/run` installs what the project uses and calls `make test`; it works with an empty HOME and
-takes about 45 minutes on 8 cores (36.7 in CI). Other targets:
+takes about 50 minutes on 8 cores (48.8 in CI). Other targets:
 
 - `make headroom`: the node-voltage budget at the three corners;
 - `make layout`, `make layout-png`: the drawn array and its picture;

@@ -44,8 +44,8 @@ CLK --+--> sky130_fd_sc_hd__dlclkp_4 --CLKB--+-------|--------|-----------------
       |                                      | GP[19:0], GN[19:0]
 IREF --> cayda_bias --VBP, VBO, VBK--> cayda_array: 256 x cayda_src (pfet_01v8, W 0.5 L 12 um)
 PD ----> (8-unit reference under      -> 20 x cayda_steer (lvt switch pair, lvt output cascode,
-          a replica cell; PD pulls        keep-alives, cascode n-well on WOC) -> OUTP, OUTN
-          VBP, VBO, VBK to VDD)                  |
+          a replica cell; PD: VBP,        keep-alives, cascode n-well on WOC) -> OUTP, OUTN
+          VBK to VDD, VBO to VSS)                |
                                     OUTP, OUTN --> mixer input (benches: cayda_load,
                                                   res_high_po 12.5 kOhm || cap_mim_m3_1 1 pF)
 ```
@@ -104,6 +104,41 @@ period to settle before it is judged. CODE is held for half a period on each sid
 edge, and the latches take the register's output half a period after it changes, so there is no
 race at either edge. At the switching edge GP and GN of each cell cross low, so both switches of a
 cell conduct at the crossing and the cell's source node is never left open.
+
+## Modes
+
+| mode | PD | TWOS | IREF (the system's) | CLK | what the IP does |
+|---|---|---|---|---|---|
+| active, offset binary | 0 | 0 | 1 uA | 2 MS/s | the specification: CODE 0 .. 255, mid-scale 128 |
+| active, two's complement | 0 | 1 | 1 uA | 2 MS/s | CODE -128 .. 127: 0x80 zero scale, 0x00 mid-scale, 0x7F full scale; CODE7 inverted before the decode, no analog block changes |
+| power-down | 1 | either | off (0 A), or left on | running or stopped | VBP and VBK pulled to VDD in the bias, so every unit source and keep-alive is off at its gate, and VBO taken to VSS with its diode opened, so the cascodes conduct and the wake starts at once; the outputs fall to 0 V through the loads' pole; the clock to the register and latch drivers gated off by the kit clock gate (sky130_fd_sc_hd__dlclkp_4, GATE = not PD), so they hold the code and draw no clock power |
+
+PD is asynchronous: the clock gate's latch opens only while CLK is low, so a PD edge at any time
+lets a whole clock pulse through or none. After PD falls the first output is the held code. RST_N
+in power-down resets the register at once; the latch drivers keep the held code until a clock fall
+passes the gate, and after the wake the register takes CODE at the first rise unless RST_N is
+still low. The wake is the bias's own: VBP is charged down from VDD by the
+1 uA reference through the unit gates (about 4 us before any unit conducts), then settles without
+overshoot; the
+reference must be back when PD falls. With the reference left on in power-down its 1 uA flows
+from VDD through the pull-up. Entering power-down, the charge of the cells' source nodes flows
+through the cascodes into the outputs: at code 255 OUTP rises to 0.62 / 0.57 / 0.66 V (tt /
+ss_cold / ff_hot) for about 40 ns before it falls to 0 V, over the 0.5 V of the mixer input's
+headroom for that time (the same runs).
+
+| figure | tt | ss_cold | ff_hot | limit | source |
+|---|---|---|---|---|---|
+| I(VDD) in power-down, the reference off, CLK running (pd.pd_ua) | 0.0159 uA | 0.0136 uA | 0.0975 uA | <= 0.5 uA (the project's row pd_ua) | extracted |
+| wake to within 0.5 LSB of full scale, no overshoot (pd.wake_us) | 12.85 us | 12.41 us | 13.02 us | <= 25 us (the project's row wake_us) | extracted |
+| I(VDD) in power-down, the reference left on (pd.pd_iref_on_ua) | 1.109 uA | 1.225 uA | 1.183 uA | printed | extracted |
+| gated clock's largest voltage with PD high, CLK running (latch.pd_gclk_v) | 0.4 mV | 0.2 mV | 0.7 mV | no pulse | schematic |
+| clock gate and inverter, PD high, CLK running (latch.pd_clk_uw) | 0.061 uW | 0.040 uW | 0.129 uW | printed | schematic |
+
+Runs: the pd bench in CI on a clean clone of e84a4d2, 2026-12-26 (build/signoff/cayda/spec/pd/C of
+that clone; no mismatch); the latch bench `signoff sim signoff/cayda.toml latch --corner C --schematic
+--out build/i13/latch2_C`, 2026-12-26, the design of commit e84a4d2. The pd bench runs at code 255
+in two's complement (CODE 0x7F, TWOS high), so the gate netlist's TWOS path is simulated there;
+every other bench runs offset binary. The plot of a power-down cycle is under Plots.
 
 ## Sources of the figures
 

@@ -18,11 +18,13 @@ The pins of the whole IP, spice/cayda_top.spice (subcircuit cayda_top), in its p
 
 | pin | direction | function |
 |---|---|---|
-| VDD | supply | 1.62 to 1.98 V: bias, array, latch drivers, decoder, clock buffer |
+| VDD | supply | 1.62 to 1.98 V: bias, array, latch drivers, decoder, clock gate |
 | VSS | ground | 0 V; the p-substrate taps of the array |
 | CLK | input | 2 MS/s sample clock, 500 ns period, CMOS levels. Its rise takes the code into the decoder's register, its fall switches the array |
 | RST_N | input | active-low asynchronous reset: the decoder's register goes to mid-scale, code 128 (zero differential current) |
-| CODE0 .. CODE7 | input | the sample, offset binary, CODE7 the MSB; it changes at a CLK fall (section Frame and latency) |
+| PD | input | power-down, high = down, asynchronous, CMOS in the VDD domain: every unit source off at its gate, the register and latch drivers hold their state with their clock gated off (section Modes) |
+| TWOS | input | static format select: low, CODE is offset binary (0 .. 255, mid-scale 128); high, two's complement (-128 .. 127, 0x7F full scale, 0x80 zero scale), CODE7 inverted before the decode |
+| CODE0 .. CODE7 | input | the sample, CODE7 the MSB, in the format TWOS selects; it changes at a CLK fall (section Frame and latency) |
 | IREF | input (current) | the 1 uA reference, sunk out of the pin by the user's reference; the pin sits at 0.37 to 0.86 V (section The reference pin) |
 | OUTP | output (current) | I(OUTP) = k x 125 nA for code k, into the next stage |
 | OUTN | output (current) | I(OUTN) = (256 - k) x 125 nA; I(OUTP) + I(OUTN) = I_FS = 32 uA at every code |
@@ -31,31 +33,30 @@ The pins of the whole IP, spice/cayda_top.spice (subcircuit cayda_top), in its p
 ## Block diagram
 
 ```
-                 CODE[7:0] (changes at CLK fall)        RST_N
-                     |                                    |
-CLK --+--> sky130_fd_sc_hd__clkbuf_4 --CLKB--+------------|-----------------+
-      |                                      |            |                 |
-      |                      cayda_decoder (rtl/cayda_decoder.sv, Yosys):   |
-      |                      15 thermometer lines + 4 LSBs, one 19-bit      |
-      |                      register at CLK rise, reset to code 128        |
-      |                                      | D[18:0]                      |
-      |                                      v                              v
+                 CODE[7:0] (changes at CLK fall)   TWOS     RST_N
+                     |                               |        |
+CLK --+--> sky130_fd_sc_hd__dlclkp_4 --CLKB--+-------|--------|-----------------+
+      |     GATE = not PD (kit inv_1)        |       |        |                 |
+      |                      cayda_decoder (rtl/cayda_decoder.sv, Yosys): CODE7 |
+      |                      xor TWOS, 15 thermometer lines + 4 LSBs, one       |
+      |                      19-bit register at CLK rise, reset to code 128     |
+      |                                      | D[18:0]                          |
+      |                                      v                                  v
       |                      20 x cayda_latch (D19 tied low): master-slave, switch at CLK fall,
       |                      GP/GN cross low, so both switches conduct at the crossing
       |                                      | GP[19:0], GN[19:0]
-IREF --> cayda_bias --VBP, VBO-->  cayda_array: 256 x cayda_src (pfet_01v8, W 0.5 L 12 um)
-         (8-unit reference under   -> 20 x cayda_steer (lvt switch pair, lvt output cascode,
-          a replica cell)              cascode n-well on WOC) -> OUTP, OUTN
-                                             |
+IREF --> cayda_bias --VBP, VBO, VBK--> cayda_array: 256 x cayda_src (pfet_01v8, W 0.5 L 12 um)
+PD ----> (8-unit reference under      -> 20 x cayda_steer (lvt switch pair, lvt output cascode,
+          a replica cell; PD: VBP,        keep-alives, cascode n-well on WOC) -> OUTP, OUTN
+          VBK to VDD, VBO to VSS)                |
                                     OUTP, OUTN --> mixer input (benches: cayda_load,
                                                   res_high_po 12.5 kOhm || cap_mim_m3_1 1 pF)
 ```
-
 The four MSBs steer 15 unary cells of 16 units; the four LSBs steer binary cells of 8, 4, 2 and 1
 units; one more unit always flows to OUTN. The array (cayda_array) is drawn in Magic
 (layout/cayda_array.tcl), common-centroid, with dummies and substrate taps beside every cell; the
-bias, latches and loads are xschem schematics, the clock buffer the kit's sky130_fd_sc_hd__clkbuf_4,
-and the decoder a sky130_fd_sc_hd gate netlist synthesised by Yosys.
+bias, latches and loads are xschem schematics, the clock gate the kit's sky130_fd_sc_hd__dlclkp_4
+behind a kit inverter, and the decoder a sky130_fd_sc_hd gate netlist synthesised by Yosys.
 
 ## Operating conditions
 
@@ -111,13 +112,48 @@ edge, and the latches take the register's output half a period after it changes,
 race at either edge. At the switching edge GP and GN of each cell cross low, so both switches of a
 cell conduct at the crossing and the cell's source node is never left open.
 
+## Modes
+
+| mode | PD | TWOS | IREF (the system's) | CLK | what the IP does |
+|---|---|---|---|---|---|
+| active, offset binary | 0 | 0 | 1 uA | 2 MS/s | the specification: CODE 0 .. 255, mid-scale 128 |
+| active, two's complement | 0 | 1 | 1 uA | 2 MS/s | CODE -128 .. 127: 0x80 zero scale, 0x00 mid-scale, 0x7F full scale; CODE7 inverted before the decode, no analog block changes |
+| power-down | 1 | either | off (0 A), or left on | running or stopped | VBP and VBK pulled to VDD in the bias, so every unit source and keep-alive is off at its gate, and VBO taken to VSS with its diode opened, so the cascodes conduct and the wake starts at once; the outputs fall to 0 V through the loads' pole; the clock to the register and latch drivers gated off by the kit clock gate (sky130_fd_sc_hd__dlclkp_4, GATE = not PD), so they hold the code and draw no clock power |
+
+PD is asynchronous: the clock gate's latch opens only while CLK is low, so a PD edge at any time
+lets a whole clock pulse through or none. After PD falls the first output is the held code. RST_N
+in power-down resets the register at once; the latch drivers keep the held code until a clock fall
+passes the gate, and after the wake the register takes CODE at the first rise unless RST_N is
+still low. The wake is the bias's own: VBP is charged down from VDD by the
+1 uA reference through the unit gates (about 4 us before any unit conducts), then settles without
+overshoot; the
+reference must be back when PD falls. With the reference left on in power-down its 1 uA flows
+from VDD through the pull-up. Entering power-down, the charge of the cells' source nodes flows
+through the cascodes into the outputs: at code 255 OUTP rises to 0.62 / 0.57 / 0.66 V (tt /
+ss_cold / ff_hot) for about 40 ns before it falls to 0 V, over the 0.5 V of the mixer input's
+headroom for that time (the same runs).
+
+| figure | tt | ss_cold | ff_hot | limit | source |
+|---|---|---|---|---|---|
+| I(VDD) in power-down, the reference off, CLK running (pd.pd_ua) | 0.0159 uA | 0.0136 uA | 0.0975 uA | <= 0.5 uA (the project's row pd_ua) | extracted |
+| wake to within 0.5 LSB of full scale, no overshoot (pd.wake_us) | 12.85 us | 12.41 us | 13.02 us | <= 25 us (the project's row wake_us) | extracted |
+| I(VDD) in power-down, the reference left on (pd.pd_iref_on_ua) | 1.109 uA | 1.225 uA | 1.183 uA | printed | extracted |
+| gated clock's largest voltage with PD high, CLK running (latch.pd_gclk_v) | 0.4 mV | 0.2 mV | 0.7 mV | no pulse | schematic |
+| clock gate and inverter, PD high, CLK running (latch.pd_clk_uw) | 0.061 uW | 0.040 uW | 0.129 uW | printed | schematic |
+
+Runs: the pd bench in CI on a clean clone of e84a4d2, 2026-12-26 (build/signoff/cayda/spec/pd/C of
+that clone; no mismatch); the latch bench `signoff sim signoff/cayda.toml latch --corner C --schematic
+--out build/i13/latch2_C`, 2026-12-26, the design of commit e84a4d2. The pd bench runs at code 255
+in two's complement (CODE 0x7F, TWOS high), so the gate netlist's TWOS path is simulated there;
+every other bench runs offset binary. The plot of a power-down cycle is under Plots.
+
 ## Sources of the figures
 
 Each figure is marked by what was simulated to make it:
 
 - **extracted**: the whole IP on transistors in ngspice with the drawn array (cayda_array)
   extracted by Magic, capacitance only, and every other block schematic (bias, latch drivers,
-  clock buffer, the decoder's gate netlist on the kit's cell SPICE, loads). For array_zout: the
+  clock gate, the decoder's gate netlist on the kit's cell SPICE, loads). For array_zout: the
   drawn array alone, extracted, with the bias and load schematic. The substrate resistance on WOC
   is an estimate from tap spacing (extraction gives capacitance only).
 - **schematic**: the xschem and SPICE netlists with the kit's models, junction areas and estimated
@@ -145,35 +181,37 @@ judge them (the sign-off command does). A stretch row is printed and gates nothi
 
 | row | figure | limit | min (where) | typical | max (where) | over | source | run |
 |---|---|---|---|---|---|---|---|---|
-| dnl | ramp.dnl_lsb | <= 0.5 LSB | 0.0952627 (ss_cold s2) | 0.11843 (tt, median of 5 samples) | 0.159628 (tt s3) | 3 corners x 5 samples | extracted | R1 |
-| inl | ramp.inl_lsb | <= 1.0 LSB | 0.123045 (ff_hot s3) | 0.193387 (tt, median of 5 samples) | 0.251695 (tt s2) | 3 corners x 5 samples | extracted | R1 |
-| zout | zout.zdiff_mohm | >= 1.0 MOhm | 5.30009 (ss_cold) | 5.51669 (tt, no mismatch) | 5.7271 (ff_hot) | 3 corners | extracted | R1 |
-| zout_stretch | zout.zdiff_mohm | >= 3.0 MOhm (stretch, gates nothing) | 5.30009 (ss_cold) | 5.51669 (tt, no mismatch) | 5.7271 (ff_hot) | 3 corners | extracted | R1 |
-| settle | step.settle_ns | <= 250 ns | 91.8887 (ff_hot) | 104.299 (tt, no mismatch) | 124.074 (ss_cold) | 3 corners | extracted | R1 |
-| ifs | step.ifs_ua | 29.44 to 34.56 uA | 31.4416 (ss_cold) | 31.8811 (tt, no mismatch) | 32.2946 (ff_hot) | 3 corners | extracted | R1 |
-| power | tone.power_uw | <= 150 uW | 65.8122 (tt) | 65.8122 (tt, no mismatch) | 65.8122 (tt) | tt only | extracted | R1 |
-| function_tt | tone.error_lsb | <= 1.0 LSB | 0.706367 (tt) | 0.706367 (tt, no mismatch) | 0.706367 (tt) | tt only | extracted | R1 |
-| function | tone.error_lsb | <= 1.0 LSB | 0.644357 (ss_cold) | 0.706367 (tt, no mismatch) | 0.762531 (ff_hot) | 3 corners | extracted | R1 |
-| sfdr | model.sfdr_dbc | >= 50 dBc | 64.6673 (tt s2) | 66.8341 (tt, median of 5 samples) | 67.365 (ss_cold s5) | 3 corners x 5 samples | model | R1 |
-| sfdr_stretch | model.sfdr_dbc | >= 58 dBc (stretch, gates nothing) | 64.6673 (tt s2) | 66.8341 (tt, median of 5 samples) | 67.365 (ss_cold s5) | 3 corners x 5 samples | model | R1 |
-| model_match | model.error_lsb | <= 0.25 LSB | 0.0217553 (ff_hot) | 0.0299798 (tt, no mismatch) | 0.0375416 (ss_cold) | 3 corners | model | R1 |
+| dnl | ramp.dnl_lsb | <= 0.5 LSB | 0.130425 (ff_hot s2) | 0.153907 (tt, median of 5 samples) | 0.283018 (tt s3) | 3 corners x 5 samples | extracted | R1 |
+| inl | ramp.inl_lsb | <= 1.0 LSB | 0.110299 (ss_cold s4) | 0.272586 (tt, median of 5 samples) | 0.372061 (tt s1) | 3 corners x 5 samples | extracted | R1 |
+| zout | zout.zdiff_mohm | >= 1.0 MOhm | 5.30308 (ss_cold) | 5.51844 (tt, no mismatch) | 5.72791 (ff_hot) | 3 corners | extracted | R1 |
+| zout_stretch | zout.zdiff_mohm | >= 3.0 MOhm (stretch, gates nothing) | 5.30308 (ss_cold) | 5.51844 (tt, no mismatch) | 5.72791 (ff_hot) | 3 corners | extracted | R1 |
+| settle | step.settle_ns | <= 250 ns | 91.7665 (ff_hot) | 104.141 (tt, no mismatch) | 123.844 (ss_cold) | 3 corners | extracted | R1 |
+| ifs | step.ifs_ua | 29.44 to 34.56 uA | 31.4416 (ss_cold) | 31.8809 (tt, no mismatch) | 32.2942 (ff_hot) | 3 corners | extracted | R1 |
+| power | tone.power_uw | <= 150 uW | 65.9051 (tt) | 65.9051 (tt, no mismatch) | 65.9051 (tt) | tt only | extracted | R1 |
+| function_tt | tone.error_lsb | <= 1.0 LSB | 0.704901 (tt) | 0.704901 (tt, no mismatch) | 0.704901 (tt) | tt only | extracted | R1 |
+| function | tone.error_lsb | <= 1.0 LSB | 0.641801 (ss_cold) | 0.704901 (tt, no mismatch) | 0.761641 (ff_hot) | 3 corners | extracted | R1 |
+| sfdr | model.sfdr_dbc | >= 50 dBc | 59.4024 (tt s1) | 67.3057 (tt, median of 5 samples) | 67.3985 (ss_cold s3) | 3 corners x 5 samples | model | R1 |
+| sfdr_stretch | model.sfdr_dbc | >= 58 dBc (stretch, gates nothing) | 59.4024 (tt s1) | 67.3057 (tt, median of 5 samples) | 67.3985 (ss_cold s3) | 3 corners x 5 samples | model | R1 |
+| model_match | model.error_lsb | <= 0.25 LSB | 0.0213488 (ff_hot) | 0.0284559 (tt, no mismatch) | 0.0354735 (ss_cold) | 3 corners | model | R1 |
 | logic_bench | logic.failures | <= 0 count | 0.0 (tt) | 0.0 (tt, no mismatch) | 0.0 (tt) | tt only | RTL | R1 |
 | logic_reset | logic.reset_unknowns | <= 0 count | 0.0 (tt) | 0.0 (tt, no mismatch) | 0.0 (tt) | tt only | RTL | R1 |
 | flow_drc | flow.drc_violations | <= 0 count | 0.0 (tt) | 0.0 (tt, no mismatch) | 0.0 (tt) | tt only | flow (routed) | R1 |
 | flow_antenna | flow.antenna_violations | <= 0 count | 0.0 (tt) | 0.0 (tt, no mismatch) | 0.0 (tt) | tt only | flow (routed) | R1 |
 | flow_period | flow.period_ns | <= 500 ns | 500.0 (tt) | 500.0 (tt, no mismatch) | 500.0 (tt) | tt only | flow (routed) | R1 |
 | flow_derate | flow.derate_pct | >= 5 % | 5.0 (tt) | 5.0 (tt, no mismatch) | 5.0 (tt) | tt only | flow (routed) | R1 |
-| flow_setup_slow | flow.setup_slack_slow_ns | >= 0 ns | 247.0095 (tt) | 247.0095 (tt, no mismatch) | 247.0095 (tt) | tt only | flow (routed) | R1 |
-| flow_hold_slow | flow.hold_slack_slow_ns | >= 0 ns | 249.3397 (tt) | 249.3397 (tt, no mismatch) | 249.3397 (tt) | tt only | flow (routed) | R1 |
-| flow_setup_fast | flow.setup_slack_fast_ns | >= 0 ns | 248.3602 (tt) | 248.3602 (tt, no mismatch) | 248.3602 (tt) | tt only | flow (routed) | R1 |
-| flow_hold_fast | flow.hold_slack_fast_ns | >= 0 ns | 249.4653 (tt) | 249.4653 (tt, no mismatch) | 249.4653 (tt) | tt only | flow (routed) | R1 |
-| array_zout | array_zout.zdiff_mohm | >= 1.0 MOhm | 5.30009 (ss_cold) | 5.51669 (tt, no mismatch) | 5.7271 (ff_hot) | 3 corners | extracted | R2 |
-| step_tail | step.tail_lsb | <= 0.01 LSB | 0.00532907 (ff_hot) | 0.00655882 (tt, no mismatch) | 0.00941496 (ss_cold) | 3 corners | extracted | R1 |
+| flow_setup_slow | flow.setup_slack_slow_ns | >= 0 ns | 247.0021 (tt) | 247.0021 (tt, no mismatch) | 247.0021 (tt) | tt only | flow (routed) | R1 |
+| flow_hold_slow | flow.hold_slack_slow_ns | >= 0 ns | 249.1839 (tt) | 249.1839 (tt, no mismatch) | 249.1839 (tt) | tt only | flow (routed) | R1 |
+| flow_setup_fast | flow.setup_slack_fast_ns | >= 0 ns | 248.3597 (tt) | 248.3597 (tt, no mismatch) | 248.3597 (tt) | tt only | flow (routed) | R1 |
+| flow_hold_fast | flow.hold_slack_fast_ns | >= 0 ns | 249.4697 (tt) | 249.4697 (tt, no mismatch) | 249.4697 (tt) | tt only | flow (routed) | R1 |
+| array_zout | array_zout.zdiff_mohm | >= 1.0 MOhm | 5.30308 (ss_cold) | 5.51844 (tt, no mismatch) | 5.72791 (ff_hot) | 3 corners | extracted | R2 |
+| step_tail | step.tail_lsb | <= 0.01 LSB | 0.00536096 (ff_hot) | 0.00638587 (tt, no mismatch) | 0.00919419 (ss_cold) | 3 corners | extracted | R1 |
+| pd_ua | pd.pd_ua | <= 0.5 uA | 0.0136017 (ss_cold) | 0.0159395 (tt, no mismatch) | 0.0975141 (ff_hot) | 3 corners | extracted | R1 |
+| wake_us | pd.wake_us | <= 25 us | 12.412 (ss_cold) | 12.8485 (tt, no mismatch) | 13.0172 (ff_hot) | 3 corners | extracted | R1 |
 
 Runs:
 
-- R1: CI on a clean clone of cabdf93, 2026-12-26 (build/signoff/cayda).
-- R2: CI on a clean clone of cabdf93, 2026-12-26 (build/signoff/cayda_array).
+- R1: CI on a clean clone of e84a4d2, 2026-12-26 (build/signoff/cayda).
+- R2: CI on a clean clone of e84a4d2, 2026-12-26 (build/signoff/cayda_array).
 
 What each row measures (the specification's locked rows):
 
@@ -201,6 +239,8 @@ What each row measures (the specification's locked rows):
 - **flow_hold_fast** (flow.hold_slack_fast_ns): worst hold slack at ff_n40C_1v95 with min RC and the derate. Judged at tt only: the flow times the kit's fast Liberty itself and is judged once.
 - **array_zout** (array_zout.zdiff_mohm): the drawn current-source and switch array alone, extracted: differential output impedance at 500 kHz with the switch gates held at mid-scale code 128, both outputs held at their mid-scale voltages, VBP and VBO from the bias at that corner, the estimated substrate network on WOC.
 - **step_tail** (step.tail_lsb): the project's own row, beyond the specification: full-scale step, both directions, largest |error| of V(OUTP) - V(OUTN) against its final value from 490 ns after the edge that moves the switches to the last sample before the next code change, in LSB of its settled swing; extracted array.
+- **pd_ua** (pd.pd_ua): the project's own row, beyond the specification: mean I(VDD) of the whole IP over the last microsecond of power-down (PD high, the reference off, CLK running), once it moves under 1 % a microsecond; extracted array.
+- **wake_us** (pd.wake_us): the project's own row, beyond the specification: from PD's fall, with the reference back, until V(OUTP) - V(OUTN) stays within 0.5 LSB of its level before power-down (code 255, LSB its level / 127); extracted array.
 
 ## Recorded runs beyond the sign-off
 
@@ -288,16 +328,22 @@ the row of 20 steering cells. Layout, not a simulation.
 
 ![DNL and INL against code, ramp at tt (whole IP, cayda_array extracted (C only), other blocks schematic)](cayda_dnl_inl.png)
 
-Run: CI on a clean clone of cabdf93, 2026-12-26. Source: ramp bench, wave.dat of build/signoff/cayda/spec/ramp/tt_sample_3 (DNL) and build/signoff/cayda/spec/ramp/tt_sample_2 (INL): the largest dnl_lsb and inl_lsb of 5 runs at tt. Marked extracted: whole IP, cayda_array extracted (C only), other blocks schematic. Figures: largest |DNL| 0.159628 LSB (tt sample 3), largest |INL| 0.251695 LSB (tt sample 2).
+Run: CI on a clean clone of e84a4d2, 2026-12-26. Source: ramp bench, wave.dat of build/signoff/cayda/spec/ramp/tt_sample_3 (DNL) and build/signoff/cayda/spec/ramp/tt_sample_1 (INL): the largest dnl_lsb and inl_lsb of 5 runs at tt. Marked extracted: whole IP, cayda_array extracted (C only), other blocks schematic. Figures: largest |DNL| 0.283018 LSB (tt sample 3), largest |INL| 0.372061 LSB (tt sample 1).
 
 ### Full-scale step on the load at tt (whole IP, cayda_array extracted (C only), other blocks schematic)
 
 ![Full-scale step on the load at tt (whole IP, cayda_array extracted (C only), other blocks schematic)](cayda_step.png)
 
-Run: CI on a clean clone of cabdf93, 2026-12-26. Source: step bench, wave.dat of build/signoff/cayda/spec/step/tt (tt, no mismatch). Marked extracted: whole IP, cayda_array extracted (C only), other blocks schematic. Figures: settle_ns 104.299 (up 104.3 ns, down 102.8 ns).
+Run: CI on a clean clone of e84a4d2, 2026-12-26. Source: step bench, wave.dat of build/signoff/cayda/spec/step/tt (tt, no mismatch). Marked extracted: whole IP, cayda_array extracted (C only), other blocks schematic. Figures: settle_ns 104.141 (up 104.1 ns, down 102.8 ns).
 
-### Spectrum of the model's I(OUTP) - I(OUTN), -1 dBFS tone, the worst of 18 model runs (tt sample 2)
+### Spectrum of the model's I(OUTP) - I(OUTN), -1 dBFS tone, the worst of 18 model runs (tt sample 1)
 
-![Spectrum of the model's I(OUTP) - I(OUTN), -1 dBFS tone, the worst of 18 model runs (tt sample 2)](cayda_spectrum.png)
+![Spectrum of the model's I(OUTP) - I(OUTN), -1 dBFS tone, the worst of 18 model runs (tt sample 1)](cayda_spectrum.png)
 
-Run: CI on a clean clone of cabdf93, 2026-12-26. Source: model bench, model_tone.csv of build/signoff/cayda/spec/model/tt_sample_2: the lowest sfdr_dbc of 18 runs (corners and samples). Marked model: model/cayda_dac.sv with the parameters of the run's block simulations. Figures: sfdr_dbc 64.6673 (spur in bin 410, 200.2 kHz; tone 100.1 kHz).
+Run: CI on a clean clone of e84a4d2, 2026-12-26. Source: model bench, model_tone.csv of build/signoff/cayda/spec/model/tt_sample_1: the lowest sfdr_dbc of 18 runs (corners and samples). Marked model: model/cayda_dac.sv with the parameters of the run's block simulations. Figures: sfdr_dbc 59.4024 (spur in bin 410, 200.2 kHz; tone 100.1 kHz).
+
+### Power-down cycle at code 255 on the load at tt (whole IP, cayda_array extracted (C only), other blocks schematic)
+
+![Power-down cycle at code 255 on the load at tt (whole IP, cayda_array extracted (C only), other blocks schematic)](cayda_pd.png)
+
+Run: CI on a clean clone of e84a4d2, 2026-12-26. Source: pd bench, wave.dat and post.log of build/signoff/cayda/spec/pd/tt (tt, no mismatch). Marked extracted: whole IP, cayda_array extracted (C only), other blocks schematic. Figures: wake_us 12.8485, level_v 0.39327, pd_ua 0.0159395, pd_iref_on_ua 1.1091 (PD high from 0.6001 to 22.6 us, the reference off from 2.61 to 22.61 us).

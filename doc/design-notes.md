@@ -199,6 +199,33 @@ machine; CI <= 45 minutes wall on 8 cores. Counts are ngspice's `rusage all`, wh
 prints; the ramp's, step's and tone's post-processing print tran_iterations, tran_accepted,
 tran_rejected and analysis_cpu_s as bench figures (not rows).
 
+CI of issue 13 (power-down and two's complement): `.ci/run` on a clean clone of commit e84a4d2
+with an empty HOME, 2026-12-26, on this machine's 8 cores, otherwise idle: 2927 s wall (48.8
+minutes), exit 0, both configurations SIGNOFF PASS, 482 tests. `make ci-cost` on that clone:
+
+| bench folder | runs | transient iterations a run | CPU core-minutes | wall minutes |
+|---|---|---|---|---|
+| cayda/spec/ramp | 15 | 125,408 to 141,136 (tt: 125,408 to 131,689) | 226.3 | 227.5 |
+| cayda/spec/model | 399 decks (18 runs) | 0 to 35,703 | 12.9 | 16.0 |
+| cayda/spec/tone | 3 | 36,457 to 38,496 | 12.8 | 13.0 |
+| cayda/spec/step | 3 | 22,950 to 23,547 | 8.8 | 9.0 |
+| cayda/spec/pd | 3 | 9,066 to 10,187 | 4.1 | 4.3 |
+| cayda/faults/cells_17_18_crossed/run/spec/model (the planted fault) | 69 decks (3 runs) | 0 to 35,824 | 11.0 | 11.7 |
+| cayda/faults/bias_7_of_8/run/spec/step (the planted fault) | 3 | 22,906 to 23,542 | 7.6 | 7.8 |
+| cayda/faults/clock_gate_tied_high/run/spec/pd (the planted fault) | 3 | 13,459 to 15,347 | 5.2 | 5.4 |
+| cayda/spec/zout | 3 | 0 (.ac) | 0.3 | 0.5 |
+| cayda_array/spec/array_zout | 3 | 0 (.ac) | 0.0 | 0.1 |
+| all | 504 | | 289.0 | 295.4 |
+
+Against the budgets: the pd bench and its fault take 9.3 core-minutes, within the 10 the issue
+gives them. The ramp's iterations rose about 6 % (tt 125,408 to 131,689 against 119,900 to
+123,328). What changed on the ramp's path is the clock gate, whose latch and gate switch at every
+edge where the buffer had two stages, and the TWOS gate before the decode; their shares were not
+separated. The ramp's CPU time did not rise with its iterations (226.3 against 230.6). CI 48.8 minutes wall against 45 and 289.0 core-minutes against 200: both missed, on
+signoff/pending (ci_budget) with the ramp's iterations. A first CI of issue 13 (a clean clone of
+55398d5) failed (P8, P9), and a second (a8a1b27) passed both configurations in 49.2 minutes with
+VBO pulled to VDD in power-down (P10).
+
 CI of issue 12 (the steering cell's second cut): `.ci/run` on a clean clone of commit 40d2935
 with an empty HOME, 2026-12-26, on this machine's 8 cores, idle but for the last four minutes of
 a model run in its first minutes: 2962 s wall (49.4 minutes), exit 0, both configurations SIGNOFF
@@ -694,7 +721,8 @@ P10. The plot of the second CI's power-down cycle (a clean clone of a8a1b27, bot
   cut only.
 - Power-down (section Power-down and two's complement): the wake misses its goal of 5 us (12.4 to
   13.0 us); a wake boost (VBP pulled down hard for the first microseconds) was not built. No row
-  bounds the wake's overshoot (P10 was seen on the plot, not by a row). The
+  bounds the wake's overshoot (P10 was seen on the plot, not by a row), nor the 40 ns spike of
+  OUTP to 0.62 to 0.66 V as power-down begins (section Power-down and two's complement). The
   slow relaxation of I(VDD) in power-down (P3) is not traced to a device; the bench holds 20 us
   for it. The model's wake is one exponential matched at 0.5 LSB, the transistors' a delay and a
   rise. The pd bench runs at code 255 only.
@@ -1066,7 +1094,11 @@ ss_cold / ff_hot against 0.5 (goal 0.15 at ff_hot: met), most of it the clock ga
 at 2 MS/s (13 nA at tt on the schematic) and at ff_hot the cells' leakage; wake_us 12.85 / 12.41 /
 13.02 us against 25 (goal 5: not met; no wake boost was built). The wake is VBP charged down from
 VDD by the 1 uA reference through the unit gates: about 4 us before any unit conducts, then the
-output rises without overshoot. With the reference left on in power-down I(VDD) is 1.11 / 1.22 /
+output rises without overshoot. Entering power-down the S nodes' charge (about 1 V on some pF)
+flows through the cascodes, now fully on, into the loads: OUTP at code 255 rises to 0.62 / 0.57 /
+0.66 V for about 40 ns (CI's pd runs), over the 0.5 V headroom for that time; with VBO pulled to
+VDD (P10) the cascodes closed first and the charge stayed, but the wake overshot by microseconds.
+With the reference left on in power-down I(VDD) is 1.11 / 1.22 /
 1.18 uA (pd_iref_on_ua, printed): the reference's 1 uA through MPU. The planted fault (GATE tied
 high) reads 0.96 / 0.81 / 1.27 uA.
 
