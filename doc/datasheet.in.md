@@ -117,9 +117,8 @@ PD is asynchronous: the clock gate's latch opens only while CLK is low, so a PD 
 lets a whole clock pulse through or none. After PD falls the first output is the held code. RST_N
 in power-down resets the register at once; the latch drivers keep the held code until a clock fall
 passes the gate, and after the wake the register takes CODE at the first rise unless RST_N is
-still low. The wake is the bias's own: VBP is charged down from VDD by the
-1 uA reference through the unit gates (about 4 us before any unit conducts), then settles without
-overshoot; the
+still low. The wake is the bias's own: VBP is charged down from VDD by the 1 uA reference through
+the unit gates (about 4 us before any unit conducts), then settles without overshoot; the
 reference must be back when PD falls. With the reference left on in power-down its 1 uA flows
 from VDD through the pull-up. Entering power-down, the charge of the cells' source nodes flows
 through the cascodes into the outputs: at code 255 OUTP rises to 0.62 / 0.57 / 0.66 V (tt /
