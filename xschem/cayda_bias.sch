@@ -813,7 +813,7 @@ MPSV opens the VBO diode MV and MNPO takes VBO to VSS: every cascode, the replic
 first instant of the wake, so the reference's 1 uA reaches IREF through the replica at once. With VBO
 pulled to VDD instead the replica cascode stayed off while VBO came down, VBP fell below its final value
 and the output overshot full scale by 28 % (tt) and 41 % (ss_cold). A diode node left to drift off
-discharges in weak inversion, a current falling as 1/t. MPSV W 1 L 0.5: 6 mV at 1 uA in MV's source.
+discharges in weak inversion, a current falling as 1/t. MPSV W 1 L 0.5: about 10 mV in MV's source (ff_hot).
 Pull-ups pfet_01v8 W 0.42 L 1: 7 fA off at ff_hot against 78 pA for 0.01 LSB of gain (a W 1 L 0.15
 leaks 10 nA there, 1.3 LSB); on, ~20 uA. Inverter at L 0.5 for low leakage; speed is not needed.
 CWPD: estimated wire load, ~20 um of metal1.} -900 520 0 0 0.2 0.2 {}

@@ -113,7 +113,7 @@ zout. The design notes, section Steering cell second cut, hold the sizing table.
 The modes (issue 13) add seven devices to the bias, which take mismatch draws before the array's,
 so each seed is another sample of the same array: against issue 12's CI the worst DNL moved from
 0.160 to 0.283 LSB, INL from 0.252 to 0.372 and the least SFDR from 64.67 to 59.40 dBc (tt sample
-1; the stretch's margin 1.4 dB), none of them a design change. MPSV's 6 mV in the VBO diode moved
+1; the stretch's margin 1.4 dB), none of them a design change. MPSV's drop of about 10 mV in the VBO diode moved
 zout, settle and the tone's error by under 0.3 %. The power-down figures, the clock gate against
 the buffer and the model's wake are in the datasheet, section Modes, and the design notes, section
 Power-down and two's complement.

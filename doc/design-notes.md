@@ -1104,7 +1104,7 @@ high) reads 0.96 / 0.81 / 1.27 uA.
 
 The clock gate against the clock buffer, the latch bench (doc/notes/clock_gate.md; schematic):
 its delay within 0.031 ns of the buffer's, its fall faster (0.24 to 0.34 ns), skew 0.143 to 0.206
-ns, R2 margin 0.817 / 0.525 / 1.127 V (MPSV's 6 mV in the VBO diode costs 0.01 V of it), so
+ns, R2 margin 0.817 / 0.525 / 1.127 V (MPSV's drop in the VBO diode, about 10 mV, costs 0.01 V of it), so
 the crossing and skew budgets hold at every corner; with
 PD high and CLK running no pulse reaches the gated clock (under 1 mV) and the gate draws 0.04 to
 0.13 uW.
