@@ -284,31 +284,20 @@ proc plots::spectrum {x k} {
     return [dict create bins $bins sfdr_dbc [expr {20.0 * log10($fund / $spur)}] spur_bin $sbin]
 }
 
-# The pd bench's curves and marks, by post_pd.tcl's procedures and definitions: t, vd = V(OUTP) -
-# V(OUTN), vbp; tup and tdn, PD's 50 % crossings; troff and tron, where the reference's supply
-# current crosses half its value before power-down, down and back up; level and lsb; texit, the
-# wake's last exit from the 0.5 LSB band; and figures, pd::figures' on the same wave. level_v,
-# wake_us and pd_iref_on_ua are recomputed from these marks and must equal pd::figures', so each
-# mark stands where the figures were taken.
+# The pd bench's curves and marks: post_pd.tcl's marks (PD's 50 % crossings tup and tdn, the
+# reference's off troff, level, lsb and texit, the wake's last exit from the 0.5 LSB band) and its
+# figures from them; vbp; and tron, where the reference's supply current crosses half its value
+# before power-down on its way back up. level_v, wake_us and pd_iref_on_ua recomputed from the
+# marks must equal the figures', so each mark stands where the figures were taken.
 proc plots::pd_curves {wave} {
-    set fig [pd::figures $wave]
-    set path [dict get $wave path]
-    set t [post::times $wave]
-    set vd [lmap a [post::column $wave {v(outp)}] b [post::column $wave {v(outn)}] {expr {$a - $b}}]
+    set m [pd::marks $wave]
+    set fig [pd::measure $m]
+    dict with m {}
     set vbp [post::column $wave {v(xdut.vbp)}]
-    set vpd [post::column $wave {v(pd)}]
-    set idd [post::column $wave {i(vip)}]
     set iref [lmap v [post::column $wave {i(vsref)}] {expr {abs($v)}}]
-    set half [expr {0.5 * [tcl::mathfunc::max {*}$vpd]}]
-    set tup [pd::crossing $t $vpd $half rise [lindex $t 0]]
-    set tdn [pd::crossing $t $vpd $half fall $tup]
     set ion [pd::mean $t $iref [expr {$tup - 0.5 * $pd::win}] $tup]
-    set troff [pd::crossing $t $iref [expr {0.5 * $ion}] fall $tup]
     set tron [pd::crossing $t $iref [expr {0.5 * $ion}] rise $troff]
     if {$tron eq ""} { error "$path: the reference does not come back on after power-down" }
-    set level [pd::mean $t $vd [expr {$tup - 0.35e-6}] [expr {$tup - 0.05e-6}]]
-    set lsb [expr {$level / $pd::level_code}]
-    set texit [pd::last_exit $t $vd $level [expr {$pd::band_lsb * $lsb}] $tdn]
     agree "level_v against pd::figures" $level [dict get $fig level_v]
     agree "wake_us against pd::figures" [expr {($texit - $tdn) * 1e6}] [dict get $fig wake_us]
     agree "pd_iref_on_ua against pd::figures" [expr {[pd::mean $t $idd [expr {$troff - $pd::win}] $troff] * 1e6}] \

@@ -84,12 +84,13 @@ proc pd::last_exit {t y final band t0} {
     return $last
 }
 
-proc pd::figures {wave} {
+# The cycle's times and levels, a dict: t idd vd path; tup and tdn, PD's 50 % crossings; tend,
+# where PD starts to fall; troff, where the reference goes off; level and lsb; texit, the wake's
+# last exit from the band. The figures and the datasheet's plot both stand on these.
+proc pd::marks {wave} {
     variable band_lsb
     variable level_code
-    variable drift_max
     variable win
-    variable hold
     set t [post::times $wave]
     set idd [post::column $wave {i(vip)}]
     set vp [post::column $wave {v(outp)}]
@@ -119,7 +120,18 @@ proc pd::figures {wave} {
     set level [mean $t $vd [expr {$tup - 0.35e-6}] [expr {$tup - 0.05e-6}]]
     if {$level <= 0} { error "$path: V(OUTP) - V(OUTN) is [format %.4g $level] V before power-down, not a positive full scale" }
     set lsb [expr {$level / $level_code}]
+    set texit [last_exit $t $vd $level [expr {$band_lsb * $lsb}] $tdn]
+    return [dict create t $t idd $idd vd $vd path $path tup $tup tdn $tdn tend $tend troff $troff \
+        level $level lsb $lsb texit $texit]
+}
 
+# The figures from a cycle's marks.
+proc pd::measure {m} {
+    variable band_lsb
+    variable drift_max
+    variable win
+    variable hold
+    dict with m {}
     set pd [mean $t $idd [expr {$tend - $win}] $tend]
     if {$pd <= 0} { error "$path: I(VDD) in power-down is [format %.4g $pd] A, not a supply current" }
     # the slope over four microseconds: a clock edge's charge, integrated from its time points, is
@@ -132,12 +144,15 @@ proc pd::figures {wave} {
     }
     set pdon [mean $t $idd [expr {$troff - $win}] $troff]
 
-    set texit [last_exit $t $vd $level [expr {$band_lsb * $lsb}] $tdn]
     if {[lindex $t end] - $texit < $hold} {
         error "$path: the output is not back within $band_lsb LSB for [expr {$hold * 1e6}] us before the run ends (last exit at [format %.4g [expr {($texit - $tdn) * 1e6}]] us after PD's fall): no wake_us"
     }
     return [list pd_ua [expr {$pd * 1e6}] pd_drift_pct [expr {$drift * 100}] \
         pd_iref_on_ua [expr {$pdon * 1e6}] wake_us [expr {($texit - $tdn) * 1e6}] level_v $level]
+}
+
+proc pd::figures {wave} {
+    return [measure [marks $wave]]
 }
 
 proc pd::run {dir} {

@@ -451,16 +451,16 @@ test plots-5.17 {pd_curves: a mark whose figure differs from pd::figures' is an 
     set res {}
     foreach k {level_v wake_us pd_iref_on_ua} {
         # kept in pd, where its own calls resolve
-        rename ::pd::figures ::pd::figures_saved
+        rename ::pd::measure ::pd::measure_saved
         set ::pt::bump $k
-        proc ::pd::figures {wave} {
-            set f [::pd::figures_saved $wave]
+        proc ::pd::measure {m} {
+            set f [::pd::measure_saved $m]
             dict set f $::pt::bump [expr {[dict get $f $::pt::bump] * 1.01}]
             return $f
         }
         set code [catch {plots::pd_curves $w} msg]
-        rename ::pd::figures {}
-        rename ::pd::figures_saved ::pd::figures
+        rename ::pd::measure {}
+        rename ::pd::measure_saved ::pd::measure
         lappend res [list $k $code [string match "$k against pd::figures: recomputed *, the run printed *" $msg]]
     }
     return $res
