@@ -3,7 +3,7 @@ CAYDA design review table
 
 One row a finding of the CAYDA design review: the review of the plan (R1 to R12), of the first
 cut (N1 to N6), of the plan for drawing and modelling (D1 to D5), of the plan beyond the
-specification (M1 to M4) and of the built IP (V1 to V11). Severity: *high*, a row of the
+specification (M1 to M4) and of the built IP (V1 to V12). Severity: *high*, a row of the
 specification fails or cannot be judged; *medium*, a figure says more than its check shows, or a
 budget is missed; *low*, a harness or document defect that leaves every figure right.
 
@@ -277,4 +277,10 @@ the model's are marked model. Details are in the CAYDA design notes, under the s
      - ``|| echo (none)``; runs named from the clone's build/; the design notes corrected
      - tests/datasheet.test (datasheet-3.1), tests/plots.test (plots-9.1); design notes, The
        whole IP with the array extracted
+     - handled
+   * - V12
+     - three recorded runs in the datasheet give the first cut's figures as the current design's
+     - medium
+     - restated from CI3's draw check and rows; the 30-seed study and crossings named as the first cut's
+     - CAYDA datasheet, Recorded runs beyond the sign-off
      - handled

@@ -216,38 +216,34 @@ I14 of the design notes, gave 65.20 dBc, the same spur.) The plots are the secon
 
 ### Static SFDR over 30 mismatch samples (model)
 
-The sfdr row runs five seeds a corner. `signoff sim signoff/cayda.toml model --corner tt --samples
-30` (2026-12-25; model, parameters from the extracted array at each seed; each seed's model SFDR
-equals the transistors' static SFDR at that seed within 1 dB, section Model against transistors):
-60.00 to 67.40 dBc, median 65.31; 3 of 30 below 62 dBc, 9 below 64, none below the stretch's 58.
-Seeds 1 to 5, the sign-off's, all fall at 67.2 to 67.4 dBc, the tone's own quantisation: the
-five-seed figure in the table above is the better end of this spread.
+The sfdr row runs five seeds a corner. On the steering cell's first cut (the design of 19e0d7f),
+`signoff sim signoff/cayda.toml model --corner tt --samples 30` (2026-12-25; model, parameters
+from the extracted array at each seed) gave 60.00 to 67.40 dBc, median 65.31; 3 of 30 below 62
+dBc, 9 below 64, none below the stretch's 58. It has not been run on the current design.
 
 ### Corner crossings
 
-`make crossings` (2026-12-25): each block's shortest bench once at six crossings (ss 0 C 1.98 V
-and ff 85 C 1.62 V, res and cap at their corner's end; ss 0 C 1.62 V with res and cap low; ff 85 C
-1.98 V with res and cap high; sf and fs at 1.8 V, 27 C), no mismatch. Every row and budget holds.
-Worse than at any sign-off corner: settle 129.1 ns (ff, 85 C, 1.98 V, res and cap high; extracted),
-the output at code 255 0.476 V (the same crossing; schematic; 0.514 V if I_FS were also 8 % high,
-over the 0.50 V budget) and the output cascode's margin 0.582 V (ff, 85 C, 1.62 V; schematic).
-zout at least 5.93 MOhm, I_FS 32.14 to 32.30 uA.
+`make crossings` on the steering cell's first cut (the design of 19e0d7f; 2026-12-25): each
+block's shortest bench once at six crossings (ss 0 C 1.98 V and ff 85 C 1.62 V, res and cap at
+their corner's end; ss 0 C 1.62 V with res and cap low; ff 85 C 1.98 V with res and cap high; sf
+and fs at 1.8 V, 27 C), no mismatch. Every row and budget held. Worse than at any of that cut's
+sign-off corners: settle 129.1 ns (ff, 85 C, 1.98 V, res and cap high; extracted), the output at
+code 255 0.476 V (the same crossing; schematic; 0.514 V if I_FS were also 8 % high, over the
+0.50 V budget) and the output cascode's margin 0.582 V (ff, 85 C, 1.62 V; schematic). zout at
+least 5.93 MOhm, I_FS 32.14 to 32.30 uA. The crossings have not been run on the current design.
 
 ### Model against transistors
 
 From CI (the run named R1 above: its build/signoff/cayda/spec/model and spec/ramp folders; `make
 draw-check`). The model's per-cell currents are the transistors' own mismatch draw at each seed:
-every cell within 0.0041 LSB of its step in the ramp's settled levels (sample 1 at each corner),
-and the model's SFDR within 0.07 dB of the ramp's levels played the same tone at all 15 seeds
-(67.15 to 67.39 dBc on transistors, static; extracted). Each side of the model moves with its own
-pole from the cells' conductance and capacitance; the model's own impedance at 500 kHz and code 128
-against the array's (model against extracted):
-
-| corner | model.zout_mohm | the array's (extracted) | model.error_lsb (64 codes) |
-|---|---|---|---|
-| tt | 5.709 | 6.123 | 0.0845 |
-| ss_cold | 5.423 | 5.871 | 0.1014 |
-| ff_hot | 5.961 | 6.335 | 0.0728 |
+every cell within 0.0019 LSB of its step in the ramp's settled levels (sample 1 at each corner),
+and the model's SFDR within 0.11 dB of the ramp's levels played the same tone at all 15 seeds
+(sfdr_static_dbc; extracted). The sfdr row's 59.40 to 67.40 dBc in the table above is therefore
+the transistors' static SFDR at those seeds to within 0.11 dB. Each side of the model moves with
+its own pole from the cells' conductance and capacitance; in every model run of R1 the bench held
+the model's own impedance at 500 kHz and code 128 within 10 % of the array's in its own block
+simulation. The model's error against the transistors over 64 codes is the model_match row in the
+table above, and the IP's impedance on transistors the zout row.
 
 ## Plots
 
