@@ -238,9 +238,9 @@ From CI (the run named R1 above: its build/signoff/cayda/spec/model and spec/ram
 draw-check`). The model's per-cell currents are the transistors' own mismatch draw at each seed:
 every cell within 0.0019 LSB of its step in the ramp's settled levels (sample 1 at each corner),
 and the model's SFDR within 0.11 dB of the ramp's levels played the same tone at all 15 seeds
-(sfdr_static_dbc; extracted). The sfdr row's 59.40 to 67.40 dBc in the table above is therefore
-the transistors' static SFDR at those seeds to within 0.11 dB. Each side of the model moves with
-its own pole from the cells' conductance and capacitance; in every model run of R1 the bench held
+(sfdr_static_dbc; extracted). The sfdr row in the table above is therefore the transistors' static
+SFDR at those seeds to within 0.11 dB. Each side of the model moves with its own pole from the
+cells' conductance and capacitance; in every model run of R1 the bench held
 the model's own impedance at 500 kHz and code 128 within 10 % of the array's in its own block
 simulation. The model's error against the transistors over 64 codes is the model_match row in the
 table above, and the IP's impedance on transistors the zout row.
